@@ -1,10 +1,13 @@
 """Carrier bench: each range tuned to 2.44 GHz by code, then one long run for its figures."""
 
 import json
+import os
 import sys
 
+from benches import devices
 from benches.runner import (BenchError, admittance_job, carrier, carrier_job, main, resonance,
                             simulate)
+from intank import measure
 
 TARGET = 2.44e9
 TOLERANCE = 2e6
@@ -56,17 +59,51 @@ def search(where, ranges=RANGES):
     return codes
 
 
+def logic_level():
+    try:
+        return float(os.environ["SIGNOFF_VDDL"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"SIGNOFF_VDDL is unset or not a number: {error}") from error
+
+
+def stress(t, values, vectors, found, vddl):
+    """Terminal-pair extremes of every MOS device over the whole run."""
+    names = {expression: name for name, expression in vectors.items()}
+
+    def wave(node):
+        return values[names[devices.vector(node)]] if node != "0" else 0 * t
+
+    return {device.path: {"model": device.model, "nodes": device.nodes,
+                          **measure.device_stress(t, {name: wave(node) for name, node in device.nodes.items()},
+                                                  device.channel, vddl)}
+            for device in found}
+
+
 def bench(where):
+    found = devices.mos_devices(where.netlist)
+    oscillator = {device.path for device in devices.oscillator(found)}
+    nodes = sorted({devices.vector(node) for device in found for node in device.nodes.values() if node != "0"})
+    vddl = logic_level()
+
     codes = search(where)
-    jobs = [carrier_job(f"long_{name}", RANGES[name], *codes[name], stop=LONG_STOP, switches=True)
-            for name in RANGES]
-    result = {name: carrier(t, values, LONG_STOP - 50e-9, LONG_STOP)
-              for name, (t, values) in zip(RANGES, simulate(jobs, where))}
-    for name in RANGES:
+    jobs = [carrier_job(f"long_{name}", RANGES[name], *codes[name], stop=LONG_STOP, nodes=nodes) for name in RANGES]
+    result, tables = {}, {}
+    for job, name, (t, values) in zip(jobs, RANGES, simulate(jobs, where)):
+        result[name] = carrier(t, values, LONG_STOP - 50e-9, LONG_STOP)
         result[name]["code"] = list(codes[name])
+        tables[name] = stress(t, values, job.vectors, found, vddl)
+        result[name]["stress"] = tables[name]
+    result["vectors"] = list(jobs[0].vectors)
     (where.folder / "carrier.json").write_text(json.dumps(result, indent=1))
     for name in RANGES:
         print(f"{name} range at coarse {codes[name][0]}, fine {codes[name][1]}", file=sys.stderr)
+
+    # Stress of every thin-oxide device but the oscillator transistor, worse range
+    judged = {f"{name} {path}": table for name in RANGES for path, table in tables[name].items()
+              if path not in oscillator and devices.MOS.match(table["model"]).group(1) == "lv"}
+    worst = {pair: measure.worst_stress(judged, pair) for pair in measure.PAIRS}
+    for pair, (device, value) in worst.items():
+        print(f"worst {pair}: {value:.3f} V at {device}", file=sys.stderr)
 
     high, low = result["high"], result["low"]
     if abs(low["f_ghz"] * 1e9 - TARGET) > 5e6:
@@ -81,7 +118,8 @@ def bench(where):
         "vgd_peak_v": high["vgd_peak_v"],
         "pout_low_dbm": low["pout_dbm"],
         "efficiency_low_pct": low["efficiency_pct"],
-        "switch_peak_v": max(high["switch_peak_v"], low["switch_peak_v"]),
+        "vdd_wire_ma": max(high["vdd_wire_ma"], low["vdd_wire_ma"]),
+        **{f"stress_{pair}_v": value for pair, (_, value) in worst.items()},
     }
 
 

@@ -10,7 +10,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from benches.runner import CARRIER_VECTORS, SWITCH_NODES
 from intank import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,9 +62,9 @@ def startup(corner="slow_cold"):
 
 def carrier(corner="typical"):
     figure, (wave, spectrum) = plt.subplots(1, 2, figsize=(7, 3.2))
+    vectors = json.loads(find("carrier", corner, "carrier.json").read_text())["vectors"]
     for name, colour in (("high", "tab:blue"), ("low", "tab:orange")):
-        t, values = measure.read_wrdata(find("carrier", corner, f"long_{name}.txt"),
-                                        list(CARRIER_VECTORS) + SWITCH_NODES)
+        t, values = measure.read_wrdata(find("carrier", corner, f"long_{name}.txt"), vectors)
         time, out = measure.window(t, values["out"], t[-1] - 40e-9, t[-1])
         f0 = measure.frequency(time, out)
         levels = [measure.dbm(amplitude) for amplitude in measure.harmonics(time, out, f0, 5)]

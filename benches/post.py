@@ -1,10 +1,18 @@
 """Figures of the plain decks, from the waveforms that each deck writes into its run folder."""
 
+import math
 import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
+from benches.runner import BenchError, resonance
 from intank import measure
+
+LIMIT = 100e-9
+NOISE_BAND = (1.8e9, 3.2e9)
+BOLTZMANN = 1.380649e-23
 
 
 def folder():
@@ -30,12 +38,54 @@ def system():
     return {"pout_dbm": measure.dbm(first), "f_ghz": f0 / 1e9}
 
 
+def corner_value(name):
+    try:
+        return float(os.environ[f"SIGNOFF_{name}"])
+    except (KeyError, ValueError) as error:
+        raise measure.MeasureError(f"SIGNOFF_{name} is unset or not a number") from error
+
+
+def final_amplitude(t, v, span=20e-9):
+    """Mean amplitude over the whole periods of the last span of a record."""
+    time, wave = measure.window(t, v, t[-1] - span, t[-1])
+    f0 = measure.frequency(time, wave)
+    return float(np.mean(measure.envelope(time, wave, f0)[1]))
+
+
+def noise_start(name, t, gate, temperature):
+    """t90 from the noise level: growth from the gate admittance, noise from .noise, amplitude from the run.
+
+    The noise level is the smaller of the held tank at the enable edge and the growing tank at rest,
+    each integrated over NOISE_BAND, because the smaller one gives the longer t90.
+    """
+    f, admittance = measure.read_wrdata(folder() / f"startup_{name}_ac.txt", ["real", "imag"])
+    frequency, conductance, tau = resonance(f, admittance)
+    if not math.isfinite(tau):
+        raise measure.MeasureError(f"{name} range: gate conductance {conductance * 1e3:.3f} mS at rest, so it never grows")
+    capacitance = tau * -conductance / 2
+    levels = {}
+    for state in ("held", "grow"):
+        f, noise = measure.read_wrdata(folder() / f"startup_{name}_{state}_noise.txt", ["onoise"])
+        levels[state] = measure.integrated_noise(f, noise["onoise"], *NOISE_BAND)
+    amplitude = final_amplitude(t, gate)
+    level = min(levels.values())
+    return {"f_ghz": frequency / 1e9, "g_ms": conductance * 1e3, "tau_ns": tau * 1e9, "c_pf": capacitance * 1e12,
+            "amplitude_v": amplitude, "held_uv": levels["held"] * 1e6, "grow_uv": levels["grow"] * 1e6,
+            "ktc_uv": math.sqrt(BOLTZMANN * temperature / capacitance) * 1e6,
+            "t90_noise_ns": measure.noise_t90(tau, amplitude, level) * 1e9}
+
+
 def startup():
-    vddl = float(os.environ["SIGNOFF_VDDL"])
+    vddl = corner_value("VDDL")
+    temperature = corner_value("TEMP") + 273.15
     worst = 0.0
+    growth = {}
     for name in ("high", "low"):
-        t, values = measure.read_wrdata(folder() / f"startup_{name}.txt", ["out", "en"])
+        t, values = measure.read_wrdata(folder() / f"startup_{name}.txt", ["out", "en", "gate"])
         start = enable_time(t, values["en"], vddl)
+        if t[-1] - start < LIMIT:
+            raise measure.MeasureError(f"{name} range: the record runs {(t[-1] - start) * 1e9:.1f} ns after enable, "
+                                       f"shorter than the limit of {LIMIT * 1e9:.0f} ns")
 
         # A run with no settled carrier in its record counts as the whole record after enable,
         # which is above the limit, so the row fails with a figure rather than no figure
@@ -46,13 +96,19 @@ def startup():
             print(f"{name} range has not settled by the end of the record: {error}", file=sys.stderr)
             settle = t[-1] - start
         worst = max(worst, settle)
-    return {"t90_ns": worst * 1e9}
+        growth[name] = noise_start(name, t, values["gate"], temperature)
+        print(f"{name} range: " + ", ".join(f"{key} {value:.4g}" for key, value in growth[name].items()), file=sys.stderr)
+
+    slowest = max(growth.values(), key=lambda entry: entry["t90_noise_ns"])
+    return {"t90_ns": worst * 1e9, "t90_noise_ns": slowest["t90_noise_ns"],
+            "tau_ns": max(entry["tau_ns"] for entry in growth.values()),
+            "noise_uv": min(slowest["held_uv"], slowest["grow_uv"]), "ktc_uv": slowest["ktc_uv"]}
 
 
 if __name__ == "__main__":
     try:
         figures = {"system": system, "startup": startup}[sys.argv[1]]()
-    except (measure.MeasureError, OSError, KeyError, IndexError) as error:
+    except (measure.MeasureError, BenchError, OSError, KeyError, IndexError) as error:
         print(f"post failed: {error!r}", file=sys.stderr)
         sys.exit(1)
     for name, value in figures.items():

@@ -1,29 +1,39 @@
-"""Pushing bench: high range at 2.44 GHz, vdd stepped by +10 mV and then to -10 mV in one run."""
+"""Pushing bench: high range at 2.44 GHz, vdd stepped by +10 mV and by -10 mV against a run without a step."""
 
 import json
 
 from benches import model_blocks
 from benches.carrier import search
-from benches.runner import carrier, carrier_job, main, simulate
+from benches.runner import BOND_WIRE_OHM, bond_wire, carrier, carrier_job, main, simulate
 from intank import measure
 
 STEP = 0.01
-UP = 80e-9
-DOWN = 150e-9
-STOP = 220e-9
+EDGE = 80e-9
+WINDOW = 50e-9
+
+# The step rings in the bond wire against the decoupling, and the ring decays with 2L/R
+RINGS = 5
 
 
 def bench(where):
     codes = search(where, {"high": 1})
-    job = carrier_job("pushing", 1, *codes["high"], stop=STOP, dvdd=STEP, tup=f"{UP:g}", tdown=f"{DOWN:g}")
-    t, values = simulate([job], where)[0]
+    skip = RINGS * 2 * bond_wire() / BOND_WIRE_OHM
+    start, stop = EDGE + skip, EDGE + skip + WINDOW
 
-    # Each window starts 20 ns after its step
-    nominal = carrier(t, values, UP - 30e-9, UP)
-    up = carrier(t, values, UP + 20e-9, DOWN)
-    down = carrier(t, values, DOWN + 20e-9, STOP)
-    slope = measure.pushing(nominal["f_ghz"] * 1e9, up["f_ghz"] * 1e9, down["f_ghz"] * 1e9, STEP)
-    record = {"code": codes["high"], "nominal": nominal, "up": up, "down": down, "signed_mhz_per_v": slope / 1e6}
+    # The gate bias is still settling, so each step is held against a run without one at equal times
+    steps = {"nominal": 0.0, "up": STEP, "down": -STEP}
+    jobs = [carrier_job(f"pushing_{name}", 1, *codes["high"], stop=stop, dvdd=f"{dvdd:g}", tup=f"{EDGE:g}", tdown=1)
+            for name, dvdd in steps.items()]
+    results = dict(zip(steps, simulate(jobs, where)))
+    record = {name: carrier(t, values, start, stop) for name, (t, values) in results.items()}
+    before = {name: carrier(t, values, EDGE - 30e-9, EDGE)["f_ghz"] for name, (t, values) in results.items()}
+
+    delta = {name: (record[name]["f_ghz"] - record["nominal"]["f_ghz"]) * 1e9 for name in ("up", "down")}
+    slope = measure.step_pushing(delta["up"], delta["down"], STEP)
+    record.update({"code": codes["high"], "window_ns": [start * 1e9, stop * 1e9], "bond_wire_h": bond_wire(),
+                   "before_step_ghz": before, "shift_hz": delta, "signed_mhz_per_v": slope / 1e6})
+
+    # The model reads the nominal, up and down points, which here share one window
     record["spur"] = model_blocks.supply_spur(record, STEP)
     (where.folder / "pushing.json").write_text(json.dumps(record, indent=1))
 

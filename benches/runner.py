@@ -45,13 +45,15 @@ CARRIER_VECTORS = {
     "idd": "i(Vdd)",
     "vref": "v(vrefp)",
     "iref": "i(Vref)",
+    "vddl": "v(vddl)",
+    "iddl": "i(Vvddl)",
 }
 
-# Off nodes of the bank and range switches, for their stress
-SWITCH_NODES = (
-    [f"v(xip.xcore.xcoarse.n{bit})" for bit in range(4)]
-    + [f"v(xip.xcore.xfine.n{bit})" for bit in range(5)]
-    + ["v(xip.xcore.xrange.nco)", "v(xip.tail)"])
+# vdd bond wire of the fixture, as signoff's --at lbond=... sets it
+BOND_WIRE = "1n"
+BOND_WIRE_OHM = 0.5
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class BenchError(RuntimeError):
@@ -91,8 +93,22 @@ def corner():
                   Path(os.environ["SIGNOFF_DIR"]))
 
 
+def spice_number(text):
+    """A SPICE number such as 2n, 0.5e-9 or 10meg."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*\s*", str(text), re.IGNORECASE)
+    if not match:
+        raise BenchError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+
+
+def bond_wire():
+    """Inductance of the vdd bond wire in henries, from signoff's lbond parameter or the default."""
+    return spice_number(os.environ.get("SIGNOFF_LBOND") or BOND_WIRE)
+
+
 def deck(job, where):
-    params = " ".join(f"{key}={value}" for key, value in job.params.items())
+    settings = {"lbond": f"{bond_wire():g}", **job.params}
+    params = " ".join(f"{key}={value}" for key, value in settings.items())
     saves = " ".join(job.vectors.values())
     if job.analysis[0].startswith("tran"):
         saves_line = [f"save {saves}"]
@@ -172,11 +188,10 @@ def simulate(jobs, where):
         return list(pool.map(work, jobs))
 
 
-def carrier_job(name, rng, coarse, fine, stop=60e-9, switches=False, **params):
-    """A transient from the enable edge at 2 ns, with a 4 ps maximum step throughout."""
+def carrier_job(name, rng, coarse, fine, stop=60e-9, nodes=(), **params):
+    """A transient from the enable edge at 2 ns, with a 4 ps maximum step throughout, saving nodes too."""
     vectors = dict(CARRIER_VECTORS)
-    if switches:
-        vectors.update({node: node for node in SWITCH_NODES})
+    vectors.update({node: node for node in nodes if node not in vectors.values()})
     settings = dict(rng=rng, ccode=coarse, fcode=fine, enop=0, ten="2n", dvdd=0, tup=1, tdown=2)
     settings.update(params)
     return Job(name, settings, vectors, [f"tran 4p {stop:g} 0 4p"])
@@ -224,22 +239,22 @@ def carrier(t, values, start, stop):
     first, second, third = measure.harmonics(time, out, f0, 3)
     supply = measure.average(time, -part("vdd") * part("idd"))
     reference = measure.average(time, -part("vref") * part("iref"))
+    logic = measure.average(time, -part("vddl") * part("iddl"))
+    wire, vdd_swing, gb_swing = (measure.harmonics(time, part(name), f0, 1)[0] for name in ("idd", "vdd", "gb"))
     figures = {
         "f_ghz": f0 / 1e9,
         "pout_dbm": measure.dbm(first),
-        "pdc_mw": (supply + reference) * 1e3,
+        "pdc_mw": (supply + reference + logic) * 1e3,
         "hd2_dbc": measure.dbc(second, first),
         "hd3_dbc": measure.dbc(third, first),
         "vgs_peak_v": measure.peak(time, part("gate"), part("source")),
         "vgd_peak_v": measure.peak(time, part("gate"), part("drain")),
+        "vdd_wire_ma": wire * 1e3,
+        "vdd_swing_mvpp": 2 * vdd_swing * 1e3,
+        "gb_swing_mvpp": 2 * gb_swing * 1e3,
+        "pdc_parts_mw": {"vdd": supply * 1e3, "vref": reference * 1e3, "vddl": logic * 1e3},
     }
     figures["efficiency_pct"] = 100 * 10 ** (figures["pout_dbm"] / 10) / figures["pdc_mw"]
-    nodes = [name for name in values if name.startswith("v(xip.x") or name == "v(xip.tail)"]
-    if nodes:
-        stress = [measure.peak(time, part(name)) for name in nodes]
-        stress.append(measure.peak(time, part("gate")))
-        stress.append(measure.peak(time, part("gate"), part("gb")))
-        figures["switch_peak_v"] = max(stress)
     return figures
 
 

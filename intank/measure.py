@@ -349,3 +349,163 @@ def pushing(f_nominal, f_up, f_down, step):
     up = (f_up - f_nominal) / step
     down = (f_nominal - f_down) / step
     return up if abs(up) >= abs(down) else down
+
+
+def step_pushing(delta_up, delta_down, step):
+    """Supply pushing in Hz/V from carrier shifts against a run without a step, the larger slope with its sign.
+
+    delta_up is the shift after a step of +step, delta_down the shift after a step of -step.
+    """
+    delta_up = _number(delta_up, "delta_up")
+    delta_down = _number(delta_down, "delta_down")
+    step = _positive(step, "step")
+    up = delta_up / step
+    down = -delta_down / step
+    return up if abs(up) >= abs(down) else down
+
+
+# Device stress
+
+PAIRS = {"vgs": ("g", "s"), "vgd": ("g", "d"), "vds": ("d", "s"), "vgb": ("g", "b")}
+
+
+def device_stress(t, terminals, channel, vddl, allowance=0.05):
+    """Extremes of Vgs, Vgd, Vds and Vgb of one MOS device from its terminal waveforms.
+
+    terminals holds the d, g, s and b waveforms, channel is "n" or "p". Each pair gets its most
+    positive and most negative value, and peak, the larger magnitude of the two. While the device
+    is a conducting switch gated from vddl (gate within 10% of vddl of a logic level, channel on by
+    more than vddl/2), its gate's pair with the far end of the channel is judged less the channel's
+    own drop, at most allowance. judged is the peak after that, and equals peak everywhere else.
+    """
+    missing = [name for name in "dgsb" if name not in terminals]
+    if missing:
+        raise MeasureError(f"terminal waveforms {missing} are missing")
+    if channel not in ("n", "p"):
+        raise MeasureError(f"channel must be 'n' or 'p', got {channel!r}")
+    vddl = _positive(vddl, "vddl")
+    allowance = _number(allowance, "allowance")
+    if allowance < 0:
+        raise MeasureError(f"allowance must not be negative, got {allowance}")
+    waves = {}
+    for name in "dgsb":
+        _, waves[name] = _waveform(t, terminals[name], name)
+    d, g, s = waves["d"], waves["g"], waves["s"]
+
+    # Conducting switch gated from a logic level
+    logic = np.minimum(np.abs(g), np.abs(g - vddl)) <= 0.1 * vddl
+    if channel == "n":
+        overdrive = g - np.minimum(d, s)
+        sign = 1.0
+    else:
+        overdrive = np.maximum(d, s) - g
+        sign = -1.0
+    switch = logic & (overdrive > vddl / 2)
+
+    # The channel drop is what the gate's pair with the far end of the channel has over the near one
+    relief = {"vgs": np.where(switch, np.clip(sign * (d - s), 0.0, allowance), 0.0),
+              "vgd": np.where(switch, np.clip(sign * (s - d), 0.0, allowance), 0.0)}
+
+    table = {}
+    for pair, (a, b) in PAIRS.items():
+        difference = waves[a] - waves[b]
+        magnitude = np.abs(difference)
+        judged = magnitude - relief.get(pair, 0.0)
+        table[pair] = {"high": float(difference.max()), "low": float(difference.min()),
+                       "peak": float(magnitude.max()), "judged": float(judged.max())}
+    table["allowance_v"] = float(max(relief["vgs"].max(), relief["vgd"].max()))
+    return table
+
+
+def worst_stress(tables, pair):
+    """Device and judged peak of the device with the largest judged peak of one pair."""
+    if not tables:
+        raise MeasureError("no device to judge")
+    if pair not in PAIRS:
+        raise MeasureError(f"unknown pair {pair!r}, known are {list(PAIRS)}")
+    worst = None
+    for device, table in tables.items():
+        try:
+            value = _number(table[pair]["judged"], f"{device} {pair}")
+        except (KeyError, TypeError) as error:
+            raise MeasureError(f"{device} has no judged {pair}") from error
+        if worst is None or value > worst[1]:
+            worst = (device, value)
+    return worst
+
+
+# Small-signal figures
+
+def crossings(x, y, rising=True):
+    """x where y crosses zero upwards (or downwards), by linear interpolation."""
+    x, y = _waveform(x, y, "y")
+    if rising:
+        found = np.flatnonzero((y[:-1] < 0) & (y[1:] >= 0))
+    else:
+        found = np.flatnonzero((y[:-1] > 0) & (y[1:] <= 0))
+    return x[found] - y[found] * (x[found + 1] - x[found]) / (y[found + 1] - y[found])
+
+
+def notch_ratio(f, magnitude, f0):
+    """Transfer at 2 f0 over that at f0, in dB, interpolated in a sweep that must hold both."""
+    f, magnitude = _waveform(f, magnitude, "magnitude")
+    f0 = _positive(f0, "f0")
+    if f0 < f[0] or 2 * f0 > f[-1]:
+        raise MeasureError(f"sweep {f[0]:.4g} to {f[-1]:.4g} Hz does not hold {f0:.4g} and {2 * f0:.4g} Hz")
+    low, high = np.interp(f0, f, magnitude), np.interp(2 * f0, f, magnitude)
+    return dbc(high, low)
+
+
+def overlaps(spans):
+    """Overlap in Hz of each pair of neighbouring coarse codes, from {coarse: (lowest, highest)} carriers.
+
+    A higher coarse code tunes lower, so the overlap of c and c + 1 is the highest carrier of c + 1
+    less the lowest of c; a gap comes out negative.
+    """
+    if len(spans) < 2:
+        raise MeasureError(f"{len(spans)} coarse codes given, at least 2 are needed")
+    result = {}
+    for coarse in sorted(spans):
+        if coarse + 1 not in spans:
+            continue
+        low = _number(spans[coarse][0], f"lowest carrier of {coarse}")
+        high = _number(spans[coarse + 1][1], f"highest carrier of {coarse + 1}")
+        if not spans[coarse][1] > low:
+            raise MeasureError(f"coarse {coarse}: its span {spans[coarse]} does not rise")
+        result[(coarse, coarse + 1)] = high - low
+    if not result:
+        raise MeasureError(f"no neighbouring coarse codes among {sorted(spans)}")
+    return result
+
+
+# Start-up from noise
+
+def noise_t90(tau, amplitude, v_noise, fraction=0.9, approach=0.7):
+    """Time for a tank growing with time constant tau from v_noise to fraction of amplitude.
+
+    The growth is exponential up to the final amplitude, and approach (in units of tau) covers the
+    slowing as the loop saturates.
+    """
+    tau = _positive(tau, "tau")
+    amplitude = _positive(amplitude, "amplitude")
+    v_noise = _positive(v_noise, "v_noise")
+    if not fraction * amplitude > v_noise:
+        raise MeasureError(f"noise {v_noise:.4g} V is not below {fraction} of the amplitude {amplitude:.4g} V")
+    return tau * (math.log(fraction * amplitude / v_noise) + approach)
+
+
+def integrated_noise(f, density, low, high):
+    """rms over [low, high] in Hz of a noise density given per root hertz, by the trapezoid rule."""
+    f, density = _waveform(f, density, "density")
+    low = _positive(low, "low")
+    high = _positive(high, "high")
+    if not high > low:
+        raise MeasureError(f"band {low:.4g} to {high:.4g} Hz is empty")
+    if f[0] > low * (1 + 1e-9) or f[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"density covers {f[0]:.4g} to {f[-1]:.4g} Hz, the band needs {low:.4g} to {high:.4g} Hz")
+    if np.any(density < 0):
+        raise MeasureError("noise density is negative")
+    inside = (f >= low * (1 - 1e-9)) & (f <= high * (1 + 1e-9))
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than 2 points of the density inside the band")
+    return math.sqrt(float(np.trapezoid(density[inside] ** 2, f[inside])))
