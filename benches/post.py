@@ -30,14 +30,6 @@ def enable_time(t, en, vddl):
     return t[i] + (vddl / 2 - en[i]) * (t[i + 1] - t[i]) / (en[i + 1] - en[i])
 
 
-def system():
-    t, values = measure.read_wrdata(folder() / "system_out.txt", ["out", "en"])
-    time, out = measure.window(t, values["out"], t[-1] - 50e-9, t[-1])
-    f0 = measure.frequency(time, out)
-    first = measure.harmonics(time, out, f0, 1)[0]
-    return {"pout_dbm": measure.dbm(first), "f_ghz": f0 / 1e9}
-
-
 def corner_value(name):
     try:
         return float(os.environ[f"SIGNOFF_{name}"])
@@ -107,7 +99,7 @@ def startup():
 
 if __name__ == "__main__":
     try:
-        figures = {"system": system, "startup": startup}[sys.argv[1]]()
+        figures = {"startup": startup}[sys.argv[1]]()
     except (measure.MeasureError, BenchError, OSError, KeyError, IndexError) as error:
         print(f"post failed: {error!r}", file=sys.stderr)
         sys.exit(1)

@@ -6,22 +6,76 @@ The notch is the drain-current to antenna transimpedance at twice the carrier ov
 carrier, worst over the band, in the high range. The hold figure is the least gate conductance
 from 1.8 to 3.2 GHz with en low, over both ranges and the ends and middle of the coarse bank,
 which must stay positive for the tank to be held while the gate bias settles.
+
+The notch is judged again with the gate loop held (en low) at the coarse codes nearest each band
+edge, so that the loop's own resonance stays out of the ratio. Every coarse code at both fine
+ends gives the overlap of neighbouring codes, and a wide sweep at the 2.44 GHz code finds T1's
+second resonance, which belongs near the third harmonic.
 """
 
 import json
+import sys
 
 import numpy as np
 
 from benches.runner import BenchError, Job, admittance_job, main, resonance, rest_settings, simulate
+from intank import measure
 
 NEAR_BAND = (2.38e9, 2.51e9)
 BAND = (2.40e9, 2.44e9, 2.4835e9)
+TARGET = 2.44e9
 RANGES = {"high": 1, "low": 0}
+WIDE = (1.8e9, 10e9)
 
 
-def transfer_job():
-    return Job("transfer", rest_settings(1, 8, 16), {"magnitude": "mag(v(out))"},
+def transfer_job(name="transfer", coarse=8, enop=1):
+    settings = rest_settings(1, coarse, 16)
+    settings.update(enop=enop)
+    return Job(name, settings, {"magnitude": "mag(v(out))"},
                ["op", "ac lin 1081 2.3g 5.0g"], extra=["Idrain 0 xip.drain dc 0 ac 1"])
+
+
+def wide_job(coarse, fine):
+    """Gate admittance of the 2.44 GHz code from below the carrier to past its fourth harmonic."""
+    job = admittance_job(f"wide_c{coarse}_f{fine}", 1, coarse, fine)
+    job.analysis = ["op", f"ac lin 4101 {WIDE[0]:g} {WIDE[1]:g}", "let y = 1/v(xip.gate)"]
+    return job
+
+
+def spans(where):
+    """Small-signal carrier of every coarse code at both fine ends, in both ranges."""
+    codes = [(name, coarse, fine) for name in RANGES for coarse in range(16) for fine in (0, 31)]
+    jobs = [admittance_job(f"span_{name}_c{coarse}_f{fine}", RANGES[name], coarse, fine) for name, coarse, fine in codes]
+    return {code: resonance(f, values)[0] for code, (f, values) in zip(codes, simulate(jobs, where))}
+
+
+def least_overlap(carriers, name):
+    """Least overlap of neighbouring coarse codes whose spans reach into the band, in Hz."""
+    ranges = {coarse: (carriers[(name, coarse, 31)], carriers[(name, coarse, 0)]) for coarse in range(16)}
+    gaps = {pair: gap for pair, gap in measure.overlaps(ranges).items()
+            if ranges[pair[1]][1] >= BAND[0] and ranges[pair[0]][0] <= BAND[-1]}
+    if not gaps:
+        raise BenchError(f"{name} range has no neighbouring coarse codes inside the band")
+    return min(gaps.values()), gaps
+
+
+def code_for(carriers, target):
+    """High range code whose small-signal carrier is nearest the target, fine code by linear interpolation."""
+    def error(coarse):
+        top, bottom = carriers[("high", coarse, 0)], carriers[("high", coarse, 31)]
+        return max(bottom - target, target - top, 0)
+
+    coarse = min(range(16), key=lambda code: (error(code), abs(carriers[("high", code, 0)] + carriers[("high", code, 31)] - 2 * target)))
+    top, bottom = carriers[("high", coarse, 0)], carriers[("high", coarse, 31)]
+    return coarse, int(np.clip(round((top - target) / (top - bottom) * 31), 0, 31))
+
+
+def second_resonance(f, values, f0):
+    """First rising zero of the gate susceptance above 1.5 f0."""
+    found = [frequency for frequency in measure.crossings(f, values["imag"]) if frequency > 1.5 * f0]
+    if not found:
+        raise BenchError(f"gate susceptance has no second resonance from {1.5 * f0 / 1e9:.2f} to {f[-1] / 1e9:.1f} GHz")
+    return found[0]
 
 
 def bench(where):
@@ -47,12 +101,36 @@ def bench(where):
 
     f, values = results[-1]
     magnitude = values["magnitude"]
-    notch = [20 * np.log10(np.interp(2 * carrier, f, magnitude) / np.interp(carrier, f, magnitude))
-             for carrier in BAND]
+    notch = [measure.notch_ratio(f, magnitude, carrier) for carrier in BAND]
 
-    record = {"growth": growth, "notch_db": notch, "hold_ms": hold}
+    # Band edges with the loop held, at the coarse codes nearest each edge at mid fine
+    carriers = spans(where)
+    middle = {coarse: (carriers[("high", coarse, 0)] + carriers[("high", coarse, 31)]) / 2 for coarse in range(16)}
+    edges = {edge: min(middle, key=lambda coarse: abs(middle[coarse] - edge)) for edge in (BAND[0], BAND[-1])}
+    code = code_for(carriers, TARGET)
+    jobs = [transfer_job(f"transfer_held_c{coarse}", coarse, enop=0) for coarse in edges.values()]
+    jobs.append(wide_job(*code))
+    *held, (f_wide, wide) = simulate(jobs, where)
+    notch_edges = {f"{edge / 1e9:.4f} GHz at coarse {coarse}": measure.notch_ratio(f, values["magnitude"], edge)
+                   for (edge, coarse), (f, values) in zip(edges.items(), held)}
+
+    # T1's second resonance at the 2.44 GHz code
+    f0 = resonance(f_wide[f_wide < 3.2e9], {key: value[f_wide < 3.2e9] for key, value in wide.items()})[0]
+    second = second_resonance(f_wide, wide, f0)
+
+    overlap = {name: least_overlap(carriers, name) for name in RANGES}
+    record = {"growth": growth, "notch_db": notch, "hold_ms": hold, "notch_held_db": notch_edges,
+              "second_resonance": {"code": list(code), "f0_ghz": f0 / 1e9, "f_ghz": second / 1e9},
+              "overlap_mhz": {name: {f"{upper} {lower}": gap / 1e6 for (upper, lower), gap in gaps.items()}
+                              for name, (_, gaps) in overlap.items()},
+              "carriers_ghz": {f"{name} {coarse} {fine}": value / 1e9 for (name, coarse, fine), value in carriers.items()}}
     (where.folder / "smallsignal.json").write_text(json.dumps(record, indent=1))
-    return {"growth_tau_ns": max(near), "notch_db": max(notch), "hold_ms": min(hold.values())}
+    print(f"2.44 GHz code {code[0]}/{code[1]}: carrier {f0 / 1e9:.4f} GHz, second resonance {second / 1e9:.3f} GHz; "
+          f"held notch {notch_edges}", file=sys.stderr)
+    return {"growth_tau_ns": max(near), "notch_db": max(notch), "hold_ms": min(hold.values()),
+            "notch_held_db": max(notch_edges.values()),
+            "overlap_mhz": min(least for least, _ in overlap.values()) / 1e6,
+            "t1_second_ghz": second / 1e9, "t1_second_ratio": second / (3 * f0)}
 
 
 if __name__ == "__main__":

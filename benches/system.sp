@@ -3,7 +3,7 @@ intank system testbench, sequencer in d_cosim from a transmit request to the car
 * Supplies and reference
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd_feed 0.5
-lvdd vdd_feed vdd_ip 1n
+lvdd vdd_feed vdd_ip {lbond}
 vvddl vddl_ip 0 {vddl}
 vvref vref_src 0 1.2
 rvref vref_src vref_ip 100
@@ -17,7 +17,8 @@ vrequest request_a 0 pwl(0 0 100n 0 100.1n {vddl})
 aclock [clk_a reset_a request_a] [clk_d reset_d request_d] logic_in
 .model logic_in adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p)
 
-* High range, coarse 8, fine 16
+* Tune words, high range
+* benches/system.py sets each word to its corner's code for 2.44 GHz before the run.
 arange range_select_d logic_one
 acoarse3 coarse_word3_d logic_one
 acoarse2 coarse_word2_d logic_zero
