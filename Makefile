@@ -10,7 +10,7 @@ COSIM_IMAGE := build/cosim/intank_seq.vvp
 COSIM_RTL := rtl/intank_seq.sv rtl/intank_seq_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim test signoff logic flow oppoint plots tables clean
+.PHONY: all netlists cosim test signoff logic flow oppoint plots tables bondwire crossings clean
 
 all: $(CORE_NETLIST) $(COSIM_IMAGE)
 
@@ -55,6 +55,14 @@ oppoint: all
 
 clean:
 	rm -rf build
+
+# Recorded sweeps, too long for CI; CASES narrows them, for example CASES="fast_hot:2e-9"
+# or CASES="cross_ss_cold:smallsignal"
+bondwire: all
+	CASES="$(CASES)" $(PYTHON) -m benches.records bondwire
+
+crossings: all
+	CASES="$(CASES)" $(PYTHON) -m benches.records crossings
 
 plots:
 	$(PYTHON) -m benches.plots

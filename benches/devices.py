@@ -51,7 +51,10 @@ def instance(line):
 
 
 def read(paths):
-    """Subcircuits {name: (ports, instances)} and the top-level instances of the files."""
+    """Subcircuits {name: (ports, instances)} and the top-level instances of the files.
+
+    The first file to define a subcircuit keeps it, so the netlist under test comes first.
+    """
     subcircuits, top, current = {}, [], None
     for path in paths:
         for line in logical_lines(Path(path).read_text()):
@@ -61,7 +64,7 @@ def read(paths):
             elif words[0] == ".ends":
                 if current is None:
                     raise BenchError(f"{path}: .ends with no .subckt")
-                subcircuits[current[0]] = (current[1], current[2])
+                subcircuits.setdefault(current[0], (current[1], current[2]))
                 current = None
             elif words[0][0] in "xm":
                 (current[2] if current else top).append(instance(line))

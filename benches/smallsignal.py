@@ -42,11 +42,12 @@ def wide_job(coarse, fine):
     return job
 
 
-def spans(where):
-    """Small-signal carrier of every coarse code at both fine ends, in both ranges."""
-    codes = [(name, coarse, fine) for name in RANGES for coarse in range(16) for fine in (0, 31)]
-    jobs = [admittance_job(f"span_{name}_c{coarse}_f{fine}", RANGES[name], coarse, fine) for name, coarse, fine in codes]
-    return {code: resonance(f, values)[0] for code, (f, values) in zip(codes, simulate(jobs, where))}
+SPANS = [(name, coarse, fine) for name in RANGES for coarse in range(16) for fine in (0, 31)]
+
+
+def span_jobs():
+    """Gate admittance of every coarse code at both fine ends, in both ranges."""
+    return [admittance_job(f"span_{name}_c{coarse}_f{fine}", RANGES[name], coarse, fine) for name, coarse, fine in SPANS]
 
 
 def least_overlap(carriers, name):
@@ -87,7 +88,9 @@ def bench(where):
         job.params.update(enop=0, ten=1)
         jobs.append(job)
     jobs.append(transfer_job())
-    results = simulate(jobs, where)
+    results = simulate(jobs + span_jobs(), where)
+    carriers = {code: resonance(f, values)[0] for code, (f, values) in zip(SPANS, results[len(jobs):])}
+    results = results[:len(jobs)]
     hold = {f"{name} {coarse}": float(values["real"].min()) * 1e3
             for (name, coarse), (_, values) in zip(held, results[len(codes):-1])}
 
@@ -104,15 +107,15 @@ def bench(where):
     notch = [measure.notch_ratio(f, magnitude, carrier) for carrier in BAND]
 
     # Band edges with the loop held, at the coarse codes nearest each edge at mid fine
-    carriers = spans(where)
     middle = {coarse: (carriers[("high", coarse, 0)] + carriers[("high", coarse, 31)]) / 2 for coarse in range(16)}
     edges = {edge: min(middle, key=lambda coarse: abs(middle[coarse] - edge)) for edge in (BAND[0], BAND[-1])}
+    chosen = sorted(set(edges.values()))
     code = code_for(carriers, TARGET)
-    jobs = [transfer_job(f"transfer_held_c{coarse}", coarse, enop=0) for coarse in edges.values()]
-    jobs.append(wide_job(*code))
+    jobs = [transfer_job(f"transfer_held_c{coarse}", coarse, enop=0) for coarse in chosen] + [wide_job(*code)]
     *held, (f_wide, wide) = simulate(jobs, where)
-    notch_edges = {f"{edge / 1e9:.4f} GHz at coarse {coarse}": measure.notch_ratio(f, values["magnitude"], edge)
-                   for (edge, coarse), (f, values) in zip(edges.items(), held)}
+    held = dict(zip(chosen, held))
+    notch_edges = {f"{edge / 1e9:.4f} GHz at coarse {coarse}": measure.notch_ratio(held[coarse][0], held[coarse][1]["magnitude"], edge)
+                   for edge, coarse in edges.items()}
 
     # T1's second resonance at the 2.44 GHz code
     f0 = resonance(f_wide[f_wide < 3.2e9], {key: value[f_wide < 3.2e9] for key, value in wide.items()})[0]

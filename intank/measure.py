@@ -374,8 +374,8 @@ def device_stress(t, terminals, channel, vddl, allowance=0.05):
 
     terminals holds the d, g, s and b waveforms, channel is "n" or "p". Each pair gets its most
     positive and most negative value, and peak, the larger magnitude of the two. While the device
-    is a conducting switch gated from vddl (gate within 10% of vddl of a logic level, channel on by
-    more than vddl/2), its gate's pair with the far end of the channel is judged less the channel's
+    is a conducting switch gated from vddl (gate within 10% of vddl of a logic level for 90% of the
+    record, channel on by more than vddl/2), its gate's pair with the far end of the channel is judged less the channel's
     own drop, at most allowance. judged is the peak after that, and equals peak everywhere else.
     """
     missing = [name for name in "dgsb" if name not in terminals]
@@ -389,11 +389,14 @@ def device_stress(t, terminals, channel, vddl, allowance=0.05):
         raise MeasureError(f"allowance must not be negative, got {allowance}")
     waves = {}
     for name in "dgsb":
-        _, waves[name] = _waveform(t, terminals[name], name)
+        checked, waves[name] = _waveform(t, terminals[name], name)
+    t = checked
     d, g, s = waves["d"], waves["g"], waves["s"]
 
-    # Conducting switch gated from a logic level
+    # Conducting switch gated from a logic level, which its gate must sit at for 90% of the record
     logic = np.minimum(np.abs(g), np.abs(g - vddl)) <= 0.1 * vddl
+    if _mean(t, logic.astype(float)) < 0.9:
+        logic[:] = False
     if channel == "n":
         overdrive = g - np.minimum(d, s)
         sign = 1.0

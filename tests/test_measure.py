@@ -6,8 +6,9 @@ import pytest
 from scipy.optimize import brentq
 from scipy.special import jv
 
-from intank.measure import (MeasureError, average, dbc, dbm, envelope, frequency, harmonics, peak, pushing,
-                            read_wrdata, settle_time, sidebands, window)
+from intank.measure import (MeasureError, average, crossings, dbc, dbm, device_stress, envelope, frequency,
+                            harmonics, integrated_noise, noise_t90, notch_ratio, overlaps, peak, pushing, read_wrdata,
+                            settle_time, sidebands, step_pushing, window, worst_stress)
 
 CASES = Path(__file__).parent / "cases"
 CARRIER = 2.4413e9
@@ -178,6 +179,219 @@ def test_pushing_needs_positive_step():
         pushing(2.44e9, 2.4403e9, 2.4396e9, 0.0)
     with pytest.raises(MeasureError):
         pushing(2.44e9, 2.4403e9, 2.4396e9, -0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_pushing_keeps_larger_slope_in_both_orders(sign):
+    step = 0.01
+    small = sign * 0.3e6
+    large = sign * 0.5e6
+    assert step_pushing(small, -large, step) == pytest.approx(sign * 50e6)
+    assert step_pushing(large, -small, step) == pytest.approx(sign * 50e6)
+
+
+def test_step_pushing_reads_the_down_step_with_its_sign():
+    # A carrier that rises after the down step pushes the other way
+    assert step_pushing(0.1e6, 0.4e6, 0.01) == pytest.approx(-40e6)
+
+
+def test_step_pushing_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        step_pushing(0.3e6, -0.3e6, 0.0)
+    with pytest.raises(MeasureError):
+        step_pushing(float("nan"), -0.3e6, 0.01)
+    with pytest.raises(MeasureError):
+        step_pushing("garbled", -0.3e6, 0.01)
+
+
+# Device stress
+
+def stress_grid():
+    t = np.linspace(0.0, 4 / CARRIER, 4001)
+    return t, np.sin(2 * np.pi * CARRIER * t)
+
+
+def test_stress_of_nmos_in_both_polarities():
+    t, wave = stress_grid()
+    terminals = {"d": 0.5 - 0.4 * wave, "g": 0.45 + 0.7 * wave, "s": 0.1 + 0.1 * wave, "b": 0 * t}
+    table = device_stress(t, terminals, "n", 1.2)
+    assert table["vgs"]["high"] == pytest.approx(0.95, abs=1e-6)
+    assert table["vgs"]["low"] == pytest.approx(-0.25, abs=1e-6)
+    assert table["vgd"]["high"] == pytest.approx(1.05, abs=1e-6)
+    assert table["vgd"]["low"] == pytest.approx(-1.15, abs=1e-6)
+    assert table["vgd"]["peak"] == pytest.approx(1.15, abs=1e-6)
+    assert table["vds"]["peak"] == pytest.approx(0.9, abs=1e-6)
+    assert table["vgb"]["peak"] == pytest.approx(1.15, abs=1e-6)
+    assert table["vgd"]["judged"] == table["vgd"]["peak"]
+    assert table["allowance_v"] == 0
+
+
+def test_stress_of_off_hold_pmos_is_not_relieved():
+    # Gate at vddl, drain on a tank that dips 0.15 V below vss: 1.47 V at fast_hot
+    t, wave = stress_grid()
+    terminals = {"d": 0.3 + 0.45 * wave, "g": 1.32 + 0 * t, "s": 0.3 + 0 * t, "b": 0.3 + 0 * t}
+    table = device_stress(t, terminals, "p", 1.32)
+    assert table["vgd"]["peak"] == pytest.approx(1.47, abs=1e-6)
+    assert table["vgd"]["judged"] == pytest.approx(1.47, abs=1e-6)
+    assert table["vgd"]["high"] == pytest.approx(1.47, abs=1e-6)
+
+
+@pytest.mark.parametrize("dip, judged", [(0.03, 1.32), (0.08, 1.35)])
+def test_conducting_switch_is_relieved_by_its_channel_drop(dip, judged):
+    t, wave = stress_grid()
+    terminals = {"d": dip * wave, "g": 1.32 + 0 * t, "s": 0 * t, "b": 0 * t}
+    table = device_stress(t, terminals, "n", 1.32)
+    assert table["vgd"]["peak"] == pytest.approx(1.32 + dip, abs=1e-6)
+    assert table["vgd"]["judged"] == pytest.approx(judged, abs=1e-6)
+    assert table["vgs"]["judged"] == pytest.approx(1.32, abs=1e-6)
+    assert table["vds"]["judged"] == pytest.approx(dip, abs=1e-6)
+
+
+def test_conducting_pmos_switch_is_relieved_on_its_far_end():
+    t, wave = stress_grid()
+    terminals = {"d": 1.32 + 0.03 * wave, "g": 0 * t, "s": 1.32 + 0 * t, "b": 1.32 + 0 * t}
+    table = device_stress(t, terminals, "p", 1.32)
+    assert table["vgd"]["peak"] == pytest.approx(1.35, abs=1e-6)
+    assert table["vgd"]["judged"] == pytest.approx(1.32, abs=1e-6)
+
+
+def test_gate_overshoot_of_a_switch_is_not_relieved():
+    t, wave = stress_grid()
+    terminals = {"d": 0 * t, "g": 1.32 + 0.04 * wave, "s": 0 * t, "b": 0 * t}
+    table = device_stress(t, terminals, "n", 1.32)
+    assert table["vgs"]["judged"] == pytest.approx(1.36, abs=1e-6)
+    assert table["vgd"]["judged"] == pytest.approx(1.36, abs=1e-6)
+
+
+def test_device_with_analog_gate_is_not_relieved():
+    t, wave = stress_grid()
+    terminals = {"d": 0.06 * wave, "g": 0.8 + 0 * t, "s": 0 * t, "b": 0 * t}
+    table = device_stress(t, terminals, "n", 1.32)
+    assert table["vgd"]["judged"] == pytest.approx(0.86, abs=1e-6)
+
+
+def test_stress_rejects_bad_input():
+    t, wave = stress_grid()
+    good = {"d": wave, "g": wave, "s": 0 * t, "b": 0 * t}
+    with pytest.raises(MeasureError, match="missing"):
+        device_stress(t, {"d": wave, "g": wave, "s": 0 * t}, "n", 1.2)
+    with pytest.raises(MeasureError):
+        device_stress(t, dict(good, g=wave[:-1]), "n", 1.2)
+    garbled = wave.copy()
+    garbled[7] = np.nan
+    with pytest.raises(MeasureError):
+        device_stress(t, dict(good, d=garbled), "n", 1.2)
+    with pytest.raises(MeasureError):
+        device_stress(t, good, "x", 1.2)
+    with pytest.raises(MeasureError):
+        device_stress(t, good, "n", 0.0)
+
+
+def test_worst_stress_in_both_orders():
+    low = {"vgs": {"judged": 1.1}, "vgd": {"judged": 1.3}}
+    high = {"vgs": {"judged": 1.2}, "vgd": {"judged": 0.9}}
+    assert worst_stress({"a": low, "b": high}, "vgs") == ("b", 1.2)
+    assert worst_stress({"b": high, "a": low}, "vgs") == ("b", 1.2)
+    assert worst_stress({"a": low, "b": high}, "vgd") == ("a", 1.3)
+    assert worst_stress({"b": high, "a": low}, "vgd") == ("a", 1.3)
+
+
+def test_worst_stress_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        worst_stress({}, "vgs")
+    with pytest.raises(MeasureError):
+        worst_stress({"a": {"vgs": {"judged": 1.0}}}, "vgd")
+    with pytest.raises(MeasureError):
+        worst_stress({"a": {"vgs": {"judged": "garbled"}}}, "vgs")
+    with pytest.raises(MeasureError):
+        worst_stress({"a": {"vgs": {"judged": 1.0}}}, "vsb")
+
+
+# Small-signal figures
+
+def test_crossings_by_direction():
+    x = np.linspace(0.0, 10.0, 101)
+    y = np.sin(x)
+    assert np.allclose(crossings(x, y), [2 * np.pi], atol=2e-3)
+    assert np.allclose(crossings(x, y, rising=False), [np.pi, 3 * np.pi], atol=2e-3)
+    with pytest.raises(MeasureError):
+        crossings(x[::-1], y)
+
+
+def test_notch_ratio_and_its_direction():
+    f = np.linspace(2.3e9, 5.0e9, 1081)
+    magnitude = np.where(f < 3.5e9, 20.0, 0.2)
+    assert notch_ratio(f, magnitude, 2.44e9) == pytest.approx(-40.0, abs=1e-9)
+    rising = np.where(f < 3.5e9, 0.2, 20.0)
+    assert notch_ratio(f, rising, 2.44e9) == pytest.approx(40.0, abs=1e-9)
+
+
+def test_notch_ratio_needs_both_tones():
+    f = np.linspace(2.3e9, 4.5e9, 881)
+    with pytest.raises(MeasureError, match="does not hold"):
+        notch_ratio(f, np.ones_like(f), 2.44e9)
+    with pytest.raises(MeasureError):
+        notch_ratio(f, np.ones_like(f), 2.2e9)
+
+
+def test_overlaps_of_neighbouring_codes():
+    spans = {3: (2.46e9, 2.52e9), 4: (2.42e9, 2.47e9), 5: (2.37e9, 2.415e9)}
+    gaps = overlaps(spans)
+    assert gaps[(3, 4)] == pytest.approx(10e6)
+    assert gaps[(4, 5)] == pytest.approx(-5e6)
+    assert set(gaps) == {(3, 4), (4, 5)}
+
+
+def test_overlaps_reject_bad_spans():
+    with pytest.raises(MeasureError):
+        overlaps({3: (2.46e9, 2.52e9)})
+    with pytest.raises(MeasureError, match="does not rise"):
+        overlaps({3: (2.52e9, 2.46e9), 4: (2.42e9, 2.47e9)})
+    with pytest.raises(MeasureError, match="no neighbouring"):
+        overlaps({3: (2.46e9, 2.52e9), 5: (2.37e9, 2.415e9)})
+    with pytest.raises(MeasureError):
+        overlaps({3: (None, 2.52e9), 4: (2.42e9, 2.47e9)})
+
+
+# Start-up from noise
+
+def test_noise_t90_known_answer():
+    # 5 ns (ln(0.9 * 0.4 / 40e-6) + 0.7)
+    assert noise_t90(5e-9, 0.4, 40e-6) == pytest.approx(49.03e-9, abs=0.01e-9)
+    assert noise_t90(10e-9, 0.4, 40e-6) == pytest.approx(98.06e-9, abs=0.02e-9)
+    assert noise_t90(5e-9, 0.4, 80e-6) == pytest.approx(49.03e-9 - 5e-9 * math.log(2), abs=0.01e-9)
+
+
+def test_noise_t90_rejects_bad_input():
+    with pytest.raises(MeasureError, match="not below"):
+        noise_t90(5e-9, 0.4, 0.5)
+    with pytest.raises(MeasureError):
+        noise_t90(5e-9, 0.4, 0.0)
+    with pytest.raises(MeasureError):
+        noise_t90(-5e-9, 0.4, 40e-6)
+    with pytest.raises(MeasureError):
+        noise_t90(float("inf"), 0.4, 40e-6)
+
+
+def test_integrated_noise_of_flat_density():
+    f = np.linspace(1.8e9, 3.2e9, 1401)
+    assert integrated_noise(f, np.full_like(f, 1e-9), 2.0e9, 3.0e9) == pytest.approx(math.sqrt(1e-18 * 1e9), rel=1e-9)
+    ramp = 1e-9 * np.sqrt((f - 1.8e9) / 1e9)
+    assert integrated_noise(f, ramp, 1.8e9, 2.8e9) == pytest.approx(math.sqrt(1e-18 * 1e9 / 2), rel=1e-6)
+
+
+def test_integrated_noise_rejects_bad_input():
+    f = np.linspace(1.8e9, 3.2e9, 1401)
+    with pytest.raises(MeasureError, match="covers"):
+        integrated_noise(f, np.full_like(f, 1e-9), 1.5e9, 3.0e9)
+    with pytest.raises(MeasureError, match="negative"):
+        integrated_noise(f, np.full_like(f, -1e-9), 2.0e9, 3.0e9)
+    with pytest.raises(MeasureError, match="empty"):
+        integrated_noise(f, np.full_like(f, 1e-9), 3.0e9, 2.0e9)
+    garbled = np.full_like(f, 1e-9)
+    garbled[3] = np.nan
+    with pytest.raises(MeasureError):
+        integrated_noise(f, garbled, 2.0e9, 3.0e9)
 
 
 # Start-up
