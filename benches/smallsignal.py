@@ -9,8 +9,8 @@ which must stay positive for the tank to be held while the gate bias settles.
 
 The notch is judged again with the gate loop held (en low) at the coarse codes nearest each band
 edge, so that the loop's own resonance stays out of the ratio. Every coarse code at both fine
-ends gives the overlap of neighbouring codes, and a wide sweep at the 2.44 GHz code finds T1's
-second resonance, which belongs near the third harmonic.
+ends gives the overlap of neighbouring codes, and a wide sweep at the source at the 2.44 GHz code
+finds T1's second resonance, which belongs near the third harmonic.
 """
 
 import json
@@ -35,10 +35,15 @@ def transfer_job(name="transfer", coarse=8, enop=1):
                ["op", "ac lin 1081 2.3g 5.0g"], extra=["Idrain 0 xip.drain dc 0 ac 1"])
 
 
-def wide_job(coarse, fine):
-    """Gate admittance of the 2.44 GHz code from below the carrier to past its fourth harmonic."""
-    job = admittance_job(f"wide_c{coarse}_f{fine}", 1, coarse, fine)
-    job.analysis = ["op", f"ac lin 4101 {WIDE[0]:g} {WIDE[1]:g}", "let y = 1/v(xip.gate)"]
+def source_job(coarse, fine):
+    """Admittance into the source node from below the carrier to past its fourth harmonic.
+
+    The gate tank's capacitance hides T1's second mode from the gate, while at the source it shows
+    as a second parallel resonance above the carrier's.
+    """
+    job = admittance_job(f"source_c{coarse}_f{fine}", 1, coarse, fine)
+    job.analysis = ["op", f"ac lin 4101 {WIDE[0]:g} {WIDE[1]:g}", "let y = 1/v(xip.source)"]
+    job.extra = ["Itest 0 xip.source dc 0 ac 1"]
     return job
 
 
@@ -72,10 +77,10 @@ def code_for(carriers, target):
 
 
 def second_resonance(f, values, f0):
-    """First rising zero of the gate susceptance above 1.5 f0."""
+    """First rising zero of the source susceptance above 1.5 f0."""
     found = [frequency for frequency in measure.crossings(f, values["imag"]) if frequency > 1.5 * f0]
     if not found:
-        raise BenchError(f"gate susceptance has no second resonance from {1.5 * f0 / 1e9:.2f} to {f[-1] / 1e9:.1f} GHz")
+        raise BenchError(f"source susceptance has no second resonance from {1.5 * f0 / 1e9:.2f} to {f[-1] / 1e9:.1f} GHz")
     return found[0]
 
 
@@ -111,14 +116,15 @@ def bench(where):
     edges = {edge: min(middle, key=lambda coarse: abs(middle[coarse] - edge)) for edge in (BAND[0], BAND[-1])}
     chosen = sorted(set(edges.values()))
     code = code_for(carriers, TARGET)
-    jobs = [transfer_job(f"transfer_held_c{coarse}", coarse, enop=0) for coarse in chosen] + [wide_job(*code)]
-    *held, (f_wide, wide) = simulate(jobs, where)
+    jobs = [transfer_job(f"transfer_held_c{coarse}", coarse, enop=0) for coarse in chosen]
+    jobs += [admittance_job(f"gate_c{code[0]}_f{code[1]}", 1, *code), source_job(*code)]
+    *held, gate, (f_wide, wide) = simulate(jobs, where)
     held = dict(zip(chosen, held))
     notch_edges = {f"{edge / 1e9:.4f} GHz at coarse {coarse}": measure.notch_ratio(held[coarse][0], held[coarse][1]["magnitude"], edge)
                    for edge, coarse in edges.items()}
 
     # T1's second resonance at the 2.44 GHz code
-    f0 = resonance(f_wide[f_wide < 3.2e9], {key: value[f_wide < 3.2e9] for key, value in wide.items()})[0]
+    f0 = resonance(*gate)[0]
     second = second_resonance(f_wide, wide, f0)
 
     overlap = {name: least_overlap(carriers, name) for name in RANGES}
