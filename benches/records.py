@@ -4,7 +4,6 @@ Each case is one `signoff sim` run in its own folder, and the page lists every r
 judged with signoff's own status, failures and runs that could not finish too.
 """
 
-import csv
 import os
 import subprocess
 import sys
@@ -45,18 +44,21 @@ def run(config, bench, corner, folder, at=None):
     print(" ".join(command), file=sys.stderr)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder.parent / f"{folder.name}.log").write_text(done.stdout + done.stderr)
-    values = folder / "spec" / "values.csv"
-    if done.returncode != 0 or not values.is_file():
+
+    # signoff sim exits non-zero on a missed row too, so only a missing table means no figures
+    summary = folder / "spec" / "table.md"
+    if not summary.is_file():
         last = (done.stdout + done.stderr).strip().splitlines()[-3:]
         return " ".join(command), None, " / ".join(last) or f"exit {done.returncode}"
-    with open(values) as handle:
-        found = list(csv.DictReader(handle))
-    status = {}
-    for line in (folder / "spec" / "table.md").read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) == 8:
-            status[cells[0]] = cells[7]
-    return " ".join(command), (found, status), ""
+    found = []
+    for line in summary.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise SystemExit(f"records: {summary} has a line of {len(cells)} cells: {line!r}")
+        found.append({"about": cells[0], "value": cells[2], "unit": cells[3], "status": cells[7]})
+    if not found:
+        return " ".join(command), None, f"{summary} lists no row"
+    return " ".join(command), found, ""
 
 
 def table(header, lines):
@@ -71,22 +73,22 @@ def page(title, intro, cases, config, missing):
     lines = [title, "=" * len(title), "", *intro, ""]
     failed = []
     entries = []
+    names = {row.get("about", ""): name for name, row in known.items()}
     for label, command, result, reason in cases:
         if result is None:
             failed.append((label, command, reason))
             continue
-        values, status = result
-        for value in values:
-            row = known.get(value["row"], {})
-            entries.append([label, value["row"], f"{float(value['value']):.4g}", value["unit"], limit(row),
-                            status.get(row.get("about", ""), "not in the table"), value["netlist"]])
+        for entry in result:
+            name = names.get(entry["about"], "")
+            entries.append([label, name or entry["about"], entry["value"], entry["unit"], limit(known.get(name, {})),
+                            entry["status"]])
     if entries:
-        lines += table(["Case", "Row", "Value", "Unit", "Limit", "Status", "Netlist"], entries) + [""]
+        lines += table(["Case", "Row", "Value", "Unit", "Limit", "Status"], entries) + [""]
     if failed:
         lines += ["These runs gave no figures:", ""]
         lines += [f"- {label}: ``{command}`` ended with: {reason}" for label, command, reason in failed] + [""]
     if missing:
-        lines += ["Not run in this record: " + ", ".join(missing) + ".", ""]
+        lines += ["Not run in this record: " + "; ".join(missing) + ".", ""]
     lines += ["Runs:", ""] + [f"- {label}: ``{command}``" for label, command, _, _ in cases] + [""]
     return "\n".join(lines), bool(failed)
 
@@ -101,9 +103,9 @@ def bondwire(chosen):
                if (corner, inductance) not in chosen]
     intro = ["The carrier bench run with the vdd bond wire at both ends of its range (0.5 and 2 nH, with",
              "the bench's 0.5 ohm) at the slow and fast corners. Every row of the carrier bench is",
-             "listed against its limit with signoff's status, misses included. The Netlist column says",
-             "which netlist signoff simulated (schematic, or the configured extraction). This page is",
-             "written by ``make bondwire``."]
+             "listed against its limit with signoff's status, misses included, and the status names the",
+             "netlist that signoff simulated (the schematic, or the configured extraction). This page is",
+             "written by ``make bondwire``. Carriers come from a 4 ps Gear step and read about 3 MHz low."]
     return page("vdd bond-wire range", intro, cases, "signoff/intank.toml", missing)
 
 
@@ -123,8 +125,9 @@ def crossings(chosen):
              "the largest passives at 0.55 V and 85 C (cross_ff_wcs, the highest stress with the band and",
              "the notch pushed down). vddl follows vdd to its own end of the range. The small-signal bench",
              "stands for the banks and the start-up, the carrier bench for the oscillator and the range",
-             "switch. Every row of those benches is listed with signoff's status, misses included. The",
-             "Netlist column says which netlist signoff simulated. This page is written by ``make crossings``."]
+             "switch. Every row of those benches is listed with signoff's status, misses included, and the",
+             "status names the netlist that signoff simulated. This page is written by ``make crossings``.",
+             "Carriers come from a 4 ps Gear step and read about 3 MHz low."]
     return page("Crossings", intro, cases, "benches/crossings.toml", missing)
 
 
