@@ -4,7 +4,7 @@ import json
 
 from benches import model_blocks
 from benches.carrier import search
-from benches.runner import BOND_WIRE_OHM, bond_wire, carrier, carrier_job, main, simulate
+from benches.runner import bond_wire, bond_wire_ohm, carrier, carrier_job, main, simulate
 from intank import measure
 
 STEP = 0.01
@@ -17,7 +17,7 @@ RINGS = 5
 
 def bench(where):
     codes = search(where, {"high": 1})
-    skip = RINGS * 2 * bond_wire() / BOND_WIRE_OHM
+    skip = RINGS * 2 * bond_wire() / bond_wire_ohm()
     start, stop = EDGE + skip, EDGE + skip + WINDOW
 
     # The gate bias is still settling, so each step is held against a run without one at equal times

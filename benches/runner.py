@@ -51,7 +51,6 @@ CARRIER_VECTORS = {
 
 # vdd bond wire of the fixture, as signoff's --at lbond=... sets it
 BOND_WIRE = "1n"
-BOND_WIRE_OHM = 0.5
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -104,6 +103,14 @@ def spice_number(text):
 def bond_wire():
     """Inductance of the vdd bond wire in henries, from signoff's lbond parameter or the default."""
     return spice_number(os.environ.get("SIGNOFF_LBOND") or BOND_WIRE)
+
+
+def bond_wire_ohm():
+    """Series resistance of the fixture's vdd bond wire."""
+    found = re.findall(r"(?im)^Rvdd\s+\S+\s+\S+\s+(\S+)\s*$", (ROOT / "benches" / "fixture.spice").read_text())
+    if len(found) != 1:
+        raise BenchError(f"benches/fixture.spice has {len(found)} Rvdd lines, 1 expected")
+    return spice_number(found[0])
 
 
 def deck(job, where):
