@@ -1,0 +1,5 @@
+* fold_cell, extracted by Magic
+.subckt fold_cell vss nd ng ns
+X0 ns ng nd vss sg13_lv_nmos ad=0.475p pd=2.88u as=0.85p ps=5.68u w=2.5u l=0.13u pre_layout=0
+X1 nd ng ns vss sg13_lv_nmos ad=0.85p pd=5.68u as=0.47#5p ps=2.88u w=2.5u l=0.13u pre_layout=0
+.ends fold_cell
