@@ -10,7 +10,15 @@ COSIM_IMAGE := build/cosim/intank_seq.vvp
 COSIM_RTL := rtl/intank_seq.sv rtl/intank_seq_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim test signoff logic flow oppoint plots tables bondwire crossings clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_SCRIPT := layout/intank_core.tcl
+CORE_CONFIG := signoff/intank_core.toml
+CORE_GDS := build/layout/intank_core.gds
+CORE_EXTRACTED := build/extracted/intank_core.spice
+CORE_FOLDED := build/layout/intank_core.spice
+
+.PHONY: all netlists cosim test signoff logic flow oppoint plots tables bondwire crossings clean \
+  layout extraction
 
 all: $(CORE_NETLIST) $(COSIM_IMAGE)
 
@@ -37,6 +45,31 @@ $(CORE_NETLIST): $(CELL_NETLISTS) ip/intank_core.spice
 $(COSIM_IMAGE): $(COSIM_RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s intank_seq_cosim -o $@ $(COSIM_RTL)
+
+# Drawn core: Magic's GDS with the resistor markers added, then its extraction with folded fingers
+layout: $(CORE_GDS)
+
+extraction: $(CORE_FOLDED)
+
+# Magic exits 0 after an error in its script, so its log and GDS are checked. It runs in an
+# empty folder because load picks up any CELL.mag left in the current one.
+$(CORE_GDS): $(wildcard $(CORE_SCRIPT)) layout/markers.py
+	@test -f $(CORE_SCRIPT) || { echo "$(CORE_SCRIPT) does not exist yet: the core is not drawn"; exit 1; }
+	rm -rf build/layout/magic && mkdir -p build/layout/magic
+	cd build/layout/magic && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$(CORE_SCRIPT) \
+	  </dev/null >magic.log 2>&1
+	@if grep -E "^Error|rror parsing" build/layout/magic/magic.log; then exit 1; fi
+	@test -s build/layout/magic/intank_core.gds || { echo "Magic wrote no build/layout/magic/intank_core.gds"; exit 1; }
+	$(PYTHON) layout/markers.py build/layout/magic/intank_core.gds $@
+
+# The configuration names the folded netlist through its [vars] entry folded, and signoff
+# extract refuses to run while that file is missing, so the entry is emptied here.
+$(CORE_EXTRACTED): $(CORE_GDS) $(wildcard $(CORE_CONFIG))
+	@test -f $(CORE_CONFIG) || { echo "$(CORE_CONFIG) does not exist yet"; exit 1; }
+	signoff extract -D folded= $(CORE_CONFIG) intank_core
+
+$(CORE_FOLDED): $(CORE_EXTRACTED) layout/fold.py
+	$(PYTHON) layout/fold.py $< $@
 
 test: all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

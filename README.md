@@ -67,8 +67,9 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | Command | What it does |
 |---|---|
 | `make all` | leaf netlists (build/xschem), core netlist (build/netlist), co-simulation image (build/cosim) |
-| `make test` | pytest of the measurements and of the netlists |
+| `make test` | pytest of the measurements, the netlists and the layout scripts |
 | `make signoff` | `signoff run` on each configuration |
 | `make oppoint` | operating-point table, doc/operating_point_table.rst |
 | `make logic`, `make flow` | the sequencer's bench and its OpenROAD flow on their own |
+| `make layout`, `make extraction` | the drawn core's GDS with its resistor markers, and its extraction with folded fingers (doc/layout.rst); both fail until layout/intank_core.tcl exists |
 | `signoff sim signoff/intank.toml BENCH --corner typical` | one bench at one corner while designing |
