@@ -60,7 +60,8 @@ rfine1 fine1_drv fine1_ip 500
 rfine0 fine0_drv fine0_ip 500
 
 * IP and antenna load
-.include $ROOT/ip/transformers.spice
+.include $ROOT/ip/t1.spice
+.include $ROOT/ip/t2.spice
 .include $ROOT/ip/intank.spice
 xip vdd_ip 0 vddl_ip vref_ip out bias_en_ip en_ip range_ip coarse3_ip coarse2_ip coarse1_ip coarse0_ip fine4_ip fine3_ip fine2_ip fine1_ip fine0_ip intank
 rload out 0 50

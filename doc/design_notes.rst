@@ -10,7 +10,7 @@ Inverting T2 in the first deck
 The first exploratory deck gave HD2 of -11 to -16 dBc and a DC current near 15 mA. Its T2 had the
 dotted end of Ld at vdd, so it was an inverting transformer and Cz made no notch. With the dotted
 ends at drain and out (non-inverting, as the zero-shifting technique needs) HD2 fell to -40 to
--50 dBc. ip/transformers.spice now names the dotted ends.
+-50 dBc. ip/t2.spice now names the dotted ends.
 
 Oscillation set by the drain tank
 ---------------------------------

@@ -1,0 +1,17 @@
+* T1 of intank: gate winding Lg and source winding Ls, dotted ends at gate and source
+
+* Lumped model outside the drawn core. Winding loss is a series resistor for Q = 10 at f0, so Q
+* rises in proportion above f0, and a shunt capacitor puts the gate winding's self-resonance at srf.
+.subckt t1 gate gb source tail
+* lg   2 nH, the gate tank's inductor; larger than Ls for a gate swing about three times the source's
+* ls   0.22 nH, with C2 (3.0 pF) across its leakage Ls (1 - k1^2) the source tank resonates near 3 f0
+* k1   0.6, transimpedance omega M Q high enough for a critical gm near 30 mS
+* srf  12 GHz, winding capacitance of a spiral of this size
+.param lg=2n ls=0.22n k1=0.6 q=10 f0=2.44g srf=12g
+Lg gate g1 {lg}
+Rg g1 gb {6.2831853*f0*lg/q}
+Ls source s1 {ls}
+Rs s1 tail {6.2831853*f0*ls/q}
+K1 Lg Ls {k1}
+Cwg gate gb {1/((6.2831853*srf)**2*lg)}
+.ends t1

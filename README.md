@@ -13,7 +13,7 @@ intank is a 2.4 GHz transmit oscillator IP for a Bluetooth Low Energy wearable p
                                     vss
 ```
 
-The leaf cells are xschem schematics in xschem/, assembled in ip/intank_core.spice (the core that will be drawn). ip/transformers.spice holds the lumped transformers (Q = 10 at 2.44 GHz, self-resonance at 12 GHz) and ip/intank.spice the IP. rtl/intank_seq.sv is the enable sequencer and tune-word register. doc/ has the datasheet, the operating point, the design review and the design notes.
+The leaf cells are xschem schematics in xschem/, assembled in ip/intank_core.spice (the core that will be drawn). ip/t1.spice and ip/t2.spice hold the lumped transformers (Q = 10 at 2.44 GHz, self-resonance at 12 GHz) and ip/intank.spice the IP. rtl/intank_seq.sv is the enable sequencer and tune-word register. doc/ has the datasheet, the operating point, the design review and the design notes.
 
 ## Results at typical
 
