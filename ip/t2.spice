@@ -6,7 +6,7 @@
 * ld, lo  1.14 nH and 0.99 nH, drain load near 34 ohm with CD and Co
 * k2      0.5, loose enough that the drain stays slightly inductive across the band
 * cint    20 fF between windings, part of the zero-shifting capacitance
-.param ld=1.14n lo=0.99n k2=0.5 q=10 f0=2.44g srf=12g cint=20f
+.param ld=0.6n lo=1.0n k2=0.5 q=10 f0=2.44g srf=12g cint=20f
 Ld drain d1 {ld}
 Rd d1 vdd {6.2831853*f0*ld/q}
 Lo out o1 {lo}

@@ -13,34 +13,34 @@ C {devices/ipin.sym} 0 160 0 0 {name=p_c1 lab=c1}
 C {devices/ipin.sym} 0 200 0 0 {name=p_c0 lab=c0}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=U0
 model=cap_cmim
-w=7.52u
-l=7.52u
+w=6.25u
+l=6.25u
 m=1
 spiceprefix=X}
 N 420 -30 420 -60 {lab=gate}
 C {devices/lab_pin.sym} 420 -60 0 1 {name=l1 sig_type=std_logic lab=gate}
 N 420 30 420 60 {lab=n0}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l2 sig_type=std_logic lab=n0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 0 0 0 {name=S0
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 0 0 0 {name=S0
 l=0.13u
-w=28u
+w=19.8u
 ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=6.37p
-ad=5.32p
-ps=38.64u
-pd=31.04u
+as=4.5045p
+ad=3.762p
+ps=28.39u
+pd=22.84u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1960 -30 1960 -60 {lab=n0}
-C {devices/lab_pin.sym} 1960 -60 0 1 {name=l3 sig_type=std_logic lab=n0}
-N 1960 30 1960 60 {lab=vss}
-C {devices/lab_pin.sym} 1960 60 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1920 0 0 0 {name=l5 sig_type=std_logic lab=c0}
-N 1960 0 2050 0 {lab=vss}
-C {devices/lab_pin.sym} 2050 0 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 2240 0 0 0 {name=R0
+N 3320 -30 3320 -60 {lab=n0}
+C {devices/lab_pin.sym} 3320 -60 0 1 {name=l3 sig_type=std_logic lab=n0}
+N 3320 30 3320 60 {lab=vss}
+C {devices/lab_pin.sym} 3320 60 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3280 0 0 0 {name=l5 sig_type=std_logic lab=c0}
+N 3320 0 3410 0 {lab=vss}
+C {devices/lab_pin.sym} 3410 0 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 3600 0 0 0 {name=R0
 w=0.5u
 l=60u
 model=rhigh
@@ -48,14 +48,14 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-N 2240 -30 2240 -60 {lab=n0}
-C {devices/lab_pin.sym} 2240 -60 0 1 {name=l7 sig_type=std_logic lab=n0}
-N 2240 30 2240 60 {lab=vdd}
-C {devices/lab_pin.sym} 2240 60 0 1 {name=l8 sig_type=std_logic lab=vdd}
+N 3600 -30 3600 -60 {lab=n0}
+C {devices/lab_pin.sym} 3600 -60 0 1 {name=l7 sig_type=std_logic lab=n0}
+N 3600 30 3600 60 {lab=vdd}
+C {devices/lab_pin.sym} 3600 60 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 420 240 0 0 {name=U1A
 model=cap_cmim
-w=7.52u
-l=7.52u
+w=6.25u
+l=6.25u
 m=1
 spiceprefix=X}
 N 420 210 420 180 {lab=gate}
@@ -64,34 +64,34 @@ N 420 270 420 300 {lab=n1}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l10 sig_type=std_logic lab=n1}
 C {sg13g2_pr/cap_cmim.sym} 600 240 0 0 {name=U1B
 model=cap_cmim
-w=7.52u
-l=7.52u
+w=6.25u
+l=6.25u
 m=1
 spiceprefix=X}
 N 600 210 600 180 {lab=gate}
 C {devices/lab_pin.sym} 600 180 0 1 {name=l11 sig_type=std_logic lab=gate}
 N 600 270 600 300 {lab=n1}
 C {devices/lab_pin.sym} 600 300 0 1 {name=l12 sig_type=std_logic lab=n1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 240 0 0 {name=S1
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 240 0 0 {name=S1
 l=0.13u
-w=56u
+w=39.6u
 ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=11.69p
-ad=10.64p
-ps=69.68u
-pd=62.08u
+as=8.2665p
+ad=7.524p
+ps=51.23u
+pd=45.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1960 210 1960 180 {lab=n1}
-C {devices/lab_pin.sym} 1960 180 0 1 {name=l13 sig_type=std_logic lab=n1}
-N 1960 270 1960 300 {lab=vss}
-C {devices/lab_pin.sym} 1960 300 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1920 240 0 0 {name=l15 sig_type=std_logic lab=c1}
-N 1960 240 2050 240 {lab=vss}
-C {devices/lab_pin.sym} 2050 240 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 2240 240 0 0 {name=R1
+N 3320 210 3320 180 {lab=n1}
+C {devices/lab_pin.sym} 3320 180 0 1 {name=l13 sig_type=std_logic lab=n1}
+N 3320 270 3320 300 {lab=vss}
+C {devices/lab_pin.sym} 3320 300 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3280 240 0 0 {name=l15 sig_type=std_logic lab=c1}
+N 3320 240 3410 240 {lab=vss}
+C {devices/lab_pin.sym} 3410 240 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 3600 240 0 0 {name=R1
 w=0.5u
 l=60u
 model=rhigh
@@ -99,14 +99,14 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-N 2240 210 2240 180 {lab=n1}
-C {devices/lab_pin.sym} 2240 180 0 1 {name=l17 sig_type=std_logic lab=n1}
-N 2240 270 2240 300 {lab=vdd}
-C {devices/lab_pin.sym} 2240 300 0 1 {name=l18 sig_type=std_logic lab=vdd}
+N 3600 210 3600 180 {lab=n1}
+C {devices/lab_pin.sym} 3600 180 0 1 {name=l17 sig_type=std_logic lab=n1}
+N 3600 270 3600 300 {lab=vdd}
+C {devices/lab_pin.sym} 3600 300 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 420 480 0 0 {name=U2A
 model=cap_cmim
-w=7.52u
-l=7.52u
+w=6.25u
+l=6.25u
 m=1
 spiceprefix=X}
 N 420 450 420 420 {lab=gate}
@@ -115,8 +115,8 @@ N 420 510 420 540 {lab=n2}
 C {devices/lab_pin.sym} 420 540 0 1 {name=l20 sig_type=std_logic lab=n2}
 C {sg13g2_pr/cap_cmim.sym} 600 480 0 0 {name=U2B
 model=cap_cmim
-w=7.52u
-l=7.52u
+w=6.25u
+l=6.25u
 m=1
 spiceprefix=X}
 N 600 450 600 420 {lab=gate}
@@ -125,8 +125,8 @@ N 600 510 600 540 {lab=n2}
 C {devices/lab_pin.sym} 600 540 0 1 {name=l22 sig_type=std_logic lab=n2}
 C {sg13g2_pr/cap_cmim.sym} 780 480 0 0 {name=U2C
 model=cap_cmim
-w=7.52u
-l=7.52u
+w=6.25u
+l=6.25u
 m=1
 spiceprefix=X}
 N 780 450 780 420 {lab=gate}
@@ -135,34 +135,34 @@ N 780 510 780 540 {lab=n2}
 C {devices/lab_pin.sym} 780 540 0 1 {name=l24 sig_type=std_logic lab=n2}
 C {sg13g2_pr/cap_cmim.sym} 960 480 0 0 {name=U2D
 model=cap_cmim
-w=7.52u
-l=7.52u
+w=6.25u
+l=6.25u
 m=1
 spiceprefix=X}
 N 960 450 960 420 {lab=gate}
 C {devices/lab_pin.sym} 960 420 0 1 {name=l25 sig_type=std_logic lab=gate}
 N 960 510 960 540 {lab=n2}
 C {devices/lab_pin.sym} 960 540 0 1 {name=l26 sig_type=std_logic lab=n2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 480 0 0 {name=S2
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 480 0 0 {name=S2
 l=0.13u
-w=112u
+w=79.2u
 ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=22.33p
-ad=21.28p
-ps=131.8u
-pd=124.2u
+as=15.7905p
+ad=15.048p
+ps=96.91u
+pd=91.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1960 450 1960 420 {lab=n2}
-C {devices/lab_pin.sym} 1960 420 0 1 {name=l27 sig_type=std_logic lab=n2}
-N 1960 510 1960 540 {lab=vss}
-C {devices/lab_pin.sym} 1960 540 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1920 480 0 0 {name=l29 sig_type=std_logic lab=c2}
-N 1960 480 2050 480 {lab=vss}
-C {devices/lab_pin.sym} 2050 480 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 2240 480 0 0 {name=R2
+N 3320 450 3320 420 {lab=n2}
+C {devices/lab_pin.sym} 3320 420 0 1 {name=l27 sig_type=std_logic lab=n2}
+N 3320 510 3320 540 {lab=vss}
+C {devices/lab_pin.sym} 3320 540 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3280 480 0 0 {name=l29 sig_type=std_logic lab=c2}
+N 3320 480 3410 480 {lab=vss}
+C {devices/lab_pin.sym} 3410 480 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 3600 480 0 0 {name=R2
 w=0.5u
 l=60u
 model=rhigh
@@ -170,14 +170,14 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-N 2240 450 2240 420 {lab=n2}
-C {devices/lab_pin.sym} 2240 420 0 1 {name=l31 sig_type=std_logic lab=n2}
-N 2240 510 2240 540 {lab=vdd}
-C {devices/lab_pin.sym} 2240 540 0 1 {name=l32 sig_type=std_logic lab=vdd}
+N 3600 450 3600 420 {lab=n2}
+C {devices/lab_pin.sym} 3600 420 0 1 {name=l31 sig_type=std_logic lab=n2}
+N 3600 510 3600 540 {lab=vdd}
+C {devices/lab_pin.sym} 3600 540 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 420 720 0 0 {name=U3A
 model=cap_cmim
-w=7.52u
-l=7.52u
+w=6.25u
+l=6.25u
 m=1
 spiceprefix=X}
 N 420 690 420 660 {lab=gate}
@@ -186,8 +186,8 @@ N 420 750 420 780 {lab=n3}
 C {devices/lab_pin.sym} 420 780 0 1 {name=l34 sig_type=std_logic lab=n3}
 C {sg13g2_pr/cap_cmim.sym} 600 720 0 0 {name=U3B
 model=cap_cmim
-w=7.52u
-l=7.52u
+w=6.25u
+l=6.25u
 m=1
 spiceprefix=X}
 N 600 690 600 660 {lab=gate}
@@ -196,8 +196,8 @@ N 600 750 600 780 {lab=n3}
 C {devices/lab_pin.sym} 600 780 0 1 {name=l36 sig_type=std_logic lab=n3}
 C {sg13g2_pr/cap_cmim.sym} 780 720 0 0 {name=U3C
 model=cap_cmim
-w=7.52u
-l=7.52u
+w=6.25u
+l=6.25u
 m=1
 spiceprefix=X}
 N 780 690 780 660 {lab=gate}
@@ -206,8 +206,8 @@ N 780 750 780 780 {lab=n3}
 C {devices/lab_pin.sym} 780 780 0 1 {name=l38 sig_type=std_logic lab=n3}
 C {sg13g2_pr/cap_cmim.sym} 960 720 0 0 {name=U3D
 model=cap_cmim
-w=7.52u
-l=7.52u
+w=6.25u
+l=6.25u
 m=1
 spiceprefix=X}
 N 960 690 960 660 {lab=gate}
@@ -216,8 +216,8 @@ N 960 750 960 780 {lab=n3}
 C {devices/lab_pin.sym} 960 780 0 1 {name=l40 sig_type=std_logic lab=n3}
 C {sg13g2_pr/cap_cmim.sym} 1140 720 0 0 {name=U3E
 model=cap_cmim
-w=7.52u
-l=7.52u
+w=6.25u
+l=6.25u
 m=1
 spiceprefix=X}
 N 1140 690 1140 660 {lab=gate}
@@ -226,8 +226,8 @@ N 1140 750 1140 780 {lab=n3}
 C {devices/lab_pin.sym} 1140 780 0 1 {name=l42 sig_type=std_logic lab=n3}
 C {sg13g2_pr/cap_cmim.sym} 1320 720 0 0 {name=U3F
 model=cap_cmim
-w=7.52u
-l=7.52u
+w=6.25u
+l=6.25u
 m=1
 spiceprefix=X}
 N 1320 690 1320 660 {lab=gate}
@@ -236,8 +236,8 @@ N 1320 750 1320 780 {lab=n3}
 C {devices/lab_pin.sym} 1320 780 0 1 {name=l44 sig_type=std_logic lab=n3}
 C {sg13g2_pr/cap_cmim.sym} 1500 720 0 0 {name=U3G
 model=cap_cmim
-w=7.52u
-l=7.52u
+w=6.25u
+l=6.25u
 m=1
 spiceprefix=X}
 N 1500 690 1500 660 {lab=gate}
@@ -246,37 +246,34 @@ N 1500 750 1500 780 {lab=n3}
 C {devices/lab_pin.sym} 1500 780 0 1 {name=l46 sig_type=std_logic lab=n3}
 C {sg13g2_pr/cap_cmim.sym} 1680 720 0 0 {name=U3H
 model=cap_cmim
-w=7.52u
-l=7.52u
+w=6.25u
+l=6.25u
 m=1
 spiceprefix=X}
 N 1680 690 1680 660 {lab=gate}
 C {devices/lab_pin.sym} 1680 660 0 1 {name=l47 sig_type=std_logic lab=gate}
 N 1680 750 1680 780 {lab=n3}
 C {devices/lab_pin.sym} 1680 780 0 1 {name=l48 sig_type=std_logic lab=n3}
-T {Bank unit cap_cmim 7.52 um square (86 fF), 2^i separate units in bit i, step near 70 fF on minus off with the switch off capacitance} 400 810 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 720 0 0 {name=S3
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 720 0 0 {name=S3
 l=0.13u
-w=224u
+w=158.4u
 ng=64
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=43.61p
-ad=42.56p
-ps=255.9u
-pd=248.3u
+as=30.8385p
+ad=30.096p
+ps=188.27u
+pd=182.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1960 690 1960 660 {lab=n3}
-C {devices/lab_pin.sym} 1960 660 0 1 {name=l49 sig_type=std_logic lab=n3}
-N 1960 750 1960 780 {lab=vss}
-C {devices/lab_pin.sym} 1960 780 0 1 {name=l50 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1920 720 0 0 {name=l51 sig_type=std_logic lab=c3}
-N 1960 720 2050 720 {lab=vss}
-C {devices/lab_pin.sym} 2050 720 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {Switch 28 um x 2^i, Q about 40 at 2.44 GHz
-when on} 1880 810 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 2240 720 0 0 {name=R3
+N 3320 690 3320 660 {lab=n3}
+C {devices/lab_pin.sym} 3320 660 0 1 {name=l49 sig_type=std_logic lab=n3}
+N 3320 750 3320 780 {lab=vss}
+C {devices/lab_pin.sym} 3320 780 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3280 720 0 0 {name=l51 sig_type=std_logic lab=c3}
+N 3320 720 3410 720 {lab=vss}
+C {devices/lab_pin.sym} 3410 720 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 3600 720 0 0 {name=R3
 w=0.5u
 l=60u
 model=rhigh
@@ -284,9 +281,14 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-N 2240 690 2240 660 {lab=n3}
-C {devices/lab_pin.sym} 2240 660 0 1 {name=l53 sig_type=std_logic lab=n3}
-N 2240 750 2240 780 {lab=vdd}
-C {devices/lab_pin.sym} 2240 780 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {rhigh 0.5 x 60 um (about 200 kohm) to vdd,
-biases the off node inside the rails} 2220 810 0 0 0.25 0.25 {}
+N 3600 690 3600 660 {lab=n3}
+C {devices/lab_pin.sym} 3600 660 0 1 {name=l53 sig_type=std_logic lab=n3}
+N 3600 750 3600 780 {lab=vdd}
+C {devices/lab_pin.sym} 3600 780 0 1 {name=l54 sig_type=std_logic lab=vdd}
+T {Bank unit cap_cmim 6.25 um square, 2^i separate units in bit i, step near
+45 fF on minus off with the switch's off capacitance} 400 1100 0 0 0.25 0.25 {}
+T {Switch 19.8 um x 2^i, Q about 40
+at 2.44 GHz when on} 3240 1100 0 0 0.25 0.25 {}
+T {rhigh 0.5 x 60 um (about 200 kohm)
+to vdd, biases the off node inside
+the rails} 3580 1100 0 0 0.25 0.25 {}

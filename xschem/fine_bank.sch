@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} 1820 0 0 0 {name=p_gate lab=gate}
+C {devices/iopin.sym} 3100 0 0 0 {name=p_gate lab=gate}
 C {devices/iopin.sym} 0 0 0 1 {name=p_vss lab=vss}
 C {devices/iopin.sym} 0 40 0 1 {name=p_vdd lab=vdd}
 C {devices/ipin.sym} 0 80 0 0 {name=p_f4 lab=f4}
@@ -14,34 +14,34 @@ C {devices/ipin.sym} 0 200 0 0 {name=p_f1 lab=f1}
 C {devices/ipin.sym} 0 240 0 0 {name=p_f0 lab=f0}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=U0
 model=cap_cmim
-w=1.75u
-l=1.75u
+w=1.43u
+l=1.43u
 m=1
 spiceprefix=X}
 N 420 -30 420 -60 {lab=gate}
 C {devices/lab_pin.sym} 420 -60 0 1 {name=l1 sig_type=std_logic lab=gate}
 N 420 30 420 60 {lab=n0}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l2 sig_type=std_logic lab=n0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 0 0 0 {name=S0
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 0 0 0 {name=S0
 l=0.13u
-w=1u
+w=0.67u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+as=0.2278p
+ad=0.2278p
+ps=2.02u
+pd=2.02u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1040 -30 1040 -60 {lab=n0}
-C {devices/lab_pin.sym} 1040 -60 0 1 {name=l3 sig_type=std_logic lab=n0}
-N 1040 30 1040 60 {lab=vss}
-C {devices/lab_pin.sym} 1040 60 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1000 0 0 0 {name=l5 sig_type=std_logic lab=f0}
-N 1040 0 1130 0 {lab=vss}
-C {devices/lab_pin.sym} 1130 0 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1320 0 0 0 {name=R0
+N 3320 -30 3320 -60 {lab=n0}
+C {devices/lab_pin.sym} 3320 -60 0 1 {name=l3 sig_type=std_logic lab=n0}
+N 3320 30 3320 60 {lab=vss}
+C {devices/lab_pin.sym} 3320 60 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3280 0 0 0 {name=l5 sig_type=std_logic lab=f0}
+N 3320 0 3410 0 {lab=vss}
+C {devices/lab_pin.sym} 3410 0 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 3600 0 0 0 {name=R0
 w=0.5u
 l=60u
 model=rhigh
@@ -49,14 +49,14 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-N 1320 -30 1320 -60 {lab=n0}
-C {devices/lab_pin.sym} 1320 -60 0 1 {name=l7 sig_type=std_logic lab=n0}
-N 1320 30 1320 60 {lab=vdd}
-C {devices/lab_pin.sym} 1320 60 0 1 {name=l8 sig_type=std_logic lab=vdd}
+N 3600 -30 3600 -60 {lab=n0}
+C {devices/lab_pin.sym} 3600 -60 0 1 {name=l7 sig_type=std_logic lab=n0}
+N 3600 30 3600 60 {lab=vdd}
+C {devices/lab_pin.sym} 3600 60 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 420 240 0 0 {name=U1A
 model=cap_cmim
-w=1.75u
-l=1.75u
+w=1.43u
+l=1.43u
 m=1
 spiceprefix=X}
 N 420 210 420 180 {lab=gate}
@@ -65,34 +65,34 @@ N 420 270 420 300 {lab=n1}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l10 sig_type=std_logic lab=n1}
 C {sg13g2_pr/cap_cmim.sym} 600 240 0 0 {name=U1B
 model=cap_cmim
-w=1.75u
-l=1.75u
+w=1.43u
+l=1.43u
 m=1
 spiceprefix=X}
 N 600 210 600 180 {lab=gate}
 C {devices/lab_pin.sym} 600 180 0 1 {name=l11 sig_type=std_logic lab=gate}
 N 600 270 600 300 {lab=n1}
 C {devices/lab_pin.sym} 600 300 0 1 {name=l12 sig_type=std_logic lab=n1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 240 0 0 {name=S1
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 240 0 0 {name=S1
 l=0.13u
-w=2u
+w=1.34u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.68p
-ad=0.38p
-ps=5.36u
-pd=2.76u
+as=0.4556p
+ad=0.2546p
+ps=4.04u
+pd=2.1u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1040 210 1040 180 {lab=n1}
-C {devices/lab_pin.sym} 1040 180 0 1 {name=l13 sig_type=std_logic lab=n1}
-N 1040 270 1040 300 {lab=vss}
-C {devices/lab_pin.sym} 1040 300 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1000 240 0 0 {name=l15 sig_type=std_logic lab=f1}
-N 1040 240 1130 240 {lab=vss}
-C {devices/lab_pin.sym} 1130 240 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1320 240 0 0 {name=R1
+N 3320 210 3320 180 {lab=n1}
+C {devices/lab_pin.sym} 3320 180 0 1 {name=l13 sig_type=std_logic lab=n1}
+N 3320 270 3320 300 {lab=vss}
+C {devices/lab_pin.sym} 3320 300 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3280 240 0 0 {name=l15 sig_type=std_logic lab=f1}
+N 3320 240 3410 240 {lab=vss}
+C {devices/lab_pin.sym} 3410 240 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 3600 240 0 0 {name=R1
 w=0.5u
 l=60u
 model=rhigh
@@ -100,40 +100,70 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-N 1320 210 1320 180 {lab=n1}
-C {devices/lab_pin.sym} 1320 180 0 1 {name=l17 sig_type=std_logic lab=n1}
-N 1320 270 1320 300 {lab=vdd}
-C {devices/lab_pin.sym} 1320 300 0 1 {name=l18 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 420 480 0 0 {name=U2
+N 3600 210 3600 180 {lab=n1}
+C {devices/lab_pin.sym} 3600 180 0 1 {name=l17 sig_type=std_logic lab=n1}
+N 3600 270 3600 300 {lab=vdd}
+C {devices/lab_pin.sym} 3600 300 0 1 {name=l18 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 420 480 0 0 {name=U2A
 model=cap_cmim
-w=1.75u
-l=1.75u
-m=4
+w=1.43u
+l=1.43u
+m=1
 spiceprefix=X}
 N 420 450 420 420 {lab=gate}
 C {devices/lab_pin.sym} 420 420 0 1 {name=l19 sig_type=std_logic lab=gate}
 N 420 510 420 540 {lab=n2}
 C {devices/lab_pin.sym} 420 540 0 1 {name=l20 sig_type=std_logic lab=n2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 480 0 0 {name=S2
+C {sg13g2_pr/cap_cmim.sym} 600 480 0 0 {name=U2B
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 600 450 600 420 {lab=gate}
+C {devices/lab_pin.sym} 600 420 0 1 {name=l21 sig_type=std_logic lab=gate}
+N 600 510 600 540 {lab=n2}
+C {devices/lab_pin.sym} 600 540 0 1 {name=l22 sig_type=std_logic lab=n2}
+C {sg13g2_pr/cap_cmim.sym} 780 480 0 0 {name=U2C
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 780 450 780 420 {lab=gate}
+C {devices/lab_pin.sym} 780 420 0 1 {name=l23 sig_type=std_logic lab=gate}
+N 780 510 780 540 {lab=n2}
+C {devices/lab_pin.sym} 780 540 0 1 {name=l24 sig_type=std_logic lab=n2}
+C {sg13g2_pr/cap_cmim.sym} 960 480 0 0 {name=U2D
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 960 450 960 420 {lab=gate}
+C {devices/lab_pin.sym} 960 420 0 1 {name=l25 sig_type=std_logic lab=gate}
+N 960 510 960 540 {lab=n2}
+C {devices/lab_pin.sym} 960 540 0 1 {name=l26 sig_type=std_logic lab=n2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 480 0 0 {name=S2
 l=0.13u
-w=4u
+w=2.68u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.06p
-ad=0.76p
-ps=8.12u
-pd=5.52u
+as=0.7102p
+ad=0.5092p
+ps=6.14u
+pd=4.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1040 450 1040 420 {lab=n2}
-C {devices/lab_pin.sym} 1040 420 0 1 {name=l21 sig_type=std_logic lab=n2}
-N 1040 510 1040 540 {lab=vss}
-C {devices/lab_pin.sym} 1040 540 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1000 480 0 0 {name=l23 sig_type=std_logic lab=f2}
-N 1040 480 1130 480 {lab=vss}
-C {devices/lab_pin.sym} 1130 480 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1320 480 0 0 {name=R2
+N 3320 450 3320 420 {lab=n2}
+C {devices/lab_pin.sym} 3320 420 0 1 {name=l27 sig_type=std_logic lab=n2}
+N 3320 510 3320 540 {lab=vss}
+C {devices/lab_pin.sym} 3320 540 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3280 480 0 0 {name=l29 sig_type=std_logic lab=f2}
+N 3320 480 3410 480 {lab=vss}
+C {devices/lab_pin.sym} 3410 480 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 3600 480 0 0 {name=R2
 w=0.5u
 l=60u
 model=rhigh
@@ -141,40 +171,110 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-N 1320 450 1320 420 {lab=n2}
-C {devices/lab_pin.sym} 1320 420 0 1 {name=l25 sig_type=std_logic lab=n2}
-N 1320 510 1320 540 {lab=vdd}
-C {devices/lab_pin.sym} 1320 540 0 1 {name=l26 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 420 720 0 0 {name=U3
+N 3600 450 3600 420 {lab=n2}
+C {devices/lab_pin.sym} 3600 420 0 1 {name=l31 sig_type=std_logic lab=n2}
+N 3600 510 3600 540 {lab=vdd}
+C {devices/lab_pin.sym} 3600 540 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 420 720 0 0 {name=U3A
 model=cap_cmim
-w=1.75u
-l=1.75u
-m=8
+w=1.43u
+l=1.43u
+m=1
 spiceprefix=X}
 N 420 690 420 660 {lab=gate}
-C {devices/lab_pin.sym} 420 660 0 1 {name=l27 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 420 660 0 1 {name=l33 sig_type=std_logic lab=gate}
 N 420 750 420 780 {lab=n3}
-C {devices/lab_pin.sym} 420 780 0 1 {name=l28 sig_type=std_logic lab=n3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 720 0 0 {name=S3
+C {devices/lab_pin.sym} 420 780 0 1 {name=l34 sig_type=std_logic lab=n3}
+C {sg13g2_pr/cap_cmim.sym} 600 720 0 0 {name=U3B
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 600 690 600 660 {lab=gate}
+C {devices/lab_pin.sym} 600 660 0 1 {name=l35 sig_type=std_logic lab=gate}
+N 600 750 600 780 {lab=n3}
+C {devices/lab_pin.sym} 600 780 0 1 {name=l36 sig_type=std_logic lab=n3}
+C {sg13g2_pr/cap_cmim.sym} 780 720 0 0 {name=U3C
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 780 690 780 660 {lab=gate}
+C {devices/lab_pin.sym} 780 660 0 1 {name=l37 sig_type=std_logic lab=gate}
+N 780 750 780 780 {lab=n3}
+C {devices/lab_pin.sym} 780 780 0 1 {name=l38 sig_type=std_logic lab=n3}
+C {sg13g2_pr/cap_cmim.sym} 960 720 0 0 {name=U3D
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 960 690 960 660 {lab=gate}
+C {devices/lab_pin.sym} 960 660 0 1 {name=l39 sig_type=std_logic lab=gate}
+N 960 750 960 780 {lab=n3}
+C {devices/lab_pin.sym} 960 780 0 1 {name=l40 sig_type=std_logic lab=n3}
+C {sg13g2_pr/cap_cmim.sym} 1140 720 0 0 {name=U3E
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 1140 690 1140 660 {lab=gate}
+C {devices/lab_pin.sym} 1140 660 0 1 {name=l41 sig_type=std_logic lab=gate}
+N 1140 750 1140 780 {lab=n3}
+C {devices/lab_pin.sym} 1140 780 0 1 {name=l42 sig_type=std_logic lab=n3}
+C {sg13g2_pr/cap_cmim.sym} 1320 720 0 0 {name=U3F
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 1320 690 1320 660 {lab=gate}
+C {devices/lab_pin.sym} 1320 660 0 1 {name=l43 sig_type=std_logic lab=gate}
+N 1320 750 1320 780 {lab=n3}
+C {devices/lab_pin.sym} 1320 780 0 1 {name=l44 sig_type=std_logic lab=n3}
+C {sg13g2_pr/cap_cmim.sym} 1500 720 0 0 {name=U3G
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 1500 690 1500 660 {lab=gate}
+C {devices/lab_pin.sym} 1500 660 0 1 {name=l45 sig_type=std_logic lab=gate}
+N 1500 750 1500 780 {lab=n3}
+C {devices/lab_pin.sym} 1500 780 0 1 {name=l46 sig_type=std_logic lab=n3}
+C {sg13g2_pr/cap_cmim.sym} 1680 720 0 0 {name=U3H
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 1680 690 1680 660 {lab=gate}
+C {devices/lab_pin.sym} 1680 660 0 1 {name=l47 sig_type=std_logic lab=gate}
+N 1680 750 1680 780 {lab=n3}
+C {devices/lab_pin.sym} 1680 780 0 1 {name=l48 sig_type=std_logic lab=n3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 720 0 0 {name=S3
 l=0.13u
-w=8u
+w=5.36u
 ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.82p
-ad=1.52p
-ps=13.64u
-pd=11.04u
+as=1.2194p
+ad=1.0184p
+ps=10.34u
+pd=8.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1040 690 1040 660 {lab=n3}
-C {devices/lab_pin.sym} 1040 660 0 1 {name=l29 sig_type=std_logic lab=n3}
-N 1040 750 1040 780 {lab=vss}
-C {devices/lab_pin.sym} 1040 780 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1000 720 0 0 {name=l31 sig_type=std_logic lab=f3}
-N 1040 720 1130 720 {lab=vss}
-C {devices/lab_pin.sym} 1130 720 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1320 720 0 0 {name=R3
+N 3320 690 3320 660 {lab=n3}
+C {devices/lab_pin.sym} 3320 660 0 1 {name=l49 sig_type=std_logic lab=n3}
+N 3320 750 3320 780 {lab=vss}
+C {devices/lab_pin.sym} 3320 780 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3280 720 0 0 {name=l51 sig_type=std_logic lab=f3}
+N 3320 720 3410 720 {lab=vss}
+C {devices/lab_pin.sym} 3410 720 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 3600 720 0 0 {name=R3
 w=0.5u
 l=60u
 model=rhigh
@@ -182,46 +282,190 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-N 1320 690 1320 660 {lab=n3}
-C {devices/lab_pin.sym} 1320 660 0 1 {name=l33 sig_type=std_logic lab=n3}
-N 1320 750 1320 780 {lab=vdd}
-C {devices/lab_pin.sym} 1320 780 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 420 960 0 0 {name=U4
+N 3600 690 3600 660 {lab=n3}
+C {devices/lab_pin.sym} 3600 660 0 1 {name=l53 sig_type=std_logic lab=n3}
+N 3600 750 3600 780 {lab=vdd}
+C {devices/lab_pin.sym} 3600 780 0 1 {name=l54 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 420 960 0 0 {name=U4A
 model=cap_cmim
-w=1.75u
-l=1.75u
-m=16
+w=1.43u
+l=1.43u
+m=1
 spiceprefix=X}
 N 420 930 420 900 {lab=gate}
-C {devices/lab_pin.sym} 420 900 0 1 {name=l35 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 420 900 0 1 {name=l55 sig_type=std_logic lab=gate}
 N 420 990 420 1020 {lab=n4}
-C {devices/lab_pin.sym} 420 1020 0 1 {name=l36 sig_type=std_logic lab=n4}
-T {Fine unit cap_cmim 1.75 um square (4.9 fF),
-step near 3.5 fF (about 1.6 MHz), span about
-1.5 times the largest coarse step} 400 1050 0 0 0.25 0.25 {}
-T {Bits 2 to 4 use m, since matching of the fine
-bits is not critical} 400 1103 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 960 0 0 {name=S4
+C {devices/lab_pin.sym} 420 1020 0 1 {name=l56 sig_type=std_logic lab=n4}
+C {sg13g2_pr/cap_cmim.sym} 600 960 0 0 {name=U4B
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 600 930 600 900 {lab=gate}
+C {devices/lab_pin.sym} 600 900 0 1 {name=l57 sig_type=std_logic lab=gate}
+N 600 990 600 1020 {lab=n4}
+C {devices/lab_pin.sym} 600 1020 0 1 {name=l58 sig_type=std_logic lab=n4}
+C {sg13g2_pr/cap_cmim.sym} 780 960 0 0 {name=U4C
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 780 930 780 900 {lab=gate}
+C {devices/lab_pin.sym} 780 900 0 1 {name=l59 sig_type=std_logic lab=gate}
+N 780 990 780 1020 {lab=n4}
+C {devices/lab_pin.sym} 780 1020 0 1 {name=l60 sig_type=std_logic lab=n4}
+C {sg13g2_pr/cap_cmim.sym} 960 960 0 0 {name=U4D
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 960 930 960 900 {lab=gate}
+C {devices/lab_pin.sym} 960 900 0 1 {name=l61 sig_type=std_logic lab=gate}
+N 960 990 960 1020 {lab=n4}
+C {devices/lab_pin.sym} 960 1020 0 1 {name=l62 sig_type=std_logic lab=n4}
+C {sg13g2_pr/cap_cmim.sym} 1140 960 0 0 {name=U4E
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 1140 930 1140 900 {lab=gate}
+C {devices/lab_pin.sym} 1140 900 0 1 {name=l63 sig_type=std_logic lab=gate}
+N 1140 990 1140 1020 {lab=n4}
+C {devices/lab_pin.sym} 1140 1020 0 1 {name=l64 sig_type=std_logic lab=n4}
+C {sg13g2_pr/cap_cmim.sym} 1320 960 0 0 {name=U4F
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 1320 930 1320 900 {lab=gate}
+C {devices/lab_pin.sym} 1320 900 0 1 {name=l65 sig_type=std_logic lab=gate}
+N 1320 990 1320 1020 {lab=n4}
+C {devices/lab_pin.sym} 1320 1020 0 1 {name=l66 sig_type=std_logic lab=n4}
+C {sg13g2_pr/cap_cmim.sym} 1500 960 0 0 {name=U4G
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 1500 930 1500 900 {lab=gate}
+C {devices/lab_pin.sym} 1500 900 0 1 {name=l67 sig_type=std_logic lab=gate}
+N 1500 990 1500 1020 {lab=n4}
+C {devices/lab_pin.sym} 1500 1020 0 1 {name=l68 sig_type=std_logic lab=n4}
+C {sg13g2_pr/cap_cmim.sym} 1680 960 0 0 {name=U4H
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 1680 930 1680 900 {lab=gate}
+C {devices/lab_pin.sym} 1680 900 0 1 {name=l69 sig_type=std_logic lab=gate}
+N 1680 990 1680 1020 {lab=n4}
+C {devices/lab_pin.sym} 1680 1020 0 1 {name=l70 sig_type=std_logic lab=n4}
+C {sg13g2_pr/cap_cmim.sym} 1860 960 0 0 {name=U4I
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 1860 930 1860 900 {lab=gate}
+C {devices/lab_pin.sym} 1860 900 0 1 {name=l71 sig_type=std_logic lab=gate}
+N 1860 990 1860 1020 {lab=n4}
+C {devices/lab_pin.sym} 1860 1020 0 1 {name=l72 sig_type=std_logic lab=n4}
+C {sg13g2_pr/cap_cmim.sym} 2040 960 0 0 {name=U4J
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 2040 930 2040 900 {lab=gate}
+C {devices/lab_pin.sym} 2040 900 0 1 {name=l73 sig_type=std_logic lab=gate}
+N 2040 990 2040 1020 {lab=n4}
+C {devices/lab_pin.sym} 2040 1020 0 1 {name=l74 sig_type=std_logic lab=n4}
+C {sg13g2_pr/cap_cmim.sym} 2220 960 0 0 {name=U4K
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 2220 930 2220 900 {lab=gate}
+C {devices/lab_pin.sym} 2220 900 0 1 {name=l75 sig_type=std_logic lab=gate}
+N 2220 990 2220 1020 {lab=n4}
+C {devices/lab_pin.sym} 2220 1020 0 1 {name=l76 sig_type=std_logic lab=n4}
+C {sg13g2_pr/cap_cmim.sym} 2400 960 0 0 {name=U4L
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 2400 930 2400 900 {lab=gate}
+C {devices/lab_pin.sym} 2400 900 0 1 {name=l77 sig_type=std_logic lab=gate}
+N 2400 990 2400 1020 {lab=n4}
+C {devices/lab_pin.sym} 2400 1020 0 1 {name=l78 sig_type=std_logic lab=n4}
+C {sg13g2_pr/cap_cmim.sym} 2580 960 0 0 {name=U4M
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 2580 930 2580 900 {lab=gate}
+C {devices/lab_pin.sym} 2580 900 0 1 {name=l79 sig_type=std_logic lab=gate}
+N 2580 990 2580 1020 {lab=n4}
+C {devices/lab_pin.sym} 2580 1020 0 1 {name=l80 sig_type=std_logic lab=n4}
+C {sg13g2_pr/cap_cmim.sym} 2760 960 0 0 {name=U4N
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 2760 930 2760 900 {lab=gate}
+C {devices/lab_pin.sym} 2760 900 0 1 {name=l81 sig_type=std_logic lab=gate}
+N 2760 990 2760 1020 {lab=n4}
+C {devices/lab_pin.sym} 2760 1020 0 1 {name=l82 sig_type=std_logic lab=n4}
+C {sg13g2_pr/cap_cmim.sym} 2940 960 0 0 {name=U4O
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 2940 930 2940 900 {lab=gate}
+C {devices/lab_pin.sym} 2940 900 0 1 {name=l83 sig_type=std_logic lab=gate}
+N 2940 990 2940 1020 {lab=n4}
+C {devices/lab_pin.sym} 2940 1020 0 1 {name=l84 sig_type=std_logic lab=n4}
+C {sg13g2_pr/cap_cmim.sym} 3120 960 0 0 {name=U4P
+model=cap_cmim
+w=1.43u
+l=1.43u
+m=1
+spiceprefix=X}
+N 3120 930 3120 900 {lab=gate}
+C {devices/lab_pin.sym} 3120 900 0 1 {name=l85 sig_type=std_logic lab=gate}
+N 3120 990 3120 1020 {lab=n4}
+C {devices/lab_pin.sym} 3120 1020 0 1 {name=l86 sig_type=std_logic lab=n4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 960 0 0 {name=S4
 l=0.13u
-w=16u
+w=10.72u
 ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.34p
-ad=3.04p
-ps=24.68u
-pd=22.08u
+as=2.2378p
+ad=2.0368p
+ps=18.74u
+pd=16.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1040 930 1040 900 {lab=n4}
-C {devices/lab_pin.sym} 1040 900 0 1 {name=l37 sig_type=std_logic lab=n4}
-N 1040 990 1040 1020 {lab=vss}
-C {devices/lab_pin.sym} 1040 1020 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1000 960 0 0 {name=l39 sig_type=std_logic lab=f4}
-N 1040 960 1130 960 {lab=vss}
-C {devices/lab_pin.sym} 1130 960 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {Switch 1 um x 2^i} 960 1050 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1320 960 0 0 {name=R4
+N 3320 930 3320 900 {lab=n4}
+C {devices/lab_pin.sym} 3320 900 0 1 {name=l87 sig_type=std_logic lab=n4}
+N 3320 990 3320 1020 {lab=vss}
+C {devices/lab_pin.sym} 3320 1020 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3280 960 0 0 {name=l89 sig_type=std_logic lab=f4}
+N 3320 960 3410 960 {lab=vss}
+C {devices/lab_pin.sym} 3410 960 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 3600 960 0 0 {name=R4
 w=0.5u
 l=60u
 model=rhigh
@@ -229,9 +473,12 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-N 1320 930 1320 900 {lab=n4}
-C {devices/lab_pin.sym} 1320 900 0 1 {name=l41 sig_type=std_logic lab=n4}
-N 1320 990 1320 1020 {lab=vdd}
-C {devices/lab_pin.sym} 1320 1020 0 1 {name=l42 sig_type=std_logic lab=vdd}
-T {rhigh off-node bias to vdd as in the coarse
-bank} 1300 1050 0 0 0.25 0.25 {}
+N 3600 930 3600 900 {lab=n4}
+C {devices/lab_pin.sym} 3600 900 0 1 {name=l91 sig_type=std_logic lab=n4}
+N 3600 990 3600 1020 {lab=vdd}
+C {devices/lab_pin.sym} 3600 1020 0 1 {name=l92 sig_type=std_logic lab=vdd}
+T {Fine unit cap_cmim 1.43 um square, 2^i separate units in bit i, span
+about 1.5 times the largest coarse step} 400 1400 0 0 0.25 0.25 {}
+T {Switch 0.67 um x 2^i} 3240 1400 0 0 0.25 0.25 {}
+T {rhigh off-node bias to vdd
+as in the coarse bank} 3580 1400 0 0 0.25 0.25 {}

@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 1490 0 0 1 {name=l16 sig_type=std_logic lab=vref}
 T {PMOS enable of the tail mirror reference} 1320 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 420 293 0 0 {name=RR
 w=1u
-l=75u
+l=34u
 model=rppd
 body=vss
 spiceprefix=X
@@ -108,15 +108,15 @@ T {About 20 kohm, sets the replica current
 (about 30 uA) from the 1.2 V reference} 400 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 293 0 0 {name=MR
 l=0.13u
-w=5u
-ng=2
+w=10u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.7p
-ad=0.95p
-ps=11.36u
-pd=5.76u
+as=2.65p
+ad=1.9p
+ps=17.12u
+pd=11.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 800 263 800 233 {lab=rep}
 C {devices/lab_pin.sym} 800 233 0 1 {name=l19 sig_type=std_logic lab=rep}
@@ -186,7 +186,7 @@ T {Pulls the replica node to vss while bias_en
 is low} 1680 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 420 586 0 0 {name=RF
 w=0.5u
-l=50u
+l=5.3u
 model=rhigh
 body=vss
 spiceprefix=X

@@ -12,8 +12,8 @@ C {devices/ipin.sym} 0 80 0 0 {name=p_range lab=range}
 C {devices/ipin.sym} 0 120 0 0 {name=p_nbias lab=nbias}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CF
 model=cap_cmim
-w=36.46u
-l=36.46u
+w=29.41u
+l=29.41u
 m=1
 spiceprefix=X}
 N 420 -30 420 -60 {lab=out}
@@ -24,8 +24,8 @@ T {2.0 pF fixed output capacitance of T2 (low
 range total with the pad)} 400 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 740 0 0 0 {name=CS
 model=cap_cmim
-w=23.75u
-l=23.75u
+w=29.41u
+l=29.41u
 m=1
 spiceprefix=X}
 N 740 -30 740 -60 {lab=out}
