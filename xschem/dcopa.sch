@@ -53,8 +53,9 @@ C {devices/lab_pin.sym} 800 60 0 1 {name=l6 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l7 sig_type=std_logic lab=enb}
 N 800 0 890 0 {lab=vss}
 C {devices/lab_pin.sym} 890 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {Hold switch across Lg, holds the high
-range while en is low} 720 90 0 0 0.25 0.25 {}
+T {Hold switch across Lg for the high range,
+wide enough for 1.8 mS of held conductance
+at slow_cold, where vddl less gb is 0.5 V} 720 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MIP
 l=0.13u
 w=2u
@@ -74,17 +75,19 @@ C {devices/lab_pin.sym} 1120 60 0 1 {name=l10 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l11 sig_type=std_logic lab=en}
 N 1120 0 1210 0 {lab=vddl}
 C {devices/lab_pin.sym} 1210 0 0 1 {name=l12 sig_type=std_logic lab=vddl}
+T {Inverter pull-up for MH,
+slow edge is fine} 1040 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MIN
 l=0.13u
-w=1u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+as=2.72p
+ad=1.52p
+ps=17.36u
+pd=8.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1420 -30 1420 -60 {lab=enb}
 C {devices/lab_pin.sym} 1420 -60 0 1 {name=l13 sig_type=std_logic lab=enb}
@@ -93,7 +96,8 @@ C {devices/lab_pin.sym} 1420 60 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l15 sig_type=std_logic lab=en}
 N 1420 0 1510 0 {lab=vss}
 C {devices/lab_pin.sym} 1510 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {Minimum inverter for MH} 1340 90 0 0 0.25 0.25 {}
+T {Holds enb at vss against MH's overlap
+current while en is high} 1340 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1750 0 0 0 {name=MHP
 l=0.13u
 w=80u
@@ -115,7 +119,7 @@ N 1770 0 1860 0 {lab=gb}
 C {devices/lab_pin.sym} 1860 0 0 1 {name=l20 sig_type=std_logic lab=gb}
 T {PMOS half of the hold, in an n-well of its
 own at gb, holds the low range where gb sits
-near 0.7 V} 1690 90 0 0 0.25 0.25 {}
+near 0.75 V and MH is below threshold} 1690 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 420 586 0 0 {name=RH1
 w=0.5u
 l=7.5u
@@ -144,7 +148,8 @@ N 740 556 740 526 {lab=hg}
 C {devices/lab_pin.sym} 740 526 0 1 {name=l23 sig_type=std_logic lab=hg}
 N 740 616 740 646 {lab=vss}
 C {devices/lab_pin.sym} 740 646 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {Lower leg of the divider, about 4 times RH1} 720 676 0 0 0.25 0.25 {}
+T {Lower leg of the divider, four times
+RH1, about 110 kohm in all} 720 676 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 420 293 0 0 {name=C2
 model=cap_cmim
 w=39.95u
@@ -168,7 +173,8 @@ C {devices/lab_pin.sym} 740 233 0 1 {name=l27 sig_type=std_logic lab=drain}
 N 740 323 740 353 {lab=out}
 C {devices/lab_pin.sym} 740 353 0 1 {name=l28 sig_type=std_logic lab=out}
 T {0.87 pF zero-shifting capacitor across T2,
-notch at 2f0 at the typical cap corner} 720 383 0 0 0.25 0.25 {}
+zero 2.5% above 2f0 at typical, which gives
+the best HD2 at the worse cap corner} 720 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1060 293 0 0 {name=CD
 model=cap_cmim
 w=53.18u
@@ -192,7 +198,7 @@ C {devices/lab_pin.sym} 1380 233 0 1 {name=l31 sig_type=std_logic lab=gate}
 N 1380 323 1380 353 {lab=vss}
 C {devices/lab_pin.sym} 1380 353 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {0.69 pF fixed tank capacitance, centres
-the coarse range} 1360 383 0 0 0.25 0.25 {}
+the coarse range with gb grounded} 1360 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 293 0 0 {name=CV
 model=cap_cmim
 w=135.35u
@@ -204,7 +210,8 @@ C {devices/lab_pin.sym} 1700 233 0 1 {name=l33 sig_type=std_logic lab=vdd}
 N 1700 323 1700 353 {lab=vss}
 C {devices/lab_pin.sym} 1700 353 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {110 pF vdd decoupling at Ld's cold end,
-about 1 ohm against the bond wire's 15 ohm} 1680 383 0 0 0.25 0.25 {}
+under 1 mA of carrier in a 1 nH bond wire
+at fast_hot, where cap_cmim is 10% low} 1680 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2020 293 0 0 {name=CGB
 model=cap_cmim
 w=122.42u
@@ -216,45 +223,58 @@ C {devices/lab_pin.sym} 2020 233 0 1 {name=l35 sig_type=std_logic lab=gb}
 N 2020 323 2020 353 {lab=vss}
 C {devices/lab_pin.sym} 2020 353 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {90 pF RF ground of gb at Lg's cold end,
-with the 10 pF filter capacitor} 2000 383 0 0 0.25 0.25 {}
+with the bias filter's 10 pF, carries the
+gate tank's circulating current} 2000 383 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1380 586 0 0 {name=CE
+model=cap_cmim
+w=36.46u
+l=36.46u
+m=1
+spiceprefix=X}
+N 1380 556 1380 526 {lab=enb}
+C {devices/lab_pin.sym} 1380 526 0 1 {name=l37 sig_type=std_logic lab=enb}
+N 1380 616 1380 646 {lab=vss}
+C {devices/lab_pin.sym} 1380 646 0 1 {name=l38 sig_type=std_logic lab=vss}
+T {2 pF on enb, so that MH's gate overlap
+cannot swing it below vss} 1360 676 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 420 880 0 0 {name=WG
 model=cparasitic
 C=100f
 spiceprefix=X}
 N 420 850 420 820 {lab=gate}
-C {devices/lab_pin.sym} 420 820 0 1 {name=l37 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 420 820 0 1 {name=l39 sig_type=std_logic lab=gate}
 N 420 910 420 940 {lab=vss}
-C {devices/lab_pin.sym} 420 940 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 940 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 880 0 0 {name=WS
 model=cparasitic
 C=40f
 spiceprefix=X}
 N 600 850 600 820 {lab=source}
-C {devices/lab_pin.sym} 600 820 0 1 {name=l39 sig_type=std_logic lab=source}
+C {devices/lab_pin.sym} 600 820 0 1 {name=l41 sig_type=std_logic lab=source}
 N 600 910 600 940 {lab=vss}
-C {devices/lab_pin.sym} 600 940 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 940 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 780 880 0 0 {name=WD
 model=cparasitic
 C=40f
 spiceprefix=X}
 N 780 850 780 820 {lab=drain}
-C {devices/lab_pin.sym} 780 820 0 1 {name=l41 sig_type=std_logic lab=drain}
+C {devices/lab_pin.sym} 780 820 0 1 {name=l43 sig_type=std_logic lab=drain}
 N 780 910 780 940 {lab=vss}
-C {devices/lab_pin.sym} 780 940 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 940 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 960 880 0 0 {name=WB
 model=cparasitic
 C=20f
 spiceprefix=X}
 N 960 850 960 820 {lab=gb}
-C {devices/lab_pin.sym} 960 820 0 1 {name=l43 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 960 820 0 1 {name=l45 sig_type=std_logic lab=gb}
 N 960 910 960 940 {lab=vss}
-C {devices/lab_pin.sym} 960 940 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 960 940 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1140 880 0 0 {name=WO
 model=cparasitic
 C=30f
 spiceprefix=X}
 N 1140 850 1140 820 {lab=out}
-C {devices/lab_pin.sym} 1140 820 0 1 {name=l45 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1140 820 0 1 {name=l47 sig_type=std_logic lab=out}
 N 1140 910 1140 940 {lab=vss}
-C {devices/lab_pin.sym} 1140 940 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 940 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {Wire load estimates for gate (5% of the tank), source, drain, gb and out} 400 970 0 0 0.25 0.25 {}

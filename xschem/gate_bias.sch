@@ -104,8 +104,8 @@ N 420 263 420 233 {lab=rin}
 C {devices/lab_pin.sym} 420 233 0 1 {name=l17 sig_type=std_logic lab=rin}
 N 420 323 420 353 {lab=rep}
 C {devices/lab_pin.sym} 420 353 0 1 {name=l18 sig_type=std_logic lab=rep}
-T {About 20 kohm, sets the replica current
-(about 30 uA) from the 1.2 V reference} 400 383 0 0 0.25 0.25 {}
+T {About 9.4 kohm, sets the replica current
+(72 uA at typical) from the 1.2 V reference} 400 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 293 0 0 {name=MR
 l=0.13u
 w=10u
@@ -125,8 +125,10 @@ C {devices/lab_pin.sym} 800 353 0 1 {name=l20 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 760 293 0 0 {name=l21 sig_type=std_logic lab=rep}
 N 800 293 890 293 {lab=vss}
 C {devices/lab_pin.sym} 890 293 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {Replica of two M1 fingers (1:100), holds
-M1 near 6.5 uA/um at rest in the high range} 720 383 0 0 0.25 0.25 {}
+T {Replica of four M1 fingers (1:50), holds M1
+near 7.2 uA/um (3.6 mA) at rest in the high
+range, rest gm about 1.6 times critical at
+slow_cold} 720 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1060 293 0 0 {name=RL
 w=1u
 l=25u
@@ -196,8 +198,9 @@ N 420 556 420 526 {lab=rep}
 C {devices/lab_pin.sym} 420 526 0 1 {name=l33 sig_type=std_logic lab=rep}
 N 420 616 420 646 {lab=gb}
 C {devices/lab_pin.sym} 420 646 0 1 {name=l34 sig_type=std_logic lab=gb}
-T {About 160 kohm filter resistor, 1.6 us with
-the 10 pF capacitor (corner near 100 kHz)} 400 676 0 0 0.25 0.25 {}
+T {About 16 kohm filter resistor, 1.6 us with
+the 100 pF at gb (corner near 100 kHz), 2.2 us
+at slow_cold, settled well inside the count} 400 676 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 740 586 0 0 {name=CF
 model=cap_cmim
 w=81.6u
