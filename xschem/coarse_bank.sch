@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} 3600 660 0 1 {name=l53 sig_type=std_logic lab=n3}
 N 3600 750 3600 780 {lab=vdd}
 C {devices/lab_pin.sym} 3600 780 0 1 {name=l54 sig_type=std_logic lab=vdd}
 T {Bank unit cap_cmim 6.25 um square, 2^i separate units in bit i, step near
-45 fF on minus off with the switch's off capacitance} 400 1100 0 0 0.25 0.25 {}
+48 fF on minus off with the switch's off capacitance} 400 1100 0 0 0.25 0.25 {}
 T {Switch 19.8 um x 2^i, Q about 40
 at 2.44 GHz when on} 3240 1100 0 0 0.25 0.25 {}
 T {rhigh 0.5 x 60 um (about 200 kohm)
