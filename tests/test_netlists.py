@@ -191,9 +191,9 @@ def test_changed_value_is_flagged(reference):
 
 
 def test_merged_units_are_flagged(reference):
-    text = reference_text("coarse_bank").replace("XU1A gate n1 cap_cmim w=7.52u l=7.52u m=1",
-                                                 "XU1A gate n1 cap_cmim w=7.52u l=7.52u m=2")
-    text = text.replace("XU1B gate n1 cap_cmim w=7.52u l=7.52u m=1\n", "")
+    text = reference_text("coarse_bank").replace("XU1A gate n1 cap_cmim w=6.25u l=6.25u m=1",
+                                                 "XU1A gate n1 cap_cmim w=6.25u l=6.25u m=2")
+    text = text.replace("XU1B gate n1 cap_cmim w=6.25u l=6.25u m=1\n", "")
     assert len(compare(text, reference, "coarse_bank")) == 2
 
 
