@@ -81,11 +81,49 @@ tried (coarse 0 and 15 in both ranges). Its off capacitance moved the band down 
 Start-up margin below its budget
 --------------------------------
 
-The plan budgets a rest gm of twice the critical value at slow_cold. make oppoint gives 1.31
-times in the high range and 1.25 times in the low range at slow_cold (doc/operating_point.rst).
-Start-up is still 23 ns at slow_cold (37 ns over 8 mismatch samples), against 100 ns, because the growth time constant is a few
-nanoseconds, but the margin is thin for the corner and mismatch runs. Raising the rest current
-costs high-range DC power and low-range efficiency, so this stays open for the corner work.
+The first circuit's rest gm was 1.31 times critical in the high range at slow_cold, with a
+worst near-band growth time constant of 6.7 ns. With gb grounded the gate tank keeps its
+full Q, and the same bias would have been near twice critical. The replica then grew to four
+M1 fingers at the old RR, which halved M1's current density, and the high range fell back to
+near critical (28 mS against about 26 mS, tau 17 ns at slow_cold). RR is now 34 um of rppd,
+which holds M1 at 7.2 uA/um (3.6 mA at typical) and gives a worst near-band tau of 3.9 ns at
+slow_cold.
+
+Gate swing after grounding gb
+-----------------------------
+
+Grounding gb with 100 pF and cutting the drain load from about 34 to 22 ohm raised the gate
+swing to 0.8 V at fast_hot, and the gate-drain peak to 1.38 V against the specification's
+1.2 V. The gate tank's Q rose from about 7.9 (10 pF at gb in series with Lg) to 10, and M1's
+fundamental current rose by half, so T1's transimpedance turned it into a larger gate swing.
+k1 was lowered to 0.45 (C2 from 3.0 to 2.4 pF to keep the source tank near the third
+harmonic), the replica current raised to restore the start-up margin, and the high-range load
+set near 26 ohm. The gate-drain peak at fast_hot went from 1.38 V (k1 0.6) to 1.27 V (0.5) and
+1.18 V (0.45 with a 24 ohm load).
+
+Inverter node pulled by the hold switch
+---------------------------------------
+
+The wider hold NMOS couples the gate swing into its own gate through its overlap
+capacitance. With a 1 um pull-down, enb swung by +/-0.2 V at fast_hot, which put 1.5 V across
+the inverter's devices. The pull-down is now 8 um and enb carries 2 pF, so it moves by 15 mV.
+
+Hold NMOS at the higher tank Q
+------------------------------
+
+With the grounded gb and the stronger bias, the 40 um hold NMOS left 0.93 mS of held
+conductance in the high range at slow_cold, where its gate drive is vddl less gb (about
+0.5 V). 120 um gives 1.8 mS and more, at about 60 fF more gate capacitance.
+
+Notch depth limited by the winding loss
+---------------------------------------
+
+With Q = 10 windings the zero of T2 with Cz is shallow: the drain-to-antenna transimpedance
+at 2f0 bottoms out near 0.45 ohm against about 14 ohm at f0, flat within +/-3% of the zero.
+Moving Cz by +/-3% moved HD2 by about 0.7 dB at slow_cold and fast_hot (Cz 0.917, 0.895 and
+0.87 pF gave -41.5, -42.1 and -42.8 dBc at slow_cold and -44.0, -43.4 and -42.7 dBc at
+fast_hot). Switching part of Cz with the coarse code would track the cap corner, but it can
+gain about 1 dB at most, so Cz is one fixed 0.87 pF, with its zero 2.5% above 2f0 at typical.
 
 Tool traps met
 --------------

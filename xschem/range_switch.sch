@@ -12,27 +12,27 @@ C {devices/ipin.sym} 0 80 0 0 {name=p_range lab=range}
 C {devices/ipin.sym} 0 120 0 0 {name=p_nbias lab=nbias}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CF
 model=cap_cmim
-w=29.41u
-l=29.41u
+w=34.1u
+l=34.1u
 m=1
 spiceprefix=X}
 N 420 -30 420 -60 {lab=out}
 C {devices/lab_pin.sym} 420 -60 0 1 {name=l1 sig_type=std_logic lab=out}
 N 420 30 420 60 {lab=vss}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l2 sig_type=std_logic lab=vss}
-T {1.3 pF fixed Co, low-range drain load near
-30 ohm for -10 dBm from a 2.5 mA tail} 400 90 0 0 0.25 0.25 {}
+T {1.75 pF fixed Co, low-range drain load near
+30 ohm, -9.5 dBm from a 2.5 mA tail} 400 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 740 0 0 0 {name=CS
 model=cap_cmim
-w=29.41u
-l=29.41u
+w=23.75u
+l=23.75u
 m=1
 spiceprefix=X}
 N 740 -30 740 -60 {lab=out}
 C {devices/lab_pin.sym} 740 -60 0 1 {name=l3 sig_type=std_logic lab=out}
 N 740 30 740 60 {lab=nco}
 C {devices/lab_pin.sym} 740 60 0 1 {name=l4 sig_type=std_logic lab=nco}
-T {1.3 pF switched in the high range, drain
+T {0.85 pF switched in the high range, drain
 load near 26 ohm with vdd grounded} 720 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=SC
 l=0.13u
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 1080 0 0 0 {name=l7 sig_type=std_logic lab=range}
 N 1120 0 1210 0 {lab=vss}
 C {devices/lab_pin.sym} 1210 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {Co switch, about 7 ohm on, small against the
-50 ohm of the capacitor} 1040 90 0 0 0.25 0.25 {}
+77 ohm of the capacitor} 1040 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1380 0 0 0 {name=RC
 w=0.5u
 l=60u

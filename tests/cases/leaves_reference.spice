@@ -108,8 +108,8 @@ XPM nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.
 .ends
 
 .subckt range_switch out tail vss vdd range nbias
-XCF out vss cap_cmim w=29.41u l=29.41u m=1
-XCS out nco cap_cmim w=29.41u l=29.41u m=1
+XCF out vss cap_cmim w=34.1u l=34.1u m=1
+XCS out nco cap_cmim w=23.75u l=23.75u m=1
 XSC nco range vss vss sg13_lv_nmos w=100u l=0.13u ng=20 m=1 as=20.5p ad=19p ps=118.2u pd=107.6u
 XRC nco vdd vss rhigh w=0.5u l=60u m=1 b=0
 XST tail range vss vss sg13_lv_nmos w=1000u l=0.13u ng=200 m=1 as=191.5p ad=190p ps=1087u pd=1076u
