@@ -115,6 +115,26 @@ With the grounded gb and the stronger bias, the 40 um hold NMOS left 0.93 mS of 
 conductance in the high range at slow_cold, where its gate drive is vddl less gb (about
 0.5 V). 120 um gives 1.8 mS and more, at about 60 fF more gate capacitance.
 
+Hold PMOS over its stress bound
+-------------------------------
+
+The hold PMOS took its gate from en, so with the oscillator running it saw vddl (1.32 V at
+fast_hot) against a gate node that dips below vss, 1.47 V in the first circuit. Its gate now
+comes from en through a divider of rhigh (RH1 over RH2, 0.8 of vddl), which turns it off with
+its gate 1.03 V above the gate node's trough at fast_hot and still above the gate node's
+crest. The NMOS half keeps its own inverter from vddl. In a 150 ns high-range run at
+fast_hot every terminal pair of both hold devices stays within 1.03 V, and the inverter's
+devices see vddl plus the 15 mV that enb moves.
+
+Low range after the T2 retune
+-----------------------------
+
+The retuned T2 gave the low range about 30 ohm with 2.0 pF of fixed Co, and -8.9 dBm at
+typical from the 2.5 mA tail. Cutting the fixed Co to 1.3 pF brought it to -9.8 dBm, but with
+the four-finger replica drawing more from vref the efficiency fell to 6.99%. The fixed Co is
+now 1.75 pF (-9.5 dBm, 7.5% at typical in a single long run), and the switched part 0.85 pF,
+so that the high range keeps 2.6 pF.
+
 Notch depth limited by the winding loss
 ---------------------------------------
 
