@@ -3,7 +3,8 @@
 * Lumped model outside the drawn core, with the same loss and winding capacitance as T1 and an
 * inter-winding capacitance cint.
 .subckt t2 drain vdd out vss
-* ld, lo  1.14 nH and 0.99 nH, drain load near 34 ohm with CD and Co
+* ld, lo  0.6 nH and 1.0 nH, step-down to a drain load near 26 ohm (high range) and 30 ohm (low)
+*         with CD across Ld and Co, so that the high range makes about 0 dBm at slow_cold
 * k2      0.5, loose enough that the drain stays slightly inductive across the band
 * cint    20 fF between windings, part of the zero-shifting capacitance
 .param ld=0.6n lo=1.0n k2=0.5 q=10 f0=2.44g srf=12g cint=20f
