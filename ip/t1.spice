@@ -3,7 +3,7 @@
 * Lumped model outside the drawn core. Winding loss is a series resistor for Q = 10 at f0, so Q
 * rises in proportion above f0, and a shunt capacitor puts the gate winding's self-resonance at srf.
 .subckt t1 gate gb source tail
-* lg   2 nH, the gate tank's inductor; larger than Ls for a gate swing about three times the source's
+* lg   2 nH, the gate tank's inductor; larger than Ls, so that the gate swings several times the source
 * ls   0.22 nH, with C2 (2.4 pF) across its leakage Ls (1 - k1^2) the source tank resonates near 3 f0
 * k1   0.45, low enough that the gate-drain peak stays under 1.2 V at fast_hot with gb grounded
 * srf  12 GHz, winding capacitance of a spiral of this size
