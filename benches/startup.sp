@@ -9,7 +9,8 @@ intank start-up testbench, both ranges, from the held state with the gate bias s
 * After the transients each range gets the gate admittance at rest with en high, for the growth
 * time constant, and .noise at the gate with en low (held) and en high (growing), for the noise
 * level that the growth starts from. Itest carries no current in the transients.
-.include $ROOT/ip/transformers.spice
+.include $ROOT/ip/t1.spice
+.include $ROOT/ip/t2.spice
 .include $ROOT/ip/intank.spice
 .param rng=1 ccode=6 fcode=16 enop=0 ten=2n dvdd=0 tup=1 tdown=2 lbond=1n
 .include $ROOT/benches/fixture.spice
