@@ -65,6 +65,7 @@ XR4 n4 vdd vss rhigh w=0.5u l=60u m=1 b=0
 XMIP enb bias_en vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN enb bias_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSR rin enb vref vref sg13_lv_pmos w=4u l=0.13u ng=2 m=1 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XSM refswitch enb vref vref sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XRR rin rep vss rppd w=1u l=75u m=1 b=0
 XMR rep rep rs vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XRL rs vss vss rppd w=1u l=25u m=1 b=0
@@ -72,10 +73,18 @@ XSL rs range vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.4p ad=1.9p ps=21.3
 XPR rep enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRF rep gb vss rhigh w=0.5u l=50u m=1 b=0
 XCF gb vss cap_cmim w=81.6u l=81.6u m=1
-XSM rm enb vref vref sg13_lv_pmos w=4u l=0.13u ng=2 m=1 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XRM rm nbias vss rppd w=1u l=115u m=1 b=0
-XMM nbias nbias vss vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XSN refsupply range refswitch vref sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XRM refsupply sense vss rppd w=1u l=178u m=1 b=0
+XMM sense nbias vss vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XPM nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPN nbias range vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA mirror sense common refsupply sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB nbias rs common refsupply sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC mirror mirror vss vss sg13_lv_nmos w=0.5u l=1u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD nbias mirror vss vss sg13_lv_nmos w=0.5u l=1u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRT refsupply common vss rhigh w=0.5u l=110u m=1 b=0
+XWX sense vss cparasitic C=20f
+XWN nbias vss cparasitic C=50f
 .ends
 
 .subckt range_switch out tail vss vdd range nbias

@@ -1,0 +1,133 @@
+"""Tail reference bench: low-range tail current at rest, the reference's loop margin and its start from all off."""
+
+import dataclasses
+import json
+import re
+
+import numpy as np
+
+from benches.runner import BenchError, Job, main, rest_settings, simulate
+from intank.reference import double_injection, phase_margin, settle_time
+
+CODE = (8, 16)
+REFERENCE = "xip.xcore.xbias"
+TAIL = "@n.xip.xcore.xrange.xmt.nsg13_lv_nmos[ids]"
+BIAS_EDGE = 1e-6
+COUNT = 16e-6
+BAND = 0.05
+
+REST_VECTORS = {
+    "tail": TAIL,
+    "mirror": f"@n.{REFERENCE}.xmm.nsg13_lv_nmos[ids]",
+    "header": f"@n.{REFERENCE}.xsm.nsg13_lv_pmos[ids]",
+    "tail_v": "v(xip.tail)",
+    "sense": f"v({REFERENCE}.sense)",
+    "setpoint": f"v({REFERENCE}.rs)",
+    "nbias": "v(xip.xcore.nbias)",
+    "iref": "i(Vref)",
+    "ivddl": "i(Vvddl)",
+}
+
+
+def held(rng):
+    """Fixture settings with en low throughout, so the tank is held as during the sequencer's count."""
+    settings = rest_settings(rng, *CODE)
+    settings.update(enop=0, ten=1)
+    return settings
+
+
+def rest_job(name, rng):
+    return Job(name, held(rng), REST_VECTORS, ["tran 1n 10n"])
+
+
+def probed(where):
+    """A copy of the netlist with a loop probe between sense and the amplifier's input MA."""
+    text = where.netlist.read_text()
+    block = re.search(r"^\.subckt gate_bias .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not block:
+        raise BenchError(f"{where.netlist} has no gate_bias subcircuit")
+    body = block.group(0)
+    lines = body.splitlines()
+    inputs = [i for i, line in enumerate(lines) if re.match(r"XMA\s+\S+\s+sense\s", line, re.IGNORECASE)]
+    if len(inputs) != 1:
+        raise BenchError(f"gate_bias in {where.netlist} has {len(inputs)} amplifier inputs XMA on sense, not 1")
+    i = inputs[0]
+    fields = lines[i].split()
+    fields[2] = "loopgate"
+    lines[i:i + 1] = [" ".join(fields), "Vloop loopgate sense dc 0 ac 0", "Iloop 0 loopgate dc 0 ac 0"]
+    path = where.folder / "probed.spice"
+    where.folder.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.replace(body, "\n".join(lines)))
+    return dataclasses.replace(where, netlist=path)
+
+
+def loop_job():
+    """Middlebrook's voltage then current injection at MA's gate, the loop at its rest point."""
+    probe = f"{REFERENCE}.vloop"
+    vectors = {"tv_real": "tvr", "tv_imag": "tvi", "ti_real": "tir", "ti_imag": "tii"}
+    analysis = [
+        f"alter @v.{probe}[acmag]=1",
+        "ac dec 40 10 10g",
+        f"let tv = -v({REFERENCE}.sense)/v({REFERENCE}.loopgate)",
+        f"alter @v.{probe}[acmag]=0",
+        f"alter @i.{REFERENCE}.iloop[acmag]=1",
+        "ac dec 40 10 10g",
+        f"let through = i(v.{probe})",
+        "let ti = through/(1 - through)",
+        "let tvr = real(ac1.tv)",
+        "let tvi = imag(ac1.tv)",
+        "let tir = real(ti)",
+        "let tii = imag(ti)",
+    ]
+    return Job("loop", rest_settings(0, *CODE), vectors, analysis)
+
+
+def start_job():
+    vectors = {"tail": TAIL, "iref": "i(Vref)", "ivddl": "i(Vvddl)"}
+    return Job("start", held(0), vectors, [f"tran 10n {BIAS_EDGE + COUNT:g} 0 20n"],
+               extra=[f".param tbias={BIAS_EDGE:g}"])
+
+
+def bench(where):
+    (_, low), (_, high), (t, start) = simulate([rest_job("rest_low", 0), rest_job("rest_high", 1), start_job()],
+                                                    where)
+    (f, loop), = simulate([loop_job()], probed(where))
+
+    def rest(values, name):
+        return float(np.mean(values[name]))
+
+    tail = rest(low, "tail")
+    if tail <= 0:
+        raise BenchError(f"tail current at rest is {tail:.3g} A")
+    gain = double_injection(loop["tv_real"] + 1j * loop["tv_imag"], loop["ti_real"] + 1j * loop["ti_imag"])
+    crossover, margin = phase_margin(f, gain)
+    settle = settle_time(t, start["tail"], BIAS_EDGE, BAND, tail)
+
+    before = t < BIAS_EDGE
+    record = {
+        "tail_ma": tail * 1e3,
+        "mirror_ua": rest(low, "mirror") * 1e6,
+        "mirror_ratio": tail / rest(low, "mirror"),
+        "tail_v": rest(low, "tail_v"),
+        "sense_v": rest(low, "sense"),
+        "setpoint_v": rest(low, "setpoint"),
+        "nbias_v": rest(low, "nbias"),
+        "reference_vref_ua": abs(rest(low, "header")) * 1e6,
+        "ip_vref_ua": -rest(low, "iref") * 1e6,
+        "ip_vddl_ua": -rest(low, "ivddl") * 1e6,
+        "high_range_reference_vref_ua": abs(rest(high, "header")) * 1e6,
+        "high_range_nbias_v": rest(high, "nbias"),
+        "off_vref_ua": -float(np.mean(start["iref"][before])) * 1e6,
+        "off_vddl_ua": -float(np.mean(start["ivddl"][before])) * 1e6,
+        "loop_dc_gain_db": float(20 * np.log10(abs(gain[0]))),
+        "crossover_mhz": crossover / 1e6,
+        "phase_margin_deg": margin,
+        "settle_us": settle * 1e6,
+        "tail_at_count_end_ma": float(start["tail"][-1]) * 1e3,
+    }
+    (where.folder / "tailbias.json").write_text(json.dumps(record, indent=1))
+    return {"tail_ma": record["tail_ma"], "tail_pm_deg": margin, "tail_settle_us": record["settle_us"]}
+
+
+if __name__ == "__main__":
+    main(bench)
