@@ -48,6 +48,95 @@ device ran in triode, so the supply current rose from 2.3 mA at rest to 2.9 mA w
 The low-range resistor is now 6.6 kohm (25 um of rppd), and the current stays at the mirror's
 value.
 
+Tail reference
+--------------
+
+The first tail mirror gave 112 (vref - Vgs) / R and moved -21% and +26% over the corners. The
+tail current now comes from an rppd, RM, from a switched vref into MM, one finger of MT. A small
+amplifier (PMOS input pair MA and MB, NMOS mirror load, rhigh tail) drives nbias, the gate of MM
+and MT, so that MM's drain (sense) sits at rs, the replica's source. In the low range rs rests
+within 20 mV of the tail node at every corner, because the replica runs near M1's current
+density, so MM and MT share their Vds and RM alone sets the current at 112 (vref - rs) / RM.
+MT's gate capacitance is the loop's dominant pole, and no compensation capacitor is needed. The
+reference is off while bias_en is low and in the high range, where ST shorts the tail.
+
+The tailbias bench prints the tail current at rest, the loop's phase margin and the tail
+current's settling from bias_en with everything off before it (schematic, signoff sim):
+
+=================================== ========= ========= =========
+Figure                              typical   slow_cold fast_hot
+=================================== ========= ========= =========
+Tail current at rest                2.455 mA  2.258 mA  2.689 mA
+Tail current oscillating            2.547 mA  2.343 mA  2.783 mA
+rs (amplifier setpoint)             0.170 V   0.153 V   0.188 V
+MT's Vds at rest, oscillating       0.160 V,  0.135 V,  0.191 V,
+                                    0.189 V   0.160 V   0.223 V
+Loop phase margin, crossover        81.7 deg, 81.2 deg, 82.3 deg,
+                                    5.2 MHz   5.2 MHz   5.2 MHz
+Settling within 5% from bias_en     5.9 us    9.8 us    3.2 us
+Reference's own current from vref   23.7 uA   21.7 uA   26.3 uA
+=================================== ========= ========= =========
+
+The oscillating figures come from 100 ns low-range runs at the carrier bench's codes. The
+reference draws nothing from vddl, and its vref current is already in the carrier bench's DC
+power. Over 8 mismatch samples at typical the tail current spans 2.387 to 2.545 mA (2.2% rms),
+mostly MM against MT and the amplifier's offset of about 5 mV rms.
+
+The level follows RM steeply. At typical and a fixed code, RM of 160, 178 and 196 um gave
+-8.60, -9.94 and -11.42 dBm, because the gate swing grows with the current as well, so the
+output goes nearly as the cube of the current. One um of RM (at 1 um wide) moves the level by
+about -0.08 dB.
+
+Setpoint from a divider
+-----------------------
+
+The amplifier first held sense at a fixed 0.16 V from a divider of vref. The tail node rests at
+0.135 V at slow_cold and 0.187 V at fast_hot, so MT carried 2.7% less and 3.4% more than its
+ratio, and the tail current spread was -10.8% and +13.7% (2.23, 2.50 and 2.86 mA). Taking rs as
+the setpoint cut the spread to -8.0% and +9.5%. The rest of it is rppd's own +9.2% and -9.0%,
+less about 1.7% from rs, which moves the other way.
+
+Amplifier offset
+----------------
+
+With a 2u/1u input pair and a 0.5u/1u mirror load, 8 mismatch samples put sense up to 16 mV from
+rs and the tail current spread was 3.1% rms. The mismatch of the small NMOS load was the larger
+part. A 4u/2u pair and a 1u/2u load halved the offset and brought the spread to 2.2% rms, at the
+cost of about 5 degrees of phase margin.
+
+Tail settling waits for gb
+--------------------------
+
+From bias_en the reference itself settles in about 1 us, but the tail current can only flow once
+M1 carries it, and M1's gate is gb behind its filter. With the gate tank's capacitance on gb
+through the held Lg, the filter's time constant is near 3.3 us at slow_cold, and the tail current
+reaches 95% only when the tail node is within about 35 mV of its final value. The tail_start
+row gives 9.8 us at slow_cold against 8 us. Three ad hoc runs of the transient at slow_cold
+moved it little against the 9.5 us that the same runs gave for the design as it stands: 112
+fingers of 10u/1u for MT and MM gave 9.2 us, 224 fingers of 10u/1u with twice RM gave 8.6 us, and
+RL of 45 um gave 7.9 us, at the cost of 67 mV more tail headroom (0.20 V at rest) and 7% less
+current. The row stays open until the gb filter is reworked, which a
+faster or grounded gb settles.
+
+Less tail headroom
+------------------
+
+A lower RL lowers the tail's DC, and at rest the mirror still holds, because MM follows rs. When
+the oscillator runs, the tail's DC rises by 30 to 40 mV, which MM cannot follow. At typical the
+oscillating tail current was 2.55 mA with RL of 25 um (tail 0.19 V), 2.87 mA with 15 um (0.15 V)
+and 3.41 mA with 10 um (0.12 V), against 2.46, 2.58 and 2.66 mA at rest. Fingers of 10u/1u gave
+the same rise (2.95 mA with 15 um), so RL stays at 25 um and MT keeps its 5u/0.5u fingers.
+
+Low-range efficiency at fast_hot
+--------------------------------
+
+With the tail current flat to within +/-10%, the output at equal current still differs by corner.
+Against typical, the low range gives 1.0 dB more per mA squared at slow_cold and 1.3 dB less at
+fast_hot, and the efficiency goes as the current over vdd. With the typical level set to
+-10.03 dBm, the carrier bench gave -9.78 dBm and 9.57% at slow_cold and -10.58 dBm and 5.49% at
+fast_hot. The first circuit's +26% of current at fast_hot had hidden this. The window now depends
+on T2's low-range load over the cap corner.
+
 Fine span shorter than the coarse step
 --------------------------------------
 
@@ -99,3 +188,7 @@ The shell of these machines names another kit in PDK, and the kit's xschemrc the
 and xschem writes a top-level deck instead of a subcircuit, still exiting 0. xschem/xschemrc sets
 PDK before it sources the kit's rc. A second tran in one ngspice run restarts from zero, so the
 system deck settles without a step limit, stops at 16.1 us and resumes with the 4 ps limit.
+
+ngspice reads a .param named ln as its ln() function and stops with a formula error. The
+fixture's tbias has a default, and because the last .param of a name wins, a deck sets its own
+tbias after including the fixture (Job.extra in the command benches).

@@ -91,7 +91,8 @@ C {devices/lab_pin.sym} 1400 60 0 1 {name=l48 sig_type=std_logic lab=refswitch}
 C {devices/lab_pin.sym} 1360 0 0 0 {name=l49 sig_type=std_logic lab=enb}
 N 1400 0 1490 0 {lab=vref}
 C {devices/lab_pin.sym} 1490 0 0 1 {name=l50 sig_type=std_logic lab=vref}
-T {Tail reference header from vref, 20 um for\nabout 2 mV of drop at 25 uA} 1320 90 0 0 0.25 0.25 {}
+T {Tail reference header from vref, 20 um for
+about 2 mV of drop at 25 uA} 1320 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 420 293 0 0 {name=RR
 w=1u
 l=75u
@@ -229,7 +230,8 @@ C {devices/lab_pin.sym} 1760 60 0 1 {name=l52 sig_type=std_logic lab=refsupply}
 C {devices/lab_pin.sym} 1720 0 0 0 {name=l53 sig_type=std_logic lab=range}
 N 1760 0 1850 0 {lab=vref}
 C {devices/lab_pin.sym} 1850 0 0 1 {name=l54 sig_type=std_logic lab=vref}
-T {Second header, opens in the high range,\nwhere ST shorts the tail; 20 um as SM} 1680 90 0 0 0.25 0.25 {}
+T {Second header, opens in the high range,
+where ST shorts the tail; 20 um as SM} 1680 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1060 586 0 0 {name=RM
 w=1u
 l=178u
@@ -242,7 +244,8 @@ N 1060 556 1060 526 {lab=refsupply}
 C {devices/lab_pin.sym} 1060 526 0 1 {name=l55 sig_type=std_logic lab=refsupply}
 N 1060 616 1060 646 {lab=sense}
 C {devices/lab_pin.sym} 1060 646 0 1 {name=l56 sig_type=std_logic lab=sense}
-T {Sets the tail current, about 46 kohm:\n112 (vref - rs) / RM, 2.5 mA at typical} 1040 676 0 0 0.25 0.25 {}
+T {Sets the tail current, about 46 kohm:
+112 (vref - rs) / RM, 2.5 mA at typical} 1040 676 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 586 0 0 {name=MM
 l=0.5u
 w=5u
@@ -262,7 +265,8 @@ C {devices/lab_pin.sym} 1440 646 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1400 586 0 0 {name=l59 sig_type=std_logic lab=nbias}
 N 1440 586 1530 586 {lab=vss}
 C {devices/lab_pin.sym} 1530 586 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {One 5 um finger of MT, drawn in MT's array;\nheld at rs, which tracks MT's Vds} 1360 676 0 0 0.25 0.25 {}
+T {One 5 um finger of MT, drawn in MT's array;
+held at rs, which tracks MT's Vds} 1360 676 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 586 0 0 {name=PM
 l=0.13u
 w=1u
@@ -282,7 +286,8 @@ C {devices/lab_pin.sym} 1760 646 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 586 0 0 {name=l63 sig_type=std_logic lab=enb}
 N 1760 586 1850 586 {lab=vss}
 C {devices/lab_pin.sym} 1850 586 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {Pulls the mirror gate to vss while bias_en is\nlow; minimum size} 1680 676 0 0 0.25 0.25 {}
+T {Pulls the mirror gate to vss while bias_en is
+low; minimum size} 1680 676 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 586 0 0 {name=PN
 l=0.13u
 w=1u
@@ -302,18 +307,19 @@ C {devices/lab_pin.sym} 2080 646 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2040 586 0 0 {name=l67 sig_type=std_logic lab=range}
 N 2080 586 2170 586 {lab=vss}
 C {devices/lab_pin.sym} 2170 586 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {Pulls the mirror gate to vss in the high\nrange; minimum size} 2000 676 0 0 0.25 0.25 {}
+T {Pulls the mirror gate to vss in the high
+range; minimum size} 2000 676 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 880 0 0 {name=MA
-l=1u
-w=2u
+l=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=0.68p
-ad=0.68p
-ps=4.68u
-pd=4.68u
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 440 850 440 820 {lab=common}
 C {devices/lab_pin.sym} 440 820 0 1 {name=l69 sig_type=std_logic lab=common}
@@ -322,18 +328,20 @@ C {devices/lab_pin.sym} 440 940 0 1 {name=l70 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 400 880 0 0 {name=l71 sig_type=std_logic lab=sense}
 N 440 880 530 880 {lab=refsupply}
 C {devices/lab_pin.sym} 530 880 0 1 {name=l72 sig_type=std_logic lab=refsupply}
-T {Amplifier input at sense (non-inverting).\nPMOS for the 0.15 V input level, 2u/1u for\na few mV of offset} 360 970 0 0 0.25 0.25 {}
+T {Amplifier input at sense (non-inverting).
+PMOS for the 0.15 V input level, 4u/2u for
+an offset near 5 mV rms} 360 970 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 880 0 0 {name=MB
-l=1u
-w=2u
+l=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=0.68p
-ad=0.68p
-ps=4.68u
-pd=4.68u
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 800 850 800 820 {lab=common}
 C {devices/lab_pin.sym} 800 820 0 1 {name=l73 sig_type=std_logic lab=common}
@@ -342,18 +350,19 @@ C {devices/lab_pin.sym} 800 940 0 1 {name=l74 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 760 880 0 0 {name=l75 sig_type=std_logic lab=rs}
 N 800 880 890 880 {lab=refsupply}
 C {devices/lab_pin.sym} 890 880 0 1 {name=l76 sig_type=std_logic lab=refsupply}
-T {Input at rs, the replica's source, which\nsits at the tail's own DC; sized as MA} 720 970 0 0 0.25 0.25 {}
+T {Input at rs, the replica's source, which
+sits at the tail's own DC; sized as MA} 720 970 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 880 0 0 {name=MC
-l=1u
-w=0.5u
+l=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1120 850 1120 820 {lab=mirror}
 C {devices/lab_pin.sym} 1120 820 0 1 {name=l77 sig_type=std_logic lab=mirror}
@@ -362,18 +371,20 @@ C {devices/lab_pin.sym} 1120 940 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 880 0 0 {name=l79 sig_type=std_logic lab=mirror}
 N 1120 880 1210 880 {lab=vss}
 C {devices/lab_pin.sym} 1210 880 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {Mirror load near MM's current density, so\nthat its diode sits near nbias} 1040 970 0 0 0.25 0.25 {}
+T {Mirror load near MM's current density, so
+that its diode sits near nbias; 1u/2u for
+its share of the offset} 1040 970 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 880 0 0 {name=MD
-l=1u
-w=0.5u
+l=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1440 850 1440 820 {lab=nbias}
 C {devices/lab_pin.sym} 1440 820 0 1 {name=l81 sig_type=std_logic lab=nbias}
@@ -395,7 +406,8 @@ N 1740 850 1740 820 {lab=refsupply}
 C {devices/lab_pin.sym} 1740 820 0 1 {name=l85 sig_type=std_logic lab=refsupply}
 N 1740 910 1740 940 {lab=common}
 C {devices/lab_pin.sym} 1740 940 0 1 {name=l86 sig_type=std_logic lab=common}
-T {About 300 kohm amplifier tail, 1.7 uA;\nthe input level is fixed, so a resistor serves} 1720 970 0 0 0.25 0.25 {}
+T {About 300 kohm amplifier tail, 1.7 uA;
+the input level is fixed, so a resistor serves} 1720 970 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 2060 880 0 0 {name=WX
 model=cparasitic
 C=20f
@@ -414,4 +426,5 @@ C {devices/lab_pin.sym} 2380 820 0 1 {name=l89 sig_type=std_logic lab=nbias}
 N 2380 910 2380 940 {lab=vss}
 C {devices/lab_pin.sym} 2380 940 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {Wire load estimate of nbias to MT} 2360 970 0 0 0.25 0.25 {}
-T {Tail reference: the amplifier MA to MD holds MM's drain at rs through MM's gate, nbias,\nso RM sets the current at MT's own Vds. MT's gate capacitance is the dominant pole.} 400 1180 0 0 0.3 0.3 {}
+T {Tail reference: the amplifier MA to MD holds MM's drain at rs through MM's gate, nbias,
+so RM sets the current at MT's own Vds. MT's gate capacitance is the dominant pole.} 400 1180 0 0 0.3 0.3 {}

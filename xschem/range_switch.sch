@@ -108,8 +108,12 @@ C {devices/lab_pin.sym} 800 338 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 760 278 0 0 {name=l17 sig_type=std_logic lab=nbias}
 N 800 278 890 278 {lab=vss}
 C {devices/lab_pin.sym} 890 278 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {Low-range tail current source, 112:1 mirror,
-about 2.4 mA at typical} 720 368 0 0 0.25 0.25 {}
+T {Low-range tail current source, 112 fingers
+of 5u/0.5u, each as MM, so 112 times RM's
+current (2.5 mA at typical). Its Vds cannot
+drop much: the tail's DC rises about 30 mV
+when the oscillator runs, and MT must stay
+out of triode through that rise} 720 368 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1060 278 0 0 {name=CB
 model=cap_cmim
 w=81.6u
