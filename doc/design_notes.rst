@@ -67,7 +67,7 @@ current's settling from bias_en with everything off before it (schematic, signof
 Figure                              typical   slow_cold fast_hot
 =================================== ========= ========= =========
 Tail current at rest                2.455 mA  2.258 mA  2.689 mA
-Tail current oscillating            2.547 mA  2.343 mA  2.783 mA
+Tail current oscillating            2.543 mA  2.337 mA  2.781 mA
 rs (amplifier setpoint)             0.170 V   0.153 V   0.188 V
 MT's Vds at rest, oscillating       0.160 V,  0.135 V,  0.191 V,
                                     0.189 V   0.160 V   0.223 V
@@ -77,7 +77,8 @@ Settling within 5% from bias_en     5.9 us    9.8 us    3.2 us
 Reference's own current from vref   23.7 uA   21.7 uA   26.3 uA
 =================================== ========= ========= =========
 
-The oscillating figures come from 100 ns low-range runs at the carrier bench's codes. The
+The oscillating figures come from ad hoc 100 ns low-range runs at the carrier bench's codes,
+where the current is 3.5% above its rest value at each corner. The
 reference draws nothing from vddl, and its vref current is already in the carrier bench's DC
 power. Over 8 mismatch samples at typical the tail current spans 2.387 to 2.545 mA (2.2% rms),
 mostly MM against MT and the amplifier's offset of about 5 mV rms.
@@ -115,8 +116,8 @@ row gives 9.8 us at slow_cold against 8 us. Three ad hoc runs of the transient a
 moved it little against the 9.5 us that the same runs gave for the design as it stands: 112
 fingers of 10u/1u for MT and MM gave 9.2 us, 224 fingers of 10u/1u with twice RM gave 8.6 us, and
 RL of 45 um gave 7.9 us, at the cost of 67 mV more tail headroom (0.20 V at rest) and 7% less
-current. The row stays open until the gb filter is reworked, which a
-faster or grounded gb settles.
+current. The row stays open, because it depends on the gb filter, which is being reworked.
+Scaled from today's run, a time constant near 2.4 us at slow_cold would bring it near 7 us.
 
 Less tail headroom
 ------------------
@@ -133,9 +134,10 @@ Low-range efficiency at fast_hot
 With the tail current flat to within +/-10%, the output at equal current still differs by corner.
 Against typical, the low range gives 1.0 dB more per mA squared at slow_cold and 1.3 dB less at
 fast_hot, and the efficiency goes as the current over vdd. With the typical level set to
--10.03 dBm, the carrier bench gave -9.78 dBm and 9.57% at slow_cold and -10.58 dBm and 5.49% at
-fast_hot. The first circuit's +26% of current at fast_hot had hidden this. The window now depends
-on T2's low-range load over the cap corner.
+-10.04 dBm (7.45%), the carrier bench gave -9.81 dBm and 9.53% at slow_cold and -10.58 dBm and
+5.48% at fast_hot, below the specification's 7%. The first circuit's +26% of current at fast_hot
+had hidden this. No single current now meets both low-range rows at every corner, so the window
+depends on T2's low-range load over the cap corner.
 
 Fine span shorter than the coarse step
 --------------------------------------
