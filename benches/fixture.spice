@@ -18,10 +18,11 @@ Vref vref_src 0 1.2
 Rvref vref_src vrefp 100
 
 * control pins
-* bias_en rises at tbias, or is high from the start with tbias = 0. A deck sets tbias after
-* including this file, because the last .param of a name wins.
+* bias_en rises at tbias, or is high from the start with tbias = 0, whose corner then lies at 1 s so
+* that it adds no breakpoint. A deck sets tbias after including this file, because the last .param
+* of a name wins.
 .param tbias=0
-Vbias bias_src 0 pwl(0 {vddl*(tbias<=0)} {max(tbias,1p)} {vddl*(tbias<=0)} {max(tbias,1p)+100p} {vddl})
+Vbias bias_src 0 pwl(0 {vddl*(tbias<=0)} {max(tbias,tbias<=0)} {vddl*(tbias<=0)} {max(tbias,tbias<=0)+100p} {vddl})
 Rbias bias_src bias_en 500
 Ven en_src 0 pwl(0 {enop*vddl} {ten} {enop*vddl} {ten+100p} {vddl})
 Ren en_src en 500
