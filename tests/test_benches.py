@@ -18,7 +18,7 @@ def test_devices_of_the_schematic():
     found = {device.path: device for device in devices.mos_devices(BUILT)}
     hold = found["xip.xcore.xosc.xmhp"]
     assert hold.channel == "p" and hold.thin
-    assert hold.nodes == {"d": "xip.gate", "g": "en", "s": "xip.gb", "b": "xip.gb"}
+    assert hold.nodes == {"d": "xip.gate", "g": "xip.xcore.xosc.hg", "s": "xip.gb", "b": "xip.gb"}
     assert found["xip.xcore.xcoarse.xs3"].nodes["d"] == "xip.xcore.xcoarse.n3"
     assert found["xip.xcore.xcoarse.xs3"].nodes["s"] == "0"
     assert [device.path for device in devices.oscillator(found.values())] == ["xip.xcore.xosc.xm1"]

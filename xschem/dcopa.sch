@@ -201,28 +201,29 @@ T {0.69 pF fixed tank capacitance, centres
 the coarse range with gb grounded} 1360 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 293 0 0 {name=CV
 model=cap_cmim
-w=135.35u
-l=135.35u
-m=4
+w=73u
+l=73u
+m=14
 spiceprefix=X}
 N 1700 263 1700 233 {lab=vdd}
 C {devices/lab_pin.sym} 1700 233 0 1 {name=l33 sig_type=std_logic lab=vdd}
 N 1700 323 1700 353 {lab=vss}
 C {devices/lab_pin.sym} 1700 353 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {110 pF vdd decoupling at Ld's cold end,
+T {113 pF vdd decoupling at Ld's cold end,
 under 1 mA of carrier in a 1 nH bond wire
-at fast_hot, where cap_cmim is 10% low} 1680 383 0 0 0.25 0.25 {}
+at fast_hot, where cap_cmim is 10% low.
+Units of 73 um, under the kit's largest MIM} 1680 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2020 293 0 0 {name=CGB
 model=cap_cmim
-w=122.42u
-l=122.42u
-m=4
+w=73u
+l=73u
+m=11
 spiceprefix=X}
 N 2020 263 2020 233 {lab=gb}
 C {devices/lab_pin.sym} 2020 233 0 1 {name=l35 sig_type=std_logic lab=gb}
 N 2020 323 2020 353 {lab=vss}
 C {devices/lab_pin.sym} 2020 353 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {90 pF RF ground of gb at Lg's cold end,
+T {89 pF RF ground of gb at Lg's cold end, in 73 um units,
 with the bias filter's 10 pF, carries the
 gate tank's circulating current} 2000 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1380 586 0 0 {name=CE
