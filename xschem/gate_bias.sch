@@ -132,7 +132,7 @@ range, rest gm about 1.6 times critical at
 slow_cold} 720 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1060 293 0 0 {name=RL
 w=1u
-l=25u
+l=14u
 model=rppd
 body=vss
 spiceprefix=X
@@ -142,8 +142,8 @@ N 1060 263 1060 233 {lab=rs}
 C {devices/lab_pin.sym} 1060 233 0 1 {name=l23 sig_type=std_logic lab=rs}
 N 1060 323 1060 353 {lab=vss}
 C {devices/lab_pin.sym} 1060 353 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {About 6.6 kohm under the replica in the low
-range, lifts gb by about 0.17 V for tail
+T {About 3.7 kohm under the replica in the low
+range, lifts gb by about 0.18 V for tail
 headroom} 1040 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 293 0 0 {name=SL
 l=0.13u
@@ -237,7 +237,7 @@ T {Second header, opens in the high range,
 where ST shorts the tail; 20 um as SM} 1680 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1060 586 0 0 {name=RM
 w=1u
-l=178u
+l=159u
 model=rppd
 body=vss
 spiceprefix=X
@@ -247,8 +247,8 @@ N 1060 556 1060 526 {lab=refsupply}
 C {devices/lab_pin.sym} 1060 526 0 1 {name=l55 sig_type=std_logic lab=refsupply}
 N 1060 616 1060 646 {lab=sense}
 C {devices/lab_pin.sym} 1060 646 0 1 {name=l56 sig_type=std_logic lab=sense}
-T {Sets the tail current, about 46 kohm:
-112 (vref - rs) / RM, 2.5 mA at typical} 1040 676 0 0 0.25 0.25 {}
+T {Sets the tail current, about 41 kohm:
+112 (vref - rs) / RM, 2.9 mA at typical} 1040 676 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 586 0 0 {name=MM
 l=0.5u
 w=5u

@@ -96,13 +96,13 @@ XSR rin enb vref vref sg13_lv_pmos w=4u l=0.13u ng=2 m=1 as=1.06p ad=0.76p ps=8.
 XSM refswitch enb vref vref sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XRR rin rep vss rppd w=1u l=34u m=1 b=0
 XMR rep rep rs vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1 as=2.65p ad=1.9p ps=17.12u pd=11.52u
-XRL rs vss vss rppd w=1u l=25u m=1 b=0
+XRL rs vss vss rppd w=1u l=14u m=1 b=0
 XSL rs range vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XPR rep enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRF rep gb vss rhigh w=0.5u l=5.3u m=1 b=0
 XCF gb vss cap_cmim w=57.7u l=57.7u m=2
 XSN refsupply range refswitch vref sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XRM refsupply sense vss rppd w=1u l=178u m=1 b=0
+XRM refsupply sense vss rppd w=1u l=159u m=1 b=0
 XMM sense nbias vss vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XPM nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPN nbias range vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
