@@ -84,6 +84,7 @@ def startup():
         try:
             f0 = measure.frequency(*measure.window(t, values["out"], t[-1] - 20e-9, t[-1]))
             settle = measure.settle_time(t, values["out"], f0, start)
+            print(f"{name} range carrier {f0 / 1e9:.4f} GHz", file=sys.stderr)
         except measure.MeasureError as error:
             print(f"{name} range has not settled by the end of the record: {error}", file=sys.stderr)
             settle = t[-1] - start

@@ -2,9 +2,9 @@ intank start-up testbench, both ranges, from the held state with the gate bias s
 
 * The operating point is the state that the sequencer leaves after its count: bias_en high,
 * gb settled, en low and the tank held. en then rises at 2 ns through its 500 ohm pin resistor.
-* The codes (coarse 6 high, coarse 7 low, fine 16) ran at 2.358 and 2.374 GHz at slow_cold on the
-* first circuit's schematic, below the band and not at its edge. They are chosen again whenever
-* the band moves.
+* Both ranges run at coarse 4, fine 16, near the band's lower edge at slow_cold, where the tank
+* is largest and the start slowest. The post prints the carrier that each range reaches, and the
+* codes are chosen again whenever the band moves.
 *
 * After the transients each range gets the gate admittance at rest with en high, for the growth
 * time constant, and .noise at the gate with en low (held) and en high (growing), for the noise
@@ -12,7 +12,7 @@ intank start-up testbench, both ranges, from the held state with the gate bias s
 .include $ROOT/ip/t1.spice
 .include $ROOT/ip/t2.spice
 .include $ROOT/ip/intank.spice
-.param rng=1 ccode=6 fcode=16 enop=0 ten=2n dvdd=0 tup=1 tdown=2 lbond=1n
+.param rng=1 ccode=4 fcode=16 enop=0 ten=2n dvdd=0 tup=1 tdown=2 lbond=1n
 .include $ROOT/benches/fixture.spice
 Itest 0 xip.gate dc 0 ac 1
 
@@ -22,7 +22,7 @@ save v(out) v(en) v(xip.gate)
 tran 4p 150n 0 4p
 wrdata startup_high.txt v(out) v(en) v(xip.gate)
 alterparam rng=0
-alterparam ccode=7
+alterparam ccode=4
 reset
 tran 4p 150n 0 4p
 wrdata startup_low.txt v(out) v(en) v(xip.gate)
@@ -47,7 +47,7 @@ setplot previous
 wrdata startup_low_held_noise.txt onoise_spectrum
 
 alterparam rng=1
-alterparam ccode=6
+alterparam ccode=4
 alterparam enop=1
 reset
 op

@@ -177,8 +177,8 @@ zero 2.5% above 2f0 at typical, which gives
 the best HD2 at the worse cap corner} 720 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1060 293 0 0 {name=CD
 model=cap_cmim
-w=53.18u
-l=53.18u
+w=55.33u
+l=55.33u
 m=1
 spiceprefix=X}
 N 1060 263 1060 233 {lab=drain}

@@ -189,7 +189,7 @@ T {Pulls the replica node to vss while bias_en
 is low} 1680 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 420 586 0 0 {name=RF
 w=0.5u
-l=5.3u
+l=4.4u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -199,9 +199,9 @@ N 420 556 420 526 {lab=rep}
 C {devices/lab_pin.sym} 420 526 0 1 {name=l33 sig_type=std_logic lab=rep}
 N 420 616 420 646 {lab=gb}
 C {devices/lab_pin.sym} 420 646 0 1 {name=l34 sig_type=std_logic lab=gb}
-T {About 16 kohm filter resistor, 1.6 us with
-the 100 pF at gb (corner near 100 kHz), 2.2 us
-at slow_cold, settled well inside the count} 400 676 0 0 0.25 0.25 {}
+T {About 13 kohm filter resistor, 1.3 us with
+the 100 pF at gb (corner near 120 kHz), so that
+the tail current settles within half the count} 400 676 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 740 586 0 0 {name=CF
 model=cap_cmim
 w=57.7u
@@ -237,7 +237,7 @@ T {Second header, opens in the high range,
 where ST shorts the tail; 20 um as SM} 1680 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1060 586 0 0 {name=RM
 w=1u
-l=159u
+l=155u
 model=rppd
 body=vss
 spiceprefix=X
@@ -247,8 +247,8 @@ N 1060 556 1060 526 {lab=refsupply}
 C {devices/lab_pin.sym} 1060 526 0 1 {name=l55 sig_type=std_logic lab=refsupply}
 N 1060 616 1060 646 {lab=sense}
 C {devices/lab_pin.sym} 1060 646 0 1 {name=l56 sig_type=std_logic lab=sense}
-T {Sets the tail current, about 41 kohm:
-112 (vref - rs) / RM, 2.9 mA at typical} 1040 676 0 0 0.25 0.25 {}
+T {Sets the tail current, about 40 kohm:
+112 (vref - rs) / RM, 2.7 mA at typical} 1040 676 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 586 0 0 {name=MM
 l=0.5u
 w=5u

@@ -24,8 +24,8 @@ T {1.75 pF fixed Co, low-range drain load near
 30 ohm, -9.5 dBm from a 2.5 mA tail} 400 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 740 0 0 0 {name=CS
 model=cap_cmim
-w=23.75u
-l=23.75u
+w=28.8u
+l=28.8u
 m=1
 spiceprefix=X}
 N 740 -30 740 -60 {lab=out}
