@@ -1,0 +1,406 @@
+# intank_core drawn from the kit's device generators, wired by hand
+load intank_core -silent
+box 0 0 0 0
+units microns
+drc off
+
+# Device sizes
+set m1_finger 2.5
+set m1_groups {50 50 50 50}
+set replica_fingers 2
+set tail_finger 5
+set tail_groups {56 56}
+set tail_switch_groups {50 50 50 50}
+
+# Helpers
+proc rect {layer x1 y1 x2 y2} {
+  box values $x1 $y1 $x2 $y2
+  paint $layer
+}
+
+proc place {name x y args} {
+  set cell [magic::gencell_makecell {*}$args]
+  box values $x $y $x $y
+  getcell $cell child 0 0 parent $x $y
+  identify $name
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+  rect $layer $x1 $y1 $x2 $y2
+  label $name FreeSans 0 0 0 0 c $layer
+  select area label
+  port make
+  select clear
+}
+
+# One via from metal$n to metal[n+1] centred at (x, y) on 0.4 um pads
+proc via {n x y} {
+  rect metal$n [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+  rect metal[expr {$n + 1}] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+  rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc stack {x y lo hi} {
+  for {set n $lo} {$n < $hi} {incr n} { via $n $x $y }
+}
+
+# Via field over the overlap of two stacked bars
+proc field {n x1 y1 x2 y2} {
+  rect metal$n $x1 $y1 $x2 $y2
+  rect metal[expr {$n + 1}] $x1 $y1 $x2 $y2
+  rect via$n [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+proc ring {x1 y1 x2 y2} {
+  foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.36}] $x1 [expr {$y2 - 0.36}] $x2 $y2 \
+      $x1 $y1 [expr {$x1 + 0.36}] $y2 [expr {$x2 - 0.36}] $y1 $x2 $y2] {
+    rect psubdiff $a $b $c $d
+    rect metal1 [expr {$a + 0.05}] [expr {$b + 0.05}] [expr {$c - 0.05}] [expr {$d - 0.05}]
+  }
+  rect psubdiffcont [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y1 + 0.26}]
+  rect psubdiffcont [expr {$x1 + 0.1}] [expr {$y2 - 0.26}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+  rect psubdiffcont [expr {$x1 + 0.1}] [expr {$y1 + 0.5}] [expr {$x1 + 0.26}] [expr {$y2 - 0.5}]
+  rect psubdiffcont [expr {$x2 - 0.26}] [expr {$y1 + 0.5}] [expr {$x2 - 0.1}] [expr {$y2 - 0.5}]
+}
+
+# NMOS row in one ring, its source bar tied to the ring where tied is set: each device is {name fingers role}. Roles: dummy (every terminal on the
+# ring), main (source bar below, gate bar and drain bar above), replica (diode on its own metal4
+# line at strap height, source on its own metal3 line under the ring) and side (a main device
+# whose drain leaves on its own metal4 line). Neighbours sit one missing finger apart, so the
+# finger pitch runs on across every device.
+proc mosrow {x0 y0 w l devices {tied 0} {options {}}} {
+  set pitch [expr {$l + 0.38}]
+  set strap_lo [expr {$y0 + $w / 2.0 - 0.02}]
+  set strap_hi [expr {$y0 + $w / 2.0 + 0.27}]
+  set ry0 [expr {$y0 - $w / 2.0 - 0.955}]
+  set ry1 [expr {$strap_hi + 0.61}]
+  set x $x0
+  set main {}
+  set gates {}
+  set lines {}
+  set replicas {}
+  foreach device $devices {
+    lassign $device name nf role
+    set xc [expr {$x + $nf / 2.0 * $pitch}]
+    place $name $xc $y0 sg13g2::sg13_lv_nmos w $w l $l nf $nf m 1 guard 0 conn_gates 1 botc 0 {*}$options
+    set left $x
+    set right [expr {$x + $nf * $pitch}]
+    set x [expr {$right + $pitch}]
+    if {$role eq "dummy"} {
+      for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$left + $k * $pitch}]
+        rect metal1 [expr {$sx - 0.13}] [expr {$ry0 + 0.1}] [expr {$sx + 0.13}] $y0
+      }
+      rect metal1 $left [expr {$strap_lo + 0.04}] $right [expr {$ry1 - 0.1}]
+      continue
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+      set sx [expr {$left + $k * $pitch}]
+      if {$k % 2} {
+        set bottom [expr {$role eq "replica" ? $ry0 - 1.2 : $ry0 - 1.6}]
+        rect metal2 [expr {$sx - 0.1}] $bottom [expr {$sx + 0.1}] $y0
+        if {$role eq "replica"} { rect via2 [expr {$sx - 0.1}] [expr {$ry0 - 1.15}] [expr {$sx + 0.1}] [expr {$ry0 - 0.95}] }
+        continue
+      }
+      set half [expr {$w / 2.0 - 0.45}]
+      rect via2 [expr {$sx - 0.1}] [expr {$y0 - $half}] [expr {$sx + 0.1}] [expr {$y0 + $half}]
+      set top [expr {$role eq "main" ? $ry1 + 2.9 : $strap_hi}]
+      rect metal3 [expr {$sx - 0.1}] [expr {$y0 - $half - 0.05}] [expr {$sx + 0.1}] $top
+    }
+    if {$role ne "replica"} { lappend gates $left $right }
+    if {$role eq "main"} { lappend main $left $right }
+    if {$role in {replica side}} {
+      set mid [expr {$role eq "replica" ? $left + $pitch : $left}]
+      set pad [expr {$role eq "replica" ? $right : $right - $pitch}]
+      rect metal3 [expr {min($left, $mid - 0.2)}] $strap_lo [expr {max($pad, $mid + 0.2)}] $strap_hi
+      if {$role eq "replica"} {
+        rect via2 [expr {$mid - 0.1}] [expr {$strap_lo + 0.045}] [expr {$mid + 0.1}] [expr {$strap_hi - 0.045}]
+        lappend replicas $left $right
+      }
+      rect via3 [expr {$mid - 0.1}] [expr {$strap_lo + 0.045}] [expr {$mid + 0.1}] [expr {$strap_hi - 0.045}]
+      lappend lines $left $right
+    }
+  }
+  set xend [expr {$x - $pitch}]
+  set rx0 [expr {$x0 - 0.81}]
+  set rx1 [expr {$xend + 0.81}]
+  ring $rx0 $ry0 $rx1 $ry1
+
+  set g0 [tcl::mathfunc::min {*}$gates]
+  set g1 [tcl::mathfunc::max {*}$gates]
+  set m0 [tcl::mathfunc::min {*}$main]
+  set m1 [tcl::mathfunc::max {*}$main]
+  rect metal2 $g0 [expr {$strap_hi - 0.2}] $g1 [expr {$ry1 + 1.3}]
+  rect metal2 $g0 [expr {$ry1 + 0.3}] $g1 [expr {$ry1 + 1.3}]
+  field 2 $rx0 [expr {$ry0 - 3.2}] $rx1 [expr {$ry0 - 1.6}]
+  if {$tied} {
+    rect metal1 $rx0 [expr {$ry0 - 3.2}] $rx1 [expr {$ry0 + 0.3}]
+    rect via1 [expr {$rx0 + 0.1}] [expr {$ry0 - 3.1}] [expr {$rx1 - 0.1}] [expr {$ry0 - 1.7}]
+  }
+  rect metal3 [expr {$m0 - 0.1}] [expr {$ry1 + 1.9}] [expr {$m1 + 0.1}] [expr {$ry1 + 3.5}]
+  if {$lines ne ""} {
+    rect metal4 [expr {[tcl::mathfunc::min {*}$lines] - 0.2}] $strap_lo [expr {[tcl::mathfunc::max {*}$lines] + 0.2}] $strap_hi
+  }
+  if {$replicas ne ""} {
+    rect metal3 [expr {[tcl::mathfunc::min {*}$replicas] - 0.1}] [expr {$ry0 - 1.2}] [expr {[tcl::mathfunc::max {*}$replicas] + 0.1}] [expr {$ry0 - 0.8}]
+  }
+  return [dict create x0 $rx0 x1 $rx1 y0 $ry0 y1 $ry1 strap [expr {($strap_lo + $strap_hi) / 2}] \
+    source [list [expr {$ry0 - 3.2}] [expr {$ry0 - 1.6}]] line [list [expr {$ry0 - 1.2}] [expr {$ry0 - 0.8}]] \
+    gate [list $g0 $g1 [expr {$ry1 + 0.3}] [expr {$ry1 + 1.3}]] \
+    drain [list $m0 $m1 [expr {$ry1 + 1.9}] [expr {$ry1 + 3.5}]]]
+}
+
+# M1 with its replica at both ends
+set row_x 24
+set m1_y 154
+set m1_devices [list {M1DL 2 dummy} [list MRL $replica_fingers replica]]
+foreach fingers $m1_groups { lappend m1_devices [list M1 $fingers main] }
+lappend m1_devices [list MRR $replica_fingers replica] {M1DR 2 dummy}
+set m1 [mosrow $row_x $m1_y $m1_finger 0.13 $m1_devices]
+
+# Tail switch and tail source, MM at the east end of MT's row
+set st_devices {{STDL 2 dummy}}
+foreach fingers $tail_switch_groups { lappend st_devices [list ST $fingers main] }
+lappend st_devices {STDR 2 dummy}
+set st [mosrow $row_x [expr {$m1_y - 13.5}] $tail_finger 0.13 $st_devices 1]
+set mt_devices {{MTDL 2 dummy}}
+foreach fingers $tail_groups { lappend mt_devices [list MT $fingers main] }
+lappend mt_devices {MM 1 side} {MTDR 2 dummy}
+# The generator's strips at l = 0.5 end 0.15 um under the gate strap (M2.b), so they are shortened.
+set mt [mosrow $row_x [expr {$m1_y - 28}] $tail_finger 0.5 $mt_devices 1 {viasrc 90 viadrn 90}]
+
+# Rings joined by a metal1 spine east of the rows
+set spine [expr {max([dict get $m1 x1], [dict get $st x1], [dict get $mt x1]) + 0.5}]
+foreach row [list $m1 $st $mt] {
+  dict with row { rect metal1 [expr {$x1 - 0.3}] $y0 [expr {$spine + 1}] [expr {$y0 + 0.36}] }
+}
+rect metal1 $spine [dict get $mt y0] [expr {$spine + 1}] [dict get $m1 y1]
+
+# Transformer pins on the west edge
+set edge 0
+dict with m1 {
+  pin source metal3 $edge [lindex $source 0] $x1 [lindex $source 1]
+  rect metal2 $edge [lindex $source 0] $x1 [lindex $source 1]
+  pin gate metal2 $edge [lindex $gate 2] [lindex $gate 1] [lindex $gate 3]
+  pin drain metal3 $edge [lindex $drain 2] [lindex $drain 1] [lindex $drain 3]
+}
+set tail_x [expr {$edge + 2}]
+foreach row [list $st $mt] {
+  dict with row {
+    rect metal3 $tail_x [lindex $drain 2] [lindex $drain 1] [lindex $drain 3]
+    field 3 $tail_x [lindex $drain 2] [expr {$tail_x + 3}] [lindex $drain 3]
+  }
+}
+pin tail metal4 $tail_x [lindex [dict get $mt drain] 2] [expr {$tail_x + 3}] [lindex [dict get $st drain] 3]
+
+dict with m1 {
+  pin rep metal4 $x1 [expr {$strap - 0.145}] [expr {$x1 + 4}] [expr {$strap + 0.145}]
+  rect metal4 [expr {$x1 - 4}] [expr {$strap - 0.145}] [expr {$x1 + 4}] [expr {$strap + 0.145}]
+  pin rs metal3 $x1 [lindex $line 0] [expr {$x1 + 4}] [lindex $line 1]
+  rect metal3 [expr {$x1 - 4}] [lindex $line 0] [expr {$x1 + 4}] [lindex $line 1]
+  pin vss metal1 $x0 $y0 [expr {$x0 + 0.36}] [expr {$y0 + 0.36}]
+}
+dict with st {
+  pin range metal2 [lindex $gate 0] [lindex $gate 2] [expr {$x1 + 4}] [lindex $gate 3]
+}
+dict with mt {
+  pin nbias metal2 [lindex $gate 0] [lindex $gate 2] [expr {$x1 + 4}] [lindex $gate 3]
+  rect metal4 [expr {$x1 - 4}] [expr {$strap - 0.145}] [expr {$x1 + 4}] [expr {$strap + 0.145}]
+  pin sense metal4 $x1 [expr {$strap - 0.145}] [expr {$x1 + 4}] [expr {$strap + 0.145}]
+}
+
+
+# Channel: one metal4 track a net, each terminal rising to it on metal3
+set channel_x 140
+set channel_y 100
+set tracks {vss 1.0 vdd 1.0 gate 2.0 gb 1.0 source 2.0 tail 2.0 drain 2.0 out 2.0 vddl 0.4 vref 0.4
+  bias_en 0.4 en 0.4 range 0.4 c0 0.4 c1 0.4 c2 0.4 c3 0.4 f0 0.4 f1 0.4 f2 0.4 f3 0.4 f4 0.4
+  n0 0.4 n1 0.4 n2 0.4 n3 0.4 m0 0.4 m1 0.4 m2 0.4 m3 0.4 m4 0.4 enbo 0.4 hg 0.4 enb 0.4
+  rin 0.4 refswitch 0.4 rep 0.4 rs 0.4 refsupply 0.4 sense 0.4 nbias 0.4 common 0.4 mirror 0.4
+  nco 0.4 rm1 0.4 rm2 0.4 rt1 0.4}
+set y $channel_y
+foreach {net width} $tracks {
+  set track($net) [expr {$y + $width / 2}]
+  set track_width($net) $width
+  set track_span($net) {}
+  set y [expr {$y + $width + 0.4}]
+}
+set channel_top $y
+
+proc riser {net x y} {
+  global track track_span
+  rect metal3 [expr {$x - 0.15}] [expr {min($y, $track($net))}] [expr {$x + 0.15}] [expr {max($y, $track($net))}]
+  via 3 $x $track($net)
+  lappend track_span($net) $x
+}
+
+# Plate drop from metal5 to a track
+proc drop {net x y} {
+  global track track_span
+  rect metal5 [expr {$x - 0.4}] [expr {min($y, $track($net))}] [expr {$x + 0.4}] [expr {max($y, $track($net))}]
+  via 4 $x $track($net)
+  lappend track_span($net) $x
+}
+
+# Standalone device with its own ring and both gate contacts: drains up, sources down,
+# gate out east on metal2, ring from its lower west corner
+set cursor $channel_x
+set device_y 30
+proc mos {name model w l nf d g s b {gap 3.0}} {
+  global cursor device_y
+  set pitch [expr {$l + 0.38}]
+  set half [expr {$nf / 2.0 * $pitch}]
+  set rx [expr {$half + 0.66 + ($model eq "sg13_lv_pmos" ? 0.31 : 0)}]
+  set x [expr {$cursor + 1.5 + $rx}]
+  set y $device_y
+  set options [expr {$l > 0.13 ? {viasrc 50 viadrn 50} : {}}]
+  place $name $x $y sg13g2::$model w $w l $l nf $nf m 1 guard 1 conn_gates 1 {*}$options
+  set ry [expr {$w / 2.0 + 0.74}]
+  set v [expr {max($w / 2.0 - ($l > 0.13 ? 0.4 : 0.21), 0.1)}]
+  set drains {}
+  set sources {}
+  for {set k 0} {$k <= $nf} {incr k} {
+    set sx [expr {$x - $half + $k * $pitch}]
+    rect via2 [expr {$sx - 0.1}] [expr {$y - $v}] [expr {$sx + 0.1}] [expr {$y + $v}]
+    rect metal2 [expr {$sx - 0.1}] [expr {$y - $v - 0.05}] [expr {$sx + 0.1}] [expr {$y + $v + 0.05}]
+    # A single finger's strips are too small for Metal2's minimum area, so they grow outward.
+    if {$nf == 1 && $w < 1.5} {
+      set out [expr {$k ? $sx + 0.35 : $sx - 0.35}]
+      rect metal2 [expr {min($sx - 0.1, $out)}] [expr {$y - $v - 0.05}] [expr {max($sx + 0.1, $out)}] [expr {$y + $v + 0.05}]
+    }
+    if {$k % 2} {
+      rect metal3 [expr {$sx - 0.1}] [expr {$y - $ry - 0.8}] [expr {$sx + 0.1}] [expr {$y + $v + 0.05}]
+      lappend sources $sx
+    } else {
+      rect metal3 [expr {$sx - 0.1}] [expr {$y - $v - 0.05}] [expr {$sx + 0.1}] [expr {$y + $ry + 0.8}]
+      lappend drains $sx
+    }
+  }
+  set dx [expr {($x - $half + [lindex $drains end]) / 2}]
+  rect metal3 [expr {$x - $half - 0.1}] [expr {$y + $ry + 0.4}] [expr {[lindex $drains end] + 0.1}] [expr {$y + $ry + 0.8}]
+  riser $d [lindex $drains 0] [expr {$y + $ry + 0.6}]
+  set west [expr {$x - $rx - 1.2}]
+  rect metal3 $west [expr {$y - $ry - 0.8}] [expr {[lindex $sources end] + 0.1}] [expr {$y - $ry - 0.4}]
+  riser $s $west [expr {$y - $ry - 0.6}]
+  set gy [expr {$w / 2.0 + 0.22}]
+  set east [expr {$x + $rx + 0.6}]
+  rect metal2 $x [expr {$y + $gy - 0.1}] $east [expr {$y + $gy + 0.1}]
+  via 2 $east [expr {$y + $gy}]
+  riser $g $east [expr {$y + $gy}]
+  if {$nf == 1} { rect metal2 $x [expr {$y - $gy - 0.1}] [expr {$x + 0.6}] [expr {$y - $gy + 0.1}] }
+  set corner [expr {$x - $half - 0.66}]
+  set bottom [expr {$y - $ry + 0.1}]
+  rect metal1 [expr {$corner - 0.3}] [expr {$bottom - 0.1}] [expr {$corner + 0.23}] [expr {$bottom + 0.3}]
+  via 1 [expr {$corner - 0.1}] [expr {$bottom + 0.1}]
+  via 2 [expr {$corner - 0.1}] [expr {$bottom + 0.1}]
+  riser $b [expr {$corner - 0.1}] [expr {$bottom + 0.1}]
+  set cursor [expr {$east + $gap}]
+}
+
+# Resistor along y, bar 0: top head up, lower head round the west side, ring from its upper east corner
+proc res {name kind w l a b {bulk vss}} {
+  global cursor device_y
+  set rx [expr {$w / 2.0 + 0.71}]
+  set ry [expr {$l / 2.0 + 1.14}]
+  set x [expr {$cursor + 1.5 + $rx}]
+  set y [expr {$device_y + $ry - 8}]
+  place $name $x $y sg13g2::$kind w $w l $l bar 0
+  set head [expr {$l / 2.0 + 0.24}]
+  via 2 $x [expr {$y + $head}]
+  riser $a $x [expr {$y + $head}]
+  via 2 $x [expr {$y - $head}]
+  set west [expr {$x - $rx - 0.8}]
+  rect metal3 $west [expr {$y - $head - 0.2}] $x [expr {$y - $head + 0.2}]
+  riser $b $west [expr {$y - $head}]
+  set corner [expr {$x + $rx - 0.2}]
+  rect metal1 [expr {$corner - 0.25}] [expr {$y + $ry - 0.35}] [expr {$corner + 0.45}] [expr {$y + $ry + 0.2}]
+  via 1 [expr {$corner + 0.25}] [expr {$y + $ry}]
+  via 2 [expr {$corner + 0.25}] [expr {$y + $ry}]
+  riser $bulk [expr {$corner + 0.25}] [expr {$y + $ry}]
+  set cursor [expr {$corner + 0.9 + 1.5}]
+}
+
+# Capacitor over the channel: bottom plate dropped straight down, top plate through TopVia1
+# to a metal5 tab west of the plate
+proc cap {name w top bottom x} {
+  global cap_y
+  set y [expr {$cap_y + $w / 2.0 + 0.6}]
+  place $name $x $y sg13g2::cap_cmim w $w l $w nx 1 ny 1
+  set plate [expr {$w / 2.0 + 0.6}]
+  set tab [expr {$x - $plate - 1.6}]
+  rect metal6 [expr {$tab - 0.82}] [expr {$y - 0.82}] [expr {$x - $w / 2.0 + 1.0}] [expr {$y + 0.82}]
+  rect metal5 [expr {$tab - 0.6}] [expr {$y - 0.6}] [expr {$tab + 0.6}] [expr {$y + 0.6}]
+  rect via5 [expr {$tab - 0.31}] [expr {$y - 0.31}] [expr {$tab + 0.31}] [expr {$y + 0.31}]
+  drop $top $tab $y
+  drop $bottom $x [expr {$y - $plate}]
+}
+
+# Gate bias and oscillator control
+mos MIPB sg13_lv_pmos 2 0.13 1 enb bias_en vddl vddl
+mos MINB sg13_lv_nmos 1 0.13 1 enb bias_en vss vss
+mos SR sg13_lv_pmos 2 0.13 2 rin enb vref vref
+mos SM sg13_lv_pmos 5 0.13 4 refswitch enb vref vref
+mos SN sg13_lv_pmos 5 0.13 4 refsupply range refswitch vref
+mos SL sg13_lv_nmos 5 0.13 2 rs range vss vss
+mos PR sg13_lv_nmos 1 0.13 1 rep enb vss vss
+mos PM sg13_lv_nmos 1 0.13 1 nbias enb vss vss
+mos PN sg13_lv_nmos 1 0.13 1 nbias range vss vss
+mos MA sg13_lv_pmos 4 2 1 mirror sense common refsupply
+mos MB sg13_lv_pmos 4 2 1 nbias rs common refsupply
+mos MC sg13_lv_nmos 1 2 1 mirror mirror vss vss
+mos MD sg13_lv_nmos 1 2 1 nbias mirror vss vss
+res RR rppd 1 34 rin rep
+res RL rppd 1 14 rs vss
+res RF rhigh 0.5 5.3 rep gb
+# RM and RT are drawn as equal segments in series to keep the row low
+res RMA rppd 1 53 refsupply rm1
+res RMB rppd 1 53 rm1 rm2
+res RMC rppd 1 53 rm2 sense
+res RTA rhigh 0.5 55 refsupply rt1
+res RTB rhigh 0.5 55 rt1 common
+mos MIPO sg13_lv_pmos 2 0.13 1 enbo en vddl vddl
+mos MINO sg13_lv_nmos 4 0.13 2 enbo en vss vss
+res RH1 rhigh 0.5 7.5 en hg
+res RH2 rhigh 0.5 30 hg vss
+mos MH sg13_lv_nmos 5 0.13 24 gate enbo gb vss
+mos MHP sg13_lv_pmos 5 0.13 16 gate hg gb gb
+mos SC sg13_lv_nmos 5 0.13 20 nco range vss vss
+res RC rhigh 0.5 60 nco vdd
+
+# Bank switches and off-node bias
+foreach bit {0 1 2 3} fingers {8 16 32 64} {
+  mos S$bit sg13_lv_nmos 2.475 0.13 $fingers n$bit c$bit vss vss
+  res R$bit rhigh 0.5 60 n$bit vdd
+}
+# Fine switches as single fingers in parallel, each 0.67 um finger too small for a strip on metal2
+foreach bit {0 1 2 3 4} fingers {1 2 4 8 16} {
+  for {set k 0} {$k < $fingers} {incr k} {
+    mos T$bit sg13_lv_nmos 0.67 0.13 1 m$bit f$bit vss vss 1.0
+  }
+  res Q$bit rhigh 0.5 60 m$bit vdd
+}
+set channel_end [expr {$cursor + 2}]
+
+# Capacitors over the channel
+set cap_y [expr {$channel_top + 2}]
+set x [expr {$channel_x + 40}]
+foreach {name w top bottom} {C2 39.95 source vss CB1 57.7 tail vss CB2 57.7 tail vss CG 21.39 gate vss
+    CZ 24.03 drain out CD 53.18 drain vdd CE 36.46 enbo vss CF1 57.7 gb vss CF2 57.7 gb vss
+    CO 34.1 out vss CS 23.75 out nco} {
+  set x [expr {$x + $w / 2.0 + 0.6 + 2.6}]
+  cap $name $w $top $bottom $x
+  set x [expr {$x + $w / 2.0 + 0.6 + 1.2}]
+}
+set channel_end [expr {max($channel_end, $x)}]
+
+# Tracks and pins at the channel's east end
+foreach {net width} $tracks {
+  set xs $track_span($net)
+  if {$xs eq ""} continue
+  set half [expr {$width / 2}]
+  rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$track($net) - $half}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$track($net) + $half}]
+}
+
+select top cell
+gds write intank_core
+quit -noprompt
