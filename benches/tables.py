@@ -49,9 +49,10 @@ def main():
     for row in rows():
         name = row["name"]
         found = [values.get((name, corner)) for corner in CORNERS]
-        if (name, "slow_cold mismatch") in values:
-            found[1] = values[(name, "slow_cold mismatch")]
-            name += f" (worst of {len(samples[(name, 'slow_cold mismatch')])} samples)"
+        for i, corner in enumerate(CORNERS):
+            if (row["name"], f"{corner} mismatch") in values:
+                found[i] = values[(row["name"], f"{corner} mismatch")]
+                name = f"{row['name']} (worst of {len(samples[(row['name'], f'{corner} mismatch')])} samples)"
         text = ["" if value is None else f"{value:.4g}" for value in found]
         kind = kinds.get(row["name"], "not measured")
         cells.append([name, limit_text(row), *text, kind])

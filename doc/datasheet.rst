@@ -7,8 +7,8 @@ transformer feedback and a zero-shifting capacitor across the output transformer
 harmonic. It delivers 0 dBm (high range) or -10 dBm (low range) into a 50 ohm antenna port from a
 0.45 to 0.55 V supply, over -20 to 85 C.
 
-This issue of the datasheet gives schematic figures only, from the netlist with estimated wire
-loads. The core is not drawn yet, and the slow and fast corners are still being closed.
+Every figure here comes from the schematic netlist with estimated wire loads. The core is only
+partly drawn, so no figure comes from an extracted layout yet.
 
 Pins
 ----
@@ -38,7 +38,7 @@ Operating conditions
 
 The benches feed the IP as a chip would: vdd through 0.5 ohm and 1 nH, vref through 100 ohm, the
 control pins through 500 ohm with 100 ps edges, and out into 50 ohm with 0.3 pF of pad
-capacitance. DC power is everything drawn from vdd and vref together.
+capacitance. DC power is everything drawn from vdd, vref and vddl together.
 
 Performance
 -----------

@@ -236,6 +236,37 @@ Moving Cz by +/-3% moved HD2 by about 0.7 dB at slow_cold and fast_hot (Cz 0.917
 fast_hot). Switching part of Cz with the coarse code would track the cap corner, but it can
 gain about 1 dB at most, so Cz is one fixed 0.87 pF, with its zero 2.5% above 2f0 at typical.
 
+Drain tank at resonance
+-----------------------
+
+The low range's efficiency at fast_hot stayed near 5.6% at -10.5 dBm after the tail reference
+was built, against 7% at typical. A nodal solve of T2 showed why: with CD of 4.25 pF the drain
+sits on the rising side of the drain tank's resonance, so the low range's drain load moves from
+about 22 ohm (cap_cmim 10% low) to 35 ohm (10% high), 4 dB of output per mA squared. CD of
+5.0 pF puts the drain near the resonance's flat top and gave -8.3 dBm and 8.5% at fast_hot, with
+the gate-drain peak down from 1.19 to 1.06 V. It also made the drain capacitive at slow_cold,
+and M1's gate-drain overlap then loaded the gate tank, so the low range at slow_cold was still
+growing at 150 ns (carrier bench, -27 dBm in its window). CD is now 4.6 pF, with the switched Co
+raised to 3.0 pF in the high range, and the tail set resistor RM cut from 178 to 155 um. The
+carrier bench then gave -10.3 dBm and 7.5% at slow_cold and -8.4 dBm and 8.0% at fast_hot.
+
+MIM capacitors over the kit's largest size
+------------------------------------------
+
+The decoupling and filter capacitors were drawn in the schematic as 81.6 to 135 um squares. The
+kit's DRC allows at most 5625 um2 per MIM (MIM.g), which no netlist check sees. They are now
+units of 73 um (vdd, gb) and 57.7 um (gb filter, tail bypass).
+
+Control nodes at the logic rail
+-------------------------------
+
+At fast_hot vddl is 1.32 V, exactly the thin-oxide bound, so any carrier that couples onto a
+logic node at the rail puts a device over it. The bank and range switch gates carry about 6 mV
+through their overlap and the 500 ohm pin source, and enb dips 14 mV below vss through the hold
+NMOS's overlap. Decoupling only shrinks the excess, because the DC level stays at the rail. It
+stays listed until the logic nodes inside the core sit below vddl or are filtered to well under
+a millivolt.
+
 Tool traps met
 --------------
 

@@ -15,13 +15,13 @@ First review of the architecture
 R1  A class-C rest bias gives a loop gain near     B    Class AB at rest: M1 rests near 6.7 uA/um in   startup and startup_mismatch rows (slow_cold),
     0.03, so the oscillator cannot start.                the high range, set by a replica of two M1     smallsignal.growth_tau_ns (startup_growth row),
                                                          fingers.                                       doc/operating_point.rst
-R2  A clamp on gb discharges the bias filter, so   B    gb is never clamped. A transmission gate       system_typical and system_corners rows; the
+R2  A clamp on gb discharges the bias filter, so   B    gb is never clamped. A switch pair             system_typical and system_corners rows; the
     no carrier appears within 100 ns of en.              across Lg holds the tank while en is low, and  startup deck starts from the held operating
                                                          the filter settles during the count.           point; tank_hold row; fault hold_switch_inverted
 R3  The gate-drain peak is the drain crest against B    Peaks are magnitudes in both polarities.       vgs_peak and vgd_peak rows;
     the gate trough, missed if only vg - vd is                                                          tests/test_measure.py test_peak_*
     taken at the gate crest.
-R4  Off-state bank and range switch nodes swing    M    Each off node is biased to vdd through about   carrier.switch_peak_v (0.97 V at typical)
+R4  Off-state bank and range switch nodes swing    M    Each off node is biased to vdd through about   stress_vgs, stress_vgd, stress_vds, stress_vgb rows
     below vss and forward-bias their junctions.          200 kohm of rhigh.
 R5  Co and gate bias alone cannot set the low      B    A tail current source under Ls, fed by a       pout_low and efficiency_low rows
     range to -10 dBm.                                    mirror from vref and RF-bypassed, shorted in
@@ -29,7 +29,7 @@ R5  Co and gate bias alone cannot set the low      B    A tail current source un
 R6  The low-range level over corners leaves the    B    Typical level -9.5 dBm, tail current from a    pout_low at slow_cold and fast_hot (corner
     -8 dBm limit at fast_hot.                            mirror independent of the swing.               runs listed in signoff/pending)
 R7  M1 of 100 to 160 um cannot carry the high-     B    M1 is 500 um (200 fingers of 2.5 um), drain    pout_high and system rows; doc/operating_point.rst
-    range current peak.                                  load near 52 ohm.
+    range current peak.                                  load near 26 ohm.
 R8  The coarse step ignored the switches' off      M    Coarse step sized as on minus off capacitance  band_low, band_high and band_overlap rows
     capacitance.                                         (about 70 fF), fine span resized to 1.5
                                                          coarse steps.
@@ -44,9 +44,11 @@ R10 The model misses M1's Miller and source terms. B    The model solves the loo
 Second review of the plan
 -------------------------
 
-Both cases held when simulated, and both were fixed at their cause. The notch figures of S2 are
-the transfer run of benches/smallsignal.py at typical, repeated in a scratch copy with k2 and Cz
-changed and the rest of T2 as built.
+Both cases held when simulated. S1 was fixed at its cause. S2 was only fixed in part at the
+time: k2 = 0.5 deepened the notch, but the notch row still missed -30 dB at all three corners and
+HD2 missed -40 dBc at fast_hot, until the corner work below (V3) closed both. The notch figures of
+S2 are the transfer run of benches/smallsignal.py at typical, repeated in a scratch copy with k2
+and Cz changed and the rest of T2 as built.
 
 === ============================================== ==== ============================================== ==============================================
 #   Failing case                                   Sev. Fix                                            Covered by
@@ -60,3 +62,132 @@ S2  With k2 = 0.75 the Cz notch is too shallow for B    k2 = 0.5, Cz 0.64 pF, dr
     with k2 = 0.75 was -24 dB (Cz 1.8 pF), against
     -31 dB with k2 = 0.5.
 === ============================================== ==== ============================================== ==============================================
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as a review reads it: its netlists, bench decks and waveforms, the
+measurement code, the model and the sign-off configuration, with a few single-bench reruns. The
+faults it found are below, each with what the project changed and the row or recorded run that
+now covers it. The figures beside each row are in README.md and doc/datasheet.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 5 35 20
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - V1
+     - vdd and gb were no RF grounds. The vdd pin swung 163 mVpp and gb 221 mVpp at the carrier,
+       5 to 7 mA of carrier flowed in the bench's 1 nH vdd wire, and HD2 at fast_hot moved by 5 dB
+       with 100 pF more at vdd.
+     - B
+     - The drain tank capacitance CD returns across Ld, 113 pF of decoupling sits at Ld's cold
+       end, and gb is an RF ground of 99 pF with its filter resistor cut to about 13 kohm. The
+       drain loads were set again with vdd grounded (T2 Ld 0.6 nH, Lo 1.0 nH, Co 1.75 and 3.0 pF).
+     - vdd_wire row (carrier in the bond wire at most 1 mA, every corner); ``make bondwire``
+       (doc/bondwire.rst)
+   * - V2
+     - The hold PMOS saw 1.47 V from its gate to the gate node at fast_hot, and the stress figure
+       took node magnitudes, so it did not show.
+     - B
+     - The hold PMOS takes its gate from a divider at 0.8 of vddl, the hold NMOS is 120 um with a
+       stronger inverter, and enb carries 2 pF. Every device's terminal pairs are measured in both
+       polarities.
+     - stress_vgs, stress_vgd, stress_vds and stress_vgb rows (every corner); tank_hold
+   * - V3
+     - The Cz zero sat 5% above 2f0 at typical and 11% above at fast_hot, so HD2 was -39.8 dBc at
+       fast_hot, and the notch was judged at one code inside the active loop.
+     - B
+     - Cz is 0.87 pF, set for the best HD2 at the worse corner. A switched part was not built,
+       because with Q = 10 windings it gains about 1 dB (doc/design_notes.rst).
+     - hd2 row; hd2_notch row; hd2_notch_edges row (T2 with Cz at the band-edge codes, loop held)
+   * - V4
+     - The low-range tail current moved -21% and +26% over the corners, so the efficiency was
+       6.92% at slow_cold.
+     - B
+     - A PMOS-input amplifier holds MM's drain at the replica's source and forces the current
+       112 (vref - rs) / RM, so that the rppd's spread is nearly all that is left (-8% and +9%).
+     - pout_low, efficiency_low; tail_stability, tail_start and tail_mismatch rows
+   * - V5
+     - Start-up rested on the kick of the en edge. From the tank's noise the worst mismatch sample
+       needed 90 to 104 ns.
+     - M
+     - The replica is four M1 fingers and holds M1 at 7.2 uA/um. A row takes t90 from the noise
+       level in every mismatch sample.
+     - startup_noise row (8 samples at slow_cold); startup_growth
+   * - V6
+     - The pushing bench measured while the bias still drifted (+30 and +54 kHz with no step).
+     - M
+     - Each step is measured against a run without a step at equal times, after the bond wire's
+       ring.
+     - pushing and supply_spur rows
+   * - V7
+     - The system bench ran one fixed code, which was outside the band at typical and slow_cold.
+     - B
+     - The system bench finds its corner's 2.44 GHz code before the sequencer run.
+     - system_band row (every corner)
+   * - V8
+     - The flow set no minimum port delay and hid a missing slack line.
+     - M
+     - Not changed yet.
+     - flow_hold_slack row; listed in signoff/pending
+   * - V9
+     - Magic extracts no inductance, and the replica was two fingers in another leaf.
+     - M
+     - The replica is four fingers, drawn at the ends of M1's row. The core is only partly drawn,
+       so the strap inductances are not yet in ip/intank.spice.
+     - listed in signoff/pending (layout)
+   * - V10
+     - The model was not compared with transistors on power or the spur, and has no supply or
+       temperature axis.
+     - M
+     - Not changed yet.
+     - listed in signoff/pending (model)
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 5 35 20
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - P1
+     - Grounding gb moves every code about 10% low.
+     - B
+     - After gb was grounded the band was re-centred: the fixed gate capacitance first, then the
+       bank steps (coarse unit 6.25 um, fine unit 1.43 um), then the model's tank, which reads the
+       netlist.
+     - band_low, band_high, band_overlap, model_frequency; bank_overlap_mismatch
+   * - P2
+     - Grounding vdd raises the drain load, so the high range falls to -2 to -3.5 dBm at slow_cold.
+     - B
+     - T2 was retuned with vdd grounded (about 26 ohm in the high range), and CD set to 4.6 pF, so
+       that the drain stays slightly inductive at every cap corner.
+     - pout_high, pout_low, hd2 at every corner; doc/bondwire.rst
+   * - P3
+     - Twice critical gm lets the held tank run, and the noise-start formula mixed nodes.
+     - B
+     - Rest gm near 1.5 times critical at slow_cold (tau 5.1 ns at the band's lower edge), the held
+       tank at 2.7 mS or more, t90 taken at the gate.
+     - startup_noise, tank_hold, startup_growth
+   * - P4
+     - A +/-10% tail reference cannot be a constant-gm core or a plain Vgs over R.
+     - B
+     - An amplifier forces the current through an rppd (V4).
+     - tail_stability, tail_start, tail_mismatch, pout_low, efficiency_low
+   * - P5
+     - 20 mVpp at vdd and gb needs over 200 pF, and the straps' inductance is comparable to the
+       decoupling's impedance.
+     - M
+     - The drain tank returns across Ld, so that only M1's own current passes the decoupling. The
+       straps' inductance waits for the drawn core.
+     - vdd_wire row; ``make bondwire``

@@ -14,6 +14,17 @@ def _finite(values, name):
     return values
 
 
+def _sweep(x, y, x_name, y_name):
+    """Two finite records of one length, x strictly rising."""
+    x = _finite(x, x_name)
+    y = _finite(y, y_name)
+    if x.shape != y.shape:
+        raise MeasureError(f"{x_name} and {y_name} differ in length")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{x_name} does not rise")
+    return x, y
+
+
 def double_injection(voltage_ratio, current_ratio):
     """Loop gain from Middlebrook's voltage and current injections at one break.
 
@@ -35,12 +46,7 @@ def phase_margin(f, loop_gain):
     The loop must have gain above one and a phase near zero at the lowest frequency (negative
     feedback), and the first crossing of unity gain counts.
     """
-    f = _finite(f, "frequency")
-    gain = _finite(loop_gain, "loop gain")
-    if f.shape != gain.shape:
-        raise MeasureError("frequency and loop gain differ in length")
-    if np.any(np.diff(f) <= 0):
-        raise MeasureError("frequency does not rise")
+    f, gain = _sweep(f, loop_gain, "frequency", "loop gain")
 
     magnitude = 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
@@ -65,12 +71,7 @@ def settle_time(t, v, start, band, final):
     final comes from outside the record (an operating point), so that a record cut off while v
     still moves ends outside the band and fails. v must lie outside the band somewhere after start.
     """
-    t = _finite(t, "time")
-    v = _finite(v, "waveform")
-    if t.shape != v.shape:
-        raise MeasureError("time and waveform differ in length")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time does not increase")
+    t, v = _sweep(t, v, "time", "waveform")
     if not t[0] <= start < t[-1]:
         raise MeasureError(f"start {start:.3g} s lies outside the record")
     if not np.isfinite(final) or final == 0:
