@@ -15,6 +15,10 @@ NOISE_BAND = (1.8e9, 3.2e9)
 BOLTZMANN = 1.380649e-23
 
 
+class NoGrowth(measure.MeasureError):
+    """The gate admittance at rest shows no negative conductance, so the tank never grows."""
+
+
 def folder():
     if not os.environ.get("SIGNOFF_DIR"):
         raise measure.MeasureError("SIGNOFF_DIR is unset")
@@ -53,7 +57,7 @@ def noise_start(name, t, gate, temperature):
     f, admittance = measure.read_wrdata(folder() / f"startup_{name}_ac.txt", ["real", "imag"])
     frequency, conductance, tau = resonance(f, admittance)
     if not math.isfinite(tau):
-        raise measure.MeasureError(f"{name} range: gate conductance {conductance * 1e3:.3f} mS at rest, so it never grows")
+        raise NoGrowth(f"{name} range: gate conductance {conductance * 1e3:.3f} mS at rest, so it never grows")
     capacitance = tau * -conductance / 2
     levels = {}
     for state in ("held", "grow"):
@@ -72,6 +76,7 @@ def startup():
     temperature = corner_value("TEMP") + 273.15
     worst = 0.0
     growth = {}
+    failed = []
     for name in ("high", "low"):
         t, values = measure.read_wrdata(folder() / f"startup_{name}.txt", ["out", "en", "gate"])
         start = enable_time(t, values["en"], vddl)
@@ -89,9 +94,18 @@ def startup():
             print(f"{name} range has not settled by the end of the record: {error}", file=sys.stderr)
             settle = t[-1] - start
         worst = max(worst, settle)
-        growth[name] = noise_start(name, t, values["gate"], temperature)
+        try:
+            growth[name] = noise_start(name, t, values["gate"], temperature)
+        except NoGrowth as error:
+            failed.append(str(error))
+            continue
         print(f"{name} range: " + ", ".join(f"{key} {value:.4g}" for key, value in growth[name].items()), file=sys.stderr)
 
+    # Without growth in both ranges the noise figures are left out, so that their row fails
+    # as not measured while the enable-to-carrier time still stands
+    if failed:
+        print("no start from the noise level: " + "; ".join(failed), file=sys.stderr)
+        return {"t90_ns": worst * 1e9}
     slowest = max(growth.values(), key=lambda entry: entry["t90_noise_ns"])
     return {"t90_ns": worst * 1e9, "t90_noise_ns": slowest["t90_noise_ns"],
             "tau_ns": max(entry["tau_ns"] for entry in growth.values()),

@@ -50,23 +50,30 @@ signoff/pending.
 
 .. include:: results_table.rst
 
-Further figures from the same run at typical, from the carrier, pushing and noise benches:
+Further figures from the same run at typical, from the carrier, pushing and noise benches
+(schematic):
 
 ======================================= ================ ======================================
 Parameter                               Value            Note
 ======================================= ================ ======================================
-High range efficiency                   26 %             output over DC power of vdd and vref
-Bank and range switch node peak         0.98 V           both ranges, 1.00 V at fast_hot
-Codes at 2.44 GHz                       6/16 high, 7/30  coarse/fine
+High range efficiency                   26 %             output over DC power of vdd, vref and
+                                                         vddl
+High range DC power by pin              5.06 mW vdd,     vddl draws under 1 uW
+                                        0.09 mW vref
+Low range DC power by pin               1.41 mW vdd,
+                                        0.09 mW vref
+Carrier in the vdd bond wire            0.74 mA high,    fundamental of the 1 nH wire's current
+                                        0.19 mA low
+Carrier at vdd and gb                   23 and 20 mVpp   high range
+Codes at 2.44 GHz                       5/14 high, 6/21  coarse/fine
                                         low
-Pushing by step                         -12.2 MHz/V up,  the row holds the larger magnitude
-                                        -20.5 MHz/V down
-Output power against supply             +0.22 dB for     high range, from the same steps
-                                        +10 mV
-Spur sidebands, 2 mVpp at 2 MHz         -43.9 dBc lower, model, FM and AM add on the lower side
-                                        -48.4 dBc upper
-Phase noise at 1 MHz offset             -123.6 dBc/Hz    model estimate from .noise, tank Q 8.1,
-                                                         noise factor 1.5
+Pushing                                 -6.4 MHz/V       larger magnitude of the +10 and -10 mV
+                                                         steps, each against a run without a
+                                                         step
+Spur sidebands, 2 mVpp at 2 MHz         -50.7 dBc lower, model, FM and AM add on the lower side
+                                        -71.6 dBc upper
+Phase noise at 1 MHz offset             -123.0 dBc/Hz    model estimate from .noise, tank Q 7.6,
+                                                         noise factor 1.24
 ======================================= ================ ======================================
 
 Curves
@@ -92,7 +99,8 @@ Programming
 -----------
 
 Codes rise with capacitance, so the carrier falls with code. At typical the high range reaches
-2.44 GHz at coarse 6, fine 16, and the low range at coarse 7, fine 30. Near 2.44 GHz the coarse
-step is about 35 MHz and the fine step about 1.6 MHz in the high range (1.4 MHz in the low range).
-The fine span is about 1.5 coarse steps, so neighbouring coarse codes overlap by at least 12.3 MHz
-inside the band at typical and the band has no gap between codes (tuning bench, band_overlap).
+2.44 GHz at coarse 5, fine 14, and the low range at coarse 6, fine 21. Near 2.44 GHz the coarse
+step is about 31 MHz and the fine step about 1.7 MHz in the high range (26 MHz and 1.3 MHz in the
+low range). The fine span is about 1.6 coarse steps, so neighbouring coarse codes overlap by at
+least 10 MHz inside the band at typical and the band has no gap between codes (tuning bench,
+band_overlap, schematic).

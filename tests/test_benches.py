@@ -82,6 +82,21 @@ def test_startup_post_fails_on_a_short_record(tmp_path, monkeypatch):
         post.startup()
 
 
+def test_startup_post_leaves_out_the_noise_start_of_a_tank_that_never_grows(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.08")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+    f = np.linspace(1.8e9, 3.2e9, 141)
+    susceptance = 2 * np.pi * (f - 2.4e9) * 4e-12
+    for name in ("high", "low"):
+        write_record(tmp_path, name, 110e-9)
+        np.savetxt(tmp_path / f"startup_{name}_ac.txt", np.column_stack([f, np.full_like(f, 3e-3), f, susceptance]),
+                   fmt="% .10e")
+    figures = post.startup()
+    assert list(figures) == ["t90_ns"]
+    assert "never grows" in capsys.readouterr().err
+
+
 def test_startup_post_fails_without_its_noise_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDL", "1.08")

@@ -15,41 +15,65 @@ intank is a 2.4 GHz transmit oscillator IP for a Bluetooth Low Energy wearable p
 
 The leaf cells are xschem schematics in xschem/, assembled in ip/intank_core.spice (the core that will be drawn). ip/t1.spice and ip/t2.spice hold the lumped transformers (Q = 10 at 2.44 GHz, self-resonance at 12 GHz) and ip/intank.spice the IP. rtl/intank_seq.sv is the enable sequencer and tune-word register. doc/ has the datasheet, the operating point, the design review and the design notes.
 
-## Results at typical
+## Results
 
-All figures below come from the last `signoff run signoff/intank.toml`
-(build/signoff/intank/spec/values.csv), on the schematic netlist with estimated wire loads. The
-last column says whether a figure is a transistor result or the model's. They are at the typical
-corner (tt, 0.50 V, 27 C), except start-up, which the specification states at slow_cold
-(ss, 0.45 V, -20 C). The slow and fast corners of every row are in doc/datasheet.rst.
+Every figure below comes from one `signoff run signoff/intank.toml` of this tree
+(build/signoff/intank/spec/values.csv), on the schematic netlist with estimated wire loads, so
+each is a transistor result of the schematic unless the row says model. The core is only partly
+drawn, and no figure comes from an extracted layout yet. Each row gives the typical value and the
+worst of the three corners (typical tt 0.50 V 27 C, slow_cold ss 0.45 V -20 C, fast_hot ff
+0.55 V 85 C) or of the mismatch samples, with its margin to the limit. Carriers come from
+transients at a 4 ps Gear step and read about 3 MHz low at 2.44 GHz.
 
-| Figure | Value | Limit | Bench, corner, source |
-|---|---|---|---|
-| Carrier power after a transmit request, whole IP with the sequencer | -0.32 dBm | at least -3 dBm | system, typical, schematic |
-| Lowest carrier by code, worse range | 2.263 GHz | at most 2.40 GHz | tuning, typical, schematic |
-| Highest carrier by code, worse range | 2.700 GHz | at least 2.4835 GHz | tuning, typical, schematic |
-| Least overlap of neighbouring coarse codes in the band | 12.3 MHz | at least 0 MHz | tuning, typical, schematic |
-| Model against transistors, carrier, worst of 32 codes | 2.1 MHz | at most 5 MHz | tuning, typical, model and schematic |
-| High range carrier set by code | 2.4393 GHz | 2.435 to 2.445 GHz | carrier, typical, schematic |
-| High range output power | -0.20 dBm | at least -3 dBm | carrier, typical, schematic |
-| High range DC power (vdd and vref) | 3.62 mW | at most 8 mW | carrier, typical, schematic |
-| HD2 | -45.3 dBc | at most -40 dBc | carrier, typical, schematic |
-| HD3 (stretch) | -50.6 dBc | at most -40 dBc | carrier, typical, schematic |
-| Gate-source peak | 0.86 V | at most 1.2 V | carrier, typical, schematic |
-| Gate-drain peak | 0.84 V | at most 1.2 V | carrier, typical, schematic |
-| Low range output power | -9.60 dBm | -12 to -8 dBm | carrier, typical, schematic |
-| Low range efficiency | 7.98 % | at least 7 % | carrier, typical, schematic |
-| Supply pushing, high range | 20.5 MHz/V | at most 50 MHz/V | pushing, typical, schematic |
-| Spur for 2 mVpp at 2 MHz on vdd | -43.9 dBc | at most -36 dBc | pushing, typical, model from the schematic's pushing |
-| Start-up to 90 % of final amplitude, worse range | 22.7 ns | at most 100 ns | startup, slow_cold, schematic |
-| Start-up over 8 mismatch samples, worst | 36.9 ns | at most 100 ns | startup, slow_cold, schematic |
-| Phase noise at 1 MHz, an estimate (stretch) | -123.6 dBc/Hz | at most -110 dBc/Hz | noise, typical, model from .noise of the schematic |
+| Row | Limit | typical | Worst (corner) | Margin |
+|---|---|---|---|---|
+| system_typical, whole IP with the sequencer | at least -3 dBm | 1.32 | 1.32 (typical) | 4.3 dB |
+| system_corners | at least -3 dBm | 1.32 | -0.32 (slow_cold) | 2.7 dB |
+| system_band, its carrier (own row) | 2.40 to 2.4835 GHz | 2.443 | 2.443 (fast_hot) | 40 MHz |
+| band_low | at most 2.40 GHz | 2.238 | 2.324 (fast_hot) | 76 MHz |
+| band_high | at least 2.4835 GHz | 2.643 | 2.581 (slow_cold) | 97 MHz |
+| band_overlap | at least 0 MHz | 10.0 | 10.0 (typical) | 10 MHz |
+| model_frequency (model) | at most 5 MHz | 3.88 | 6.23 (slow_cold) | **missed by 1.2 MHz** |
+| carrier_at_2g44 | 2.435 to 2.445 GHz | 2.4400 | 2.4389 (slow_cold) | 3.9 MHz |
+| pout_high | at least -3 dBm | 1.31 | -0.32 (slow_cold) | 2.7 dB |
+| pdc_high (vdd, vref and vddl) | at most 8 mW | 5.15 | typical only | 2.85 mW |
+| hd2 | at most -40 dBc | -47.0 | -43.7 (slow_cold) | 3.7 dB |
+| hd3 (stretch) | at most -40 dBc | -55.0 | -54.4 (slow_cold) | 14 dB |
+| vgs_peak | at most 1.2 V | 0.910 | 0.912 (slow_cold) | 0.29 V |
+| vgd_peak | at most 1.2 V | 0.871 | 1.135 (fast_hot) | 65 mV |
+| pout_low | -12 to -8 dBm | -8.61 | -8.39 (fast_hot) | 0.39 dB |
+| efficiency_low | at least 7 % | 9.17 | 7.52 (slow_cold) | 0.52 % |
+| pushing | at most 50 MHz/V | 6.35 | 19.4 (fast_hot) | 31 MHz/V |
+| supply_spur (model from the pushing) | at most -36 dBc | -50.7 | -44.5 (fast_hot) | 8.5 dB |
+| startup | at most 100 ns | | 34.3 (slow_cold) | 66 ns |
+| startup_mismatch | at most 100 ns | | 39.4 (slow_cold, 8 samples) | 61 ns |
+| startup_noise, t90 from the noise level (own row) | at most 100 ns | | 54.6 (slow_cold, 8 samples) | 45 ns |
+| startup_growth (own row) | at most 20 ns | 3.10 | 5.15 (slow_cold) | 15 ns |
+| phase_noise (estimate, stretch) | at most -110 dBc/Hz | -123.0 | -122.6 (slow_cold) | 13 dB |
+| hd2_notch (own row) | at most -30 dB | -33.0 | -31.3 (slow_cold) | 1.3 dB |
+| hd2_notch_edges (own row) | at most -30 dB | -35.4 | -30.7 (fast_hot) | 0.7 dB |
+| tank_hold (own row) | at least 1 mS | 16.5 | 2.67 (slow_cold) | 1.7 mS |
+| vdd_wire, carrier in the vdd bond wire (own row) | at most 1 mA | 0.74 | 0.88 (fast_hot) | 0.12 mA |
+| stress_vgs (own row) | at most 1.32 V | 1.205 | 1.325 (fast_hot) | **missed by 5 mV** |
+| stress_vgd (own row) | at most 1.32 V | 1.205 | 1.325 (fast_hot) | **missed by 5 mV** |
+| stress_vds (own row) | at most 1.32 V | 1.211 | 1.334 (fast_hot) | **missed by 14 mV** |
+| stress_vgb (own row) | at most 1.32 V | 1.206 | 1.326 (fast_hot) | **missed by 6 mV** |
+| tail_stability (own row) | at least 60 degrees | 81.8 | 81.4 (slow_cold) | 21 degrees |
+| tail_start (own row) | at most 8 us | 4.40 | 7.19 (slow_cold) | 0.8 us |
+| tail_mismatch (own row) | 2.32 to 3.14 mA | | 2.60 (typical, 8 samples) | 0.28 mA |
+| bank_overlap_mismatch (own row) | at least 0 MHz | | 8.45 (typical, 8 samples) | 8.5 MHz |
+| logic_bench, logic_reset | 0 | 0, 0 | | |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 23.9, 0.20 | | 0.20 ns |
+| flow_violations | 0 | 0 | | |
 
-At the slow and fast corners HD2 (-39.8 dBc at fast_hot) and the low-range efficiency (6.92 % at
-slow_cold) are still missed, and the core is not drawn yet. Every open item, with its reason, is
-in signoff/pending, which `.ci/run` prints.
+The misses are listed with their causes in signoff/pending, which `.ci/run` prints: the stress
+rows at fast_hot, where vddl itself sits at the 1.32 V bound and a few millivolts of carrier on
+the logic nodes put the switch gates and the en inverter over it, and the model's carrier at the
+low range's two highest codes at slow_cold, far above the band. The layout is the other open item.
+The per-corner table is doc/results_table.rst (`make tables`), and the recorded bond-wire and
+crossing runs are doc/bondwire.rst and doc/crossings.rst.
 
-The model (intank/model.py) takes its parameters from block runs at the same corner (benches/model_blocks.py) and solves the loop of the gate, source and drain networks with M1's large-signal gm and charge partials, so that its carrier includes M1's Miller and source terms. It predicts the carrier against code, supply and temperature, the output power of each range, the supply spur from the pushing measured on transistors, and phase noise as an estimate from .noise and the tank Q.
+The model (intank/model.py) takes its parameters from block runs at the same corner (benches/model_blocks.py) and solves the loop of the gate, source and drain networks with M1's large-signal gm and charge partials, so that its carrier includes M1's Miller and source terms. It is built at the three corners and compared with transistors on the carrier. It also gives the output power of each range, the supply spur from the pushing measured on transistors, and phase noise as an estimate from .noise and the tank Q. Its supply and temperature axes at a fixed process, and its power and spur against transistors, are not built or compared yet.
 
 ## Setting up and testing
 
@@ -71,5 +95,8 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make signoff` | `signoff run` on each configuration |
 | `make oppoint` | operating-point table, doc/operating_point_table.rst |
 | `make logic`, `make flow` | the sequencer's bench and its OpenROAD flow on their own |
-| `make layout`, `make extraction` | the drawn core's GDS with its resistor markers, and its extraction with folded fingers (doc/layout.rst); both fail until layout/intank_core.tcl exists |
+| `make bondwire` | the carrier bench with a 0.5 and a 2 nH vdd bond wire at slow_cold and fast_hot, recorded in doc/bondwire.rst |
+| `make crossings` | each block's shortest bench at the crossings of the corners (benches/crossings.toml), recorded in doc/crossings.rst |
+| `make tables`, `make plots` | the datasheet's results table and curves from the last signoff run |
+| `make layout`, `make extraction` | the drawn core's GDS with its resistor markers, and its extraction with folded fingers (doc/layout.rst); the core is only partly drawn, and the extraction fails until signoff/intank_core.toml exists |
 | `signoff sim signoff/intank.toml BENCH --corner typical` | one bench at one corner while designing |
