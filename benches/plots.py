@@ -50,7 +50,7 @@ def tuning(corner="typical"):
 def startup(corner="slow_cold"):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for name, colour in (("high", "tab:blue"), ("low", "tab:orange")):
-        t, values = measure.read_wrdata(find("startup", corner, f"startup_{name}.txt"), ["out", "en"])
+        t, values = measure.read_wrdata(find("startup", corner, f"startup_{name}.txt"), ["out", "en", "gate"])
         axis.plot(t * 1e9, values["out"], color=colour, linewidth=0.4, label=f"{name} range")
     axis.set_xlabel("Time (ns), en rises at 2 ns")
     axis.set_ylabel("out (V)")
