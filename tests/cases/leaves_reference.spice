@@ -10,7 +10,7 @@ XRH1 en hg vss rhigh w=0.5u l=7.5u m=1 b=0
 XRH2 hg vss vss rhigh w=0.5u l=30u m=1 b=0
 XC2 source vss cap_cmim w=39.95u l=39.95u m=1
 XCZ drain out cap_cmim w=24.03u l=24.03u m=1
-XCD drain vdd cap_cmim w=53.18u l=53.18u m=1
+XCD drain vdd cap_cmim w=55.33u l=55.33u m=1
 XCG gate vss cap_cmim w=21.39u l=21.39u m=1
 XCV vdd vss cap_cmim w=73u l=73u m=14
 XCGB gb vss cap_cmim w=73u l=73u m=11
@@ -99,10 +99,10 @@ XMR rep rep rs vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1 as=2.65p ad=1.9p ps=17.12
 XRL rs vss vss rppd w=1u l=14u m=1 b=0
 XSL rs range vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XPR rep enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRF rep gb vss rhigh w=0.5u l=5.3u m=1 b=0
+XRF rep gb vss rhigh w=0.5u l=4.4u m=1 b=0
 XCF gb vss cap_cmim w=57.7u l=57.7u m=2
 XSN refsupply range refswitch vref sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XRM refsupply sense vss rppd w=1u l=159u m=1 b=0
+XRM refsupply sense vss rppd w=1u l=155u m=1 b=0
 XMM sense nbias vss vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XPM nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPN nbias range vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -116,7 +116,7 @@ XWN nbias vss cparasitic C=50f
 .ends
 .subckt range_switch out tail vss vdd range nbias
 XCF out vss cap_cmim w=34.1u l=34.1u m=1
-XCS out nco cap_cmim w=23.75u l=23.75u m=1
+XCS out nco cap_cmim w=28.8u l=28.8u m=1
 XSC nco range vss vss sg13_lv_nmos w=100u l=0.13u ng=20 m=1 as=20.5p ad=19p ps=118.2u pd=107.6u
 XRC nco vdd vss rhigh w=0.5u l=60u m=1 b=0
 XST tail range vss vss sg13_lv_nmos w=1000u l=0.13u ng=200 m=1 as=191.5p ad=190p ps=1087u pd=1076u
