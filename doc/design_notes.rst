@@ -19,8 +19,9 @@ With the drain tank resonant inside the band, M1's gate-drain overlap capacitanc
 about 0.2 pF at 500 um) coupled the two tanks, and the carrier moved by 100 MHz with the drain
 capacitance. Setting k1 to zero stopped the oscillation, so the mode was still the
 source-to-gate one. T2 was redesigned with the drain slightly inductive across the band
-(k2 = 0.5, Ld 1.14 nH, Lo 0.99 nH, Cz 0.64 pF, 2.0 pF at the drain), which keeps the pulling small
-and the HD2 notch below -30 dB.
+(k2 = 0.5, Ld 1.14 nH, Lo 0.99 nH, Cz 0.64 pF, 2.0 pF at the drain), which kept the pulling
+small. The notch of that T2 was -29.8 dB at typical and -27.3 dB at fast_hot, short of the
+-30 dB row, until the corner work moved Cz and the drain tank (Drain tank at resonance, below).
 
 Bias enable switch at slow_cold
 -------------------------------

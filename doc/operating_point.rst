@@ -4,7 +4,10 @@ Operating point
 The oscillator transistor M1 sets every budget of intank, so its operating point is tabled before
 the benches and before layout. The table below comes from `make oppoint` (benches/oppoint.py), a
 run of the schematic netlist at typical and slow_cold in each range, tuned by code to the coarse
-and fine setting whose small-signal carrier is nearest 2.44 GHz.
+and fine setting whose small-signal carrier is nearest 2.44 GHz. It was made on the first
+circuit and has not been run again since the corner work (RF grounds, T2, the replica and the
+tail reference), so its figures and the text below describe that circuit. The figures of the
+present circuit are in README.md and doc/datasheet.rst.
 
 Swings are the amplitudes of the fundamental at each node. The peak current and the Vds at that
 instant come from M1's own drain current in a 100 ns transient from the enable edge, measured over
@@ -25,7 +28,7 @@ which couples the drain tank into the gate tank.
 
 The rest bias is class AB. The replica of two M1 fingers holds M1 near 6.7 uA/um (3.3 mA) at rest
 in the high range, which gives a rest gm of 48 mS against a critical 31 mS at typical. At
-slow_cold the ratio is 1.31, short of the plan's budget of 2. The start-up row is still met
+slow_cold the ratio is 1.31, short of the budget of 2 set when the design started. The start-up row is still met
 (23 ns against 100 ns in the last signoff run), and the shortfall is listed in doc/design_notes.rst.
 
 The low range is set by the tail current source, 2.5 mA at typical. Its rest gm is 1.36 times the
