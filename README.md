@@ -84,7 +84,7 @@ On a fresh machine of this project's kind (the EDA tools, the kit under $PDK_ROO
 make test
 ```
 
-`.ci/install` installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH. `make test` builds the netlists from the schematics and the sequencer's co-simulation image, then runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. Its last whole run, on a clean clone with an empty HOME, took 16 min 39 s on 8 cores (100 CPU-min), most of it the tuning bench at slow_cold.
+`.ci/install` installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH. `make test` builds the netlists from the schematics and the sequencer's co-simulation image, then runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. Its last whole run, on a clean clone with an empty HOME, took 30 min 7 s on 8 cores and 185 CPU-min, above the 150 CPU-min that a 2-core machine allows with margin. The tuning bench is the largest part (about 96 CPU-min of ngspice), mostly the model's check of 32 transients a corner and its 200 ns reruns at slow_cold.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at the typical, slow_cold and fast_hot corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
