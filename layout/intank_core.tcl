@@ -217,7 +217,7 @@ set tracks {vss 1.0 vdd 1.0 gate 2.0 gb 1.0 source 2.0 tail 2.0 drain 2.0 out 2.
   bias_en 0.4 en 0.4 range 0.4 c0 0.4 c1 0.4 c2 0.4 c3 0.4 f0 0.4 f1 0.4 f2 0.4 f3 0.4 f4 0.4
   n0 0.4 n1 0.4 n2 0.4 n3 0.4 m0 0.4 m1 0.4 m2 0.4 m3 0.4 m4 0.4 enbo 0.4 hg 0.4 enb 0.4
   rin 0.4 refswitch 0.4 rep 0.4 rs 0.4 refsupply 0.4 sense 0.4 nbias 0.4 common 0.4 mirror 0.4
-  nco 0.4 rm1 0.4 rm2 0.4 rt1 0.4}
+  nco 0.4 rm1 0.4 rm2 0.4 rm3 0.4 rt1 0.4}
 set y $channel_y
 foreach {net width} $tracks {
   set track($net) [expr {$y + $width / 2}]
@@ -351,11 +351,12 @@ mos MC sg13_lv_nmos 1 2 1 mirror mirror vss vss
 mos MD sg13_lv_nmos 1 2 1 nbias mirror vss vss
 res RR rppd 1 34 rin rep
 res RL rppd 1 14 rs vss
-res RF rhigh 0.5 5.3 rep gb
+res RF rhigh 0.5 4.4 rep gb
 # RM and RT are drawn as equal segments in series to keep the row low
-res RMA rppd 1 53 refsupply rm1
-res RMB rppd 1 53 rm1 rm2
-res RMC rppd 1 53 rm2 sense
+res RMA rppd 1 38.75 refsupply rm1
+res RMB rppd 1 38.75 rm1 rm2
+res RMC rppd 1 38.75 rm2 rm3
+res RMD rppd 1 38.75 rm3 sense
 res RTA rhigh 0.5 55 refsupply rt1
 res RTB rhigh 0.5 55 rt1 common
 mos MIPO sg13_lv_pmos 2 0.13 1 enbo en vddl vddl
@@ -385,8 +386,8 @@ set channel_end [expr {$cursor + 2}]
 set cap_y [expr {$channel_top + 2}]
 set x [expr {$channel_x + 40}]
 foreach {name w top bottom} {C2 39.95 source vss CB1 57.7 tail vss CB2 57.7 tail vss CG 21.39 gate vss
-    CZ 24.03 drain out CD 53.18 drain vdd CE 36.46 enbo vss CF1 57.7 gb vss CF2 57.7 gb vss
-    CO 34.1 out vss CS 23.75 out nco} {
+    CZ 24.03 drain out CD 55.33 drain vdd CE 36.46 enbo vss CF1 57.7 gb vss CF2 57.7 gb vss
+    CO 34.1 out vss CS 28.8 out nco} {
   set x [expr {$x + $w / 2.0 + 0.6 + 2.6}]
   cap $name $w $top $bottom $x
   set x [expr {$x + $w / 2.0 + 0.6 + 1.2}]
