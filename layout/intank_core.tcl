@@ -369,10 +369,12 @@ mos SC sg13_lv_nmos 5 0.13 20 nco range vss vss
 res RC rhigh 0.5 60 nco vdd
 
 # Bank switches and off-node bias
+set coarse_x $cursor
 foreach bit {0 1 2 3} fingers {8 16 32 64} {
   mos S$bit sg13_lv_nmos 2.475 0.13 $fingers n$bit c$bit vss vss
   res R$bit rhigh 0.5 60 n$bit vdd
 }
+set fine_x $cursor
 # Fine switches as single fingers in parallel, each 0.67 um finger too small for a strip on metal2
 foreach bit {0 1 2 3 4} fingers {1 2 4 8 16} {
   for {set k 0} {$k < $fingers} {incr k} {
@@ -393,6 +395,71 @@ foreach {name w top bottom} {C2 39.95 source vss CB1 57.7 tail vss CB2 57.7 tail
   set x [expr {$x + $w / 2.0 + 0.6 + 1.2}]
 }
 set channel_end [expr {max($channel_end, $x)}]
+
+# Bank row under its switches with an edge dummy at each end. Bottom plates are joined per bit and
+# dropped to the bit's track, top plates rise to a TopMetal1 bar dropped to the gate track.
+proc bank {prefix net w x y0 counts} {
+  set plate [expr {$w / 2.0 + 0.6}]
+  set pitch [expr {$w + 2.2}]
+  set y [expr {$y0 + $plate}]
+  set stub [expr {max($w / 2.0 - 0.2, 0.82)}]
+  set bar [expr {$y + $plate + 1.6}]
+  set gate_x [expr {$x + 0.82}]
+  set x [expr {$gate_x + 2.5 + $plate}]
+  set units {dummy}
+  set bit 0
+  foreach count $counts {
+    for {set k 0} {$k < $count} {incr k} { lappend units $bit }
+    incr bit
+  }
+  lappend units dummy
+  set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $w nx 1 ny 1]
+  # The generator draws the 1.43 um fine unit without a Vmim, which MIM.h requires, so mimcc is
+  # painted over that cell's whole MIM.
+  if {$w < 2} {
+    load $cell
+    box values [expr {-$w / 2.0}] [expr {-$w / 2.0}] [expr {$w / 2.0}] [expr {$w / 2.0}]
+    paint mimcc
+    load intank_core
+  }
+  set previous {}
+  set index 0
+  foreach unit $units {
+    box values $x $y $x $y
+    getcell $cell child 0 0 parent $x $y
+    if {$unit eq "dummy"} {
+      identify ${prefix}D$index
+      set pad [expr {$y0 - 1.4}]
+      rect metal5 [expr {$x - 0.6}] [expr {$pad - 0.6}] [expr {$x + 0.6}] $y0
+      rect metal6 [expr {$x - 0.82}] [expr {$pad - 0.82}] [expr {$x + 0.82}] $y
+      rect via5 [expr {$x - 0.31}] [expr {$pad - 0.31}] [expr {$x + 0.31}] [expr {$pad + 0.31}]
+      drop vss $x [expr {$y + $plate}]
+    } else {
+      identify ${prefix}$unit$index
+      rect metal6 [expr {$x - $stub}] $y [expr {$x + $stub}] [expr {$bar + 1.64}]
+      if {$unit eq $previous} {
+        rect metal5 [expr {$x - $pitch + $plate}] [expr {$y - $plate}] [expr {$x - $plate}] [expr {$y + $plate}]
+      } else {
+        drop $net$unit $x [expr {$y + $plate}]
+      }
+      set last [expr {$x + $stub}]
+    }
+    set previous $unit
+    incr index
+    set x [expr {$x + $pitch}]
+  }
+  rect metal6 [expr {$gate_x - 0.82}] $bar $last [expr {$bar + 1.64}]
+  set pad [expr {$bar + 0.82}]
+  rect metal5 [expr {$gate_x - 0.6}] [expr {$pad - 0.6}] [expr {$gate_x + 0.6}] [expr {$pad + 0.6}]
+  rect via5 [expr {$gate_x - 0.31}] [expr {$pad - 0.31}] [expr {$gate_x + 0.31}] [expr {$pad + 0.31}]
+  drop gate $gate_x $pad
+  return [expr {$x - $pitch + $plate}]
+}
+
+# Bank units under the switches
+set bank_y 4
+set coarse_end [bank UC n 6.25 $coarse_x $bank_y {1 2 4 8}]
+bank UF m 1.43 [expr {max($fine_x, $coarse_end + 3)}] $bank_y {1 2 4 8 16}
 
 # Tracks and pins at the channel's east end
 foreach {net width} $tracks {
