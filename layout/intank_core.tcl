@@ -461,6 +461,58 @@ set bank_y 4
 set coarse_end [bank UC n 6.25 $coarse_x $bank_y {1 2 4 8}]
 bank UF m 1.43 [expr {max($fine_x, $coarse_end + 3)}] $bank_y {1 2 4 8 16}
 
+# Decoupling above the capacitor row
+set decap_pitch 75.2
+set decap_y [expr {$cap_y + 69.3}]
+set decap_cell [magic::gencell_makecell sg13g2::cap_cmim w 73 l 73 nx 1 ny 1]
+proc decap {name count column0 columns} {
+  global decap_cell decap_pitch decap_y
+  for {set k 0} {$k < $count} {incr k} {
+    set x [expr {($column0 + $k % $columns + 0.5) * $decap_pitch}]
+    set y [expr {$decap_y + ($k / $columns + 0.5) * $decap_pitch}]
+    box values $x $y $x $y
+    getcell $decap_cell child 0 0 parent $x $y
+    identify $name$k
+  }
+  # Plates join over whole rows and the filled part of the last. Metal over an empty place would
+  # need slits (Slt.c).
+  set rows [expr {$count / $columns}]
+  set rest [expr {$count % $columns}]
+  set x0 [expr {$column0 * $decap_pitch}]
+  set x1 [expr {($column0 + $columns) * $decap_pitch}]
+  set y1 [expr {$decap_y + $rows * $decap_pitch}]
+  rect metal5 $x0 [expr {$decap_y + 0.5}] $x1 [expr {$y1 - 0.5}]
+  rect metal6 [expr {$x0 + 1.3}] [expr {$decap_y + 1.3}] [expr {$x1 - 1.3}] [expr {$y1 - 1.3}]
+  if {$rest} {
+    set x2 [expr {$x0 + $rest * $decap_pitch}]
+    rect metal5 $x0 [expr {$y1 - 0.5}] $x2 [expr {$y1 + $decap_pitch - 0.5}]
+    rect metal6 [expr {$x0 + 1.3}] [expr {$y1 - 1.3}] [expr {$x2 - 1.3}] [expr {$y1 + $decap_pitch - 1.3}]
+  }
+}
+decap CGB 11 0 4
+decap CV 14 4 5
+set sheet [expr {$decap_y + 0.5}]
+drop vss 170 $sheet
+
+# gb and vdd leave the arrays under a unit's middle, where the TopMetal1 stub crosses the MIM edge
+# as in the banks.
+set gb_x [expr {1.5 * $decap_pitch}]
+set gb_y [expr {$sheet - 2.5}]
+rect metal6 [expr {$gb_x - 0.82}] [expr {$gb_y - 0.82}] [expr {$gb_x + 0.82}] [expr {$decap_y + 2}]
+rect via5 [expr {$gb_x - 0.31}] [expr {$gb_y - 0.31}] [expr {$gb_x + 0.31}] [expr {$gb_y + 0.31}]
+rect metal5 [expr {$gb_x - 0.6}] [expr {$gb_y - 0.6}] 150.6 [expr {$gb_y + 0.6}]
+drop gb 150 $gb_y
+pin gb metal6 0 [expr {$decap_y + 1.3}] 2 [expr {$decap_y + 2.94}]
+
+set vdd_x [expr {4.5 * $decap_pitch}]
+set vdd_y [expr {$sheet - 6}]
+rect metal6 [expr {$vdd_x - 0.82}] [expr {$vdd_y - 0.82}] [expr {$vdd_x + 0.82}] [expr {$decap_y + 2}]
+rect metal6 0 [expr {$vdd_y - 0.82}] [expr {$vdd_x + 0.82}] [expr {$vdd_y + 0.82}]
+rect metal5 159.4 [expr {$vdd_y - 0.6}] 160.6 [expr {$vdd_y + 0.6}]
+rect via5 159.69 [expr {$vdd_y - 0.31}] 160.31 [expr {$vdd_y + 0.31}]
+drop vdd 160 $vdd_y
+pin vdd metal6 0 [expr {$vdd_y - 0.82}] 2 [expr {$vdd_y + 0.82}]
+
 # Tracks and pins at the channel's east end
 foreach {net width} $tracks {
   set xs $track_span($net)
