@@ -211,7 +211,7 @@ dict with mt {
 
 
 # Channel: one metal4 track a net, each terminal rising to it on metal3
-set channel_x 140
+set channel_x 150
 set channel_y 100
 set tracks {vss 1.0 vdd 1.0 gate 2.0 gb 1.0 source 2.0 tail 2.0 drain 2.0 out 2.0 vddl 0.4 vref 0.4
   bias_en 0.4 en 0.4 range 0.4 c0 0.4 c1 0.4 c2 0.4 c3 0.4 f0 0.4 f1 0.4 f2 0.4 f3 0.4 f4 0.4
@@ -240,6 +240,39 @@ proc drop {net x y} {
   rect metal5 [expr {$x - 0.4}] [expr {min($y, $track($net))}] [expr {$x + 0.4}] [expr {max($y, $track($net))}]
   via 4 $x $track($net)
   lappend track_span($net) $x
+}
+
+# Joins from the rows' east ends, each on metal2 to a riser of its own
+set join_x [expr {$spine + 5}]
+proc join {net x y0 y1} {
+  global join_x
+  set y [expr {($y0 + $y1) / 2}]
+  rect metal2 $x $y0 [expr {$join_x + 0.2}] $y1
+  via 2 $join_x $y
+  riser $net $join_x $y
+  set join_x [expr {$join_x + 0.8}]
+}
+dict with m1 {
+  join source $x1 {*}$source
+  join gate [lindex $gate 1] [lindex $gate 2] [lindex $gate 3]
+  field 2 [expr {[lindex $drain 1] - 2}] [lindex $drain 2] [lindex $drain 1] [lindex $drain 3]
+  join drain [expr {[lindex $drain 1] - 2}] [lindex $drain 2] [lindex $drain 3]
+  stack [expr {$x1 + 3.8}] $strap 2 4
+  join rep [expr {$x1 + 3.6}] [expr {$strap - 0.2}] [expr {$strap + 0.2}]
+  via 2 [expr {$x1 + 3.8}] [expr {[lindex $line 0] + 0.2}]
+  join rs [expr {$x1 + 3.6}] {*}$line
+}
+dict with st {
+  join range [expr {$x1 + 3}] [lindex $gate 2] [lindex $gate 3]
+  field 2 [expr {[lindex $drain 1] - 2}] [lindex $drain 2] [lindex $drain 1] [lindex $drain 3]
+  join tail [expr {[lindex $drain 1] - 2}] [lindex $drain 2] [lindex $drain 3]
+}
+via 1 [expr {$spine + 0.5}] [expr {[dict get $st y0] - 2.5}]
+join vss [expr {$spine + 0.3}] [expr {[dict get $st y0] - 2.7}] [expr {[dict get $st y0] - 2.3}]
+dict with mt {
+  join nbias [expr {$x1 + 3}] [lindex $gate 2] [lindex $gate 3]
+  stack [expr {$x1 + 3.8}] $strap 2 4
+  join sense [expr {$x1 + 3.6}] [expr {$strap - 0.2}] [expr {$strap + 0.2}]
 }
 
 # Standalone device with its own ring and both gate contacts: drains up, sources down,
