@@ -547,11 +547,21 @@ drop vdd 160 $vdd_y
 pin vdd metal6 0 [expr {$vdd_y - 0.82}] 2 [expr {$vdd_y + 0.82}]
 
 # Tracks and pins at the channel's east end
+set east 0
+foreach {net width} $tracks {
+  foreach x $track_span($net) { set east [expr {max($east, $x + 2)}] }
+}
+set east_pins {out vddl vref bias_en en c3 c2 c1 c0 f4 f3 f2 f1 f0}
+foreach net $east_pins { lappend track_span($net) $east }
 foreach {net width} $tracks {
   set xs $track_span($net)
   if {$xs eq ""} continue
   set half [expr {$width / 2}]
   rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$track($net) - $half}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$track($net) + $half}]
+}
+foreach net $east_pins {
+  set half [expr {$track_width($net) / 2}]
+  pin $net metal4 [expr {$east - 1}] [expr {$track($net) - $half}] [expr {$east + 0.2}] [expr {$track($net) + $half}]
 }
 
 select top cell
