@@ -528,14 +528,17 @@ set sheet [expr {$decap_y + 0.5}]
 drop vss 170 $sheet
 
 # gb and vdd leave the arrays under a unit's middle, where the TopMetal1 stub crosses the MIM edge
-# as in the banks.
+# as in the banks, and come down the west edge to pins beside the gate and the drain.
 set gb_x [expr {1.5 * $decap_pitch}]
 set gb_y [expr {$sheet - 2.5}]
 rect metal6 [expr {$gb_x - 0.82}] [expr {$gb_y - 0.82}] [expr {$gb_x + 0.82}] [expr {$decap_y + 2}]
 rect via5 [expr {$gb_x - 0.31}] [expr {$gb_y - 0.31}] [expr {$gb_x + 0.31}] [expr {$gb_y + 0.31}]
 rect metal5 [expr {$gb_x - 0.6}] [expr {$gb_y - 0.6}] 150.6 [expr {$gb_y + 0.6}]
 drop gb 150 $gb_y
-pin gb metal6 0 [expr {$decap_y + 1.3}] 2 [expr {$decap_y + 2.94}]
+set gb_pin [expr {[lindex [dict get $m1 gate] 2] - 3.9}]
+rect metal5 2 [expr {$gb_y - 0.6}] $gb_x [expr {$gb_y + 0.6}]
+rect metal5 2 $gb_pin 3.2 [expr {$gb_y + 0.6}]
+pin gb metal5 0 $gb_pin 3.2 [expr {$gb_pin + 1.2}]
 
 set vdd_x [expr {4.5 * $decap_pitch}]
 set vdd_y [expr {$sheet - 6}]
@@ -544,7 +547,9 @@ rect metal6 0 [expr {$vdd_y - 0.82}] [expr {$vdd_x + 0.82}] [expr {$vdd_y + 0.82
 rect metal5 159.4 [expr {$vdd_y - 0.6}] 160.6 [expr {$vdd_y + 0.6}]
 rect via5 159.69 [expr {$vdd_y - 0.31}] 160.31 [expr {$vdd_y + 0.31}]
 drop vdd 160 $vdd_y
-pin vdd metal6 0 [expr {$vdd_y - 0.82}] 2 [expr {$vdd_y + 0.82}]
+set vdd_pin [expr {[lindex [dict get $m1 drain] 3] + 2}]
+rect metal6 0 $vdd_pin 1.64 $vdd_y
+pin vdd metal6 0 $vdd_pin 1.64 [expr {$vdd_pin + 1.64}]
 
 # Tracks and pins at the channel's east end
 set east 0
