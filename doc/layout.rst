@@ -4,8 +4,41 @@ Drawing the core
 The core is drawn by layout/intank_core.tcl, which places the kit's Magic generators and wires
 them with painted boxes and vias. ``make layout`` runs it in an empty folder and adds the resistor
 markers (layout/markers.py), and ``make extraction`` takes signoff's extraction of that GDS and
-folds its fingers (layout/fold.py). Both rules fail until the script and signoff/intank_core.toml
-exist, and ``make all`` does not use them yet.
+folds its fingers (layout/fold.py). The extraction rule fails until the configuration is at
+signoff/intank_core.toml, and ``make all`` uses neither rule yet.
+
+What is drawn
+-------------
+
+Every device of the schematic (build/netlist/intank_core.spice) is drawn at its present size. M1
+with its replica and the tail rows sit at the west edge, with the source, gate, drain and tail pins
+on that edge and the gb and vdd pins beside the gate and the drain. The small devices stand in one
+row under a channel of metal4 tracks, one a net, and the capacitors of dcopa, gate_bias and
+range_switch sit over the channel. The coarse and fine bank units are rows of cap_cmim under their
+switches, with a dummy on vss at each end. The vdd and gb decoupling (14 and 11 units of 73 um) are
+two arrays on one vss bottom plate above those capacitors. The rows join the tracks at their east
+ends. The pins of bias_en, en, the bank codes, vddl, vref and out are at the tracks' east end, and
+range is at the tail switch's row. RM is drawn as four segments of 38.75 um, RT as two of 55 um,
+and the fine switches as single fingers in parallel.
+
+The generator draws the 1.43 um fine unit without a Vmim, which the kit's deck requires (MIM.h), so
+the script paints mimcc over that cell's MIM. Metal5 or TopMetal1 wider than 30 um where no MIM
+stands fails Slt.c, so the decoupling plates are joined only over their units.
+
+================================================  ==========================================================
+Check of the script as committed with this page   Result
+================================================  ==========================================================
+DRC, the kit's deck, on the GDS of make layout    pass
+LVS against build/netlist/intank_core.spice       refused, the schematic holds seven cparasitic wire loads
+LVS against a copy without the wire loads         pass, 106 devices and 22 ports
+Area                                              316,466 um2 (705 by 443 um)
+================================================  ==========================================================
+
+Both checks were run with ``signoff run`` on scratch configurations made from
+layout/intank_core.toml. The extraction, the fold and the benches have not been run on the core.
+The joins of the source, gate and drain to their tracks are metal2 lanes 1 to 1.6 um wide with one
+via3 each, which connect but are not sized for the RF current, and their inductance is not yet in
+ip/intank.spice.
 
 What follows was found on throw-away cells (a 208-finger M1-like row and a cell holding every
 device kind), checked with the kit's KLayout deck on one thread and with ``signoff run`` on a

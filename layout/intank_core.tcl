@@ -194,9 +194,7 @@ foreach row [list $st $mt] {
 pin tail metal4 $tail_x [lindex [dict get $mt drain] 2] [expr {$tail_x + 3}] [lindex [dict get $st drain] 3]
 
 dict with m1 {
-  pin rep metal4 $x1 [expr {$strap - 0.145}] [expr {$x1 + 4}] [expr {$strap + 0.145}]
   rect metal4 [expr {$x1 - 4}] [expr {$strap - 0.145}] [expr {$x1 + 4}] [expr {$strap + 0.145}]
-  pin rs metal3 $x1 [lindex $line 0] [expr {$x1 + 4}] [lindex $line 1]
   rect metal3 [expr {$x1 - 4}] [lindex $line 0] [expr {$x1 + 4}] [lindex $line 1]
   pin vss metal1 $x0 $y0 [expr {$x0 + 0.36}] [expr {$y0 + 0.36}]
 }
@@ -204,9 +202,8 @@ dict with st {
   pin range metal2 [lindex $gate 0] [lindex $gate 2] [expr {$x1 + 4}] [lindex $gate 3]
 }
 dict with mt {
-  pin nbias metal2 [lindex $gate 0] [lindex $gate 2] [expr {$x1 + 4}] [lindex $gate 3]
+  rect metal2 [lindex $gate 0] [lindex $gate 2] [expr {$x1 + 4}] [lindex $gate 3]
   rect metal4 [expr {$x1 - 4}] [expr {$strap - 0.145}] [expr {$x1 + 4}] [expr {$strap + 0.145}]
-  pin sense metal4 $x1 [expr {$strap - 0.145}] [expr {$x1 + 4}] [expr {$strap + 0.145}]
 }
 
 
