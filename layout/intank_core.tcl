@@ -239,37 +239,37 @@ proc drop {net x y} {
   lappend track_span($net) $x
 }
 
-# Joins from the rows' east ends, each on metal2 to a riser of its own
-set join_x [expr {$spine + 5}]
-proc join {net x y0 y1} {
-  global join_x
+# Lanes from the rows' east ends, each on metal2 to a riser of its own
+set lane_x [expr {$spine + 5}]
+proc lane {net x y0 y1} {
+  global lane_x
   set y [expr {($y0 + $y1) / 2}]
-  rect metal2 $x $y0 [expr {$join_x + 0.2}] $y1
-  via 2 $join_x $y
-  riser $net $join_x $y
-  set join_x [expr {$join_x + 0.8}]
+  rect metal2 $x $y0 [expr {$lane_x + 0.2}] $y1
+  via 2 $lane_x $y
+  riser $net $lane_x $y
+  set lane_x [expr {$lane_x + 0.8}]
 }
 dict with m1 {
-  join source $x1 {*}$source
-  join gate [lindex $gate 1] [lindex $gate 2] [lindex $gate 3]
+  lane source $x1 {*}$source
+  lane gate [lindex $gate 1] [lindex $gate 2] [lindex $gate 3]
   field 2 [expr {[lindex $drain 1] - 2}] [lindex $drain 2] [lindex $drain 1] [lindex $drain 3]
-  join drain [expr {[lindex $drain 1] - 2}] [lindex $drain 2] [lindex $drain 3]
+  lane drain [expr {[lindex $drain 1] - 2}] [lindex $drain 2] [lindex $drain 3]
   stack [expr {$x1 + 3.8}] $strap 2 4
-  join rep [expr {$x1 + 3.6}] [expr {$strap - 0.2}] [expr {$strap + 0.2}]
+  lane rep [expr {$x1 + 3.6}] [expr {$strap - 0.2}] [expr {$strap + 0.2}]
   via 2 [expr {$x1 + 3.8}] [expr {[lindex $line 0] + 0.2}]
-  join rs [expr {$x1 + 3.6}] {*}$line
+  lane rs [expr {$x1 + 3.6}] {*}$line
 }
 dict with st {
-  join range [expr {$x1 + 3}] [lindex $gate 2] [lindex $gate 3]
+  lane range [expr {$x1 + 3}] [lindex $gate 2] [lindex $gate 3]
   field 2 [expr {[lindex $drain 1] - 2}] [lindex $drain 2] [lindex $drain 1] [lindex $drain 3]
-  join tail [expr {[lindex $drain 1] - 2}] [lindex $drain 2] [lindex $drain 3]
+  lane tail [expr {[lindex $drain 1] - 2}] [lindex $drain 2] [lindex $drain 3]
 }
 via 1 [expr {$spine + 0.5}] [expr {[dict get $st y0] - 2.5}]
-join vss [expr {$spine + 0.3}] [expr {[dict get $st y0] - 2.7}] [expr {[dict get $st y0] - 2.3}]
+lane vss [expr {$spine + 0.3}] [expr {[dict get $st y0] - 2.7}] [expr {[dict get $st y0] - 2.3}]
 dict with mt {
-  join nbias [expr {$x1 + 3}] [lindex $gate 2] [lindex $gate 3]
+  lane nbias [expr {$x1 + 3}] [lindex $gate 2] [lindex $gate 3]
   stack [expr {$x1 + 3.8}] $strap 2 4
-  join sense [expr {$x1 + 3.6}] [expr {$strap - 0.2}] [expr {$strap + 0.2}]
+  lane sense [expr {$x1 + 3.6}] [expr {$strap - 0.2}] [expr {$strap + 0.2}]
 }
 
 # Standalone device with its own ring and both gate contacts: drains up, sources down,
