@@ -18,7 +18,7 @@ CORE_EXTRACTED := build/extracted/intank_core.spice
 CORE_FOLDED := build/layout/intank_core.spice
 
 .PHONY: all netlists cosim test signoff logic flow oppoint plots tables bondwire crossings clean \
-  layout extraction
+  layout extraction layout-plot
 
 all: $(CORE_NETLIST) $(COSIM_IMAGE)
 
@@ -70,6 +70,10 @@ $(CORE_EXTRACTED): $(CORE_GDS) $(wildcard $(CORE_CONFIG))
 
 $(CORE_FOLDED): $(CORE_EXTRACTED) layout/fold.py
 	$(PYTHON) layout/fold.py $< $@
+
+# Layout plot of the datasheet, generated from the GDS and committed
+layout-plot: $(CORE_GDS)
+	$(PYTHON) layout/plot.py $(CORE_GDS) doc/layout.png
 
 test: all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -7,8 +7,8 @@ transformer feedback and a zero-shifting capacitor across the output transformer
 harmonic. It delivers 0 dBm (high range) or -10 dBm (low range) into a 50 ohm antenna port from a
 0.45 to 0.55 V supply, over -20 to 85 C.
 
-Every figure here comes from the schematic netlist with estimated wire loads. The core is only
-partly drawn, so no figure comes from an extracted layout yet.
+Every figure here comes from the schematic netlist with estimated wire loads. The core is drawn
+and DRC clean, but no figure comes from its extraction yet.
 
 Pins
 ----
@@ -94,6 +94,15 @@ typical, schematic).
 
 Start-up from the held state with the gate bias settled, at the lower band edge in each range
 (startup bench, slow_cold, schematic).
+
+Layout
+------
+
+.. image:: layout.png
+
+The drawn core, 705 x 443 um, from layout/intank_core.tcl (``make layout-plot``). The vdd and gb
+decoupling arrays fill the top, M1 with its replica and the tail rows sit at the west edge beside
+the transformer pins, and the banks and bias devices run along the channel of tracks below.
 
 Programming
 -----------

@@ -138,8 +138,8 @@ now covers it. The figures beside each row are in README.md and doc/datasheet.rs
    * - V9
      - Magic extracts no inductance, and the replica was two fingers in another leaf.
      - M
-     - The replica is four fingers, drawn at the ends of M1's row. The core is only partly drawn,
-       so the strap inductances are not yet in ip/intank.spice.
+     - The replica is four fingers, drawn at the ends of M1's row. The core is drawn, but its
+       extraction is not simulated yet, so the strap inductances are not yet in ip/intank.spice.
      - listed in signoff/pending (layout)
    * - V10
      - The model was not compared with transistors on power or the spur, and has no supply or

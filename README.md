@@ -19,8 +19,8 @@ The leaf cells are xschem schematics in xschem/, assembled in ip/intank_core.spi
 
 Every figure below comes from one `signoff run signoff/intank.toml` of this tree
 (build/signoff/intank/spec/values.csv), on the schematic netlist with estimated wire loads, so
-each is a transistor result of the schematic unless the row says model. The core is only partly
-drawn, and no figure comes from an extracted layout yet. Each row gives the typical value and the
+each is a transistor result of the schematic unless the row says model. The core is drawn
+(layout/intank_core.tcl, DRC clean), but no figure comes from its extraction yet. Each row gives the typical value and the
 worst of the three corners (typical tt 0.50 V 27 C, slow_cold ss 0.45 V -20 C, fast_hot ff
 0.55 V 85 C) or of the mismatch samples, with its margin to the limit. Carriers come from
 transients at a 4 ps Gear step and read about 3 MHz low at 2.44 GHz.
@@ -69,7 +69,7 @@ transients at a 4 ps Gear step and read about 3 MHz low at 2.44 GHz.
 The misses are listed with their causes in signoff/pending, which `.ci/run` prints: the stress
 rows at fast_hot, where vddl itself sits at the 1.32 V bound and a few millivolts of carrier on
 the logic nodes put the switch gates and the en inverter over it, and the model's carrier at the
-low range's two highest codes at slow_cold, far above the band. The layout is the other open item.
+low range's two highest codes at slow_cold, far above the band. The extracted core is the other open item.
 The per-corner table is doc/results_table.rst (`make tables`), and the recorded bond-wire and
 crossing runs are doc/bondwire.rst and doc/crossings.rst.
 
@@ -98,5 +98,6 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make bondwire` | the carrier bench with a 0.5 and a 2 nH vdd bond wire at slow_cold and fast_hot, recorded in doc/bondwire.rst |
 | `make crossings` | each block's shortest bench at the crossings of the corners (benches/crossings.toml), recorded in doc/crossings.rst |
 | `make tables`, `make plots` | the datasheet's results table and curves from the last signoff run |
-| `make layout`, `make extraction` | the drawn core's GDS with its resistor markers, and its extraction with folded fingers (doc/layout.rst); the core is only partly drawn, and the extraction fails until signoff/intank_core.toml exists |
+| `make layout`, `make extraction` | the drawn core's GDS with its resistor markers, and its extraction with folded fingers (doc/layout.rst); the extraction fails until signoff/intank_core.toml exists |
+| `make layout-plot` | doc/layout.png, generated from the drawn core's GDS |
 | `signoff sim signoff/intank.toml BENCH --corner typical` | one bench at one corner while designing |
