@@ -37,8 +37,8 @@ Area                                              316,466 um2 (705 by 443 um)
 Both checks were run with ``signoff run`` on scratch configurations made from
 layout/intank_core.toml. ``signoff extract`` on the second gave 764 transistors, which
 layout/fold.py folded to 32 after dropping 12 shorted dummies. The coarse switches come out at
-2.48 um a finger against the schematic's 2.475 um. No bench has
-been run on the extraction.
+2.48 um a finger against the schematic's 2.475 um. No bench has been run on the extraction.
+
 The joins of the source, gate and drain to their tracks are metal2 lanes 1 to 1.6 um wide with one
 via3 each, which connect but are not sized for the RF current, and their inductance is not yet in
 ip/intank.spice.
