@@ -1,11 +1,10 @@
 """Carrier bench: each range tuned to 2.44 GHz by code, then one long run for its figures."""
 
 import json
-import os
 import sys
 
 from benches import devices
-from benches.runner import (BenchError, admittance_job, carrier, carrier_job, main, resonance,
+from benches.runner import (BenchError, admittance_job, carrier, carrier_job, corner_value, main, resonance,
                             simulate)
 from intank import measure
 
@@ -59,13 +58,6 @@ def search(where, ranges=RANGES):
     return codes
 
 
-def logic_level():
-    try:
-        return float(os.environ["SIGNOFF_VDDL"])
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"SIGNOFF_VDDL is unset or not a number: {error}") from error
-
-
 def stress(t, values, vectors, found, vddl):
     """Terminal-pair extremes of every MOS device over the whole run."""
     names = {expression: name for name, expression in vectors.items()}
@@ -83,7 +75,7 @@ def bench(where):
     found = devices.mos_devices(where.netlist)
     oscillator = {device.path for device in devices.oscillator(found)}
     nodes = sorted({devices.vector(node) for device in found for node in device.nodes.values() if node != "0"})
-    vddl = logic_level()
+    vddl = corner_value("VDDL")
 
     codes = search(where)
     jobs = [carrier_job(f"long_{name}", RANGES[name], *codes[name], stop=LONG_STOP, nodes=nodes) for name in RANGES]

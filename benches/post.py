@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.runner import BenchError, resonance
+from benches.runner import BenchError, corner_value, resonance
 from intank import measure
 
 LIMIT = 100e-9
@@ -32,13 +32,6 @@ def enable_time(t, en, vddl):
         raise measure.MeasureError("en never rises")
     i = above.argmax()
     return t[i] + (vddl / 2 - en[i]) * (t[i + 1] - t[i]) / (en[i + 1] - en[i])
-
-
-def corner_value(name):
-    try:
-        return float(os.environ[f"SIGNOFF_{name}"])
-    except (KeyError, ValueError) as error:
-        raise measure.MeasureError(f"SIGNOFF_{name} is unset or not a number") from error
 
 
 def final_amplitude(t, v, span=20e-9):

@@ -92,6 +92,14 @@ def corner():
                   Path(os.environ["SIGNOFF_DIR"]))
 
 
+def corner_value(name):
+    """A number that signoff sets for the corner, such as SIGNOFF_VDDL."""
+    try:
+        return float(os.environ[f"SIGNOFF_{name}"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"SIGNOFF_{name} is unset or not a number") from error
+
+
 def spice_number(text):
     """A SPICE number such as 2n, 0.5e-9 or 10meg."""
     match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*\s*", str(text), re.IGNORECASE)

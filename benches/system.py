@@ -3,8 +3,8 @@
 import re
 import sys
 
-from benches.carrier import logic_level, search
-from benches.runner import ROOT, BenchError, bond_wire, main, run_deck
+from benches.carrier import search
+from benches.runner import ROOT, BenchError, bond_wire, corner_value, main, run_deck
 from intank import measure
 
 DECK = ROOT / "benches" / "system.sp"
@@ -40,7 +40,7 @@ def bench(where):
     t, values = run_deck(where.folder / "system", "system_out", text, ["out", "en"])
 
     # en must have risen before the carrier window
-    high = values["en"] > logic_level() / 2
+    high = values["en"] > corner_value("VDDL") / 2
     if not high.any() or t[high.argmax()] > t[-1] - WINDOW:
         raise BenchError("en did not rise before the carrier window")
     time, out = measure.window(t, values["out"], t[-1] - WINDOW, t[-1])
