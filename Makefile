@@ -6,6 +6,7 @@ PYTHON ?= python3
 CELLS := dcopa coarse_bank fine_bank gate_bias range_switch
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE_NETLIST := build/netlist/intank_core.spice
+DRAWN_NETLIST := build/netlist/drawn/intank_core.spice
 COSIM_IMAGE := build/cosim/intank_seq.vvp
 COSIM_RTL := rtl/intank_seq.sv rtl/intank_seq_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -20,7 +21,7 @@ CORE_FOLDED := build/layout/intank_core.spice
 .PHONY: all netlists cosim test signoff logic flow oppoint plots tables bondwire crossings clean \
   layout extraction layout-plot
 
-all: $(CORE_NETLIST) $(COSIM_IMAGE)
+all: $(CORE_NETLIST) $(COSIM_IMAGE) $(CORE_FOLDED)
 
 netlists: $(CELL_NETLISTS)
 
@@ -46,6 +47,11 @@ $(COSIM_IMAGE): $(COSIM_RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s intank_seq_cosim -o $@ $(COSIM_RTL)
 
+# The drawn core's schematic: the core without its estimated wire loads, which the drawing replaces
+$(DRAWN_NETLIST): $(CORE_NETLIST)
+	@mkdir -p $(@D)
+	grep -v -i ' cparasitic ' $< > $@
+
 # Drawn core: Magic's GDS with the resistor markers added, then its extraction with folded fingers
 layout: $(CORE_GDS)
 
@@ -64,12 +70,13 @@ $(CORE_GDS): $(wildcard $(CORE_SCRIPT)) layout/markers.py
 
 # The configuration names the folded netlist through its [vars] entry folded, and signoff
 # extract refuses to run while that file is missing, so the entry is emptied here.
-$(CORE_EXTRACTED): $(CORE_GDS) $(wildcard $(CORE_CONFIG))
+$(CORE_EXTRACTED): $(CORE_GDS) $(DRAWN_NETLIST) $(wildcard $(CORE_CONFIG))
 	@test -f $(CORE_CONFIG) || { echo "$(CORE_CONFIG) does not exist yet"; exit 1; }
 	signoff extract -D folded= $(CORE_CONFIG) intank_core
 
-$(CORE_FOLDED): $(CORE_EXTRACTED) layout/fold.py
-	$(PYTHON) layout/fold.py $< $@
+# The fold names each device after its schematic instance, so probes read the same on both
+$(CORE_FOLDED): $(CORE_EXTRACTED) layout/fold.py $(DRAWN_NETLIST)
+	$(PYTHON) layout/fold.py --schematic $(DRAWN_NETLIST) $< $@
 
 # Layout plot of the datasheet, generated from the GDS and committed
 layout-plot: $(CORE_GDS)

@@ -8,11 +8,10 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from benches.runner import (ROOT, BenchError, Corner, Job, carrier_job, cpu_records, rest_settings, run_deck,
-                            simulate)
+from benches.runner import (ROOT, BenchError, Corner, Job, carrier_job, cpu_records, flat, inner, rest_settings,
+                            run_deck, simulate)
 from intank import measure, model
 
-DEVICE = "@n.xip.xcore.xosc.xm1.nsg13_lv_nmos"
 RANGES = {"high": 1, "low": 0}
 NODES = {"gate": "xip.gate", "source": "xip.source", "drain": "xip.drain", "out": "out"}
 SWEEP = (1.8e9, 3.4e9)
@@ -65,12 +64,17 @@ def _edit(text, pattern, replacement, what):
 
 
 def netlists(where, folder):
-    """The passive network, the IP with an ammeter at M1's gate, and dcopa without M1.
+    """The passive network, the IP with an ammeter at M1's gate, and the gate's own capacitors.
 
     The network keeps M1's rest current as a DC source, because the low range's tail mirror
-    needs it to sit in saturation, and loses the banks.
+    needs it to sit in saturation, and loses the banks. The third part is dcopa without M1 from
+    the schematic, or from the folded extraction the whole core without M1 and the banks, with
+    its gate wiring, wrapped in dcopa's ports; the extraction's banks come with it as coarse_bank
+    and fine_bank, their wiring included.
     """
     text = where.netlist.read_text()
+    if flat(where.netlist):
+        return flat_netlists(text, folder)
     network = _edit(text, r"^XM1 .*\n", "IM1 drain source dc {m1_rest}\n", "network")
     network = _edit(network, r"^xcoarse .*\n", "", "network")
     network = _edit(network, r"^xfine .*\n", "", "network")
@@ -80,18 +84,87 @@ def netlists(where, folder):
         raise BenchError("the netlist has no .subckt dcopa")
     fixed = _edit(match.group(0), r"^XM1 .*\n", "", "gate's own capacitors")
     fixed = _edit(fixed, r"^\.subckt dcopa ", ".subckt dcopa_fixed ", "gate's own capacitors")
+    return write_netlists(folder, network, driven), fixed
 
+
+def write_netlists(folder, network, driven):
     folder.mkdir(parents=True, exist_ok=True)
     paths = {"network": folder / "network.spice", "driven": folder / "driven.spice"}
     paths["network"].write_text(network)
     paths["driven"].write_text(driven)
-    return paths, fixed
+    return paths
+
+
+def bank_lines(lines, prefix):
+    """Element lines that touch a net of the bank, and the rest."""
+    inside, outside = [], []
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        nodes = words[1:3] if line[:1] in "CcRr" else words[1:-1]
+        (inside if any(node.startswith(prefix) for node in nodes) else outside).append(line)
+    return inside, outside
+
+
+def bank_subckt(lines, name, prefix, ports):
+    """A bank of the flat core as its own subcircuit; nets of other blocks that it touches become vss."""
+    body = []
+    for line in lines:
+        words = line.split()
+        count = 3 if line[:1] in "CcRr" else len([word for word in words if "=" not in word]) - 1
+        for index in range(1, count):
+            if not (words[index].startswith(prefix) or words[index] in ports):
+                words[index] = "vss"
+        body.append(" ".join(words))
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *body, f".ends {name}"])
+
+
+def flat_netlists(text, folder):
+    match = re.search(r"^\.subckt intank_core (.*?)$(.*?)^\.ends\b.*?$", text, flags=re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError("the netlist has no .subckt intank_core")
+    ports = match.group(1).split()
+    lines = [line for line in match.group(2).strip().splitlines() if line.strip() and not line.startswith("*")]
+    if any(line.startswith("+") for line in lines):
+        raise BenchError("the folded netlist has continuation lines, which the model's edits do not take")
+    m1 = [line for line in lines if line.startswith("xosc_xm1 ")]
+    if len(m1) != 1 or m1[0].split()[1:4] != ["drain", "gate", "source"]:
+        raise BenchError("the folded netlist has no xosc_xm1 on drain, gate and source")
+    coarse, rest = bank_lines(lines, "xcoarse_")
+    fine, rest = bank_lines(rest, "xfine_")
+    without = [line for line in rest if line is not m1[0]]
+
+    def core(name, body):
+        return "\n".join([f".subckt {name} {' '.join(ports)}", *body, f".ends {name}"])
+
+    network = text.replace(match.group(0), core("intank_core", without + ["IM1 drain source dc {m1_rest}"]))
+    driven = text.replace(m1[0], "Vgm1 gate xosc_gm1 0\n" + m1[0].replace(" gate ", " xosc_gm1 ", 1))
+    wrapper = dict(zip(ports, ports))
+    wrapper.update({port: "0" for port in ports if port not in ("vdd", "vss", "vddl", "en", "gate", "gb", "source",
+                                                                  "drain", "out")})
+    fixed = "\n".join([
+        core("intank_core_fixed", without),
+        ".subckt dcopa_fixed vdd vss vddl en gate gb source drain out",
+        f"xfixed {' '.join(wrapper[port] for port in ports)} intank_core_fixed",
+        ".ends dcopa_fixed",
+        bank_subckt(coarse, "coarse_bank", "xcoarse_", ["gate", "vss", "vdd", "c3", "c2", "c1", "c0"]),
+        bank_subckt(fine, "fine_bank", "xfine_", ["gate", "vss", "vdd", "f4", "f3", "f2", "f1", "f0"]),
+    ])
+    return write_netlists(folder, network, driven), fixed
+
+
+def device(where):
+    """M1's PSP instance, for its operating point."""
+    return f"@n.{inner(where, 'xosc.xm1')}.nsg13_lv_nmos"
+
+
+def gate_current(where):
+    return f"i(v.{'xip.xcore' if flat(where.netlist) else 'xip.xcore.xosc'}.vgm1)"
 
 
 # Rest point
 
-def rest_jobs():
-    vectors = {"gate": "v(xip.gate)", **{name: f"{DEVICE}[{name}]" for name in OPERATING}}
+def rest_jobs(where):
+    vectors = {"gate": "v(xip.gate)", **{name: f"{device(where)}[{name}]" for name in OPERATING}}
     return [Job(f"model_rest_{name}", rest_settings(rng, *REST_CODE), vectors, ["tran 1p 2p"])
             for name, rng in RANGES.items()]
 
@@ -216,10 +289,10 @@ def drive_source(anchors, low, high):
     return [f"Bdrive drive 0 V = {amplitude}*sin({phase})", "Cdrive drive xip.gate 1n"]
 
 
-def driven_jobs(anchors):
+def driven_jobs(where, anchors):
     vectors = {"gate": "v(xip.gate)", "source": "v(xip.source)", "drain": "v(xip.drain)",
-               "gate_current": "i(v.xip.xcore.xosc.vgm1)"}
-    vectors.update({name: f"{DEVICE}[{name}]" for name in OPERATING})
+               "gate_current": gate_current(where)}
+    vectors.update({name: f"{device(where)}[{name}]" for name in OPERATING})
     return [Job(f"model_drive_{name}", rest_settings(rng, *REST_CODE), vectors, [f"tran 4p {3 * SEGMENT:g} 0 4p"],
                 extra=drive_source(anchors[name], *DRIVE_V[name]))
             for name, rng in RANGES.items()]
@@ -309,7 +382,7 @@ def parameters(where):
     passive = Corner(where.name, where.vdd, where.header, paths["network"], where.folder)
 
     # Rest point, then the passive network at M1's rest current
-    rest = dict(zip(RANGES, simulate(rest_jobs(), driven)))
+    rest = dict(zip(RANGES, simulate(rest_jobs(where), driven)))
     rest_point = {name: rest_terms(values) for name, (_, values) in rest.items()}
     jobs = network_jobs({name: f"{point['ids']:.6g}" for name, (point, _) in rest_point.items()})
     tanks = network_impedance({job.name: result for job, result in zip(jobs, simulate(jobs, passive))})
@@ -339,7 +412,7 @@ def parameters(where):
         # Large-signal carriers sit up to 2% below the rest point's, so the anchors reach lower
         anchors[name] = (0.97 * bottom, (0.97 * bottom + 1.01 * top) / 2, 1.01 * top)
 
-    jobs = driven_jobs(anchors)
+    jobs = driven_jobs(where, anchors)
     for job, (t, values) in zip(jobs, simulate(jobs, driven)):
         name = job.name.removeprefix("model_drive_")
         sections[name]["m1"] = transistor_tables(t, values, anchors[name])

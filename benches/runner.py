@@ -92,6 +92,20 @@ def corner():
                   Path(os.environ["SIGNOFF_DIR"]))
 
 
+def flat(netlist):
+    """Whether the netlist holds the core as one flat extraction rather than the schematic's leaves."""
+    return not re.search(r"(?im)^\.subckt\s+dcopa\b", Path(netlist).read_text())
+
+
+def inner(where, path):
+    """The simulator's name of a node or device inside the core, from its schematic path (xbias.sense).
+
+    The folded extraction names every net and device after its schematic path joined by
+    underscores (xbias_sense, xosc_xm1), as Magic flattens names.
+    """
+    return "xip.xcore." + (path.replace(".", "_") if flat(where.netlist) else path)
+
+
 def corner_value(name):
     """A number that signoff sets for the corner, such as SIGNOFF_VDDL."""
     try:

@@ -6,27 +6,32 @@ import re
 
 import numpy as np
 
-from benches.runner import BenchError, Job, main, rest_settings, simulate
+from benches.runner import BenchError, Job, flat, inner, main, rest_settings, simulate
 from intank.reference import double_injection, phase_margin, settle_time
 
 CODE = (8, 16)
-REFERENCE = "xip.xcore.xbias"
-TAIL = "@n.xip.xcore.xrange.xmt.nsg13_lv_nmos[ids]"
 BIAS_EDGE = 1e-6
 COUNT = 16e-6
 BAND = 0.05
 
-REST_VECTORS = {
-    "tail": TAIL,
-    "mirror": f"@n.{REFERENCE}.xmm.nsg13_lv_nmos[ids]",
-    "header": f"@n.{REFERENCE}.xsm.nsg13_lv_pmos[ids]",
-    "tail_v": "v(xip.tail)",
-    "sense": f"v({REFERENCE}.sense)",
-    "setpoint": f"v({REFERENCE}.rs)",
-    "nbias": "v(xip.xcore.nbias)",
-    "iref": "i(Vref)",
-    "ivddl": "i(Vvddl)",
-}
+
+
+def tail_current(where):
+    return f"@n.{inner(where, 'xrange.xmt')}.nsg13_lv_nmos[ids]"
+
+
+def rest_vectors(where):
+    return {
+        "tail": tail_current(where),
+        "mirror": f"@n.{inner(where, 'xbias.xmm')}.nsg13_lv_nmos[ids]",
+        "header": f"@n.{inner(where, 'xbias.xsm')}.nsg13_lv_pmos[ids]",
+        "tail_v": "v(xip.tail)",
+        "sense": f"v({inner(where, 'xbias.sense')})",
+        "setpoint": f"v({inner(where, 'xbias.rs')})",
+        "nbias": f"v({inner(where, 'nbias')})",
+        "iref": "i(Vref)",
+        "ivddl": "i(Vvddl)",
+    }
 
 
 def held(rng):
@@ -36,41 +41,44 @@ def held(rng):
     return settings
 
 
-def rest_job(name, rng):
-    return Job(name, held(rng), REST_VECTORS, ["tran 1n 10n"])
+def rest_job(where, name, rng):
+    return Job(name, held(rng), rest_vectors(where), ["tran 1n 10n"])
 
 
 def probed(where):
     """A copy of the netlist with a loop probe between sense and the amplifier's input MA."""
     text = where.netlist.read_text()
-    block = re.search(r"^\.subckt gate_bias .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    cell, prefix = ("intank_core", "xbias_") if flat(where.netlist) else ("gate_bias", "")
+    block = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not block:
-        raise BenchError(f"{where.netlist} has no gate_bias subcircuit")
+        raise BenchError(f"{where.netlist} has no {cell} subcircuit")
     body = block.group(0)
     lines = body.splitlines()
-    inputs = [i for i, line in enumerate(lines) if re.match(r"XMA\s+\S+\s+sense\s", line, re.IGNORECASE)]
+    inputs = [i for i, line in enumerate(lines) if re.match(rf"{prefix}XMA\s+\S+\s+{prefix}sense\s", line, re.IGNORECASE)]
     if len(inputs) != 1:
-        raise BenchError(f"gate_bias in {where.netlist} has {len(inputs)} amplifier inputs XMA on sense, not 1")
+        raise BenchError(f"{cell} in {where.netlist} has {len(inputs)} amplifier inputs {prefix}XMA on sense, not 1")
     i = inputs[0]
     fields = lines[i].split()
-    fields[2] = "loopgate"
-    lines[i:i + 1] = [" ".join(fields), "Vloop loopgate sense dc 0 ac 0", "Iloop 0 loopgate dc 0 ac 0"]
+    fields[2] = f"{prefix}loopgate"
+    lines[i:i + 1] = [" ".join(fields), f"Vloop {prefix}loopgate {prefix}sense dc 0 ac 0",
+                      f"Iloop 0 {prefix}loopgate dc 0 ac 0"]
     path = where.folder / "probed.spice"
     where.folder.mkdir(parents=True, exist_ok=True)
     path.write_text(text.replace(body, "\n".join(lines)))
     return dataclasses.replace(where, netlist=path)
 
 
-def loop_job():
+def loop_job(where):
     """Middlebrook's voltage then current injection at MA's gate, the loop at its rest point."""
-    probe = f"{REFERENCE}.vloop"
+    scope = "xip.xcore" if flat(where.netlist) else "xip.xcore.xbias"
+    probe, sense, gate = f"{scope}.vloop", inner(where, "xbias.sense"), inner(where, "xbias.loopgate")
     vectors = {"tv_real": "tvr", "tv_imag": "tvi", "ti_real": "tir", "ti_imag": "tii"}
     analysis = [
         f"alter @v.{probe}[acmag]=1",
         "ac dec 40 10 10g",
-        f"let tv = -v({REFERENCE}.sense)/v({REFERENCE}.loopgate)",
+        f"let tv = -v({sense})/v({gate})",
         f"alter @v.{probe}[acmag]=0",
-        f"alter @i.{REFERENCE}.iloop[acmag]=1",
+        f"alter @i.{scope}.iloop[acmag]=1",
         "ac dec 40 10 10g",
         f"let through = i(v.{probe})",
         "let ti = through/(1 - through)",
@@ -82,16 +90,17 @@ def loop_job():
     return Job("loop", rest_settings(0, *CODE), vectors, analysis)
 
 
-def start_job():
-    vectors = {"tail": TAIL, "iref": "i(Vref)", "ivddl": "i(Vvddl)"}
+def start_job(where):
+    vectors = {"tail": tail_current(where), "iref": "i(Vref)", "ivddl": "i(Vvddl)"}
     return Job("start", held(0), vectors, [f"tran 10n {BIAS_EDGE + COUNT:g} 0 20n"],
                extra=[f".param tbias={BIAS_EDGE:g}"])
 
 
 def bench(where):
-    (_, low), (_, high), (t, start) = simulate([rest_job("rest_low", 0), rest_job("rest_high", 1), start_job()],
-                                                    where)
-    (f, loop), = simulate([loop_job()], probed(where))
+    jobs = [rest_job(where, "rest_low", 0), rest_job(where, "rest_high", 1), start_job(where)]
+    (_, low), (_, high), (t, start) = simulate(jobs, where)
+    probe = probed(where)
+    (f, loop), = simulate([loop_job(probe)], probe)
 
     def rest(values, name):
         return float(np.mean(values[name]))

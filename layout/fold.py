@@ -106,11 +106,14 @@ def engineering(value, unit):
     return f"{value / SCALE[unit]:.10g}{unit}"
 
 
-def folded_line(group):
+def folded_line(group, named=None):
     first = group[0]
-    drain, source = first.drain, first.source
-    if drain == first.bulk:
-        drain, source = source, drain
+    if named:
+        name, drain, source = named
+    else:
+        name, drain, source = first.name, first.drain, first.source
+        if drain == first.bulk:
+            drain, source = source, drain
 
     total = {key: 0.0 for key in JUNCTIONS}
     for mos in group:
@@ -119,7 +122,7 @@ def folded_line(group):
     width = sum(mos.values["w"] for mos in group)
     fingers = sum(mos.fingers for mos in group)
 
-    fields = [first.name, drain, first.gate, source, first.bulk, first.model,
+    fields = [name, drain, first.gate, source, first.bulk, first.model,
               f"w={engineering(width, 'u')}", f"l={engineering(first.values['l'], 'u')}",
               f"ng={int(fingers)}",
               f"ad={engineering(total['ad'], 'p')}", f"as={engineering(total['as'], 'p')}",
@@ -130,11 +133,91 @@ def folded_line(group):
     return " ".join(fields)
 
 
+# Schematic devices
+
+def schematic_devices(text, top):
+    """MOS devices of the schematic's cell top, flattened as Magic names nets (x1/n becomes x1_n).
+
+    Each is (path, drain, gate, source, bulk, model, w, l), the path joined the same way (xosc_xm1).
+    """
+    subckts = {}
+    current = None
+    for number_, line in logical_lines(text):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        word = fields[0].lower()
+        if word == ".subckt":
+            current = (fields[1].lower(), [net.lower() for net in fields[2:] if "=" not in net], [])
+            subckts[current[0]] = current
+        elif word == ".ends":
+            current = None
+        elif current and word[0] == "x":
+            current[2].append((number_, [field.lower() for field in fields]))
+    if top not in subckts:
+        raise FoldError(f"the schematic has no .subckt {top}")
+
+    found = []
+
+    def expand(cell, prefix, nets):
+        _, ports, lines = subckts[cell]
+        mapping = dict(zip(ports, nets))
+
+        def net(name):
+            return mapping.get(name, f"{prefix}{name}" if prefix else name)
+
+        for number_, fields in lines:
+            words = [field for field in fields if "=" not in field]
+            model = words[-1]
+            path = f"{prefix}{words[0]}"
+            if model in subckts:
+                expand(model, f"{path}_", [net(node) for node in words[1:-1]])
+            elif model in MOS_MODELS:
+                where = f"schematic line {number_}"
+                if len(words) != 6:
+                    raise FoldError(f"{where}: {words[0]} needs four nets and a model")
+                params = dict(field.split("=", 1) for field in fields if "=" in field)
+                if "w" not in params or "l" not in params:
+                    raise FoldError(f"{where}: {words[0]} has no w or l")
+                drain, gate, source, bulk = (net(node) for node in words[1:5])
+                found.append((path, drain, gate, source, bulk, model,
+                              number(params["w"], where), number(params["l"], where)))
+
+    expand(top, "", subckts[top][1])
+    return found
+
+
+def schematic_names(groups, devices):
+    """Each folded group's schematic path, drain and source, matched by model, nets and size."""
+    names = {}
+    for key, group in groups.items():
+        first = group[0]
+        width = sum(mos.values["w"] for mos in group)
+        matches = [device for device in devices
+                   if device[5] == first.model and device[2] == first.gate and device[4] == first.bulk
+                   and {device[1], device[3]} == {first.drain, first.source}
+                   and abs(device[6] - width) <= 0.01 * device[6]
+                   and abs(device[7] - first.values["l"]) <= 0.005 * device[7]]
+        if len(matches) != 1:
+            raise FoldError(f"{first.where}: {len(matches)} schematic devices match {first.model} "
+                            f"w={width * 1e6:.4g}u on {first.drain} {first.gate} {first.source} {first.bulk}")
+        path, drain, _, source, *_ = matches[0]
+        names[key] = (path, drain, source)
+    taken = [name for name, *_ in names.values()]
+    if len(set(taken)) != len(taken):
+        raise FoldError("two folded devices match one schematic device")
+    return names
+
+
 # Fingers that share all four nets, model, length and finger width are one device, and with a
 # capacitance-only extraction the sums of w, ad, as, pd and ps are exact. A dummy with all four
 # terminals on one net carries no current and no charge, so it is dropped.
-def fold(text):
-    """Return the folded netlist, the MOS count in and out, and the dummies dropped."""
+def fold(text, schematic=None):
+    """Return the folded netlist, the MOS count in and out, and the dummies dropped.
+
+    With the schematic's text, each folded device takes its schematic path as its name and the
+    schematic's drain and source, so that probes and operating points read as on the schematic.
+    """
     lines = logical_lines(text)
     subckts = [line for _, line in lines if line.lower().startswith(".subckt")]
     ends = [line for _, line in lines if line.lower().startswith(".ends")]
@@ -200,9 +283,14 @@ def fold(text):
     if inside:
         raise FoldError("the .subckt has no .ends")
 
+    named = {}
+    if schematic is not None:
+        top = subckts[0].split()[1].lower()
+        named = schematic_names(groups, schematic_devices(schematic, top))
+
     output = []
     for item in items:
-        output.append(folded_line(groups[item]) if isinstance(item, tuple) else item)
+        output.append(folded_line(groups[item], named.get(item)) if isinstance(item, tuple) else item)
     return "\n".join(output) + "\n", before, len(groups), dropped
 
 
@@ -210,12 +298,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("source", help="flat extracted netlist, one transistor a finger")
     parser.add_argument("target", help="netlist with the fingers folded")
+    parser.add_argument("--schematic", help="schematic netlist whose device names and orientation the fold takes")
     args = parser.parse_args(argv)
 
     try:
         with open(args.source) as handle:
             text = handle.read()
-        folded, before, after, dropped = fold(text)
+        schematic = None
+        if args.schematic:
+            with open(args.schematic) as handle:
+                schematic = handle.read()
+        folded, before, after, dropped = fold(text, schematic)
     except (OSError, FoldError) as error:
         print(f"fold: {args.source}: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@ def devices(text):
     found = {}
     for line in text.splitlines():
         fields = line.split()
-        if fields and fields[0].startswith("X") and fields[5].startswith("sg13_"):
+        if fields and fields[0][0] in "Xx" and fields[5].startswith("sg13_"):
             params = dict(field.split("=") for field in fields[6:])
             found[fields[0]] = (fields[1:5], {key: fold.number(value, key) for key, value in params.items()
                                               if key != "pre_layout"}, params["pre_layout"])
@@ -107,3 +107,30 @@ def test_command_fails_on_a_refused_file(tmp_path, capsys):
     assert not target.exists()
     assert fold.main([str(CASES / "fold_fingers.spice"), str(target)]) == 0
     assert "10 MOS in, 1 shorted dummies dropped, 4 MOS out" in capsys.readouterr().out
+
+
+# Names and orientation from the schematic
+
+@pytest.fixture(scope="module")
+def named():
+    schematic = (CASES / "fold_schematic.spice").read_text()
+    return devices(fold.fold((CASES / "fold_fingers.spice").read_text(), schematic)[0])
+
+
+def test_schematic_paths_name_the_devices(named):
+    assert sorted(named) == ["xa_xm1", "xa_xmr", "xs", "xw"]
+
+
+def test_schematic_orientation(named):
+    nets, values, _ = named["xa_xm1"]
+    assert nets == ["nd", "ng", "ns", "vss"]
+    assert values["ad"] == pytest.approx(2.65e-12)
+    assert values["as"] == pytest.approx(1.925e-12)
+    assert named["xa_xmr"][0] == ["rep", "rep", "ns", "vss"]
+    assert named["xs"][0] == ["n0", "b0", "vss", "vss"]
+
+
+def test_device_missing_from_the_schematic():
+    schematic = (CASES / "fold_schematic.spice").read_text().replace("XW nd ng ns", "XW nd ng nx")
+    with pytest.raises(fold.FoldError, match="0 schematic devices match"):
+        fold.fold((CASES / "fold_fingers.spice").read_text(), schematic)
