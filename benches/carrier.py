@@ -71,6 +71,33 @@ def stress(t, values, vectors, found, vddl):
             for device in found}
 
 
+def thin_oxide_stress(tables, oscillator):
+    """Device and judged peak of each pair, worse range, over every thin-oxide device but the oscillator's."""
+    judged = {f"{name} {path}": table for name in RANGES for path, table in tables[name].items()
+              if path not in oscillator and devices.MOS.match(table["model"]).group(1) == "lv"}
+    return {pair: measure.worst_stress(judged, pair) for pair in measure.PAIRS}
+
+
+def figures(result, worst):
+    """The high range's figures, the low range's power and efficiency, the worse range's wire current and stress."""
+    high, low = result["high"], result["low"]
+    if abs(low["f_ghz"] * 1e9 - TARGET) > 5e6:
+        raise BenchError(f"low range reached {low['f_ghz']:.4f} GHz, not 2.44 GHz")
+    return {
+        "f_ghz": high["f_ghz"],
+        "pout_dbm": high["pout_dbm"],
+        "pdc_mw": high["pdc_mw"],
+        "hd2_dbc": high["hd2_dbc"],
+        "hd3_dbc": high["hd3_dbc"],
+        "vgs_peak_v": high["vgs_peak_v"],
+        "vgd_peak_v": high["vgd_peak_v"],
+        "pout_low_dbm": low["pout_dbm"],
+        "efficiency_low_pct": low["efficiency_pct"],
+        "vdd_wire_ma": max(high["vdd_wire_ma"], low["vdd_wire_ma"]),
+        **{f"stress_{pair}_v": value for pair, (_, value) in worst.items()},
+    }
+
+
 def bench(where):
     found = devices.mos_devices(where.netlist)
     oscillator = {device.path for device in devices.oscillator(found)}
@@ -90,29 +117,10 @@ def bench(where):
     for name in RANGES:
         print(f"{name} range at coarse {codes[name][0]}, fine {codes[name][1]}", file=sys.stderr)
 
-    # Stress of every thin-oxide device but the oscillator transistor, worse range
-    judged = {f"{name} {path}": table for name in RANGES for path, table in tables[name].items()
-              if path not in oscillator and devices.MOS.match(table["model"]).group(1) == "lv"}
-    worst = {pair: measure.worst_stress(judged, pair) for pair in measure.PAIRS}
+    worst = thin_oxide_stress(tables, oscillator)
     for pair, (device, value) in worst.items():
         print(f"worst {pair}: {value:.3f} V at {device}", file=sys.stderr)
-
-    high, low = result["high"], result["low"]
-    if abs(low["f_ghz"] * 1e9 - TARGET) > 5e6:
-        raise BenchError(f"low range reached {low['f_ghz']:.4f} GHz, not 2.44 GHz")
-    return {
-        "f_ghz": high["f_ghz"],
-        "pout_dbm": high["pout_dbm"],
-        "pdc_mw": high["pdc_mw"],
-        "hd2_dbc": high["hd2_dbc"],
-        "hd3_dbc": high["hd3_dbc"],
-        "vgs_peak_v": high["vgs_peak_v"],
-        "vgd_peak_v": high["vgd_peak_v"],
-        "pout_low_dbm": low["pout_dbm"],
-        "efficiency_low_pct": low["efficiency_pct"],
-        "vdd_wire_ma": max(high["vdd_wire_ma"], low["vdd_wire_ma"]),
-        **{f"stress_{pair}_v": value for pair, (_, value) in worst.items()},
-    }
+    return figures(result, worst)
 
 
 if __name__ == "__main__":

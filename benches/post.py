@@ -64,10 +64,25 @@ def noise_start(name, t, gate, temperature):
             "t90_noise_ns": measure.noise_t90(tau, amplitude, level) * 1e9}
 
 
+def startup_figures(settle, growth):
+    """Worse-range figures from each range's enable-to-carrier time in seconds and its start from noise.
+
+    growth holds only the ranges whose tank grows. Without growth in both ranges the noise figures
+    are left out, so that their row fails as not measured while the enable-to-carrier time still stands.
+    """
+    worst = max(settle.values())
+    if set(growth) != set(settle):
+        return {"t90_ns": worst * 1e9}
+    slowest = max(growth.values(), key=lambda entry: entry["t90_noise_ns"])
+    return {"t90_ns": worst * 1e9, "t90_noise_ns": slowest["t90_noise_ns"],
+            "tau_ns": max(entry["tau_ns"] for entry in growth.values()),
+            "noise_uv": min(slowest["held_uv"], slowest["grow_uv"]), "ktc_uv": slowest["ktc_uv"]}
+
+
 def startup():
     vddl = corner_value("VDDL")
     temperature = corner_value("TEMP") + 273.15
-    worst = 0.0
+    settle = {}
     growth = {}
     failed = []
     for name in ("high", "low"):
@@ -81,12 +96,11 @@ def startup():
         # which is above the limit, so the row fails with a figure rather than no figure
         try:
             f0 = measure.frequency(*measure.window(t, values["out"], t[-1] - 20e-9, t[-1]))
-            settle = measure.settle_time(t, values["out"], f0, start)
+            settle[name] = measure.settle_time(t, values["out"], f0, start)
             print(f"{name} range carrier {f0 / 1e9:.4f} GHz", file=sys.stderr)
         except measure.MeasureError as error:
             print(f"{name} range has not settled by the end of the record: {error}", file=sys.stderr)
-            settle = t[-1] - start
-        worst = max(worst, settle)
+            settle[name] = t[-1] - start
         try:
             growth[name] = noise_start(name, t, values["gate"], temperature)
         except NoGrowth as error:
@@ -94,15 +108,9 @@ def startup():
             continue
         print(f"{name} range: " + ", ".join(f"{key} {value:.4g}" for key, value in growth[name].items()), file=sys.stderr)
 
-    # Without growth in both ranges the noise figures are left out, so that their row fails
-    # as not measured while the enable-to-carrier time still stands
     if failed:
         print("no start from the noise level: " + "; ".join(failed), file=sys.stderr)
-        return {"t90_ns": worst * 1e9}
-    slowest = max(growth.values(), key=lambda entry: entry["t90_noise_ns"])
-    return {"t90_ns": worst * 1e9, "t90_noise_ns": slowest["t90_noise_ns"],
-            "tau_ns": max(entry["tau_ns"] for entry in growth.values()),
-            "noise_uv": min(slowest["held_uv"], slowest["grow_uv"]), "ktc_uv": slowest["ktc_uv"]}
+    return startup_figures(settle, growth)
 
 
 if __name__ == "__main__":

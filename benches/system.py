@@ -29,6 +29,17 @@ def tuned(text, coarse, fine):
     return text
 
 
+def figures(t, values, vddl):
+    """Carrier and output power over the last WINDOW of the run, which en must have risen before."""
+    high = values["en"] > vddl / 2
+    if not high.any() or t[high.argmax()] > t[-1] - WINDOW:
+        raise BenchError("en did not rise before the carrier window")
+    time, out = measure.window(t, values["out"], t[-1] - WINDOW, t[-1])
+    f0 = measure.frequency(time, out)
+    first = measure.harmonics(time, out, f0, 1)[0]
+    return {"pout_dbm": measure.dbm(first), "f_ghz": f0 / 1e9}
+
+
 def bench(where):
     codes = search(where, {"high": 1})["high"]
     print(f"high range at coarse {codes[0]}, fine {codes[1]}", file=sys.stderr)
@@ -38,15 +49,7 @@ def bench(where):
     text = "\n".join([title, f".include {where.header}", f".include {where.netlist}",
                       f".param lbond={bond_wire():g}", rest])
     t, values = run_deck(where.folder / "system", "system_out", text, ["out", "en"])
-
-    # en must have risen before the carrier window
-    high = values["en"] > corner_value("VDDL") / 2
-    if not high.any() or t[high.argmax()] > t[-1] - WINDOW:
-        raise BenchError("en did not rise before the carrier window")
-    time, out = measure.window(t, values["out"], t[-1] - WINDOW, t[-1])
-    f0 = measure.frequency(time, out)
-    first = measure.harmonics(time, out, f0, 1)[0]
-    return {"pout_dbm": measure.dbm(first), "f_ghz": f0 / 1e9}
+    return figures(t, values, corner_value("VDDL"))
 
 
 if __name__ == "__main__":

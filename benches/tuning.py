@@ -55,6 +55,29 @@ def lowest_code(measured, name):
                if run_name == name and fine == 31 and measured[(run_name, coarse, fine)] is not None)
 
 
+def least_overlap(measured, name):
+    """Least overlap in Hz of neighbouring coarse codes of one range whose spans reach into the band."""
+    codes = [coarse for coarse in range(16)
+             if measured.get((name, coarse, 0)) is not None and measured.get((name, coarse, 31)) is not None]
+    gaps = []
+    for upper, lower in zip(codes, codes[1:]):
+        if lower != upper + 1:
+            continue
+        span_upper = (measured[(name, upper, 31)], measured[(name, upper, 0)])
+        span_lower = (measured[(name, lower, 31)], measured[(name, lower, 0)])
+        if span_lower[1] < BAND[0] or span_upper[0] > BAND[1]:
+            continue
+        gaps.append(span_lower[1] - span_upper[0])
+    if not gaps:
+        raise BenchError(f"{name} range has no neighbouring coarse codes inside the band")
+    return min(gaps)
+
+
+def band_ends(lowest, highest):
+    """Ends of the band that every range covers: the higher of the lowest carriers, the lower of the highest."""
+    return max(lowest.values()), min(highest.values())
+
+
 def bench(where):
     estimate = small_signal(where)
     runs = []
@@ -77,22 +100,7 @@ def bench(where):
     if failed:
         raise BenchError(f"no carrier in runs {failed}")
     highest = {name: measured[(name, 0, 0)] for name in RANGES}
-    overlap = {}
-    for name in RANGES:
-        codes = [coarse for coarse in range(16)
-                 if measured.get((name, coarse, 0)) is not None and measured.get((name, coarse, 31)) is not None]
-        gaps = []
-        for upper, lower in zip(codes, codes[1:]):
-            if lower != upper + 1:
-                continue
-            span_upper = (measured[(name, upper, 31)], measured[(name, upper, 0)])
-            span_lower = (measured[(name, lower, 31)], measured[(name, lower, 0)])
-            if span_lower[1] < BAND[0] or span_upper[0] > BAND[1]:
-                continue
-            gaps.append(span_lower[1] - span_upper[0])
-        if not gaps:
-            raise BenchError(f"{name} range has no neighbouring coarse codes inside the band")
-        overlap[name] = min(gaps)
+    overlap = {name: least_overlap(measured, name) for name in RANGES}
 
     record = {"measured": {f"{name} {coarse} {fine}": value for (name, coarse, fine), value in measured.items()},
               "small_signal": {f"{rng} {coarse} {fine}": value for (rng, coarse, fine), value in estimate.items()}}
@@ -101,9 +109,10 @@ def bench(where):
         print(f"{name} range: {lowest[name] / 1e9:.4f} to {highest[name] / 1e9:.4f} GHz, "
               f"least overlap {overlap[name] / 1e6:.1f} MHz", file=sys.stderr)
 
+    low, high = band_ends(lowest, highest)
     return {
-        "f_low_ghz": max(lowest.values()) / 1e9,
-        "f_high_ghz": min(highest.values()) / 1e9,
+        "f_low_ghz": low / 1e9,
+        "f_high_ghz": high / 1e9,
         "overlap_mhz": min(overlap.values()) / 1e6,
         "model_error_mhz": model_blocks.check(where, RANGES, STOP),
     }

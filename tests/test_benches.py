@@ -3,9 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import devices, post
-from benches.runner import BenchError, spice_number
-from intank.measure import MeasureError
+from benches import carrier, devices, post, system, tuning
+from benches.runner import BenchError, resonance, spice_number
+from intank.measure import PAIRS, MeasureError, dbm
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -105,3 +105,219 @@ def test_startup_post_fails_without_its_noise_run(tmp_path, monkeypatch):
         write_record(tmp_path, name, 110e-9)
     with pytest.raises(MeasureError, match="cannot read"):
         post.startup()
+
+
+def growth(t90_noise, tau, held, grow, ktc):
+    return {"t90_noise_ns": t90_noise, "tau_ns": tau, "held_uv": held, "grow_uv": grow, "ktc_uv": ktc}
+
+
+@pytest.mark.parametrize("slow, fast", [("high", "low"), ("low", "high")])
+def test_startup_figures_of_the_worse_range(slow, fast):
+    # The range slower from noise has the smaller tau, so tau comes from the other one
+    settle = {slow: 40e-9, fast: 55e-9}
+    start = {slow: growth(80.0, 9.0, 30.0, 20.0, 12.0), fast: growth(60.0, 11.0, 10.0, 15.0, 14.0)}
+    assert post.startup_figures(settle, start) == pytest.approx(
+        {"t90_ns": 55.0, "t90_noise_ns": 80.0, "tau_ns": 11.0, "noise_uv": 20.0, "ktc_uv": 12.0})
+
+
+def test_startup_figures_without_growth_in_one_range():
+    settle = {"high": 40e-9, "low": 55e-9}
+    assert post.startup_figures(settle, {"high": growth(80.0, 9.0, 30.0, 20.0, 12.0)}) == pytest.approx(
+        {"t90_ns": 55.0})
+
+
+# Carrier figures from the vectors of a run
+
+def carrier_run():
+    """Vectors of a carrier run whose figures are known after 90 ns, with a weaker start before it."""
+    t = np.arange(0.0, 150e-9 + 1e-15, 2e-12)
+    phase = 2 * np.pi * 2.44e9 * t
+    settled = t >= 90e-9
+    swing = np.where(settled, 0.35, 0.1)
+    out = swing * (np.sin(phase) + 10 ** (-40 / 20) * np.sin(2 * phase + 0.3) + 10 ** (-50 / 20) * np.sin(3 * phase + 1.0))
+    values = {
+        "out": out,
+        "gate": 0.6 + np.where(settled, 0.5, 0.8) * np.sin(phase),
+        "source": -0.1 * np.sin(phase),
+        "drain": 1.2 - 0.3 * np.sin(phase),
+        "gb": 0.6 + 1e-3 * np.sin(phase),
+        "vdd": 1.2 + 2e-3 * np.sin(phase),
+        "idd": -(3e-3 + 1e-3 * np.cos(phase)),
+        "vref": np.full_like(t, 1.2),
+        "iref": np.full_like(t, -100e-6),
+        "vddl": np.full_like(t, 1.08),
+        "iddl": np.full_like(t, -20e-6),
+    }
+    return t, values
+
+
+def test_carrier_figures_from_vectors():
+    t, values = carrier_run()
+    figures = carrier.carrier(t, values, 100e-9, 150e-9)
+    pdc = 1.2 * 3.0 + 1.2 * 0.1 + 1.08 * 0.02
+    assert figures["f_ghz"] == pytest.approx(2.44, rel=1e-6)
+    assert figures["pout_dbm"] == pytest.approx(dbm(0.35), abs=0.01)
+    assert figures["hd2_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["hd3_dbc"] == pytest.approx(-50.0, abs=0.1)
+    assert figures["pdc_mw"] == pytest.approx(pdc, rel=1e-3)
+    assert figures["pdc_parts_mw"] == pytest.approx({"vdd": 3.6, "vref": 0.12, "vddl": 0.0216}, rel=1e-3)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 10 ** (dbm(0.35) / 10) / pdc, rel=1e-3)
+    assert figures["vgs_peak_v"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["vgd_peak_v"] == pytest.approx(1.4, abs=1e-3)
+    assert figures["vdd_wire_ma"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["vdd_swing_mvpp"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["gb_swing_mvpp"] == pytest.approx(2.0, rel=1e-3)
+
+
+def carrier_figures(f_ghz, pout_dbm, wire_ma):
+    return {"f_ghz": f_ghz, "pout_dbm": pout_dbm, "pdc_mw": 4.0 + pout_dbm, "hd2_dbc": -45.0 + pout_dbm,
+            "hd3_dbc": -50.0 + pout_dbm, "vgs_peak_v": 1.0 + pout_dbm / 10, "vgd_peak_v": 1.2 + pout_dbm / 10,
+            "efficiency_pct": 30.0 + pout_dbm, "vdd_wire_ma": wire_ma}
+
+
+@pytest.mark.parametrize("high_wire, low_wire", [(2.0, 1.5), (1.5, 2.0)])
+def test_carrier_bench_figures_of_each_range(high_wire, low_wire):
+    result = {"high": carrier_figures(2.4402, 1.0, high_wire), "low": carrier_figures(2.4410, -1.0, low_wire)}
+    worst = {pair: ("high xip.a", 1.1) for pair in PAIRS}
+    figures = carrier.figures(result, worst)
+    assert figures == pytest.approx({
+        "f_ghz": 2.4402, "pout_dbm": 1.0, "pdc_mw": 5.0, "hd2_dbc": -44.0, "hd3_dbc": -49.0, "vgs_peak_v": 1.1,
+        "vgd_peak_v": 1.3, "pout_low_dbm": -1.0, "efficiency_low_pct": 29.0, "vdd_wire_ma": 2.0,
+        **{f"stress_{pair}_v": 1.1 for pair in PAIRS}})
+
+
+def test_carrier_bench_fails_on_a_low_range_off_target():
+    result = {"high": carrier_figures(2.4402, 1.0, 1.0), "low": carrier_figures(2.4460, -1.0, 1.0)}
+    with pytest.raises(BenchError, match="low range reached 2.4460"):
+        carrier.figures(result, {pair: ("high xip.a", 1.1) for pair in PAIRS})
+
+
+def stress_table(model, judged):
+    return {"model": model, **{pair: {"judged": judged + 0.01 * k} for k, pair in enumerate(PAIRS)}}
+
+
+@pytest.mark.parametrize("worse, better", [("high", "low"), ("low", "high")])
+def test_carrier_bench_stress_of_thin_oxide_devices_in_the_worse_range(worse, better):
+    # The oscillator transistor and the thick-oxide device stand higher still and are left out
+    tables = {
+        worse: {"xip.m1": stress_table("sg13_lv_nmos", 2.0), "xip.hv": stress_table("sg13_hv_pmos", 3.0),
+                "xip.switch": stress_table("sg13_lv_pmos", 1.2)},
+        better: {"xip.m1": stress_table("sg13_lv_nmos", 2.5), "xip.switch": stress_table("sg13_lv_pmos", 1.1)},
+    }
+    worst = carrier.thin_oxide_stress(tables, {"xip.m1"})
+    assert worst == {pair: (f"{worse} xip.switch", pytest.approx(1.2 + 0.01 * k)) for k, pair in enumerate(PAIRS)}
+
+
+# Gate resonance
+
+def parallel_tank(f, conductance, capacitance=2e-12, frequency=2.44e9):
+    omega = 2 * np.pi * f
+    inductance = 1 / ((2 * np.pi * frequency) ** 2 * capacitance)
+    susceptance = omega * capacitance - 1 / (omega * inductance)
+    return {"real": np.full_like(f, conductance), "imag": susceptance}
+
+
+def test_resonance_of_a_parallel_tank():
+    # The susceptance slope is 2C at resonance, so the tank grows with 2C / -G
+    f = np.linspace(1.8e9, 3.2e9, 1401)
+    frequency, conductance, tau = resonance(f, parallel_tank(f, -2e-3))
+    assert frequency == pytest.approx(2.44e9, rel=1e-5)
+    assert conductance == pytest.approx(-2e-3)
+    assert tau == pytest.approx(2e-9, rel=1e-3)
+    assert resonance(f, parallel_tank(f, 1e-3))[2] == np.inf
+
+
+@pytest.mark.parametrize("sign, expected", [(1, 2.65e9), (-1, 2.05e9)])
+def test_resonance_takes_the_crossing_of_least_conductance(sign, expected):
+    f = np.linspace(1.8e9, 3.2e9, 1401)
+    values = {"real": sign * (1e-3 - (f - 2.05e9) / 0.6e9 * 2e-3), "imag": np.sin(2 * np.pi * (f - 2.05e9) / 0.6e9)}
+    frequency, conductance, _ = resonance(f, values)
+    assert frequency == pytest.approx(expected, rel=1e-5)
+    assert conductance == pytest.approx(-1e-3, rel=1e-3)
+
+
+def test_resonance_fails_without_a_crossing():
+    f = np.linspace(1.8e9, 3.2e9, 1401)
+    with pytest.raises(BenchError, match="no resonance"):
+        resonance(f, {"real": np.full_like(f, -1e-3), "imag": np.full_like(f, 1e-3)})
+
+
+# System figures
+
+def system_run(enable):
+    t = np.arange(0.0, 120e-9 + 1e-15, 2e-12)
+    settled = t >= 60e-9
+    frequency = np.where(settled, 2.44e9, 2.30e9)
+    phase = 2 * np.pi * np.cumsum(frequency) * 2e-12
+    out = np.where(settled, 0.3, 0.1) * np.sin(phase)
+    en = np.clip((t - enable) / 100e-12, 0, 1) * 1.08
+    return t, {"out": out, "en": en}
+
+
+def test_system_figures_of_the_last_window():
+    figures = system.figures(*system_run(30e-9), 1.08)
+    assert figures["f_ghz"] == pytest.approx(2.44, rel=1e-5)
+    assert figures["pout_dbm"] == pytest.approx(dbm(0.3), abs=0.01)
+
+
+@pytest.mark.parametrize("enable", [80e-9, 200e-9])
+def test_system_figures_fail_when_en_rises_late_or_never(enable):
+    with pytest.raises(BenchError, match="en did not rise"):
+        system.figures(*system_run(enable), 1.08)
+
+
+def test_system_deck_takes_the_tune_words():
+    # Coarse 5 is 0101 and fine 19 is 10011
+    text = system.tuned(system.DECK.read_text(), 5, 19)
+    words = dict(line.split()[::2] for line in text.splitlines() if system.WORDS.match(line))
+    assert words == {"arange": "logic_one", "acoarse3": "logic_zero", "acoarse2": "logic_one",
+                     "acoarse1": "logic_zero", "acoarse0": "logic_one", "afine4": "logic_one",
+                     "afine3": "logic_zero", "afine2": "logic_zero", "afine1": "logic_one", "afine0": "logic_one"}
+
+
+def test_system_deck_without_a_tune_word_fails():
+    text = "\n".join(line for line in system.DECK.read_text().splitlines() if not line.startswith("afine4 "))
+    with pytest.raises(BenchError, match="9 range and tune words"):
+        system.tuned(text, 5, 19)
+
+
+# Tuning figures
+
+def spans(name, edges):
+    """Carriers of the runs of one range, from {coarse: (full fine, zero fine)}."""
+    return {(name, coarse, fine): value for coarse, pair in edges.items() for fine, value in zip((31, 0), pair)}
+
+
+def test_tuning_lowest_carrier_of_the_highest_coarse_code_that_oscillates():
+    measured = spans("high", {coarse: (2.60e9 - 0.03e9 * coarse, 2.65e9 - 0.03e9 * coarse) for coarse in range(16)})
+    measured[("high", 15, 31)] = None
+    measured[("high", 14, 31)] = None
+    assert tuning.lowest_carrier(None, measured, "high") == (pytest.approx(2.21e9), 13)
+    assert tuning.lowest_code(measured, "high") == 13
+
+
+@pytest.mark.parametrize("reach", [("high", "low"), ("low", "high")])
+def test_tuning_band_ends_that_both_ranges_reach(reach):
+    wider, narrower = reach
+    lowest = {wider: 2.20e9, narrower: 2.30e9}
+    highest = {wider: 2.70e9, narrower: 2.60e9}
+    assert tuning.band_ends(lowest, highest) == (2.30e9, 2.60e9)
+    lowest[wider], lowest[narrower] = 2.30e9, 2.20e9
+    assert tuning.band_ends(lowest, highest) == (2.30e9, 2.60e9)
+
+
+def test_tuning_least_overlap_inside_the_band():
+    # Codes 3 and 4 overlap by 4 MHz; 1 and 2 and 5 and 6 have gaps but lie outside the band
+    edges = {coarse: (2.55e9 - 0.04e9 * coarse, 2.60e9 - 0.04e9 * coarse) for coarse in range(8)}
+    edges[1] = (2.53e9, 2.58e9)
+    edges[4] = (2.384e9, 2.434e9)
+    edges[6] = (2.27e9, 2.32e9)
+    measured = {**spans("high", edges), **spans("low", {0: (2.40e9, 2.45e9), 1: (2.40e9, 2.46e9)})}
+    assert tuning.least_overlap(measured, "high") == pytest.approx(4e6)
+    assert tuning.least_overlap(measured, "low") == pytest.approx(60e6)
+
+
+def test_tuning_least_overlap_fails_outside_the_band():
+    measured = spans("high", {0: (2.60e9, 2.65e9), 1: (2.56e9, 2.61e9), 3: (2.45e9, 2.50e9)})
+    with pytest.raises(BenchError, match="no neighbouring coarse codes inside the band"):
+        tuning.least_overlap(measured, "high")

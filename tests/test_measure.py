@@ -13,6 +13,9 @@ from intank.measure import (MeasureError, average, crossings, dbc, dbm, device_s
 CASES = Path(__file__).parent / "cases"
 CARRIER = 2.4413e9
 
+# A second carrier near the low end of the tuning range
+CARRIERS = [CARRIER, 2.17e9]
+
 
 def jittered_grid(stop, seed):
     # Steps of 1.2 to 4 ps, with a stretch of 10 to 16 ps where the simulator's step grows
@@ -33,11 +36,12 @@ def level(dbc_value):
 
 # Frequency
 
-def test_frequency_of_offset_tone_with_harmonics():
+@pytest.mark.parametrize("carrier", CARRIERS)
+def test_frequency_of_offset_tone_with_harmonics(carrier):
     t = jittered_grid(100e-9, 1)
-    phase = 2 * np.pi * CARRIER * t
+    phase = 2 * np.pi * carrier * t
     v = 0.3 + 0.8 * np.sin(phase + 0.4) + 0.8 * level(-30) * np.sin(2 * phase + 1.0) + 0.016 * np.sin(3 * phase + 2.0)
-    assert abs(frequency(t, v) - CARRIER) < 10e3
+    assert abs(frequency(t, v) - carrier) < 10e3
 
 
 def test_frequency_needs_eight_periods():
@@ -66,9 +70,10 @@ def test_power_units():
     assert dbc(2.0, 1.0) == pytest.approx(6.0206, abs=1e-3)
 
 
-def test_harmonics_of_known_tone():
+@pytest.mark.parametrize("carrier", CARRIERS)
+def test_harmonics_of_known_tone(carrier):
     t = jittered_grid(60e-9, 4)
-    phase = 2 * np.pi * CARRIER * t
+    phase = 2 * np.pi * carrier * t
     v = 0.2 + np.cos(phase + 0.3) + level(-41) * np.cos(2 * phase + 1.1) + level(-33) * np.cos(3 * phase - 0.5)
     amplitude = harmonics(t, v, frequency(t, v), 3)
     assert dbm(amplitude[0]) == pytest.approx(10.0, abs=0.05)
@@ -414,6 +419,20 @@ def test_settle_time_moves_past_a_dip():
     t = jittered_grid(100e-9, 10)
     v = 0.5 + dipped(t) * np.sin(2 * np.pi * CARRIER * t)
     expected = brentq(lambda x: dipped(x) - 0.9 * 0.6, 60e-9, 75e-9) - 10e-9
+    assert abs(settle_time(t, v, CARRIER, 10e-9) - expected) < 1 / CARRIER
+
+
+def test_settle_time_of_an_overshooting_envelope():
+    # 8% overshoot, so 90% of the peak and 90% of the final 0.6 V are both crossed once on the rise
+    def overshooting(x):
+        return 0.6 / (1 + np.exp(-(x - 30e-9) / 4e-9)) * (1 + 0.1 * np.exp(-((x - 45e-9) / 8e-9) ** 2))
+
+    t = jittered_grid(100e-9, 18)
+    v = 0.5 + overshooting(t) * np.sin(2 * np.pi * CARRIER * t)
+    expected = brentq(lambda x: overshooting(x) - 0.9 * 0.6, 20e-9, 45e-9) - 10e-9
+    peak = overshooting(np.linspace(40e-9, 55e-9, 1501)).max()
+    from_peak = brentq(lambda x: overshooting(x) - 0.9 * peak, 20e-9, 45e-9) - 10e-9
+    assert from_peak - expected > 4 / CARRIER
     assert abs(settle_time(t, v, CARRIER, 10e-9) - expected) < 1 / CARRIER
 
 

@@ -191,6 +191,30 @@ def test_supply_spur_of_typical_pushing_run():
     assert spur["spur_dbc"] == spur["lower_dbc"]
 
 
+# Each record has slopes of -4.5 and -6.5 MHz/V and amplitude gains of 2 and 3 /V, the larger on
+# the side that its name gives, so a gain taken from one side alone is wrong in at least one record
+PUSHING_ORDERS = ["down_larger", "up_larger", "frequency_down_amplitude_up", "frequency_up_amplitude_down"]
+
+
+@pytest.mark.parametrize("name", PUSHING_ORDERS)
+def test_supply_gains_keep_the_larger_slope_of_either_step(name):
+    record = json.loads((CASES / "model_pushing_orders.json").read_text())[name]
+    frequency_gain, amplitude_gain = model.supply_gains(record, 0.01)
+    assert frequency_gain == pytest.approx(-6.5e6, rel=1e-6)
+    assert amplitude_gain == pytest.approx(3.0, rel=1e-6)
+
+
+def test_supply_spur_of_a_record_whose_down_step_dominates():
+    record = json.loads((CASES / "model_pushing_orders.json").read_text())["down_larger"]
+    spur = model.supply_spur(record, 0.01)
+
+    # beta = 6.5 MHz/V x 1 mV / 2 MHz and m = 3 /V x 1 mV, adding on the lower side
+    assert spur["beta"] == pytest.approx(-3.25e-3, rel=1e-6)
+    assert spur["am_index"] == pytest.approx(3e-3, rel=1e-6)
+    assert spur["lower_dbc"] == pytest.approx(20 * math.log10((3.25e-3 + 3e-3) / 2), abs=0.01)
+    assert spur["spur_dbc"] == spur["lower_dbc"]
+
+
 # Phase noise
 
 def test_phase_noise_against_leeson():

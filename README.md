@@ -91,7 +91,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | Command | What it does |
 |---|---|
 | `make all` | leaf netlists (build/xschem), core netlist (build/netlist), co-simulation image (build/cosim) |
-| `make test` | pytest of the measurements, the netlists and the layout scripts |
+| `make test` | pytest of the measurements, the model, the benches' figure picks, the netlists and the layout scripts |
 | `make signoff` | `signoff run` on each configuration |
 | `make oppoint` | operating-point table, doc/operating_point_table.rst |
 | `make logic`, `make flow` | the sequencer's bench and its OpenROAD flow on their own |
