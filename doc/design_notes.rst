@@ -268,6 +268,33 @@ NMOS's overlap. Decoupling only shrinks the excess, because the DC level stays a
 stays listed until the logic nodes inside the core sit below vddl or are filtered to well under
 a millivolt.
 
+Sequencer port hold left unchecked
+----------------------------------
+
+The flow's SDC gave each port one delay, a fifth of the period, which OpenSTA takes as both the
+maximum and the minimum. Hold on the port paths was then judged against 6.25 ns of outside delay
+and could not fail. Timed again with a minimum of 0 from the ideal clock edge, the routed block
+of that flow had -0.17 ns at the slow Liberty corner and -0.07 ns at the fast one, from
+coarse_word and fine_word to their registers. Their clock latency and hold time required the
+input to stay until 0.28 ns after the ideal edge at slow, and the input path took 0.10 ns. The
+run script hid a missing slack line too. Its check ran inside a command substitution passed to
+another function, so it ended only the subshell, and the script printed an empty hold figure and
+exited 0.
+
+The sequencer's inputs come from registers of the chip's 32 MHz domain on the same clock tree,
+so the SDC now counts port delays from the mean clock arrival at our registers (at_mean_arrival),
+with minimums of 0 because we credit the outside registers no clock-to-Q.
+That reference exists only once the tree is built, so the stock repair after clock-tree
+synthesis is skipped and benches/flow/post_cts.tcl sources the SDC again before its own repair.
+It put 11 delay cells on the input ports. The report reads the committed SDC on the routed block
+and prints setup and hold at each Liberty corner, and benches/flow/figures.py fails on any
+missing or garbled line before it prints a figure (tests/test_flow.py).
+
+In `signoff sim signoff/intank.toml flow` the worst hold is 0.39 ns at slow_1p08V_125C and
+0.15 ns at fast_1p32V_m40C, in both cases on reset_n's removal check, and the worst port hold is
+the same. Counted from the ideal clock edge instead, the same block still holds with 0.11 and
+0.03 ns.
+
 Tool traps met
 --------------
 

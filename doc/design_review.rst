@@ -133,8 +133,10 @@ now covers it. The figures beside each row are in README.md and doc/datasheet.rs
    * - V8
      - The flow set no minimum port delay and hid a missing slack line.
      - M
-     - Not changed yet.
-     - flow_hold_slack row; listed in signoff/pending
+     - Minimum port delays of 0 from the mean clock arrival, the SDC sourced again after the
+       tree so that hold is repaired on the port paths, slack printed at each Liberty corner, and
+       a parser that fails on a missing or garbled line.
+     - flow_hold_slack row; tests/test_flow.py
    * - V9
      - Magic extracts no inductance, and the replica was two fingers in another leaf.
      - M

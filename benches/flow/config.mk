@@ -5,6 +5,9 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES = $(INTANK_ROOT)/rtl/intank_seq.sv
 export SDC_FILE      = $(INTANK_ROOT)/benches/flow/constraint.sdc
 
+# SDC_FILE is erased before the clock tree stage, so the hook takes the path under its own name
+export INTANK_SDC = $(SDC_FILE)
+
 export CORNERS = slow fast
 
 export DIE_AREA  = 0 0 100 100
@@ -15,6 +18,10 @@ export PLACE_DENSITY = 0.55
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export HOLD_SLACK_MARGIN = 0.1
+
+# Timing repair after the tree, with the constraints sourced again
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(INTANK_ROOT)/benches/flow/post_cts.tcl
 
 # Tracks on the cell grid, since the platform's own tracks miss it
 export MAKE_TRACKS   = $(INTANK_ROOT)/benches/flow/make_tracks.tcl

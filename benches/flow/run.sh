@@ -5,6 +5,7 @@ set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 work=$root/build/flow
 orfs=$work/orfs
+corners=(slow_1p08V_125C fast_1p32V_m40C)
 
 fail() {
     echo "flow: $1" >&2
@@ -25,30 +26,13 @@ results=$orfs/results/ihp-sg13g2/intank_seq/base
 logs=$orfs/logs/ihp-sg13g2/intank_seq/base
 [[ -f $results/6_final.odb && -f $results/6_final.spef ]] || fail "no routed block in $results"
 
-# Slack and antennas
-FLOW_RESULTS=$results openroad -no_init -exit "$root/benches/flow/report.tcl" > "$work/report.log" 2>&1 \
+# Slack at each Liberty corner, and antennas
+FLOW_RESULTS=$results FLOW_CORNERS="${corners[*]}" FLOW_SDC=$root/benches/flow/constraint.sdc \
+    openroad -no_init -exit "$root/benches/flow/report.tcl" > "$work/report.log" 2>&1 \
     || fail "timing report failed, see $work/report.log"
 
-figure() {
-    local value
-    value=$(awk -v corner="$1" -v kind="$2" '$1 == "FLOW" && $2 == corner && $3 == kind { print $4 }' "$work/report.log")
-    [[ $value =~ ^-?[0-9.]+$ ]] || fail "no $1 $2 figure in $work/report.log"
-    echo "$value"
-}
-
-worst() {
-    awk -v a="$1" -v b="$2" 'BEGIN { print (a + 0 < b + 0) ? a : b }'
-}
-
-setup=$(worst "$(figure slow setup)" "$(figure fast setup)")
-hold=$(worst "$(figure slow hold)" "$(figure fast hold)")
-antenna=$(awk '$1 == "FLOW" && $2 == "antenna" { print $3 }' "$work/report.log")
-[[ $antenna =~ ^[0-9]+$ ]] || fail "no antenna count in $work/report.log"
-
-# Routing DRC
-drc=$(python3 -c 'import json, sys; print(int(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"]))' \
-    "$logs/5_2_route.json") || fail "no routing DRC count in $logs/5_2_route.json"
-
-echo "setup_slack_ns = $setup"
-echo "hold_slack_ns = $hold"
-echo "violations = $((drc + antenna))"
+# Figures
+# The parser checks every line and prints nothing unless all of them read, so its exit status
+# is the check of each figure.
+python3 "$root/benches/flow/figures.py" "$work/report.log" "$logs/5_2_route.json" "${corners[@]}" \
+    || fail "no figures from $work/report.log and $logs/5_2_route.json"
