@@ -295,6 +295,39 @@ In `signoff sim signoff/intank.toml flow` the worst hold is 0.39 ns at slow_1p08
 the same. Counted from the ideal clock edge instead, the same block still holds with 0.11 and
 0.03 ns.
 
+Drawn core not fit for the carrier
+----------------------------------
+
+The first drawing of the core passed DRC and LVS, but its extraction carries 423 fF of wiring at
+the gate against the 100 fF estimate, because the gate, gb, source, drain and out nets run as
+tracks 1 to 2 um wide along a channel about 500 um long to the capacitor row and the banks. On
+the folded extraction at typical the band fell from 2.24 to 2.64 GHz to 2.12 to 2.43 GHz. The vdd
+and gb decoupling arrays sit 395 and 175 um from their pins (0.46 and 0.20 nH by the strap
+formula), and CD reaches vdd through a 1 um Metal4 track of about 290 um. With those straps in
+ip/intank.spice the band fell to 1.90 to 2.27 GHz and the high range started only from coarse 10
+down. The fix is a floorplan with the decoupling, CD, CZ, Co and C2 at the transformer pins and
+the coarse bank at M1's gate (doc/layout.rst). signoff/intank.toml keeps the schematic until then.
+
+No margin for the straps
+------------------------
+
+The drawn bars from M1 and the tail switch to their pins add 0.08 nH at the gate, source and drain
+and 0.18 nH at the tail. With only those four in the IP netlist, the schematic's high range no
+longer starts at slow_cold (smallsignal at slow_cold, growth tau infinite), and the tail strap
+alone gives 22.7 ns against the 20 ns row. The loop was tuned with ideal wiring, and k1 was lowered
+to 0.45 for the gate-drain peak at fast_hot, which left no gain for series inductance in the
+source loop. Raising k1 to 0.55 restores a 9.4 ns growth but puts hd2_notch_edges at -26.8 dB,
+and k1 of 0.50 or Ls of 0.27 nH does not restore the start. The loop is retuned with the straps
+in ip/intank.spice, together with the redrawn floorplan.
+
+Drawing slips that LVS catches
+------------------------------
+
+The layout fault was first meant to be a bank bit swapped at its switch or a tail reference
+segment drawn short, caught by the core's own row. LVS refuses both, and signoff extract then
+writes no netlist, so no row could run on the faulty copy. A fault for the row must be a slip
+that only the extracted capacitance shows, such as a track drawn wider or along another RF net.
+
 Tool traps met
 --------------
 

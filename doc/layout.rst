@@ -3,9 +3,11 @@ Drawing the core
 
 The core is drawn by layout/intank_core.tcl, which places the kit's Magic generators and wires
 them with painted boxes and vias. ``make layout`` runs it in an empty folder and adds the resistor
-markers (layout/markers.py), and ``make extraction`` takes signoff's extraction of that GDS and
-folds its fingers (layout/fold.py). The extraction rule fails until the configuration is at
-signoff/intank_core.toml, and ``make all`` uses neither rule yet.
+markers (layout/markers.py), and ``make extraction`` (part of ``make all``) takes signoff's
+extraction of that GDS and folds its fingers (layout/fold.py). The fold gives every device the
+name and the drain and source of its schematic instance (xosc_xm1 for xosc.xm1, as Magic names
+the nets), so that the benches probe the extraction as they probe the schematic
+(benches/runner.py, ``inner``).
 
 What is drawn
 -------------
@@ -25,23 +27,55 @@ The generator draws the 1.43 um fine unit without a Vmim, which the kit's deck r
 the script paints mimcc over that cell's MIM. Metal5 or TopMetal1 wider than 30 um where no MIM
 stands fails Slt.c, so the decoupling plates are joined only over their units.
 
-================================================  ==========================================================
-Check of the script as committed with this page   Result
-================================================  ==========================================================
-DRC, the kit's deck, on the GDS of make layout    pass
-LVS against build/netlist/intank_core.spice       refused, the schematic holds seven cparasitic wire loads
-LVS against a copy without the wire loads         pass, 106 devices and 22 ports
-Area                                              316,466 um2 (705 by 443 um)
-================================================  ==========================================================
+The drawn core's own configuration is signoff/intank_core.toml. Its schematic is the core
+without the seven estimated wire loads (build/netlist/drawn/intank_core.spice), which the
+drawing replaces, and its one row judges the low-range tail current of the core alone on the
+folded extraction (benches/core_tail.sp, windings as DC shorts).
 
-Both checks were run with ``signoff run`` on scratch configurations made from
-layout/intank_core.toml. ``signoff extract`` on the second gave 764 transistors, which
-layout/fold.py folded to 32 after dropping 12 shorted dummies. The coarse switches come out at
-2.48 um a finger against the schematic's 2.475 um. No bench has been run on the extraction.
+====================================================  ==================================================
+``signoff run signoff/intank_core.toml``              Result
+====================================================  ==================================================
+DRC, the kit's deck                                   pass
+LVS against the core without its wire loads           pass
+Extraction (signoff extract, then layout/fold.py)     764 transistors in, 12 shorted dummies dropped, 32 out
+core_tail, typical / slow_cold / fast_hot             2.737 / 2.529 / 2.984 mA (2.32 to 3.14 mA)
+Area                                                  316,466 um2 (705 by 443 um)
+Verdict                                               SIGNOFF PASS
+====================================================  ==================================================
 
-The joins of the source, gate and drain to their tracks are metal2 lanes 1 to 1.6 um wide with one
-via3 each, which connect but are not sized for the RF current, and their inductance is not yet in
-ip/intank.spice.
+The drawing at RF
+-----------------
+
+The drawing passes its checks but is not fit for the carrier yet, so signoff/intank.toml still
+simulates the schematic with its estimated wire loads. We ran the benches on the folded
+extraction at typical (signoff sim with the layout key set in a scratch copy of
+signoff/intank.toml) and estimated the straps with L = 0.2 l (ln(2 l / (w + t)) + 0.5) nH.
+
+==========================================  =====================================================
+Finding on the present drawing              Figure
+==========================================  =====================================================
+Wiring at the gate, extracted               423 fF (gb 142, vss 115, vdd 48, drain 40, source 19), against 100 fF estimated
+Band at typical, extraction, no straps      2.12 to 2.43 GHz (schematic 2.24 to 2.64), growth tau 2.5 to 4.7 ns
+gb route to its decoupling                  Metal5 1.2 um wide, 175 um, 0.20 nH
+vdd route to its decoupling                 TopMetal1 1.64 um wide, 395 um, 0.46 nH
+CD to vdd                                   a 1 um Metal4 track of about 290 um, about 25 ohm estimated
+Band at typical, extraction, all straps     1.90 to 2.27 GHz, the high range starts only from coarse 10 down
+Gate, source, drain bars to their pins      0.082, 0.076 and 0.076 nH (1 to 1.6 um wide, 79 um)
+Tail switch bar and its return to vss       0.18 nH
+==========================================  =====================================================
+
+Even the four bars alone stop the schematic's high range from starting at slow_cold
+(smallsignal, growth tau infinite). The tail strap alone gives 22.7 ns against the 20 ns row,
+and gate, source and drain alone stop the start. With all four, raising T1's coupling k1 from
+0.45 to 0.55 brings the growth back to 9.4 ns, but hd2_notch_edges reads -26.8 dB there, and k1
+was lowered to 0.45 for the gate-drain peak at fast_hot. Raising Ls to 0.27 nH or k1 to 0.50
+does not restore the start.
+
+The next drawing therefore puts the vdd and gb decoupling, CD, CZ, Co and C2 at the transformer
+pins they serve, with straps of TopMetal1 and TopMetal2 sized for the current, and brings the
+coarse bank to M1's gate. The loop is retuned with the straps in ip/intank.spice before the
+layout key goes into signoff/intank.toml. The estimated wire loads leave the schematic at that
+step.
 
 What follows was found on throw-away cells (a 208-finger M1-like row and a cell holding every
 device kind), checked with the kit's KLayout deck on one thread and with ``signoff run`` on a

@@ -13,14 +13,16 @@ intank is a 2.4 GHz transmit oscillator IP for a Bluetooth Low Energy wearable p
                                     vss
 ```
 
-The leaf cells are xschem schematics in xschem/, assembled in ip/intank_core.spice (the core that will be drawn). ip/t1.spice and ip/t2.spice hold the lumped transformers (Q = 10 at 2.44 GHz, self-resonance at 12 GHz) and ip/intank.spice the IP. rtl/intank_seq.sv is the enable sequencer and tune-word register. doc/ has the datasheet, the operating point, the design review and the design notes.
+The leaf cells are xschem schematics in xschem/, assembled in ip/intank_core.spice, the core that layout/intank_core.tcl draws. ip/t1.spice and ip/t2.spice hold the lumped transformers (Q = 10 at 2.44 GHz, self-resonance at 12 GHz) and ip/intank.spice the IP. rtl/intank_seq.sv is the enable sequencer and tune-word register. doc/ has the datasheet, the operating point, the design review and the design notes.
 
 ## Results
 
 Every figure below comes from one `signoff run signoff/intank.toml` of this tree
 (build/signoff/intank/spec/values.csv), on the schematic netlist with estimated wire loads, so
 each is a transistor result of the schematic unless the row says model. The core is drawn
-(layout/intank_core.tcl, DRC clean), but no figure comes from its extraction yet. Each row gives the typical value and the
+(layout/intank_core.tcl) and signoff/intank_core.toml passes its DRC, LVS and own row, but no row
+of this table comes from its extraction yet, because the drawing is not yet fit for the carrier
+(doc/layout.rst). Each row gives the typical value and the
 worst of the three corners (typical tt 0.50 V 27 C, slow_cold ss 0.45 V -20 C, fast_hot ff
 0.55 V 85 C) or of the mismatch samples, with its margin to the limit. Carriers come from
 transients at a 4 ps Gear step and read about 3 MHz low at 2.44 GHz.
@@ -69,7 +71,7 @@ transients at a 4 ps Gear step and read about 3 MHz low at 2.44 GHz.
 The misses are listed with their causes in signoff/pending, which `.ci/run` prints: the stress
 rows at fast_hot, where vddl itself sits at the 1.32 V bound and a few millivolts of carrier on
 the logic nodes put the switch gates and the en inverter over it, and the model's carrier at the
-low range's two highest codes at slow_cold, far above the band. The extracted core is the other open item.
+low range's two highest codes at slow_cold, far above the band. The extracted core is the other open item: the present drawing lowers the band and, with its straps, stops the start (doc/layout.rst).
 The per-corner table is doc/results_table.rst (`make tables`), and the recorded bond-wire and
 crossing runs are doc/bondwire.rst and doc/crossings.rst.
 
@@ -90,7 +92,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | Command | What it does |
 |---|---|
-| `make all` | leaf netlists (build/xschem), core netlist (build/netlist), co-simulation image (build/cosim) |
+| `make all` | leaf netlists (build/xschem), core netlist (build/netlist), co-simulation image (build/cosim), the drawn core's GDS and its folded extraction (build/layout) |
 | `make test` | pytest of the measurements, the model, the benches' figure picks, the netlists and the layout scripts |
 | `make signoff` | `signoff run` on each configuration |
 | `make oppoint` | operating-point table, doc/operating_point_table.rst |
@@ -98,6 +100,6 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make bondwire` | the carrier bench with a 0.5 and a 2 nH vdd bond wire at slow_cold and fast_hot, recorded in doc/bondwire.rst |
 | `make crossings` | each block's shortest bench at the crossings of the corners (benches/crossings.toml), recorded in doc/crossings.rst |
 | `make tables`, `make plots` | the datasheet's results table and curves from the last signoff run |
-| `make layout`, `make extraction` | the drawn core's GDS with its resistor markers, and its extraction with folded fingers (doc/layout.rst); the extraction fails until signoff/intank_core.toml exists |
+| `make layout`, `make extraction` | the drawn core's GDS with its resistor markers, and its extraction with folded fingers named after the schematic (doc/layout.rst) |
 | `make layout-plot` | doc/layout.png, generated from the drawn core's GDS |
 | `signoff sim signoff/intank.toml BENCH --corner typical` | one bench at one corner while designing |
