@@ -210,7 +210,7 @@ dict with mt {
 # Channel: one metal4 track a net, each terminal rising to it on metal3
 set channel_x 150
 set channel_y 100
-set tracks {vss 1.0 vdd 1.0 gate 2.0 gb 1.0 source 2.0 tail 2.0 drain 2.0 out 2.0 vddl 0.4 vref 0.4
+set tracks {vss 1.0 vdd 1.0 gate 2.0 gb 1.0 source 2.0 tail 2.0 vddl 0.4 vref 0.4
   bias_en 0.4 en 0.4 range 0.4 c0 0.4 c1 0.4 c2 0.4 c3 0.4 f0 0.4 f1 0.4 f2 0.4 f3 0.4 f4 0.4
   n0 0.4 n1 0.4 n2 0.4 n3 0.4 m0 0.4 m1 0.4 m2 0.4 m3 0.4 m4 0.4 enbo 0.4 hg 0.4 enb 0.4
   rin 0.4 refswitch 0.4 rep 0.4 rs 0.4 refsupply 0.4 sense 0.4 nbias 0.4 common 0.4 mirror 0.4
@@ -252,8 +252,6 @@ proc lane {net x y0 y1} {
 dict with m1 {
   lane source $x1 {*}$source
   lane gate [lindex $gate 1] [lindex $gate 2] [lindex $gate 3]
-  field 2 [expr {[lindex $drain 1] - 2}] [lindex $drain 2] [lindex $drain 1] [lindex $drain 3]
-  lane drain [expr {[lindex $drain 1] - 2}] [lindex $drain 2] [lindex $drain 3]
   stack [expr {$x1 + 3.8}] $strap 2 4
   lane rep [expr {$x1 + 3.6}] [expr {$strap - 0.2}] [expr {$strap + 0.2}]
   via 2 [expr {$x1 + 3.8}] [expr {[lindex $line 0] + 0.2}]
@@ -416,12 +414,14 @@ set channel_end [expr {$cursor + 2}]
 
 # Capacitors over the channel
 set cap_y [expr {$channel_top + 2}]
-set x [expr {$channel_x + 40}]
-foreach {name w top bottom} {C2 39.95 source vss CB1 57.7 tail vss CB2 57.7 tail vss CG 21.39 gate vss
-    CZ 24.03 drain out CD 55.33 drain vdd CE 36.46 enbo vss CF1 57.7 gb vss CF2 57.7 gb vss
-    CO 34.1 out vss CS 28.8 out nco} {
+set x [expr {$channel_x + 58}]
+foreach {name w top bottom} {C2 39.95 source vss CG 21.39 gate vss CB1 57.7 tail vss CB2 57.7 tail vss
+    CE 36.46 enbo vss CF1 57.7 gb vss CF2 57.7 gb vss} {
   set x [expr {$x + $w / 2.0 + 0.6 + 2.6}]
+  # CB2 leaves room for the vdd drop in the gap west of it
+  if {$name eq "CB2"} { set x [expr {$x + 4.5}] }
   cap $name $w $top $bottom $x
+  set cap_x($name) $x
   set x [expr {$x + $w / 2.0 + 0.6 + 1.2}]
 }
 set channel_end [expr {max($channel_end, $x)}]
@@ -493,7 +493,8 @@ bank UF m 1.43 [expr {max($fine_x, $coarse_end + 3)}] $bank_y {1 2 4 8 16}
 
 # Decoupling above the capacitor row
 set decap_pitch 75.2
-set decap_y [expr {$cap_y + 69.3}]
+# The arrays clear CD, which stands over M1's drain bar
+set decap_y [expr {max($cap_y + 69.3, [lindex [dict get $m1 drain] 3] + 2.2 + 55.33 + 1.2 + 4)}]
 set decap_cell [magic::gencell_makecell sg13g2::cap_cmim w 73 l 73 nx 1 ny 1]
 proc decap {name count column0 columns} {
   global decap_cell decap_pitch decap_y
@@ -519,41 +520,119 @@ proc decap {name count column0 columns} {
     rect metal6 [expr {$x0 + 1.3}] [expr {$y1 - 1.3}] [expr {$x2 - 1.3}] [expr {$y1 + $decap_pitch - 1.3}]
   }
 }
-decap CGB 11 0 4
-decap CV 14 4 5
+decap CV 14 0 5
+decap CGB 11 5 4
 set sheet [expr {$decap_y + 0.5}]
-drop vss 170 $sheet
+drop vss 207.2 $sheet
 
-# gb and vdd leave the arrays under a unit's middle, where the TopMetal1 stub crosses the MIM edge
-# as in the banks, and come down the west edge to pins beside the gate and the drain.
-set gb_x [expr {1.5 * $decap_pitch}]
-set gb_y [expr {$sheet - 2.5}]
-rect metal6 [expr {$gb_x - 0.82}] [expr {$gb_y - 0.82}] [expr {$gb_x + 0.82}] [expr {$decap_y + 2}]
-rect via5 [expr {$gb_x - 0.31}] [expr {$gb_y - 0.31}] [expr {$gb_x + 0.31}] [expr {$gb_y + 0.31}]
-rect metal5 [expr {$gb_x - 0.6}] [expr {$gb_y - 0.6}] 150.6 [expr {$gb_y + 0.6}]
-drop gb 150 $gb_y
+# Capacitor placed by its plate's lower left corner: its centre, MIM and top plate
+proc plate_cap {name w x y} {
+  set half [expr {$w / 2.0}]
+  set cx [expr {$x + $half + 0.6}]
+  set cy [expr {$y + $half + 0.6}]
+  place $name $cx $cy sg13g2::cap_cmim w $w l $w nx 1 ny 1
+  return [dict create x $cx y $cy plate [list $x $y [expr {$x + $w + 1.2}] [expr {$y + $w + 1.2}]] \
+    top [list [expr {$cx - $half + 0.2}] [expr {$cy - $half + 0.2}] [expr {$cx + $half - 0.2}] [expr {$cy + $half - 0.2}]]]
+}
+
+# TopVia1 squares along a box, with Metal5 and TopMetal1 over it
+proc via5_row {x1 y1 x2 y2} {
+  rect metal5 $x1 $y1 $x2 $y2
+  for {set x [expr {$x1 + 0.6}]} {$x + 0.62 <= $x2 - 0.5} {set x [expr {$x + 1.6}]} {
+    rect via5 $x [expr {($y1 + $y2) / 2 - 0.31}] [expr {$x + 0.62}] [expr {($y1 + $y2) / 2 + 0.31}]
+  }
+}
+
+# Drain, vdd and out at T2's pins. CD and CZ sit over M1's drain bar, which is stacked up to
+# TopMetal1, CO and CS beside them, and the vdd decoupling above, so the drain tank closes here.
+set strip_y [expr {[lindex [dict get $m1 drain] 3] + 2.2}]
+dict with m1 {
+  set d0 [lindex $drain 0]
+  set d1 [lindex $drain 1]
+  set dy0 [lindex $drain 2]
+  set dy1 [lindex $drain 3]
+}
+field 3 0 $dy0 $d1 $dy1
+field 4 $d0 $dy0 $d1 $dy1
+set cd [plate_cap CD 55.33 53 $strip_y]
+set cz [plate_cap CZ 24.03 111.5 $strip_y]
+set co [plate_cap CO 34.1 138.7 $strip_y]
+set cs [plate_cap CS 28.8 176 $strip_y]
+
+# drain stubs from the bar's TopMetal1 landing into the top plates of CD and CZ
+set landing_x0 [expr {[dict get $cd x] - 14}]
+set landing_x1 [expr {[dict get $cz x] + 9}]
+rect metal6 $landing_x0 [expr {$dy0 - 0.1}] $landing_x1 [expr {$dy1 + 0.1}]
+via5_row $landing_x0 $dy0 [expr {$d1 - 0.2}] $dy1
+rect metal5 $d0 $dy0 $d1 $dy1
+rect metal6 $landing_x0 $dy0 [expr {[dict get $cd x] + 14}] [expr {[lindex [dict get $cd top] 1] + 1}]
+rect metal6 [expr {[dict get $cz x] - 9}] $dy0 $landing_x1 [expr {[lindex [dict get $cz top] 1] + 1}]
+
+# vdd: a stub from the first decoupling unit's middle down to the pin, CD's bottom plate
+# joined to it through TopVia1
+set vdd_x0 [expr {0.5 * $decap_pitch - 13}]
+set vdd_x1 [expr {0.5 * $decap_pitch + 13}]
+rect metal6 $vdd_x0 $strip_y $vdd_x1 [expr {$decap_y + 3}]
+rect metal6 0 $strip_y $vdd_x1 [expr {$strip_y + 12}]
+pin vdd metal6 0 $strip_y 1.8 [expr {$strip_y + 1.8}]
+set cd_plate [dict get $cd plate]
+rect metal5 [expr {$vdd_x1 - 6}] [expr {[lindex $cd_plate 1] + 6}] [expr {[lindex $cd_plate 0] + 0.5}] [expr {[lindex $cd_plate 3] - 6}]
+for {set y [expr {[lindex $cd_plate 1] + 7}]} {$y < [lindex $cd_plate 3] - 7} {set y [expr {$y + 1.6}]} {
+  rect via5 [expr {$vdd_x1 - 5}] $y [expr {$vdd_x1 - 4.38}] [expr {$y + 0.62}]
+  rect via5 [expr {$vdd_x1 - 3}] $y [expr {$vdd_x1 - 2.38}] [expr {$y + 0.62}]
+}
+
+# vdd to the channel's vdd track, down a gap of the capacitor row beside CB2's top-plate drop
+set vdd_drop [expr {$cap_x(CB2) - 57.7 / 2.0 - 0.6 - 4.6}]
+set vdd_tab [expr {4.5 * $decap_pitch}]
+rect metal6 [expr {$vdd_tab - 0.82}] [expr {$sheet - 6.6}] [expr {$vdd_tab + 0.82}] [expr {$decap_y + 3}]
+rect metal5 [expr {$vdd_tab - 0.6}] [expr {$sheet - 6.2}] [expr {$vdd_drop + 0.4}] [expr {$sheet - 5}]
+rect via5 [expr {$vdd_tab - 0.31}] [expr {$sheet - 5.91}] [expr {$vdd_tab + 0.31}] [expr {$sheet - 5.29}]
+drop vdd $vdd_drop [expr {$sheet - 5.6}]
+
+# out: CZ's bottom plate up through TopVia1 to a TopMetal1 island, on to the top plates of CO
+# and CS, and west on TopMetal2 to the pin beside vdd
+set cz_plate [dict get $cz plate]
+set island_y0 [expr {[lindex $cz_plate 3] + 1.5}]
+set island_y1 [expr {$island_y0 + 5}]
+rect metal5 [expr {[lindex $cz_plate 0] + 3}] [expr {[lindex $cz_plate 3] - 1}] [expr {[lindex $cz_plate 2] - 3}] $island_y1
+rect metal6 [expr {[lindex $cz_plate 0] + 2}] $island_y0 [expr {[lindex [dict get $co top] 0] + 8}] $island_y1
+via5_row [expr {[lindex $cz_plate 0] + 3}] [expr {$island_y0 + 0.5}] [expr {[lindex $cz_plate 2] - 3}] [expr {$island_y1 - 0.5}]
+rect metal6 [expr {[lindex [dict get $co top] 2] - 6}] [expr {[dict get $cs y] - 6}] [expr {[lindex [dict get $cs top] 0] + 6}] [expr {[dict get $cs y] + 6}]
+rect via6 [expr {[lindex $cz_plate 0] + 3}] [expr {$island_y0 + 1}] [expr {[lindex $cz_plate 2] - 3}] [expr {$island_y1 - 1}]
+rect metal7 0 $island_y0 [expr {[lindex $cz_plate 2] - 2}] $island_y1
+pin out metal7 0 $island_y0 3 $island_y1
+
+# CO's bottom plate joins the decoupling's vss sheet, CS's drops to nco
+set co_plate [dict get $co plate]
+rect metal5 [expr {[dict get $co x] - 14}] [expr {[lindex $co_plate 3] - 1}] [expr {[dict get $co x] + 14}] [expr {$sheet + 1}]
+drop nco [dict get $cs x] [lindex [dict get $cs plate] 1]
+
+# gb: TopMetal2 from the gb decoupling over the vdd array to a Metal5 strap down the west edge.
+# CF1 and CF2 join the gb sheet through stubs from their top plates.
+set gb_y0 [expr {$decap_y - 7.5}]
+set gb_y1 [expr {$decap_y + 12.5}]
+foreach name {CF1 CF2} {
+  set cx [lindex $cap_x($name) 0]
+  rect metal6 [expr {$cx - 13}] [expr {$cap_y + 57.7}] [expr {$cx + 13}] [expr {$decap_y + 3}]
+}
+set gb_x [expr {5.5 * $decap_pitch}]
+rect metal6 [expr {$gb_x - 13}] $gb_y0 [expr {$gb_x + 13}] [expr {$decap_y + 3}]
+rect via6 [expr {$gb_x - 12}] [expr {$gb_y0 + 1}] [expr {$gb_x + 12}] [expr {$decap_y - 1}]
+rect metal7 2 $gb_y0 [expr {$gb_x + 13}] $gb_y1
+rect metal6 2 $gb_y0 16 [expr {$decap_y - 2}]
+rect via6 3 [expr {$gb_y0 + 1}] 15 [expr {$decap_y - 3}]
 set gb_pin [expr {[lindex [dict get $m1 gate] 2] - 3.9}]
-rect metal5 2 [expr {$gb_y - 0.6}] $gb_x [expr {$gb_y + 0.6}]
-rect metal5 2 $gb_pin 3.2 [expr {$gb_y + 0.6}]
-pin gb metal5 0 $gb_pin 3.2 [expr {$gb_pin + 1.2}]
-
-set vdd_x [expr {4.5 * $decap_pitch}]
-set vdd_y [expr {$sheet - 6}]
-rect metal6 [expr {$vdd_x - 0.82}] [expr {$vdd_y - 0.82}] [expr {$vdd_x + 0.82}] [expr {$decap_y + 2}]
-rect metal6 0 [expr {$vdd_y - 0.82}] [expr {$vdd_x + 0.82}] [expr {$vdd_y + 0.82}]
-rect metal5 159.4 [expr {$vdd_y - 0.6}] 160.6 [expr {$vdd_y + 0.6}]
-rect via5 159.69 [expr {$vdd_y - 0.31}] 160.31 [expr {$vdd_y + 0.31}]
-drop vdd 160 $vdd_y
-set vdd_pin [expr {[lindex [dict get $m1 drain] 3] + 2}]
-rect metal6 0 $vdd_pin 1.64 $vdd_y
-pin vdd metal6 0 $vdd_pin 1.64 [expr {$vdd_pin + 1.64}]
+rect metal5 2 $gb_pin 16 [expr {$decap_y - 2}]
+via5_row 2 [expr {$gb_y0 + 0.5}] 16 [expr {$gb_y0 + 2.5}]
+pin gb metal5 0 $gb_pin 16 [expr {$gb_pin + 1.6}]
 
 # Tracks and pins at the channel's east end
 set east 0
 foreach {net width} $tracks {
   foreach x $track_span($net) { set east [expr {max($east, $x + 2)}] }
 }
-set east_pins {out vddl vref bias_en en c3 c2 c1 c0 f4 f3 f2 f1 f0}
+set east_pins {vddl vref bias_en en c3 c2 c1 c0 f4 f3 f2 f1 f0}
 foreach net $east_pins { lappend track_span($net) $east }
 foreach {net width} $tracks {
   set xs $track_span($net)
