@@ -14,7 +14,7 @@ set tail_switch_groups {50 50 50 50}
 
 # Helpers
 proc rect {layer x1 y1 x2 y2} {
-  box values $x1 $y1 $x2 $y2
+  box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
   paint $layer
 }
 
@@ -49,6 +49,24 @@ proc field {n x1 y1 x2 y2} {
   rect metal$n $x1 $y1 $x2 $y2
   rect metal[expr {$n + 1}] $x1 $y1 $x2 $y2
   rect via$n [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+# Capacitor placed by its plate's lower left corner: its centre, MIM and top plate
+proc plate_cap {name w x y} {
+  set half [expr {$w / 2.0}]
+  set cx [expr {$x + $half + 0.6}]
+  set cy [expr {$y + $half + 0.6}]
+  place $name $cx $cy sg13g2::cap_cmim w $w l $w nx 1 ny 1
+  return [dict create x $cx y $cy plate [list $x $y [expr {$x + $w + 1.2}] [expr {$y + $w + 1.2}]] \
+    top [list [expr {$cx - $half + 0.2}] [expr {$cy - $half + 0.2}] [expr {$cx + $half - 0.2}] [expr {$cy + $half - 0.2}]]]
+}
+
+# TopVia1 squares along a box, with Metal5 and TopMetal1 over it
+proc via5_row {x1 y1 x2 y2} {
+  rect metal5 $x1 $y1 $x2 $y2
+  for {set x [expr {$x1 + 0.6}]} {$x + 0.62 <= $x2 - 0.5} {set x [expr {$x + 1.6}]} {
+    rect via5 $x [expr {($y1 + $y2) / 2 - 0.31}] [expr {$x + 0.62}] [expr {($y1 + $y2) / 2 + 0.31}]
+  }
 }
 
 proc ring {x1 y1 x2 y2} {
@@ -206,6 +224,61 @@ dict with mt {
   rect metal4 [expr {$x1 - 4}] [expr {$strap - 0.145}] [expr {$x1 + 4}] [expr {$strap + 0.145}]
 }
 
+
+# Source and tail at T1's pins: C2 and the tail bypass west and south of the tail rows, their
+# bottom plates on the rows' source bars, which are stacked up to Metal5
+set sw_top [expr {[lindex [dict get $mt source] 0] - 3}]
+set c2 [plate_cap C2 39.95 2 [expr {$sw_top - 41.15}]]
+set cb1 [plate_cap CB1 57.7 46 [expr {$sw_top - 58.9}]]
+set cb2 [plate_cap CB2 57.7 46 [expr {$sw_top - 2 * 58.9 - 2}]]
+foreach row [list $st $mt] {
+  dict with row {
+    field 3 $x0 [lindex $source 0] $x1 [lindex $source 1]
+    field 4 $x0 [lindex $source 0] $x1 [lindex $source 1]
+    rect metal5 $x1 [lindex $source 0] 170 [lindex $source 1]
+  }
+}
+set mt_source [dict get $mt source]
+set st_source [dict get $st source]
+rect metal5 110 [lindex $mt_source 0] 125 [lindex $st_source 1]
+
+# C2's top plate up the west edge to the source pin
+set source_y [dict get $m1 source]
+rect metal6 8 [expr {[lindex [dict get $c2 top] 3] - 1}] 20 [lindex $source_y 1]
+field 3 8 [lindex $source_y 0] 20 [lindex $source_y 1]
+field 4 8 [lindex $source_y 0] 20 [lindex $source_y 1]
+via5_row 8 [lindex $source_y 0] 20 [lindex $source_y 1]
+
+# Tail bypass top plates joined and up to the tail source's drain bar
+set mt_drain [dict get $mt drain]
+rect metal6 60 [lindex [dict get $cb2 top] 1] 90 [lindex $mt_drain 3]
+field 3 60 [lindex $mt_drain 2] 90 [lindex $mt_drain 3]
+field 4 60 [lindex $mt_drain 2] 90 [lindex $mt_drain 3]
+via5_row 60 [lindex $mt_drain 2] 90 [lindex $mt_drain 3]
+
+# Bottom plates to the source bars
+rect metal5 25 [lindex [dict get $c2 plate] 3] 40 [lindex $mt_source 1]
+rect metal5 95 [lindex [dict get $cb1 plate] 3] 104 [lindex $mt_source 1]
+rect metal5 95 [lindex [dict get $cb2 plate] 3] 104 [lindex [dict get $cb1 plate] 1]
+
+# vss of the tail rows to the decoupling's vss sheet, on TopMetal2 east of the rows
+set return_x0 142
+set return_x1 170
+set return_y0 [lindex $mt_source 0]
+set return_y1 [lindex $st_source 1]
+rect metal5 $return_x0 $return_y0 $return_x1 $return_y1
+rect metal6 $return_x0 $return_y0 $return_x1 $return_y1
+for {set y [expr {$return_y0 + 0.6}]} {$y + 0.62 < $return_y1 - 0.5} {set y [expr {$y + 1.6}]} {
+  via5_row $return_x0 $y $return_x1 [expr {$y + 0.62}]
+}
+rect via6 [expr {$return_x0 + 1}] [expr {$return_y0 + 1}] [expr {$return_x1 - 1}] [expr {$return_y1 - 1}]
+set return_top [expr {[lindex [dict get $m1 drain] 3] + 2.2 + 35.3 + 2}]
+rect metal7 $return_x0 $return_y0 $return_x1 [expr {$return_top + 11}]
+rect metal6 [expr {$return_x0 + 3}] $return_top [expr {$return_x1 - 3}] [expr {$return_top + 11}]
+rect via6 [expr {$return_x0 + 4}] [expr {$return_top + 1}] [expr {$return_x1 - 4}] [expr {$return_top + 10}]
+for {set y [expr {$return_top + 0.6}]} {$y + 0.62 < $return_top + 10.5} {set y [expr {$y + 1.6}]} {
+  via5_row [expr {$return_x0 + 3}] $y [expr {$return_x1 - 3}] [expr {$y + 0.62}]
+}
 
 # Channel: one metal4 track a net, each terminal rising to it on metal3
 set channel_x 150
@@ -415,11 +488,12 @@ set channel_end [expr {$cursor + 2}]
 # Capacitors over the channel
 set cap_y [expr {$channel_top + 2}]
 set x [expr {$channel_x + 58}]
-foreach {name w top bottom} {C2 39.95 source vss CG 21.39 gate vss CB1 57.7 tail vss CB2 57.7 tail vss
-    CE 36.46 enbo vss CF1 57.7 gb vss CF2 57.7 gb vss} {
+foreach {name w top bottom} {CG 21.39 gate vss CE 36.46 enbo vss CF1 57.7 gb vss CF2 57.7 gb vss} {
   set x [expr {$x + $w / 2.0 + 0.6 + 2.6}]
-  # CB2 leaves room for the vdd drop in the gap west of it
-  if {$name eq "CB2"} { set x [expr {$x + 4.5}] }
+  # CE leaves room for the vdd drop in the gap west of it. The gb filter sits under the gb
+  # array, at a place where its drops clear the bank's drops coming up from below.
+  if {$name eq "CE"} { set x [expr {$x + 4.5}] }
+  if {$name eq "CF1"} { set x 411 }
   cap $name $w $top $bottom $x
   set cap_x($name) $x
   set x [expr {$x + $w / 2.0 + 0.6 + 1.2}]
@@ -525,24 +599,6 @@ decap CGB 11 5 4
 set sheet [expr {$decap_y + 0.5}]
 drop vss 207.2 $sheet
 
-# Capacitor placed by its plate's lower left corner: its centre, MIM and top plate
-proc plate_cap {name w x y} {
-  set half [expr {$w / 2.0}]
-  set cx [expr {$x + $half + 0.6}]
-  set cy [expr {$y + $half + 0.6}]
-  place $name $cx $cy sg13g2::cap_cmim w $w l $w nx 1 ny 1
-  return [dict create x $cx y $cy plate [list $x $y [expr {$x + $w + 1.2}] [expr {$y + $w + 1.2}]] \
-    top [list [expr {$cx - $half + 0.2}] [expr {$cy - $half + 0.2}] [expr {$cx + $half - 0.2}] [expr {$cy + $half - 0.2}]]]
-}
-
-# TopVia1 squares along a box, with Metal5 and TopMetal1 over it
-proc via5_row {x1 y1 x2 y2} {
-  rect metal5 $x1 $y1 $x2 $y2
-  for {set x [expr {$x1 + 0.6}]} {$x + 0.62 <= $x2 - 0.5} {set x [expr {$x + 1.6}]} {
-    rect via5 $x [expr {($y1 + $y2) / 2 - 0.31}] [expr {$x + 0.62}] [expr {($y1 + $y2) / 2 + 0.31}]
-  }
-}
-
 # Drain, vdd and out at T2's pins. CD and CZ sit over M1's drain bar, which is stacked up to
 # TopMetal1, CO and CS beside them, and the vdd decoupling above, so the drain tank closes here.
 set strip_y [expr {[lindex [dict get $m1 drain] 3] + 2.2}]
@@ -582,11 +638,11 @@ for {set y [expr {[lindex $cd_plate 1] + 7}]} {$y < [lindex $cd_plate 3] - 7} {s
   rect via5 [expr {$vdd_x1 - 3}] $y [expr {$vdd_x1 - 2.38}] [expr {$y + 0.62}]
 }
 
-# vdd to the channel's vdd track, down a gap of the capacitor row beside CB2's top-plate drop
-set vdd_drop [expr {$cap_x(CB2) - 57.7 / 2.0 - 0.6 - 4.6}]
+# vdd to the channel's vdd track, down a gap of the capacitor row beside CE's top-plate drop
+set vdd_drop [expr {$cap_x(CE) - 36.46 / 2.0 - 0.6 - 4.6}]
 set vdd_tab [expr {4.5 * $decap_pitch}]
 rect metal6 [expr {$vdd_tab - 0.82}] [expr {$sheet - 6.6}] [expr {$vdd_tab + 0.82}] [expr {$decap_y + 3}]
-rect metal5 [expr {$vdd_tab - 0.6}] [expr {$sheet - 6.2}] [expr {$vdd_drop + 0.4}] [expr {$sheet - 5}]
+rect metal5 [expr {$vdd_drop - 0.4}] [expr {$sheet - 6.2}] [expr {$vdd_tab + 0.6}] [expr {$sheet - 5}]
 rect via5 [expr {$vdd_tab - 0.31}] [expr {$sheet - 5.91}] [expr {$vdd_tab + 0.31}] [expr {$sheet - 5.29}]
 drop vdd $vdd_drop [expr {$sheet - 5.6}]
 
