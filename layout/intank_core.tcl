@@ -285,7 +285,7 @@ set channel_x 150
 set channel_y 100
 set tracks {vss 1.0 vdd 1.0 gate 2.0 gb 1.0 source 2.0 tail 2.0 vddl 0.4 vref 0.4
   bias_en 0.4 en 0.4 range 0.4 c0 0.4 c1 0.4 c2 0.4 c3 0.4 f0 0.4 f1 0.4 f2 0.4 f3 0.4 f4 0.4
-  n0 0.4 n1 0.4 n2 0.4 n3 0.4 m0 0.4 m1 0.4 m2 0.4 m3 0.4 m4 0.4 enbo 0.4 hg 0.4 enb 0.4
+  n0 0.4 n1 0.6 n2 1.0 n3 2.0 m0 0.4 m1 0.4 m2 0.4 m3 0.4 m4 0.4 enbo 0.4 hg 0.4 enb 0.4
   rin 0.4 refswitch 0.4 rep 0.4 rs 0.4 refsupply 0.4 sense 0.4 nbias 0.4 common 0.4 mirror 0.4
   nco 0.4 rm1 0.4 rm2 0.4 rm3 0.4 rt1 0.4}
 set y $channel_y
@@ -436,6 +436,24 @@ proc cap {name w top bottom x} {
   drop $bottom $x [expr {$y - $plate}]
 }
 
+# Hold switches and banks first, nearest M1's gate
+mos MH sg13_lv_nmos 5 0.13 24 gate enbo gb vss
+mos MHP sg13_lv_pmos 5 0.13 16 gate hg gb gb
+
+# Bank switches and off-node bias
+set coarse_x $cursor
+foreach bit {0 1 2 3} fingers {8 16 32 64} {
+  mos S$bit sg13_lv_nmos 2.475 0.13 $fingers n$bit c$bit vss vss
+  res R$bit rhigh 0.5 60 n$bit vdd
+}
+set fine_x $cursor
+# Fine switches as single fingers in parallel, each 0.67 um finger too small for a strip on metal2
+foreach bit {0 1 2 3 4} fingers {1 2 4 8 16} {
+  for {set k 0} {$k < $fingers} {incr k} {
+    mos T$bit sg13_lv_nmos 0.67 0.13 1 m$bit f$bit vss vss 1.0
+  }
+  res Q$bit rhigh 0.5 60 m$bit vdd
+}
 # Gate bias and oscillator control
 mos MIPB sg13_lv_pmos 2 0.13 1 enb bias_en vddl vddl
 mos MINB sg13_lv_nmos 1 0.13 1 enb bias_en vss vss
@@ -464,36 +482,21 @@ mos MIPO sg13_lv_pmos 2 0.13 1 enbo en vddl vddl
 mos MINO sg13_lv_nmos 4 0.13 2 enbo en vss vss
 res RH1 rhigh 0.5 7.5 en hg
 res RH2 rhigh 0.5 30 hg vss
-mos MH sg13_lv_nmos 5 0.13 24 gate enbo gb vss
-mos MHP sg13_lv_pmos 5 0.13 16 gate hg gb gb
 mos SC sg13_lv_nmos 5 0.13 20 nco range vss vss
 res RC rhigh 0.5 60 nco vdd
 
-# Bank switches and off-node bias
-set coarse_x $cursor
-foreach bit {0 1 2 3} fingers {8 16 32 64} {
-  mos S$bit sg13_lv_nmos 2.475 0.13 $fingers n$bit c$bit vss vss
-  res R$bit rhigh 0.5 60 n$bit vdd
-}
-set fine_x $cursor
-# Fine switches as single fingers in parallel, each 0.67 um finger too small for a strip on metal2
-foreach bit {0 1 2 3 4} fingers {1 2 4 8 16} {
-  for {set k 0} {$k < $fingers} {incr k} {
-    mos T$bit sg13_lv_nmos 0.67 0.13 1 m$bit f$bit vss vss 1.0
-  }
-  res Q$bit rhigh 0.5 60 m$bit vdd
-}
 set channel_end [expr {$cursor + 2}]
 
 # Capacitors over the channel
 set cap_y [expr {$channel_top + 2}]
-set x [expr {$channel_x + 58}]
+# The row's drops to the lowest tracks clear the bank drops coming up from below
+set x [expr {$channel_x + 62.2}]
 foreach {name w top bottom} {CG 21.39 gate vss CE 36.46 enbo vss CF1 57.7 gb vss CF2 57.7 gb vss} {
   set x [expr {$x + $w / 2.0 + 0.6 + 2.6}]
   # CE leaves room for the vdd drop in the gap west of it. The gb filter sits under the gb
   # array, at a place where its drops clear the bank's drops coming up from below.
   if {$name eq "CE"} { set x [expr {$x + 4.5}] }
-  if {$name eq "CF1"} { set x 411 }
+  if {$name eq "CF1"} { set x [expr {max($x, 5 * 75.2 + 31)}] }
   cap $name $w $top $bottom $x
   set cap_x($name) $x
   set x [expr {$x + $w / 2.0 + 0.6 + 1.2}]
@@ -597,7 +600,7 @@ proc decap {name count column0 columns} {
 decap CV 14 0 5
 decap CGB 11 5 4
 set sheet [expr {$decap_y + 0.5}]
-drop vss 207.2 $sheet
+drop vss 209 $sheet
 
 # Drain, vdd and out at T2's pins. CD and CZ sit over M1's drain bar, which is stacked up to
 # TopMetal1, CO and CS beside them, and the vdd decoupling above, so the drain tank closes here.
