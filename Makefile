@@ -18,7 +18,7 @@ CORE_GDS := build/layout/intank_core.gds
 CORE_EXTRACTED := build/extracted/intank_core.spice
 CORE_FOLDED := build/layout/intank_core.spice
 
-.PHONY: all netlists cosim test signoff logic flow oppoint plots tables bondwire crossings clean \
+.PHONY: all netlists cosim test signoff logic flow oppoint plots tables bondwire crossings model-sweep ripple clean \
   layout extraction layout-plot
 
 all: $(CORE_NETLIST) $(COSIM_IMAGE) $(CORE_FOLDED)
@@ -100,13 +100,19 @@ oppoint: all
 clean:
 	rm -rf build
 
-# Recorded sweeps, too long for CI; CASES narrows them, for example CASES="fast_hot:2e-9"
-# or CASES="cross_ss_cold:smallsignal"
+# Recorded sweeps, too long for CI; CASES narrows them, for example CASES="fast_hot:2e-9",
+# CASES="cross_ss_cold:smallsignal", CASES="typical_hot" or CASES="slow_cold"
 bondwire: all
 	CASES="$(CASES)" $(PYTHON) -m benches.records bondwire
 
 crossings: all
 	CASES="$(CASES)" $(PYTHON) -m benches.records crossings
+
+model-sweep: all
+	CASES="$(CASES)" $(PYTHON) -m benches.records model_sweep
+
+ripple: all
+	CASES="$(CASES)" $(PYTHON) -m benches.records ripple
 
 plots:
 	$(PYTHON) -m benches.plots

@@ -3,6 +3,8 @@
 * The including deck sets rng, ccode, fcode, enop (1 to have en high at the operating point,
 * for small-signal runs), ten (enable time), and dvdd, tup and tdown (a vdd step up by dvdd at
 * tup and down to vdd - dvdd at tdown), and lbond, the vdd bond wire's inductance.
+* A sine of ripple volts peak to peak at fripple rides on vdd. It is off unless a deck sets ripple
+* after including this file, as for tbias below.
 .param bit3={floor(ccode/8)} bit2={floor(ccode/4)-2*floor(ccode/8)}
 .param bit1={floor(ccode/2)-2*floor(ccode/4)} bit0={ccode-2*floor(ccode/2)}
 .param fbit4={floor(fcode/16)} fbit3={floor(fcode/8)-2*floor(fcode/16)}
@@ -10,8 +12,10 @@
 .param fbit0={fcode-2*floor(fcode/2)}
 
 * supplies
+.param ripple=0 fripple=2meg
 Vdd vdd_src 0 pwl(0 {vdd} {tup} {vdd} {tup+100p} {vdd+dvdd} {tdown} {vdd+dvdd} {tdown+100p} {vdd-dvdd})
-Rvdd vdd_src vdd_wire 0.5
+Vripple vdd_ripple vdd_src sin(0 {ripple/2} {fripple})
+Rvdd vdd_ripple vdd_wire 0.5
 Lvdd vdd_wire vddp {lbond}
 Vvddl vddl 0 {vddl}
 Vref vref_src 0 1.2

@@ -3,6 +3,7 @@
 import json
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -30,8 +31,16 @@ WINDOW_PERIODS = 6
 GRID_POINTS = 48
 SMOOTHING_ORDER = 5
 GATE_CURRENT_TOLERANCE = 0.03
+
+# A transient is read over the last 25 ns, or over the stretch at its end, at least 10 ns long,
+# where the gate amplitude has stayed within 2% of its final value. 2% over 10 ns is the drift that
+# 5% over 25 ns allows, so a run that settled early in the window is taken without letting a
+# slower drift through. A run that has not settled runs again, longer.
+WINDOW = 25e-9
+SHORTEST = 10e-9
 SETTLED = 0.05
-LONG_STOP = 200e-9
+BAND = SETTLED * SHORTEST / WINDOW
+LONG_STOPS = (100e-9, 200e-9)
 
 # Charge partials of M1, each with the branch voltage that it multiplies
 CHARGES = {
@@ -378,8 +387,8 @@ def parameters(where):
     """Run every block of the model at this corner and write model_parameters.json beside the runs."""
     folder = where.folder / "model"
     paths, fixed = netlists(where, folder)
-    driven = Corner(where.name, where.vdd, where.header, paths["driven"], where.folder)
-    passive = Corner(where.name, where.vdd, where.header, paths["network"], where.folder)
+    driven = replace(where, netlist=paths["driven"])
+    passive = replace(where, netlist=paths["network"])
 
     # Rest point, then the passive network at M1's rest current
     rest = dict(zip(RANGES, simulate(rest_jobs(where), driven)))
@@ -419,24 +428,26 @@ def parameters(where):
         sections[name]["m1"]["drive_v"] = list(DRIVE_V[name])
         sections[name]["rest"] = rest_point[name][0]
 
-    data = {"format": model.FORMAT, "corner": where.name, "vdd": where.vdd, "ranges": sections,
+    data = {"format": model.FORMAT, "corner": where.name, "vdd": where.vdd, "temp": where.temp, "ranges": sections,
             "cpu_seconds": sum(seconds for name, seconds in cpu_records(where.folder) if name.startswith("model_"))}
     (where.folder / "model_parameters.json").write_text(json.dumps(data))
     return data
 
 
-def compare(built, range_name, coarse, fine, t, values, start, stop, step=4e-12):
-    """One transient's carrier over [start, stop] against the model's, as the transient shows it.
+def compare(built, range_name, coarse, fine, t, values, stop, step=4e-12):
+    """One transient's carrier and output power against the model's, as the transient shows them.
 
     A settled run is held to the model's steady state. A run still growing or dying is held to the
     model at the gate amplitude it passes through, because a slow start at slow_cold can leave a
-    code mid-way at 60 ns, where its carrier is not yet the steady one.
+    code mid-way at 60 ns, where its carrier is not yet the steady one; it has no power to compare.
     """
     result = built.carrier(range_name, coarse, fine)
+    start = stop - WINDOW
     try:
         frequency = measure.frequency(*measure.window(t, values["out"], start, stop))
         time, gate = measure.window(t, values["gate"], start, stop)
         amplitude = measure.envelope(time, gate, frequency)[1]
+        settled_from = measure.settled_start(time, gate, frequency, BAND)
     except measure.MeasureError as error:
         if result.small_signal_gain < 1:
             return {"transient_hz": None, "model_hz": None, "settled": None, "gate_v": None,
@@ -445,49 +456,113 @@ def compare(built, range_name, coarse, fine, t, values, start, stop, step=4e-12)
                          f"where the model starts with loop gain {result.small_signal_gain:.3f}") from error
     if amplitude.size < 10:
         raise BenchError(f"{range_name} range code {coarse}/{fine}: {amplitude.size} periods are too few to judge")
-    settled = bool(abs(np.mean(amplitude[-5:]) / np.mean(amplitude[:5]) - 1) < SETTLED)
-    circuit = (result.frequency_hz if settled
-               else built.carrier_at(range_name, coarse, fine, float(np.mean(amplitude))))
-    return {"transient_hz": frequency, "model_hz": model.transient_carrier(circuit, step), "settled": settled,
-            "gate_v": float(np.mean(amplitude)), "model_gate_v": result.amplitude_v,
-            "model_starts": bool(result.small_signal_gain > 1)}
+
+    settled = bool(stop - settled_from >= SHORTEST)
+    row = {"settled": settled, "model_gate_v": result.amplitude_v, "model_starts": bool(result.small_signal_gain > 1),
+           "model_dbm": result.pout_dbm, "transient_dbm": None}
+    if settled:
+        time, out = measure.window(t, values["out"], settled_from, stop)
+        frequency = measure.frequency(time, out)
+        gate = measure.window(t, values["gate"], settled_from, stop)
+        amplitude = measure.envelope(*gate, frequency)[1]
+        row["transient_dbm"] = measure.dbm(measure.harmonics(time, out, frequency, 1)[0])
+        circuit = result.frequency_hz
+    else:
+        circuit = built.carrier_at(range_name, coarse, fine, float(np.mean(amplitude)))
+    row.update({"transient_hz": frequency, "model_hz": model.transient_carrier(circuit, step),
+                "gate_v": float(np.mean(amplitude)), "window_ns": [settled_from * 1e9 if settled else start * 1e9,
+                                                                   stop * 1e9]})
+    return row
 
 
-def check(where, ranges, stop, fine=16):
-    """Largest model error in MHz over every coarse code at one fine code, against a transient of each."""
-    try:
-        built = model.load(parameters(where))
-        codes = [(name, coarse) for name in ranges for coarse in range(16)]
-        jobs = [carrier_job(f"model_check_{name}_c{coarse}", ranges[name], coarse, fine, stop=stop)
-                for name, coarse in codes]
-        rows = {code: compare(built, *code, fine, t, values, stop - 25e-9, stop)
-                for code, (t, values) in zip(codes, simulate(jobs, where))}
+def compared(where, built, runs, codes, stop, prefix):
+    """Model against a transient for each (range, coarse, fine) code, longer runs for those not settled.
 
-        # A slow start leaves a code short of its steady carrier, so it runs once more, longer
+    runs holds transients to stop by code, and each code that it misses gets a run of its own.
+    """
+    missing = [code for code in codes if code not in runs]
+    jobs = [carrier_job(f"{prefix}_{name}_c{coarse}_f{fine}", RANGES[name], coarse, fine, stop=stop)
+            for name, coarse, fine in missing]
+    waves = {code: runs[code] for code in codes if code in runs}
+    waves.update(zip(missing, simulate(jobs, where)))
+    rows = {code: dict(compare(built, *code, *waves[code], stop), stop_ns=round(stop * 1e9, 3),
+                       source="own" if code in missing else "given")
+            for code in codes}
+
+    # A slow start leaves a code short of its steady carrier, so it runs again, longer
+    for longer in LONG_STOPS:
         again = [code for code, row in rows.items() if row["settled"] is False and row["model_starts"]]
-        jobs = [carrier_job(f"model_check_{name}_c{coarse}_long", ranges[name], coarse, fine, stop=LONG_STOP)
-                for name, coarse in again]
+        jobs = [carrier_job(f"{prefix}_{name}_c{coarse}_f{fine}_{longer * 1e9:.0f}ns", RANGES[name], coarse, fine,
+                            stop=longer)
+                for name, coarse, fine in again]
         for code, (t, values) in zip(again, simulate(jobs, where)):
-            rows[code] = dict(compare(built, *code, fine, t, values, LONG_STOP - 25e-9, LONG_STOP), long=True)
-        (where.folder / "model_check.json").write_text(
-            json.dumps({f"{name} {coarse}": row for (name, coarse), row in rows.items()}, indent=1))
+            rows[code] = dict(compare(built, *code, t, values, longer), stop_ns=round(longer * 1e9, 3),
+                              source=rows[code]["source"])
+    return rows
 
-        # A code that neither the model nor its transient starts has no carrier to compare
-        compared = {code: row for code, row in rows.items() if row["transient_hz"] is not None}
-        code, error = model.largest_error({code: row["model_hz"] for code, row in compared.items()},
-                                          {code: row["transient_hz"] for code, row in compared.items()})
-    except model.ModelError as error:
-        raise BenchError(f"model: {error}") from error
+
+def figures(rows, where, name, band=None):
+    """Largest carrier error in MHz, and the largest power difference of settled codes in each range.
+
+    Both are model less transistor, the power with its sign. With a band, the power difference of
+    the settled codes whose carrier lies inside it comes out too.
+    """
+    def key(code):
+        return " ".join(str(part) for part in code)
+
+    (where.folder / f"{name}.json").write_text(json.dumps({key(code): row for code, row in rows.items()}, indent=1))
+
+    # A code that neither the model nor its transient starts has no carrier to compare
+    compared_rows = {code: row for code, row in rows.items() if row["transient_hz"] is not None}
+    code, error = model.largest_error({code: row["model_hz"] for code, row in compared_rows.items()},
+                                      {code: row["transient_hz"] for code, row in compared_rows.items()})
+    found = {"model_error_mhz": abs(error) / 1e6}
+    notes = []
+    for range_name in RANGES:
+        settled = {code: row for code, row in rows.items() if code[0] == range_name and row["settled"]}
+        groups = {"": settled}
+        if band:
+            groups["_band"] = {code: row for code, row in settled.items() if band[0] <= row["transient_hz"] <= band[1]}
+        for suffix, group in groups.items():
+            if not group:
+                raise BenchError(f"{range_name} range has no settled transient{' in the band' if suffix else ''} "
+                                 f"to compare output power with")
+            difference = {code: row["model_dbm"] - row["transient_dbm"] for code, row in group.items()}
+            worst = max(difference, key=lambda code: abs(difference[code]))
+            found[f"model_pout_{range_name}{suffix}_db"] = difference[worst]
+            notes.append(f"{range_name} range output power{' in the band' if suffix else ''}: largest difference "
+                         f"{difference[worst]:+.2f} dB at {key(worst)}")
 
     def listed(codes):
-        return ", ".join(f"{name} {coarse}" for name, coarse in codes) or "none"
+        return ", ".join(key(code) for code in codes) or "none"
 
-    growing = [code for code, row in compared.items() if not row["settled"]]
+    longer = {stop: [code for code, row in rows.items() if row["stop_ns"] == round(stop * 1e9, 3)]
+              for stop in LONG_STOPS}
+    growing = [code for code, row in compared_rows.items() if not row["settled"]]
     silent = [code for code, row in rows.items() if row["transient_hz"] is None]
-    print(f"model against transients at fine {fine}: largest error {error / 1e6:+.2f} MHz at {code[0]} range "
-          f"coarse {code[1]}; run again to {LONG_STOP * 1e9:.0f} ns: {listed(again)}; compared at their own "
-          f"amplitude, still growing: {listed(growing)}; started by neither: {listed(silent)}", file=sys.stderr)
-    return abs(error) / 1e6
+    print(f"model against transients: largest error {error / 1e6:+.2f} MHz at {key(code)}; "
+          + "; ".join(f"run again to {stop * 1e9:.0f} ns: {listed(codes)}" for stop, codes in longer.items())
+          + f"; compared at their own amplitude, still growing: {listed(growing)}; "
+          f"started by neither: {listed(silent)}", file=sys.stderr)
+    for note in notes:
+        print(f"model against transients, {note}", file=sys.stderr)
+    return found
+
+
+def check(where, runs, stop, band, fine=16):
+    """Model against transistors on every coarse code of both ranges, reusing the given transients.
+
+    runs holds transients to stop by (range, coarse, fine); each coarse code that none of them holds
+    gets a run of its own at fine.
+    """
+    try:
+        built = model.load(parameters(where))
+        held = {(name, coarse) for name, coarse, _ in runs}
+        codes = sorted(runs) + [(name, coarse, fine) for name in RANGES for coarse in range(16)
+                                if (name, coarse) not in held]
+        return figures(compared(where, built, runs, codes, stop, "model_check"), where, "model_check", band)
+    except model.ModelError as error:
+        raise BenchError(f"model: {error}") from error
 
 
 def supply_spur(record, step):
@@ -516,13 +591,13 @@ def summary(result):
 
 
 def main():
-    """Build the parameters of one corner outside signoff: python3 -m benches.model_blocks CORNER HEADER VDD."""
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: python3 -m benches.model_blocks CORNER HEADER VDD")
-    corner_name, header, vdd = sys.argv[1], Path(sys.argv[2]).resolve(), float(sys.argv[3])
+    """Build the parameters of one corner outside signoff: python3 -m benches.model_blocks CORNER HEADER VDD TEMP."""
+    if len(sys.argv) != 5:
+        raise SystemExit("usage: python3 -m benches.model_blocks CORNER HEADER VDD TEMP")
+    corner_name, header, vdd, temp = sys.argv[1], Path(sys.argv[2]).resolve(), float(sys.argv[3]), float(sys.argv[4])
     folder = ROOT / "build" / "model" / corner_name
     folder.mkdir(parents=True, exist_ok=True)
-    where = Corner(corner_name, vdd, header, ROOT / "build" / "netlist" / "intank_core.spice", folder)
+    where = Corner(corner_name, vdd, header, ROOT / "build" / "netlist" / "intank_core.spice", folder, temp)
     data = parameters(where)
     table = {f"{name} {coarse}": summary(result) for (name, coarse), result in carriers(data).items()}
     (folder / "model_carriers.json").write_text(json.dumps(table, indent=1))

@@ -1,4 +1,5 @@
-"""Noise bench: an estimate of phase noise at 1 MHz from .noise at the rest point and the gate tank's Q."""
+"""Noise bench: an estimate of phase noise at 1 MHz from .noise at the rest point and the gate tank's Q,
+with the FM that the gate bias's noise makes through the carrier's measured sensitivity to gb."""
 
 import json
 import sys
@@ -7,13 +8,24 @@ import numpy as np
 
 from benches import model_blocks
 from benches.carrier import TARGET
-from benches.runner import BenchError, Job, main, rest_settings, run_deck, simulate
-from intank import model
+from benches.runner import BenchError, Job, carrier_job, main, rest_settings, run_deck, simulate
+from intank import measure, model
 
 OFFSET = 1e6
 SPAN = 4e6
 POINTS = 9
 RANGE = "high"
+
+# Sensitivity to gb: a DC current into gb shifts it by about 1.3 mV, and a run without it gives the
+# carrier at equal times, because gb is still settling from start-up
+GB_CURRENT = 100e-9
+GB_STOP = 100e-9
+GB_WINDOW = 30e-9
+GB_SHIFT_V = (0.3e-3, 10e-3)
+
+# What the estimate leaves out
+LEFT_OUT = ("M1's 1/f noise upconverted into the carrier", "M1's cyclostationary noise at large signal",
+            "the gate bias's noise under the swing, which enters only as gb's noise at the rest point")
 
 # The kit's poly resistors as the gate bias and the banks draw them, against an ideal one
 RESISTORS = {
@@ -50,6 +62,36 @@ def code_near(built, target):
     return coarse, fine
 
 
+def jobs(code, frequency):
+    """.noise at the gate around the carrier and at gb around the offset, and the two runs for the sensitivity."""
+    rng = model_blocks.RANGES[RANGE]
+    gate = Job(f"noise_{RANGE}", rest_settings(rng, *code), {"inoise": "inoise_spectrum", "onoise": "onoise_spectrum"},
+               ["op", f"noise v(xip.gate) Itest lin {POINTS} {frequency - SPAN / 2:g} {frequency + SPAN / 2:g}",
+                "setplot noise1"],
+               extra=["Itest 0 xip.gate dc 0 ac 1"])
+    gb = Job(f"noise_{RANGE}_gb", rest_settings(rng, *code), {"onoise": "onoise_spectrum"},
+             ["op", f"noise v(xip.gb) Igb lin 5 {OFFSET / 2:g} {2 * OFFSET:g}", "setplot noise1"],
+             extra=["Igb 0 xip.gb dc 0 ac 1"])
+    nominal = carrier_job(f"gb_{RANGE}_nominal", rng, *code, stop=GB_STOP)
+    shifted = carrier_job(f"gb_{RANGE}_shifted", rng, *code, stop=GB_STOP)
+    shifted.extra = [f"Ishift 0 xip.gb dc {GB_CURRENT:g}"]
+    return [gate, gb, nominal, shifted]
+
+
+def gb_sensitivity(nominal, shifted):
+    """Carrier change over gb change, Hz/V, between the runs with and without the current into gb."""
+    start = GB_STOP - GB_WINDOW
+    found = {}
+    for name, (t, values) in (("nominal", nominal), ("shifted", shifted)):
+        found[name] = (measure.frequency(*measure.window(t, values["out"], start, GB_STOP)),
+                       measure.average(*measure.window(t, values["gb"], start, GB_STOP)))
+    shift = found["shifted"][1] - found["nominal"][1]
+    if not GB_SHIFT_V[0] <= abs(shift) <= GB_SHIFT_V[1]:
+        raise BenchError(f"{GB_CURRENT * 1e9:g} nA into gb moved it by {shift * 1e3:.3f} mV, outside "
+                         f"{GB_SHIFT_V[0] * 1e3:g} to {GB_SHIFT_V[1] * 1e3:g} mV")
+    return (found["shifted"][0] - found["nominal"][0]) / shift, shift
+
+
 def bench(where):
     try:
         return estimate(where)
@@ -60,31 +102,38 @@ def bench(where):
 def estimate(where):
     temperature, ratios = thermal_noise(where)
     built = model.load(model_blocks.parameters(where))
-    coarse, fine = code_near(built, TARGET)
-    result = built.carrier(RANGE, coarse, fine)
+    code = code_near(built, TARGET)
+    result = built.carrier(RANGE, *code)
     frequency = result.frequency_hz
+    (_, gate), (gb_f, gb), nominal, shifted = simulate(jobs(code, frequency), where)
 
-    # Equivalent noise current at the gate, referred through the gate impedance by .noise
-    job = Job(f"noise_{RANGE}", rest_settings(model_blocks.RANGES[RANGE], coarse, fine),
-              {"inoise": "inoise_spectrum", "onoise": "onoise_spectrum"},
-              ["op", f"noise v(xip.gate) Itest lin {POINTS} {frequency - SPAN / 2:g} {frequency + SPAN / 2:g}",
-               "setplot noise1"],
-              extra=["Itest 0 xip.gate dc 0 ac 1"])
-    _, values = simulate([job], where)[0]
-    density = float(np.mean(values["inoise"] ** 2))
-
-    conductance, capacitance, quality = built.gate_tank(RANGE, coarse, fine, frequency, result.amplitude_v)
+    # Tank noise: equivalent noise current at the gate, referred through the gate impedance by .noise
+    density = float(np.mean(gate["inoise"] ** 2))
+    conductance, capacitance, quality = built.gate_tank(RANGE, *code, frequency, result.amplitude_v)
     leeson = model.phase_noise(density, result.amplitude_v, conductance, quality, frequency, OFFSET, temperature)
     if leeson["noise_factor"] < 1:
         raise BenchError(f"noise factor {leeson['noise_factor']:.2f} is below 1, so a lossy part is silent")
-    record = {"kind": "estimate from .noise at the rest point and the gate tank's Q",
-              "code": [coarse, fine], "f_ghz": frequency / 1e9, "gate_amplitude_v": result.amplitude_v,
-              "noise_current_a2_hz": density, "conductance_s": conductance, "capacitance_f": capacitance,
-              "temperature_k": temperature, "resistor_noise_of_4kt": ratios, **leeson}
+
+    # Gate bias: gb's noise at the offset moves the carrier through its measured sensitivity
+    sensitivity, shift = gb_sensitivity(nominal, shifted)
+    gb_density = float(np.interp(OFFSET, gb_f, gb["onoise"] ** 2))
+    gb_fm = model.fm_noise(gb_density, sensitivity, OFFSET)
+    total = model.noise_sum([leeson["dbc_hz"], gb_fm])
+
+    record = {"kind": "estimate from .noise at the rest point, the gate tank's Q and the FM through gb",
+              "left_out": list(LEFT_OUT), "code": list(code), "f_ghz": frequency / 1e9,
+              "gate_amplitude_v": result.amplitude_v, "noise_current_a2_hz": density, "conductance_s": conductance,
+              "capacitance_f": capacitance, "temperature_k": temperature, "resistor_noise_of_4kt": ratios, **leeson,
+              "leeson_dbc_hz": leeson["dbc_hz"], "gb_noise_v2_hz": gb_density, "gb_shift_v": shift,
+              "gb_sensitivity_hz_per_v": sensitivity, "gb_fm_dbc_hz": gb_fm, "dbc_hz": total}
     (where.folder / "noise.json").write_text(json.dumps(record, indent=1))
-    print(f"phase noise estimate at code {coarse}/{fine}, {frequency / 1e9:.4f} GHz: Q {quality:.1f}, "
-          f"F {leeson['noise_factor']:.2f}, tank power {leeson['tank_power_w'] * 1e3:.2f} mW", file=sys.stderr)
-    return {"pn_1mhz_dbc_hz": leeson["dbc_hz"]}
+    print(f"phase noise estimate at code {code[0]}/{code[1]}, {frequency / 1e9:.4f} GHz: Q {quality:.1f}, "
+          f"F {leeson['noise_factor']:.2f}, tank power {leeson['tank_power_w'] * 1e3:.2f} mW, "
+          f"tank {leeson['dbc_hz']:.1f} dBc/Hz; gb {np.sqrt(gb_density) * 1e9:.2f} nV/rtHz at 1 MHz, "
+          f"{sensitivity / 1e6:+.1f} MHz/V ({shift * 1e3:+.3f} mV), FM {gb_fm:.1f} dBc/Hz; "
+          f"left out: {'; '.join(LEFT_OUT)}", file=sys.stderr)
+    return {"pn_1mhz_dbc_hz": total, "pn_tank_dbc_hz": leeson["dbc_hz"], "pn_gb_fm_dbc_hz": gb_fm,
+            "gb_sensitivity_mhz_per_v": sensitivity / 1e6}
 
 
 if __name__ == "__main__":

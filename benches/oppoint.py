@@ -97,7 +97,7 @@ def main():
     netlist = ROOT / "build" / "netlist" / "intank_core.spice"
     rows = []
     for name, settings in CORNERS.items():
-        where = Corner(name, settings["vdd"], header(name, settings, folder), netlist, folder / name)
+        where = Corner(name, settings["vdd"], header(name, settings, folder), netlist, folder / name, settings["temp"])
         for range_name, rng in RANGES.items():
             code = code_for_target(where, rng)
             job = carrier_job(f"op_{range_name}", rng, *code, stop=STOP)

@@ -15,30 +15,36 @@ WINDOW = 50e-9
 RINGS = 5
 
 
-def bench(where):
-    codes = search(where, {"high": 1})
+def record(where, code):
+    """Carrier figures of the three runs at one high-range code, their pushing and the model's spur."""
     skip = RINGS * 2 * bond_wire() / bond_wire_ohm()
     start, stop = EDGE + skip, EDGE + skip + WINDOW
 
     # The gate bias is still settling, so each step is held against a run without one at equal times
     steps = {"nominal": 0.0, "up": STEP, "down": -STEP}
-    jobs = [carrier_job(f"pushing_{name}", 1, *codes["high"], stop=stop, dvdd=f"{dvdd:g}", tup=f"{EDGE:g}", tdown=1)
+    jobs = [carrier_job(f"pushing_{name}", 1, *code, stop=stop, dvdd=f"{dvdd:g}", tup=f"{EDGE:g}", tdown=1)
             for name, dvdd in steps.items()]
     results = dict(zip(steps, simulate(jobs, where)))
-    record = {name: carrier(t, values, start, stop) for name, (t, values) in results.items()}
+    found = {name: carrier(t, values, start, stop) for name, (t, values) in results.items()}
     before = {name: carrier(t, values, EDGE - 30e-9, EDGE)["f_ghz"] for name, (t, values) in results.items()}
 
-    delta = {name: (record[name]["f_ghz"] - record["nominal"]["f_ghz"]) * 1e9 for name in ("up", "down")}
+    delta = {name: (found[name]["f_ghz"] - found["nominal"]["f_ghz"]) * 1e9 for name in ("up", "down")}
     slope = measure.step_pushing(delta["up"], delta["down"], STEP)
-    record.update({"code": codes["high"], "window_ns": [start * 1e9, stop * 1e9], "bond_wire_h": bond_wire(),
-                   "before_step_ghz": before, "shift_hz": delta, "signed_mhz_per_v": slope / 1e6})
+    found.update({"code": list(code), "window_ns": [start * 1e9, stop * 1e9], "bond_wire_h": bond_wire(),
+                  "before_step_ghz": before, "shift_hz": delta, "signed_mhz_per_v": slope / 1e6})
 
     # The model reads the nominal, up and down points, which here share one window
-    record["spur"] = model_blocks.supply_spur(record, STEP)
-    (where.folder / "pushing.json").write_text(json.dumps(record, indent=1))
+    found["spur"] = model_blocks.supply_spur(found, STEP)
+    return found
+
+
+def bench(where):
+    codes = search(where, {"high": 1})
+    found = record(where, codes["high"])
+    (where.folder / "pushing.json").write_text(json.dumps(found, indent=1))
 
     # The limit is on the size of the pushing; its sign stays in pushing.json
-    return {"pushing_mhz_per_v": abs(slope) / 1e6, "spur_dbc": record["spur"]["spur_dbc"]}
+    return {"pushing_mhz_per_v": abs(found["signed_mhz_per_v"]), "spur_dbc": found["spur"]["spur_dbc"]}
 
 
 if __name__ == "__main__":

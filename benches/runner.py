@@ -66,6 +66,7 @@ class Corner:
     header: Path
     netlist: Path
     folder: Path
+    temp: float
 
 
 @dataclass
@@ -80,7 +81,7 @@ class Job:
 def corner():
     """The corner that signoff runs this bench at, from its environment."""
     missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-                               "SIGNOFF_VDD") if not os.environ.get(key)]
+                               "SIGNOFF_VDD", "SIGNOFF_TEMP") if not os.environ.get(key)]
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -89,7 +90,7 @@ def corner():
         if not path.is_file():
             raise BenchError(f"{path} does not exist")
     return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), header, netlist,
-                  Path(os.environ["SIGNOFF_DIR"]))
+                  Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]))
 
 
 def flat(netlist):

@@ -1,7 +1,8 @@
 """Tuning bench: band ends and the overlap of neighbouring coarse codes, in both ranges.
 
 The gate admittance of every coarse code picks the codes whose fine span reaches into the band,
-and transients of those codes at both fine ends give the carrier figures.
+and transients of those codes at both fine ends give the carrier figures. The model check reads
+the same transients again and runs only the coarse codes that they miss.
 """
 
 import json
@@ -39,12 +40,19 @@ def carrier_frequency(t, values):
         return None
 
 
-def lowest_carrier(where, measured, name):
+def kept(t, values):
+    """The part of a run that the model check reads again."""
+    return t, {name: values[name] for name in ("out", "gate")}
+
+
+def lowest_carrier(where, measured, waves, name):
     """Carrier and coarse code of the highest coarse code at full fine that oscillates."""
     for coarse in range(15, -1, -1):
         if (name, coarse, 31) not in measured:
             job = carrier_job(f"tune_{name}_c{coarse}_f31", RANGES[name], coarse, 31, stop=STOP)
-            measured[(name, coarse, 31)] = carrier_frequency(*simulate([job], where)[0])
+            result = simulate([job], where)[0]
+            measured[(name, coarse, 31)] = carrier_frequency(*result)
+            waves[(name, coarse, 31)] = kept(*result)
         if measured[(name, coarse, 31)] is not None:
             return measured[(name, coarse, 31)], coarse
     raise BenchError(f"{name} range does not oscillate at full fine on any coarse code")
@@ -87,12 +95,14 @@ def bench(where):
         runs += [(name, coarse, fine) for coarse in codes for fine in (0, 31) if (coarse, fine) not in ((0, 0), (15, 31))]
     jobs = [carrier_job(f"tune_{name}_c{coarse}_f{fine}", RANGES[name], coarse, fine, stop=STOP)
             for name, coarse, fine in runs]
-    measured = {run: carrier_frequency(*result) for run, result in zip(runs, simulate(jobs, where))}
+    results = simulate(jobs, where)
+    measured = {run: carrier_frequency(*result) for run, result in zip(runs, results)}
+    waves = {run: kept(*result) for run, result in zip(runs, results)}
 
     # Codes above the lowest carrier may fail to start, every other run must oscillate
     lowest = {}
     for name in RANGES:
-        lowest[name], last = lowest_carrier(where, measured, name)
+        lowest[name], last = lowest_carrier(where, measured, waves, name)
         if last < 15:
             print(f"{name} range: coarse codes above {last} do not oscillate at full fine", file=sys.stderr)
     failed = [run for run, value in measured.items()
@@ -114,7 +124,7 @@ def bench(where):
         "f_low_ghz": low / 1e9,
         "f_high_ghz": high / 1e9,
         "overlap_mhz": min(overlap.values()) / 1e6,
-        "model_error_mhz": model_blocks.check(where, RANGES, STOP),
+        **model_blocks.check(where, waves, STOP, BAND),
     }
 
 

@@ -72,9 +72,21 @@ Pushing                                 -6.4 MHz/V       larger magnitude of the
                                                          step
 Spur sidebands, 2 mVpp at 2 MHz         -50.7 dBc lower, model, FM and AM add on the lower side
                                         -71.6 dBc upper
-Phase noise at 1 MHz offset             -123.0 dBc/Hz    model estimate from .noise, tank Q 7.6,
-                                                         noise factor 1.24
+Spur sidebands on transistors           -49.9 dBc lower, 1.2 us with the ripple less a run
+                                        -53.8 dBc upper  without it (``make ripple``,
+                                                         doc/ripple.rst)
+Phase noise at 1 MHz offset             -122.6 dBc/Hz    estimate: tank -123.0 (Q 7.6, noise
+                                                         factor 1.24) and FM from gb's noise
+                                                         -133.2 (noise bench, doc/model.rst)
 ======================================= ================ ======================================
+
+The phase noise is an estimate from .noise at the rest point, because ngspice has no periodic
+noise analysis. It adds the tank's noise through Leeson's formula to the FM that gb's noise makes
+through the carrier's measured sensitivity to gb (-162 MHz/V at typical). It leaves out M1's 1/f
+noise upconverted into the carrier, M1's cyclostationary noise at large signal, and the gate
+bias's noise under the swing, which enters only as gb's noise at the rest point. The rows of the
+spur on transistors and of the phase noise come from ``signoff sim`` runs of the ripple and noise
+benches of the same tree (schematic), the others from the signoff run.
 
 Curves
 ------

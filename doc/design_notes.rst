@@ -328,6 +328,29 @@ segment drawn short, caught by the core's own row. LVS refuses both, and signoff
 writes no netlist, so no row could run on the faulty copy. A fault for the row must be a slip
 that only the extracted capacitance shows, such as a track drawn wider or along another RF net.
 
+Spur read while the bias settles
+--------------------------------
+
+The first transistor run with 2 mVpp at 2 MHz on vdd (1.2 us, high range at 5/14, typical) read
+-44.3 dBc on the lower sideband and -47.7 dBc on the upper, 6 dB above the model's spur. The same
+run without the ripple read -50.7 and -51.1 dBc on its own, because the gate bias still settles
+during the run and the carrier's drift leaks into the 2 MHz bins. The ripple bench now fits the
+sideband phasors of both runs at equal times and takes their difference, which gives -49.9 and
+-53.8 dBc against the model's -50.7 and -71.6. The model's FM and AM cancel on the upper side,
+and the transistors leave that sideband 18 dB above the cancellation, still 4 dB under the lower
+one, which sets the spur.
+
+Model check that ran settled codes again
+----------------------------------------
+
+At slow_cold the model check ran 16 of its 32 codes again to 200 ns. It judged a run by its gate
+amplitude across the whole 25 ns window, and the high range's codes reach their amplitude 40 to 55
+ns after the enable at 2 ns, inside that window. Read from where it had settled, each 60 ns run of
+high 3 to 9 and low 1 and 2 gave the carrier of its 200 ns run within 0.3 MHz. The check now reads
+a run from where its amplitude has stayed within 2% of its final value for at least 10 ns, runs
+again to 100 ns only what has not settled, and reads the tuning bench's own runs wherever they
+hold the code (doc/model.rst).
+
 Tool traps met
 --------------
 

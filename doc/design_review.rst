@@ -124,7 +124,7 @@ now covers it. The figures beside each row are in README.md and doc/datasheet.rs
      - M
      - Each step is measured against a run without a step at equal times, after the bond wire's
        ring.
-     - pushing and supply_spur rows
+     - pushing and supply_spur rows; ``make ripple`` (doc/ripple.rst)
    * - V7
      - The system bench ran one fixed code, which was outside the band at typical and slow_cold.
      - B
@@ -147,8 +147,12 @@ now covers it. The figures beside each row are in README.md and doc/datasheet.rs
      - The model was not compared with transistors on power or the spur, and has no supply or
        temperature axis.
      - M
-     - Not changed yet.
-     - listed in signoff/pending (model)
+     - Block runs at the typical process at 0.45 and 0.55 V and at -20 and 85 C, held against
+       transistors at three codes a range. The tuning bench prints the model's power less the
+       transistors' for each range at every corner. A 1.2 us transistor run with the ripple,
+       read against a run without it, stands beside the model's spur.
+     - ``make model-sweep`` (doc/model_sweep.rst), model_pout figures of the tuning bench
+       (doc/model.rst), ``make ripple`` (doc/ripple.rst)
 
 Review of the revised plan
 --------------------------

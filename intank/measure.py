@@ -298,26 +298,41 @@ def settle_time(t, v, f0, t_start, fraction=0.9):
     return float(centres[i] + rise / f0 - t_start)
 
 
-# Spurs
+def settled_start(t, v, f0, band):
+    """Start of the last stretch of whole periods whose amplitude stays within band of the final one.
 
-def sidebands(t, v, f0, offset):
-    """Lower and upper sideband levels in dBc at f0 - offset and f0 + offset, over whole offset periods."""
+    The final amplitude is the mean of the last five periods. A record settled throughout returns
+    its first sample.
+    """
     t, v = _waveform(t, v)
     f0 = _positive(f0, "f0")
-    offset = _positive(offset, "offset")
+    band = _positive(band, "band")
+    centres, amplitude = _envelope(t, v, f0, t[0])
+    if amplitude.size < 10:
+        raise MeasureError(f"{amplitude.size} whole periods in the record, at least 10 are needed")
+    final = float(np.mean(amplitude[-5:]))
+    if not final > 0:
+        raise MeasureError("no oscillation at the end of the record")
+    outside = np.flatnonzero(np.abs(amplitude / final - 1) > band)
+    if outside.size == 0:
+        return float(t[0])
+    return float(centres[outside[-1]] + 0.5 / f0)
+
+
+# Spurs
+
+def _offset_grid(start, stop, f0, offset):
+    """Uniform times over whole offset periods from start, fine enough for the carrier and its sidebands."""
     if offset >= f0:
         raise MeasureError(f"offset {offset:.6g} Hz is not below the carrier {f0:.6g} Hz")
-
-    cycles = _whole_periods(t[-1] - t[0], offset)
+    cycles = _whole_periods(stop - start, offset)
     if cycles < 2:
         raise MeasureError(f"{cycles} whole offset periods in the record, at least 2 are needed")
-
-    # Uniform grid
     per_cycle = math.ceil(64 * (f0 + offset) / offset)
-    tau = np.arange(cycles * per_cycle) / (per_cycle * offset)
-    carrier_periods = _whole_periods(tau[-1], f0)
-    u = _resample(t, v, t[0] + tau, 8 * carrier_periods, f"{carrier_periods} carrier periods")
+    return np.arange(cycles * per_cycle) / (per_cycle * offset), cycles, per_cycle
 
+
+def _locked_carrier(tau, u, f0, offset, cycles, per_cycle):
     # Move f0 onto the carrier by its phase drift from the first to the last offset period, because a
     # carrier error of df leaks df/offset of the carrier into each sideband bin
     carrier = f0
@@ -328,15 +343,80 @@ def sidebands(t, v, f0, offset):
         if first == 0 or last == 0:
             raise MeasureError("no carrier in the record")
         carrier += np.angle(last / first) / (2 * np.pi * (cycles - 1) / offset)
+    return carrier
 
-    # Fit the three tones and the mean together, because over whole offset periods alone the carrier's
-    # negative-frequency image and the mean still leak about -60 dBc into the sideband bins
+
+def _tone_phasors(tau, u, carrier, offset):
+    """Complex amplitudes of the lower sideband, the carrier and the upper sideband.
+
+    The three tones and the mean are fitted together, because over whole offset periods alone the
+    carrier's negative-frequency image and the mean still leak about -60 dBc into the sideband bins.
+    """
     tones = (carrier - offset, carrier, carrier + offset)
     phases = [2 * np.pi * tone * tau for tone in tones]
     basis = np.column_stack([np.ones_like(tau)] + [f(phase) for phase in phases for f in (np.cos, np.sin)])
     fit = np.linalg.lstsq(basis, u, rcond=None)[0]
-    lower, level, upper = np.hypot(fit[1::2], fit[2::2])
+    return fit[1::2] - 1j * fit[2::2]
+
+
+def sidebands(t, v, f0, offset):
+    """Lower and upper sideband levels in dBc at f0 - offset and f0 + offset, over whole offset periods."""
+    t, v = _waveform(t, v)
+    f0 = _positive(f0, "f0")
+    offset = _positive(offset, "offset")
+    tau, cycles, per_cycle = _offset_grid(t[0], t[-1], f0, offset)
+    carrier_periods = _whole_periods(tau[-1], f0)
+    u = _resample(t, v, t[0] + tau, 8 * carrier_periods, f"{carrier_periods} carrier periods")
+
+    carrier = _locked_carrier(tau, u, f0, offset, cycles, per_cycle)
+    lower, level, upper = np.abs(_tone_phasors(tau, u, carrier, offset))
     return dbc(lower, level), dbc(upper, level)
+
+
+def sidebands_against(t, v, t_reference, v_reference, f0, offset):
+    """Sideband levels in dBc of v less those of a reference run without the modulation, at equal times.
+
+    A carrier that drifts while its bias settles puts energy into the sideband bins of both runs
+    alike, so the reference's fitted sideband phasors are subtracted from the run's before they
+    are taken over the run's carrier. Both records are read over the times they share.
+    """
+    t, v = _waveform(t, v)
+    t_reference, v_reference = _waveform(t_reference, v_reference, "reference")
+    f0 = _positive(f0, "f0")
+    offset = _positive(offset, "offset")
+    start, stop = max(t[0], t_reference[0]), min(t[-1], t_reference[-1])
+    if not stop > start:
+        raise MeasureError("the run and its reference share no time")
+    tau, cycles, per_cycle = _offset_grid(start, stop, f0, offset)
+    carrier_periods = _whole_periods(tau[-1], f0)
+    u = _resample(t, v, start + tau, 8 * carrier_periods, f"{carrier_periods} carrier periods")
+    reference = _resample(t_reference, v_reference, start + tau, 8 * carrier_periods,
+                          f"{carrier_periods} carrier periods of the reference")
+
+    # One carrier for both, so that the phasors of the two fits line up
+    carrier = _locked_carrier(tau, reference, f0, offset, cycles, per_cycle)
+    run = _tone_phasors(tau, u, carrier, offset)
+    base = _tone_phasors(tau, reference, carrier, offset)
+    lower, upper = abs(run[0] - base[0]), abs(run[2] - base[2])
+    return dbc(lower, abs(run[1])), dbc(upper, abs(run[1]))
+
+
+def tone(t, v, frequency):
+    """Peak amplitude of one tone over the whole periods of the record, integrated on the record's own steps.
+
+    Integrating rather than resampling keeps a carrier far above the tone from folding onto it.
+    """
+    t, v = _waveform(t, v)
+    frequency = _positive(frequency, "frequency")
+    periods = _whole_periods(t[-1] - t[0], frequency)
+    if periods < 1:
+        raise MeasureError(f"record of {t[-1] - t[0]:.4g} s holds no whole period of {frequency:.4g} Hz")
+    end = t[0] + periods / frequency
+    inside = t < end
+    time = np.append(t[inside], end)
+    value = np.append(v[inside], np.interp(end, t, v))
+    rotation = np.exp(-2j * np.pi * frequency * (time - t[0]))
+    return float(2 * abs(np.trapezoid(value * rotation, time)) / (end - t[0]))
 
 
 def pushing(f_nominal, f_up, f_down, step):

@@ -336,6 +336,7 @@ class Model:
         if not isinstance(self.corner, str) or not self.corner:
             raise ModelError("parameters.corner must be a corner name")
         self.vdd = _number(_section(data, "vdd", "parameters"), "parameters.vdd", positive=True)
+        self.temp = _number(_section(data, "temp", "parameters"), "parameters.temp")
         ranges = _section(data, "ranges", "parameters")
         self.tanks, self.transistors = {}, {}
         for name in RANGES:
@@ -547,3 +548,25 @@ def phase_noise(noise_density, amplitude, conductance, quality, frequency, offse
     power = conductance * amplitude ** 2 / 2
     level = 2 * factor * BOLTZMANN * temperature / power * (frequency / (2 * quality * offset)) ** 2
     return {"noise_factor": factor, "tank_power_w": power, "quality": quality, "dbc_hz": 10 * math.log10(level)}
+
+
+def fm_noise(voltage_density, sensitivity, offset):
+    """Phase noise in dBc/Hz of a node whose noise moves the carrier, L = K^2 v^2 / (2 fm^2).
+
+    voltage_density is the node's noise v^2 (V^2/Hz) at the offset fm, and sensitivity K the
+    carrier's change with the node's voltage (Hz/V). The carrier's frequency noise K^2 v^2 over
+    fm^2 is its phase noise, and each sideband holds half of it.
+    """
+    voltage_density = _number(voltage_density, "voltage_density", positive=True)
+    sensitivity = _number(sensitivity, "sensitivity")
+    offset = _number(offset, "offset", positive=True)
+    if sensitivity == 0:
+        raise ModelError("sensitivity is zero, so the node moves no carrier")
+    return 10 * math.log10(sensitivity ** 2 * voltage_density / (2 * offset ** 2))
+
+
+def noise_sum(levels):
+    """Sum in dBc/Hz of noise levels in dBc/Hz from sources that do not correlate."""
+    if not levels:
+        raise ModelError("no noise levels to add")
+    return 10 * math.log10(sum(10 ** (_number(level, "level") / 10) for level in levels))

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import carrier, devices, post, system, tuning
+from benches import carrier, devices, noise, post, system, tuning
 from benches.runner import BenchError, resonance, spice_number
 from intank.measure import PAIRS, MeasureError, dbm
 
@@ -321,3 +321,21 @@ def test_tuning_least_overlap_fails_outside_the_band():
     measured = spans("high", {0: (2.60e9, 2.65e9), 1: (2.56e9, 2.61e9), 3: (2.45e9, 2.50e9)})
     with pytest.raises(BenchError, match="no neighbouring coarse codes inside the band"):
         tuning.least_overlap(measured, "high")
+
+
+# Carrier sensitivity to gb
+
+def gb_run(frequency, gb):
+    t = np.linspace(0, noise.GB_STOP, int(noise.GB_STOP / 4e-12) + 1)
+    return t, {"out": 0.3 * np.sin(2 * np.pi * frequency * t), "gb": np.full_like(t, gb)}
+
+
+def test_gb_sensitivity_from_two_runs():
+    sensitivity, shift = noise.gb_sensitivity(gb_run(2.44e9, 0.580), gb_run(2.44e9 - 150e3, 0.5813))
+    assert shift == pytest.approx(1.3e-3, rel=1e-6)
+    assert sensitivity == pytest.approx(-150e3 / 1.3e-3, rel=0.02)
+
+
+def test_gb_sensitivity_refuses_a_shift_too_small_to_read():
+    with pytest.raises(BenchError, match="moved it by 0.010 mV"):
+        noise.gb_sensitivity(gb_run(2.44e9, 0.580), gb_run(2.44e9, 0.58001))

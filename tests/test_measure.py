@@ -8,7 +8,8 @@ from scipy.special import jv
 
 from intank.measure import (MeasureError, average, crossings, dbc, dbm, device_stress, envelope, frequency,
                             harmonics, integrated_noise, noise_t90, notch_ratio, overlaps, peak, pushing, read_wrdata,
-                            settle_time, sidebands, step_pushing, window, worst_stress)
+                            settle_time, settled_start, sidebands, sidebands_against, step_pushing, tone, window,
+                            worst_stress)
 
 CASES = Path(__file__).parent / "cases"
 CARRIER = 2.4413e9
@@ -133,6 +134,71 @@ def test_sidebands_need_two_offset_periods():
     t = jittered_grid(99.9e-9, 8)
     with pytest.raises(MeasureError, match="1 whole offset periods in the record, at least 2"):
         sidebands(t, np.cos(2 * np.pi * CARRIER * t), CARRIER, 20e6)
+
+
+def drifting_runs(fm_index, am_index, seed):
+    """A run with tone FM and AM at 2 MHz and its reference without them, both drifting 300 kHz in 1 us."""
+    offset = 2e6
+    t = jittered_grid(1.01e-6, seed)
+    drift = 2 * np.pi * 0.5 * 300e3 / 1e-6 * t ** 2
+    modulation = 2 * np.pi * offset * t
+    reference = 0.7 * np.cos(2 * np.pi * CARRIER * t + drift)
+    run = 0.7 * (1 + am_index * np.cos(modulation)) * np.cos(2 * np.pi * CARRIER * t + drift
+                                                            + fm_index * np.sin(modulation))
+    return t, run, reference, offset
+
+
+def test_sidebands_against_a_reference_remove_the_drift():
+    fm_index, am_index = 0.006, 0.004
+    t, run, reference, offset = drifting_runs(fm_index, am_index, 11)
+    common = am_index / 2 * (jv(0, fm_index) + jv(2, fm_index))
+    expected_lower = 20 * math.log10(abs(common - jv(1, fm_index)) / jv(0, fm_index))
+    expected_upper = 20 * math.log10((common + jv(1, fm_index)) / jv(0, fm_index))
+
+    lower, upper = sidebands_against(t, run, t, reference, frequency(t, reference), offset)
+    assert lower == pytest.approx(expected_lower, abs=0.3)
+    assert upper == pytest.approx(expected_upper, abs=0.3)
+
+    # The drift alone sits well above the lower sideband, so the plain reading misses it
+    plain_lower, _ = sidebands(t, run, frequency(t, run), offset)
+    assert abs(plain_lower - expected_lower) > 3
+
+
+def test_sidebands_against_a_reference_keep_their_sides():
+    t, run, reference, offset = drifting_runs(0.0, 0.0, 12)
+    upper_only = run + 0.7 * level(-45) * np.cos(2 * np.pi * (CARRIER + offset) * t + 0.3)
+    lower, upper = sidebands_against(t, upper_only, t, reference, CARRIER, offset)
+    assert upper == pytest.approx(-45.0, abs=0.3)
+    assert lower < -70
+
+
+def test_sidebands_against_a_reference_on_other_time_steps():
+    fm_index = 0.01
+    t, run, reference, offset = drifting_runs(fm_index, 0.0, 13)
+    t_reference = jittered_grid(1.01e-6, 14)
+    reference = 0.7 * np.cos(2 * np.pi * CARRIER * t_reference + 2 * np.pi * 0.5 * 300e3 / 1e-6 * t_reference ** 2)
+    lower, upper = sidebands_against(t, run, t_reference, reference, CARRIER, offset)
+    expected = 20 * math.log10(jv(1, fm_index) / jv(0, fm_index))
+    assert lower == pytest.approx(expected, abs=0.3) and upper == pytest.approx(expected, abs=0.3)
+
+
+def test_sidebands_against_a_truncated_reference_fail():
+    t, run, reference, offset = drifting_runs(0.01, 0.0, 15)
+    short = t < 0.9e-6
+    with pytest.raises(MeasureError, match="1 whole offset periods"):
+        sidebands_against(t, run, t[short], reference[short], CARRIER, offset)
+
+
+def test_tone_under_a_carrier():
+    t = jittered_grid(1.01e-6, 16)
+    v = 0.5 + 1e-3 * np.sin(2 * np.pi * 2e6 * t + 0.4) + 0.01 * np.sin(2 * np.pi * CARRIER * t)
+    assert tone(t, v, 2e6) == pytest.approx(1e-3, rel=0.01)
+
+
+def test_tone_needs_a_whole_period():
+    t = np.linspace(0, 0.4e-6, 1001)
+    with pytest.raises(MeasureError, match="no whole period"):
+        tone(t, np.sin(2 * np.pi * 2e6 * t), 2e6)
 
 
 # Peaks
@@ -454,6 +520,41 @@ def test_settle_time_needs_twenty_periods():
     v = growing(t) * np.sin(2 * np.pi * CARRIER * t)
     with pytest.raises(MeasureError, match="at least 20"):
         settle_time(t, v, CARRIER, 100e-9 - 19.9 / CARRIER)
+
+
+def grown(t, settle):
+    return np.minimum(t / settle, 1.0) * np.sin(2 * np.pi * CARRIER * t)
+
+
+def test_settled_start_of_a_run_that_stops_growing():
+    t = np.linspace(0, 25e-9, 100001)
+    start = settled_start(t, grown(t, 12e-9), CARRIER, 0.02)
+    assert start == pytest.approx(0.98 * 12e-9, abs=2 / CARRIER)
+
+
+def test_settled_start_of_a_flat_run_is_its_first_sample():
+    t = np.linspace(5e-9, 25e-9, 80001)
+    assert settled_start(t, np.sin(2 * np.pi * CARRIER * t), CARRIER, 0.02) == 5e-9
+
+
+def test_settled_start_of_a_drift():
+    # 1% a nanosecond, so the last 2% lies about 2 ns plus half of the five final periods before the end
+    t = np.linspace(0, 25e-9, 100001)
+    amplitude = 1 + 0.01e9 * t
+    start = settled_start(t, amplitude * np.sin(2 * np.pi * CARRIER * t), CARRIER, 0.02)
+    final = 1 + 0.01e9 * (25e-9 - 2.5 / CARRIER)
+    assert start == pytest.approx((final * 0.98 - 1) / 0.01e9, abs=1 / CARRIER)
+
+
+def test_settled_start_rejects_bad_input():
+    t = np.linspace(0, 2e-9, 8001)
+    with pytest.raises(MeasureError, match="at least 10"):
+        settled_start(t, np.sin(2 * np.pi * CARRIER * t), CARRIER, 0.02)
+    t = np.linspace(0, 25e-9, 100001)
+    with pytest.raises(MeasureError, match="no oscillation"):
+        settled_start(t, 0 * t, CARRIER, 0.02)
+    with pytest.raises(MeasureError, match="band must be positive"):
+        settled_start(t, np.sin(2 * np.pi * CARRIER * t), CARRIER, 0)
 
 
 def test_envelope_amplitude_and_centres():

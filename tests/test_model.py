@@ -58,7 +58,7 @@ def synthetic(inductance=2e-9, capacitance=2e-12, resistance=500.0, coupling=0.3
                  "bank_frequencies_hz": bank_frequencies.tolist(), "banks": banks},
         "m1": {"anchors_hz": [2.2e9, 2.5e9, 2.8e9], "amplitudes_v": amplitudes.tolist(), "terms": terms},
     }
-    return {"format": model.FORMAT, "corner": "typical", "vdd": 0.5,
+    return {"format": model.FORMAT, "corner": "typical", "vdd": 0.5, "temp": 27.0,
             "ranges": {"high": section, "low": copy.deepcopy(section)}}
 
 
@@ -231,6 +231,30 @@ def test_phase_noise_against_leeson():
 
 # Block-run extraction
 
+def test_fm_noise_against_a_tone():
+    # A tone of the noise's rms in 1 Hz moves the carrier by K sqrt(2 v^2) at its peak
+    density, sensitivity, offset = 4e-16, 120e6, 1e6
+    beta = sensitivity * math.sqrt(2 * density) / offset
+    assert model.fm_noise(density, sensitivity, offset) == pytest.approx(model.sidebands(beta, 0.0)[1], abs=1e-3)
+    assert model.fm_noise(density, -sensitivity, offset) == model.fm_noise(density, sensitivity, offset)
+    assert model.fm_noise(density, sensitivity, 2 * offset) == pytest.approx(
+        model.fm_noise(density, sensitivity, offset) - 20 * math.log10(2))
+
+
+def test_fm_noise_rejects_bad_input():
+    with pytest.raises(ModelError, match="zero"):
+        model.fm_noise(1e-16, 0.0, 1e6)
+    with pytest.raises(ModelError):
+        model.fm_noise(-1e-16, 1e8, 1e6)
+
+
+def test_noise_sum():
+    assert model.noise_sum([-123.0, -123.0]) == pytest.approx(-123.0 + 10 * math.log10(2))
+    assert model.noise_sum([-120.0, -160.0]) == pytest.approx(-120.0, abs=1e-3)
+    with pytest.raises(ModelError):
+        model.noise_sum([])
+
+
 def test_capacitance_of_a_pumped_capacitor():
     # cgs = C0 (1 + k cos 2wt) under a sine vgs has the fundamental C0 (1 + k/2)
     frequency = 2.4e9
@@ -253,8 +277,8 @@ def test_capacitance_of_a_pumped_capacitor():
     assert row["gate_current_error"] < 1e-4
 
 
-def carrier_run(amplitude):
-    t = np.linspace(0, 60e-9, 30001)
+def carrier_run(amplitude, stop=60e-9):
+    t = np.linspace(0, stop, int(stop / 2e-12) + 1)
     wave = amplitude(t) * np.sin(2 * np.pi * model.tank_frequency(2e-9, 2e-12) * t)
     return t, {"gate": 0.5 + wave, "out": 0.3 * wave}
 
@@ -263,32 +287,100 @@ def test_settled_and_growing_transients_against_the_model():
     built = model.load(synthetic())
     expected = model.transient_carrier(model.tank_frequency(2e-9, 2e-12), 4e-12)
 
-    settled = model_blocks.compare(built, "high", 0, 0, *carrier_run(lambda t: 0.6 + 0 * t), 35e-9, 60e-9)
+    settled = model_blocks.compare(built, "high", 0, 0, *carrier_run(lambda t: 0.6 + 0 * t), 60e-9)
     assert settled["settled"] is True and settled["model_starts"] is True
     json.dumps(settled)
+    assert settled["window_ns"] == pytest.approx([35, 60], abs=0.01)
     assert settled["gate_v"] == pytest.approx(0.6, rel=1e-3)
     assert settled["model_hz"] == pytest.approx(expected, rel=1e-9)
     assert settled["transient_hz"] == pytest.approx(model.tank_frequency(2e-9, 2e-12), rel=1e-5)
+    assert settled["transient_dbm"] == pytest.approx(10 * math.log10(0.18 ** 2 / 100 / 1e-3), abs=0.01)
+    assert settled["model_dbm"] == built.carrier("high", 0, 0).pout_dbm
 
     # Growing by e in 20 ns, the run is 3.5 times larger at the end of its window than at the start
-    growing = model_blocks.compare(built, "high", 0, 0, *carrier_run(lambda t: 1e-3 * np.exp(t / 20e-9)), 35e-9, 60e-9)
+    growing = model_blocks.compare(built, "high", 0, 0, *carrier_run(lambda t: 1e-3 * np.exp(t / 20e-9)), 60e-9)
     assert not growing["settled"]
     assert growing["model_hz"] == pytest.approx(expected, rel=1e-9)
+    assert growing["transient_dbm"] is None
+
+
+def test_run_that_settles_inside_its_window_is_read_from_there():
+    built = model.load(synthetic())
+
+    # Grown to its final amplitude at 45 ns, 15 ns before the end
+    row = model_blocks.compare(built, "high", 0, 0, *carrier_run(lambda t: 0.6 * np.minimum(t / 45e-9, 1)), 60e-9)
+    assert row["settled"]
+    assert 44 < row["window_ns"][0] < 46
+    assert row["gate_v"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_steady_drift_that_the_whole_window_would_refuse_stays_unsettled():
+    built = model.load(synthetic())
+
+    # 7% over the last 25 ns and 2.6% over the last 10 ns
+    row = model_blocks.compare(built, "high", 0, 0, *carrier_run(lambda t: 0.5 * (1 + 0.003e9 * t)), 60e-9)
+    assert not row["settled"]
+
+
+def test_unsettled_runs_run_again_longer(tmp_path, monkeypatch):
+    built = model.load(synthetic())
+    stops = []
+
+    # Settles at 80 ns: unsettled at 60 ns, settled at 100 ns
+    def simulate(jobs, where):
+        found = []
+        for job in jobs:
+            stop = float(job.analysis[0].split()[2])
+            stops.append(stop)
+            found.append(carrier_run(lambda t: 0.6 * np.minimum(t / 80e-9, 1), stop))
+        return found
+
+    monkeypatch.setattr(model_blocks, "simulate", simulate)
+    where = model_blocks.Corner("typical", 0.5, tmp_path / "header.spice", tmp_path / "core.spice", tmp_path, 27.0)
+    given = {("high", 0, 0): carrier_run(lambda t: 0.6 + 0 * t)}
+    rows = model_blocks.compared(where, built, given, [("high", 0, 0), ("high", 1, 16)], 60e-9, "check")
+    assert stops == pytest.approx([60e-9, 100e-9])
+    assert rows[("high", 0, 0)]["source"] == "given" and rows[("high", 0, 0)]["stop_ns"] == 60
+    assert rows[("high", 1, 16)]["source"] == "own" and rows[("high", 1, 16)]["stop_ns"] == pytest.approx(100)
+    assert rows[("high", 1, 16)]["settled"]
+
+
+def test_power_difference_keeps_its_sign(tmp_path):
+    where = model_blocks.Corner("typical", 0.5, tmp_path / "header.spice", tmp_path / "core.spice", tmp_path, 27.0)
+
+    def row(error_hz, model_dbm, transient_dbm, settled=True):
+        return {"transient_hz": 2.4e9, "model_hz": 2.4e9 + error_hz, "settled": settled, "model_dbm": model_dbm,
+                "transient_dbm": transient_dbm, "stop_ns": 60.0}
+
+    rows = {("high", 0, 0): row(1e6, 0.5, 0.2), ("high", 1, 0): row(-3e6, 0.0, 0.9),
+            ("low", 0, 0): row(2e6, -9.0, -9.6), ("low", 1, 0): row(0.0, -20.0, None, settled=False)}
+    found = model_blocks.figures(rows, where, "check")
+    assert found["model_error_mhz"] == pytest.approx(3.0)
+    assert found["model_pout_high_db"] == pytest.approx(-0.9)
+    assert found["model_pout_low_db"] == pytest.approx(0.6)
+    assert "model_pout_high_band_db" not in found
+
+    rows[("high", 1, 0)]["transient_hz"] = 2.5e9
+    found = model_blocks.figures(rows, where, "check", band=(2.40e9, 2.4835e9))
+    assert found["model_pout_high_db"] == pytest.approx(-0.9)
+    assert found["model_pout_high_band_db"] == pytest.approx(0.3)
+    assert found["model_pout_low_band_db"] == pytest.approx(0.6)
+    assert json.loads((tmp_path / "check.json").read_text())["high 1 0"]["model_dbm"] == 0.0
 
 
 def test_transient_without_carrier():
     silent = carrier_run(lambda t: 0 * t)
     quiet = model.load(synthetic(gm0=0.005))
-    row = model_blocks.compare(quiet, "high", 0, 0, *silent, 35e-9, 60e-9)
+    row = model_blocks.compare(quiet, "high", 0, 0, *silent, 60e-9)
     assert row["transient_hz"] is None and not row["model_starts"]
     with pytest.raises(BenchError, match="no carrier in its transient"):
-        model_blocks.compare(model.load(synthetic()), "high", 0, 0, *silent, 35e-9, 60e-9)
+        model_blocks.compare(model.load(synthetic()), "high", 0, 0, *silent, 60e-9)
 
 
 def test_netlist_without_m1_fails(tmp_path):
     netlist = tmp_path / "core.spice"
     netlist.write_text(".subckt dcopa vdd vss\nXM2 drain gate source vss sg13_lv_nmos w=1u l=0.13u\n.ends\n")
-    where = model_blocks.Corner("typical", 0.5, tmp_path / "header.spice", netlist, tmp_path)
+    where = model_blocks.Corner("typical", 0.5, tmp_path / "header.spice", netlist, tmp_path, 27.0)
     with pytest.raises(BenchError, match="0 matches"):
         model_blocks.netlists(where, tmp_path / "model")
 

@@ -1,0 +1,144 @@
+The model against transistors
+=============================
+
+The model (intank/model.py) solves the loop of the gate, source and drain networks with M1's
+large-signal gm and charge partials. Its parameters come from block runs at the corner where a
+bench runs (benches/model_blocks.py): the passive network with M1 at rest, the banks bit by bit,
+and a driven run of M1 inside its transformers. From these it gives the carrier and the output
+power of any code in either range. The supply spur comes from the pushing measured on transistors,
+and the phase noise is an estimate. This page gathers how each of these compares with transistor
+runs. Every figure here comes from the schematic netlist with estimated wire loads, from
+``signoff sim`` runs of this tree whose commands are given with each table.
+
+Carrier and output power at the three corners
+---------------------------------------------
+
+The tuning bench holds the model to the carrier of every coarse code in both ranges (the
+model_frequency row). It runs the codes whose fine span reaches into the band at both fine ends,
+and the model check reads those same transients again. Each coarse code that they miss gets a
+transient of its own at fine 16, so every coarse code is compared at least once, and the codes of
+the band twice. A transient is read over its last 25 ns, or over the stretch at its end, at least
+10 ns long, where the gate amplitude has stayed within 2% of its final value. That allows the same
+drift as 5% over 25 ns. A run that has not settled runs again to 100 ns, and if it still has not,
+to 200 ns. The model's carrier is taken to the transient's 4 ps Gear step, which reads about 3 MHz
+low at 2.44 GHz.
+
+The same settled windows give the output power into 50 ohm, and the bench prints the model's power
+less the transistors' for each range, at the code where it differs most
+(``model_pout_high_db``, ``model_pout_low_db``), and at the code that differs most among those
+whose carrier lies inside 2.40 to 2.4835 GHz (``model_pout_high_band_db``,
+``model_pout_low_band_db``). These figures have no row.
+
+========================= ===================== ===================== =====================
+Figure                    typical               slow_cold             fast_hot
+========================= ===================== ===================== =====================
+model_error_mhz           6.93 (low 0/0)        6.53 (low 1/0)        3.49 (high 15/31)
+model_pout_high_db        -0.17 (high 0/0)      -0.21 (high 1/0)      -0.07 (high 0/0)
+model_pout_high_band_db   -0.03 (high 3/31)     -0.15 (high 1/31)     -0.03 (high 8/0)
+model_pout_low_db         -6.23 (low 0/0)       -16.49 (low 0/0)      +0.78 (low 15/31)
+model_pout_low_band_db    +0.51 (low 7/31)      -2.28 (low 3/0)       +0.61 (low 11/31)
+========================= ===================== ===================== =====================
+
+Runs: ``signoff sim signoff/intank.toml tuning --corner slow_cold --samples 0 -j 1`` and
+``signoff sim signoff/intank.toml tuning --corner typical,fast_hot --samples 0 -j 1``, each
+code's rows in model_check.json of the run folder.
+
+Inside the band the model gives the high range's power within 0.15 dB, and the low range's within
+0.61 dB at typical and fast_hot. It reads the low range high, by up to 0.61 dB in the band and 0.9
+dB at the bottom codes below it, with a gate swing 6 to 11% above the transistors'. The large
+differences sit at the low range's highest codes, 2.45 to 2.65 GHz and above the band, where the
+model puts the oscillator close to its start-up threshold with a gate swing of 10 to 50 mV while
+the transistors run at 70 to 105 mV. The carrier error follows the swing there, and these codes
+give model_frequency above its 5 MHz limit at typical and slow_cold. At slow_cold the same weakness
+reaches into the band at the low range's coarse 3, fine 0 (2.48 GHz), with -2.3 dB of power and
+-2.6 MHz of carrier.
+
+Comparing the fine ends of the band's codes is stricter than the single fine code of 16 that the
+check used before. Those runs added low 0/0 at typical (-6.93 MHz), where the check at fine 16
+had given 3.88 MHz at most.
+
+Supply and temperature
+----------------------
+
+The model is built at the typical process at the ends of the supply range (0.45 and 0.55 V at
+27 C) and of the temperature range (-20 and 85 C at 0.50 V), and compared there with transistor
+carriers and power at coarse 0, 7 and 15 of fine 16 in both ranges. ``make model-sweep`` runs it
+and writes doc/model_sweep.rst.
+
+Over the five points the model's carrier stays within 4.8 MHz of the transistors', the largest
+error again at the low range's coarse 0 (-4.78 MHz at 0.55 V). Its power stays within 0.2 dB in the
+high range and within 1.01 dB in the low range, except at the low range's coarse 0, where it reads
+2.3 to 2.7 dB low at 27 C. At 85 C that code is still growing at 60 ns on transistors while the
+model puts it at its start-up threshold, so it has no power to compare there. The model follows the
+temperature well, with slopes of 56 to 157 kHz/C on transistors and 58 to 176 kHz/C in the model.
+It follows the low range's supply slope too, 64 to 102 MHz/V on transistors against 74 to 99 MHz/V.
+In the high range the supply moves the carrier by less than 3.5 MHz across 0.45 to 0.55 V, the size
+of the model's own error, and the model misses the slope at coarse 15 (-5.8 against -33.9 MHz/V).
+There it gives the carrier at each supply within its error but not the pushing, which the pushing
+bench measures on transistors.
+
+Supply spur
+-----------
+
+The supply_spur row takes the model's spur from the pushing bench's three runs. ``make ripple``
+runs the transistors with 2 mVpp at 2 MHz on vdd for 1.2 us at each corner and reads both
+sidebands beside the model's, in doc/ripple.rst. The gate bias is still settling during that run
+and puts sidebands of its own at 2 MHz, near -51 dBc at typical. Read alone, the ripple run gives
+-44.3 dBc on the lower sideband, and only the difference with a run without the ripple gives the
+ripple's own -49.9 dBc, against the model's -50.7 dBc.
+
+Phase noise
+-----------
+
+The phase_noise row is an estimate, and the noise bench prints it as one. It adds two parts:
+
+- the tank's noise, Leeson's formula with the equivalent noise current at the gate from .noise at
+  the rest point, the gate tank's loaded Q from the model and the model's gate swing;
+- the FM from the gate bias's noise, K^2 v^2 / (2 fm^2), with gb's noise v^2 at 1 MHz from .noise
+  at the rest point and K the carrier's sensitivity to gb. K is measured in two 100 ns transients
+  at the estimate's code, one with 100 nA into gb, which moves gb by 1 to 2 mV, compared over their
+  last 30 ns.
+
+It leaves out M1's 1/f noise upconverted into the carrier, M1's cyclostationary noise at large
+signal, and the gate bias's noise under the swing, which enters only as gb's noise at the rest
+point. ngspice has no periodic noise analysis to supply these.
+
+=============================== ============ ============ ============
+Figure                          typical      slow_cold    fast_hot
+=============================== ============ ============ ============
+Code, carrier                   5/16,        3/18,        7/23,
+                                2.4370 GHz   2.4393 GHz   2.4397 GHz
+Tank part (dBc/Hz)              -123.0       -122.6       -123.0
+gb noise at 1 MHz (nV/rtHz)     1.90         1.35         2.86
+Sensitivity to gb (MHz/V)       -162         -113         -247
+FM part from gb (dBc/Hz)        -133.2       -139.3       -126.0
+Estimate at 1 MHz (dBc/Hz)      -122.6       -122.6       -121.3
+=============================== ============ ============ ============
+
+Run: ``signoff sim signoff/intank.toml noise --corner typical,slow_cold,fast_hot --samples 0 -j 1``.
+The bench prints the parts as ``pn_tank_dbc_hz``, ``pn_gb_fm_dbc_hz`` and
+``gb_sensitivity_mhz_per_v`` beside the row's ``pn_1mhz_dbc_hz``.
+
+CPU of the tuning bench
+-----------------------
+
+The model check used to run 32 transients of its own at every corner and run each one that had not
+settled again to 200 ns, which at slow_cold were 16 of them. It judged a run settled only if its
+amplitude had moved less than 5% across the whole 25 ns window, so a code that settled 10 ns before
+the end ran again. It now reads the tuning bench's own transients, runs only the coarse codes that
+they miss, and runs again only what has not settled by the rule above. Each run writes its CPU
+time to cpu_seconds.txt in its folder.
+
+=========== ====================== ====================== =====================
+Corner      Before (check)         After (check)          Change
+=========== ====================== ====================== =====================
+typical     26.6 min (11.2 min)    17.8 min (3.5 min)     -33%
+slow_cold   41.0 min (28.3 min)    20.2 min (9.7 min)     -51%
+fast_hot    28.1 min (11.7 min)    17.5 min (3.2 min)     -38%
+All three   95.7 min (51.2 min)    55.5 min (16.4 min)    -42%
+=========== ====================== ====================== =====================
+
+Before is the last whole ``signoff run signoff/intank.toml`` of the tree before this change,
+after are the tuning runs above. The tuning bench's own transients are the same decks in both, yet
+their CPU time differs by up to 16% between the two runs with the load on the machine. The noise
+bench grew by about 1 CPU-min a corner for its gb runs.

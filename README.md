@@ -75,7 +75,7 @@ low range's two highest codes at slow_cold, far above the band. The extracted co
 The per-corner table is doc/results_table.rst (`make tables`), and the recorded bond-wire and
 crossing runs are doc/bondwire.rst and doc/crossings.rst.
 
-The model (intank/model.py) takes its parameters from block runs at the same corner (benches/model_blocks.py) and solves the loop of the gate, source and drain networks with M1's large-signal gm and charge partials, so that its carrier includes M1's Miller and source terms. It is built at the three corners and compared with transistors on the carrier. It also gives the output power of each range, the supply spur from the pushing measured on transistors, and phase noise as an estimate from .noise and the tank Q. Its supply and temperature axes at a fixed process, and its power and spur against transistors, are not built or compared yet.
+The model (intank/model.py) takes its parameters from block runs at the same corner (benches/model_blocks.py) and solves the loop of the gate, source and drain networks with M1's large-signal gm and charge partials, so that its carrier includes M1's Miller and source terms. It is built at the three corners and compared with transistors on the carrier of every coarse code and on the output power of each range (doc/model.rst). It also gives the supply spur from the pushing measured on transistors, and phase noise as an estimate from .noise, the tank Q and the FM that gb's noise makes through the carrier's measured sensitivity to gb. `make model-sweep` builds it at the typical process at the ends of the supply and temperature ranges and compares it there (doc/model_sweep.rst), and `make ripple` runs the transistors with the ripple that the spur row assumes (doc/ripple.rst).
 
 ## Setting up and testing
 
@@ -86,7 +86,7 @@ On a fresh machine of this project's kind (the EDA tools, the kit under $PDK_ROO
 make test
 ```
 
-`.ci/install` installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH. `make test` builds the netlists from the schematics and the sequencer's co-simulation image, then runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. Its last whole run, on a clean clone with an empty HOME, took 30 min 7 s on 8 cores and 185 CPU-min, above the 150 CPU-min that a 2-core machine allows with margin. The tuning bench is the largest part (about 96 CPU-min of ngspice), mostly the model's check of 32 transients a corner and its 200 ns reruns at slow_cold.
+`.ci/install` installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH. `make test` builds the netlists from the schematics and the sequencer's co-simulation image, then runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. Its last whole run, on a clean clone with an empty HOME, took 30 min 7 s on 8 cores and 185 CPU-min, above the 150 CPU-min that a 2-core machine allows with margin. The tuning bench was the largest part (about 96 CPU-min of ngspice), mostly the model's check of 32 transients a corner and its 200 ns reruns at slow_cold. The check now reads the tuning bench's own transients and runs again only what has not settled, which brought the bench to 55.5 CPU-min over the three corners (doc/model.rst); the whole run has not been timed again since.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at the typical, slow_cold and fast_hot corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -99,6 +99,8 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make logic`, `make flow` | the sequencer's bench and its OpenROAD flow on their own |
 | `make bondwire` | the carrier bench with a 0.5 and a 2 nH vdd bond wire at slow_cold and fast_hot, recorded in doc/bondwire.rst |
 | `make crossings` | each block's shortest bench at the crossings of the corners (benches/crossings.toml), recorded in doc/crossings.rst |
+| `make model-sweep` | the model built at the typical process at 0.45 and 0.55 V and at -20 and 85 C against transistor carriers and power (benches/sweeps.toml), recorded in doc/model_sweep.rst |
+| `make ripple` | 2 mVpp at 2 MHz on vdd for 1.2 us at each corner, both sidebands beside the model's, recorded in doc/ripple.rst |
 | `make tables`, `make plots` | the datasheet's results table and curves from the last signoff run |
 | `make layout`, `make extraction` | the drawn core's GDS with its resistor markers, and its extraction with folded fingers named after the schematic (doc/layout.rst) |
 | `make layout-plot` | doc/layout.png, generated from the drawn core's GDS |
