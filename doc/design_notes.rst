@@ -334,11 +334,11 @@ Spur read while the bias settles
 The first transistor run with 2 mVpp at 2 MHz on vdd (1.2 us, high range at 5/14, typical) read
 -44.3 dBc on the lower sideband and -47.7 dBc on the upper, 6 dB above the model's spur. The same
 run without the ripple read -50.7 and -51.1 dBc on its own, because the gate bias still settles
-during the run and the carrier's drift leaks into the 2 MHz bins. The ripple bench now fits the
-sideband phasors of both runs at equal times and takes their difference, which gives -49.9 and
--53.8 dBc against the model's -50.7 and -71.6. The model's FM and AM cancel on the upper side,
-and the transistors leave that sideband 18 dB above the cancellation, still 4 dB under the lower
-one, which sets the spur.
+during the run and the carrier's drift leaks into the 2 MHz bins. At fast_hot the drift alone gives
+-39 dBc, and the ripple run read alone -35.8 dBc, over the specification's -36. The ripple bench
+now fits the sideband phasors of both runs at equal times and takes their difference, which gives
+-49.9 dBc on the lower sideband at typical and -44.9 dBc at fast_hot, against the model's -50.7 and
+-44.5 (doc/ripple.rst).
 
 Model check that ran settled codes again
 ----------------------------------------

@@ -6,7 +6,7 @@ large-signal gm and charge partials. Its parameters come from block runs at the 
 bench runs (benches/model_blocks.py): the passive network with M1 at rest, the banks bit by bit,
 and a driven run of M1 inside its transformers. From these it gives the carrier and the output
 power of any code in either range. The supply spur comes from the pushing measured on transistors,
-and the phase noise is an estimate. This page gathers how each of these compares with transistor
+and the phase noise is an estimate. Here we gather how each of these compares with transistor
 runs. Every figure here comes from the schematic netlist with estimated wire loads, from
 ``signoff sim`` runs of this tree whose commands are given with each table.
 
@@ -17,7 +17,7 @@ The tuning bench holds the model to the carrier of every coarse code in both ran
 model_frequency row). It runs the codes whose fine span reaches into the band at both fine ends,
 and the model check reads those same transients again. Each coarse code that they miss gets a
 transient of its own at fine 16, so every coarse code is compared at least once, and the codes of
-the band twice. A transient is read over its last 25 ns, or over the stretch at its end, at least
+the band twice. We read a transient over its last 25 ns, or over the stretch at its end, at least
 10 ns long, where the gate amplitude has stayed within 2% of its final value. That allows the same
 drift as 5% over 25 ns. A run that has not settled runs again to 100 ns, and if it still has not,
 to 200 ns. The model's carrier is taken to the transient's 4 ps Gear step, which reads about 3 MHz
@@ -60,8 +60,8 @@ had given 3.88 MHz at most.
 Supply and temperature
 ----------------------
 
-The model is built at the typical process at the ends of the supply range (0.45 and 0.55 V at
-27 C) and of the temperature range (-20 and 85 C at 0.50 V), and compared there with transistor
+We build the model at the typical process at the ends of the supply range (0.45 and 0.55 V at
+27 C) and of the temperature range (-20 and 85 C at 0.50 V), and compare it there with transistor
 carriers and power at coarse 0, 7 and 15 of fine 16 in both ranges. ``make model-sweep`` runs it
 and writes doc/model_sweep.rst.
 
@@ -82,10 +82,26 @@ Supply spur
 
 The supply_spur row takes the model's spur from the pushing bench's three runs. ``make ripple``
 runs the transistors with 2 mVpp at 2 MHz on vdd for 1.2 us at each corner and reads both
-sidebands beside the model's, in doc/ripple.rst. The gate bias is still settling during that run
-and puts sidebands of its own at 2 MHz, near -51 dBc at typical. Read alone, the ripple run gives
--44.3 dBc on the lower sideband, and only the difference with a run without the ripple gives the
-ripple's own -49.9 dBc, against the model's -50.7 dBc.
+sidebands beside the model's, in doc/ripple.rst. The gate bias is still settling during that run,
+and the carrier's drift puts sidebands of its own at 2 MHz, -51 dBc at typical and -39 dBc at
+fast_hot in a run without the ripple. Read alone, the ripple run at fast_hot would give -35.8 dBc
+on the lower sideband, over the specification's -36 dBc, from the drift rather than the ripple.
+The bench therefore takes the difference of the two runs' fitted sideband phasors.
+
+=========== =============== =============== =============== ===============
+Corner      Lower, ripple   Lower, model    Upper, ripple   Upper, model
+=========== =============== =============== =============== ===============
+typical     -49.9           -50.7           -53.8           -71.6
+slow_cold   -48.2           -50.0           -52.0           -76.5
+fast_hot    -44.9           -44.5           -49.1           -48.6
+=========== =============== =============== =============== ===============
+
+Sidebands in dBc, from ``make ripple`` (schematic) and, for the model, from the pushing runs at
+the same code in the same bench. On the lower sideband, which sets the spur, the model stays within
+1.8 dB of the transistors and reads low by that much at slow_cold. The model takes FM and AM in
+phase, so that they cancel on the upper side. The transistors leave the upper sideband 18 and
+25 dB above that cancellation at typical and slow_cold, still under the lower one, and agree with
+it within 0.5 dB at fast_hot.
 
 Phase noise
 -----------
@@ -96,8 +112,8 @@ The phase_noise row is an estimate, and the noise bench prints it as one. It add
   the rest point, the gate tank's loaded Q from the model and the model's gate swing;
 - the FM from the gate bias's noise, K^2 v^2 / (2 fm^2), with gb's noise v^2 at 1 MHz from .noise
   at the rest point and K the carrier's sensitivity to gb. K is measured in two 100 ns transients
-  at the estimate's code, one with 100 nA into gb, which moves gb by 1 to 2 mV, compared over their
-  last 30 ns.
+  at the estimate's code, one with 100 nA into gb, which moves gb by 1.0 to 2.1 mV, compared over
+  their last 30 ns.
 
 It leaves out M1's 1/f noise upconverted into the carrier, M1's cyclostationary noise at large
 signal, and the gate bias's noise under the swing, which enters only as gb's noise at the rest
@@ -127,7 +143,8 @@ settled again to 200 ns, which at slow_cold were 16 of them. It judged a run set
 amplitude had moved less than 5% across the whole 25 ns window, so a code that settled 10 ns before
 the end ran again. It now reads the tuning bench's own transients, runs only the coarse codes that
 they miss, and runs again only what has not settled by the rule above. Each run writes its CPU
-time to cpu_seconds.txt in its folder.
+time to cpu_seconds.txt in its folder. The table gives the whole tuning bench's CPU time, with the
+model check's part in brackets.
 
 =========== ====================== ====================== =====================
 Corner      Before (check)         After (check)          Change
@@ -139,6 +156,7 @@ All three   95.7 min (51.2 min)    55.5 min (16.4 min)    -42%
 =========== ====================== ====================== =====================
 
 Before is the last whole ``signoff run signoff/intank.toml`` of the tree before this change,
-after are the tuning runs above. The tuning bench's own transients are the same decks in both, yet
-their CPU time differs by up to 16% between the two runs with the load on the machine. The noise
+after are the tuning runs above. The tuning bench's own transients are the same decks in both but
+for the fixture's ripple source at zero, yet their CPU time differs by up to 16% between the two
+runs with the load on the machine. The noise
 bench grew by about 1 CPU-min a corner for its gb runs.
