@@ -45,7 +45,7 @@ def kept(t, values):
     return t, {name: values[name] for name in ("out", "gate")}
 
 
-def lowest_carrier(where, measured, waves, name):
+def lowest_carrier(where, measured, name, waves):
     """Carrier and coarse code of the highest coarse code at full fine that oscillates."""
     for coarse in range(15, -1, -1):
         if (name, coarse, 31) not in measured:
@@ -102,7 +102,7 @@ def bench(where):
     # Codes above the lowest carrier may fail to start, every other run must oscillate
     lowest = {}
     for name in RANGES:
-        lowest[name], last = lowest_carrier(where, measured, waves, name)
+        lowest[name], last = lowest_carrier(where, measured, name, waves)
         if last < 15:
             print(f"{name} range: coarse codes above {last} do not oscillate at full fine", file=sys.stderr)
     failed = [run for run, value in measured.items()

@@ -292,7 +292,7 @@ def test_tuning_lowest_carrier_of_the_highest_coarse_code_that_oscillates():
     measured = spans("high", {coarse: (2.60e9 - 0.03e9 * coarse, 2.65e9 - 0.03e9 * coarse) for coarse in range(16)})
     measured[("high", 15, 31)] = None
     measured[("high", 14, 31)] = None
-    assert tuning.lowest_carrier(None, measured, "high") == (pytest.approx(2.21e9), 13)
+    assert tuning.lowest_carrier(None, measured, "high", {}) == (pytest.approx(2.21e9), 13)
     assert tuning.lowest_code(measured, "high") == 13
 
 
