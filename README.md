@@ -71,9 +71,10 @@ transients at a 4 ps Gear step and read about 3 MHz low at 2.44 GHz.
 The misses are listed with their causes in signoff/pending, which `.ci/run` prints: the stress
 rows at fast_hot, where vddl itself sits at the 1.32 V bound and a few millivolts of carrier on
 the logic nodes put the switch gates and the en inverter over it, and the model's carrier at the
-low range's two highest codes at slow_cold, far above the band. The extracted core is the other open item: the present drawing lowers the band and, with its straps, stops the start (doc/layout.rst).
-The per-corner table is doc/results_table.rst (`make tables`), and the recorded bond-wire and
-crossing runs are doc/bondwire.rst and doc/crossings.rst.
+low range's highest codes at typical and slow_cold, above the band. The extracted core is the other open item: the present drawing lowers the band and, with its straps, stops the start (doc/layout.rst).
+The per-corner table is doc/results_table.rst (`make tables`), and the recorded bond-wire,
+crossing, model sweep and ripple runs are doc/bondwire.rst, doc/crossings.rst, doc/model_sweep.rst
+and doc/ripple.rst.
 
 The model (intank/model.py) takes its parameters from block runs at the same corner (benches/model_blocks.py) and solves the loop of the gate, source and drain networks with M1's large-signal gm and charge partials, so that its carrier includes M1's Miller and source terms. It is built at the three corners and compared with transistors on the carrier of every coarse code and on the output power of each range (doc/model.rst). It also gives the supply spur from the pushing measured on transistors, and phase noise as an estimate from .noise, the tank Q and the FM that gb's noise makes through the carrier's measured sensitivity to gb. `make model-sweep` builds it at the typical process at the ends of the supply and temperature ranges and compares it there (doc/model_sweep.rst), and `make ripple` runs the transistors with the ripple that the spur row assumes (doc/ripple.rst).
 
