@@ -1,6 +1,5 @@
 """Model sweep bench: the model built at this corner against transistor carriers and power at three codes a range."""
 
-import os
 import sys
 
 from benches import model_blocks
@@ -19,8 +18,7 @@ def bench(where):
         figures = model_blocks.figures(rows, where, "model_sweep")
     except model.ModelError as error:
         raise BenchError(f"model: {error}") from error
-    print(f"model built at {data['corner']}: process {os.environ.get('SIGNOFF_PROCESS', '?')}, "
-          f"vdd {data['vdd']:g} V, {data['temp']:g} C", file=sys.stderr)
+    print(f"model built at {data['corner']}: vdd {data['vdd']:g} V, {data['temp']:g} C", file=sys.stderr)
     carriers = {f"f_{name}_c{coarse}_ghz": rows[(name, coarse, fine)]["transient_hz"] / 1e9
                 for name, coarse, fine in CODES if rows[(name, coarse, fine)]["transient_hz"] is not None}
     return {**figures, **carriers}

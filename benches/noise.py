@@ -1,5 +1,4 @@
-"""Noise bench: an estimate of phase noise at 1 MHz from .noise at the rest point and the gate tank's Q,
-with the FM that the gate bias's noise makes through the carrier's measured sensitivity to gb."""
+"""Noise bench: an estimate of phase noise at 1 MHz from .noise, the gate tank's Q and the FM through gb."""
 
 import json
 import sys
