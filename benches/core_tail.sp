@@ -1,7 +1,7 @@
 intank_core alone, low-range tail current at rest
 
 * The transformers' windings are DC shorts here, so M1 carries the whole tail current from vdd.
-Xcore vdd 0 vddl vref bias_en en range c3 c2 c1 c0 f4 f3 f2 f1 f0 gate gb source tail drain out intank_core
+Xcore vdd 0 vddl vref bias_en en range c3 c2 c1 c0 f4 f3 f2 f1 f0 gate gb source tail drain out source intank_core
 Vdd vdd 0 {vdd}
 Vvddl vddl 0 {vddl}
 Vref vref 0 1.2

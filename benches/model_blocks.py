@@ -143,7 +143,7 @@ def flat_netlists(text, folder):
                                                                   "drain", "out")})
     fixed = "\n".join([
         core("intank_core_fixed", without),
-        ".subckt dcopa_fixed vdd vss vddl en gate gb source drain out",
+        ".subckt dcopa_fixed vdd vss vddl en gate gb source drain out source_tank",
         f"xfixed {' '.join(wrapper[port] for port in ports)} intank_core_fixed",
         ".ends dcopa_fixed",
         bank_subckt(coarse, "coarse_bank", "xcoarse_", ["gate", "vss", "vdd", "c3", "c2", "c1", "c0"]),
@@ -242,7 +242,7 @@ def bank_deck(where, fixed, gate_dc):
                 lines.append(f"x{name} g{name} 0 vdd {pins(name, levels)} {bank}_bank")
         name = f"fixed_{range_name}"
         probe(name, range_name)
-        lines.append(f"x{name} vdd 0 vddl vddl g{name} dc_{range_name} 0 vdd 0 dcopa_fixed")
+        lines.append(f"x{name} vdd 0 vddl vddl g{name} dc_{range_name} 0 vdd 0 0 dcopa_fixed")
     probe("calibration", "high")
     lines.append(f"Ccalibration gcalibration 0 {CALIBRATION_F:g}")
 

@@ -7,7 +7,7 @@
 * ls   0.22 nH, with C2 (2.4 pF) across its leakage Ls (1 - k1^2) the source tank resonates near 3 f0
 * k1   0.45, low enough that the gate-drain peak stays under 1.2 V at fast_hot with gb grounded
 * srf  12 GHz, winding capacitance of a spiral of this size
-.param lg=2n ls=0.22n k1=0.45 q=10 f0=2.44g srf=12g
+.param lg=1.56n ls=0.22n k1=0.51 q=10 f0=2.44g srf=12g
 Lg gate g1 {lg}
 Rg g1 gb {6.2831853*f0*lg/q}
 Ls source s1 {ls}

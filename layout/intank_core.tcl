@@ -12,6 +12,16 @@ set tail_finger 5
 set tail_groups {56 56}
 set tail_switch_groups {50 50 50 50}
 
+# Drain, out and range capacitors over M1, west to east from the vdd stub
+set strip_caps {CD 55.33 CZ 24.03 CO 34.1 CS 28.8}
+set strip_x 53
+foreach {name w} $strip_caps {
+  set strip_left($name) $strip_x
+  set strip_x [expr {$strip_x + $w + 1.2 + 2}]
+}
+set strip_end [expr {$strip_x - 2}]
+set co_x [expr {$strip_left(CO) + [dict get $strip_caps CO] / 2.0 + 0.6}]
+
 # Helpers
 proc rect {layer x1 y1 x2 y2} {
   box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
@@ -235,19 +245,20 @@ foreach row [list $st $mt] {
   dict with row {
     field 3 $x0 [lindex $source 0] $x1 [lindex $source 1]
     field 4 $x0 [lindex $source 0] $x1 [lindex $source 1]
-    rect metal5 $x1 [lindex $source 0] 170 [lindex $source 1]
+    rect metal5 $x1 [lindex $source 0] [expr {$co_x + 14}] [lindex $source 1]
   }
 }
 set mt_source [dict get $mt source]
 set st_source [dict get $st source]
 rect metal5 110 [lindex $mt_source 0] 125 [lindex $st_source 1]
 
-# C2's top plate up the west edge to the source pin
+# C2's top plate up the west edge to its own pin under the source pin, so that T1's source
+# terminal meets C2 and M1 apart, each through its own strap
 set source_y [dict get $m1 source]
-rect metal6 8 [expr {[lindex [dict get $c2 top] 3] - 1}] 20 [lindex $source_y 1]
-field 3 8 [lindex $source_y 0] 20 [lindex $source_y 1]
-field 4 8 [lindex $source_y 0] 20 [lindex $source_y 1]
-via5_row 8 [lindex $source_y 0] 20 [lindex $source_y 1]
+set tank_y [expr {[lindex $source_y 0] - 1.2}]
+rect metal6 8 [expr {[lindex [dict get $c2 top] 3] - 1}] 20 $tank_y
+rect metal6 0 [expr {$tank_y - 6}] 20 $tank_y
+pin source_tank metal6 0 [expr {$tank_y - 6}] 1.8 $tank_y
 
 # Tail bypass top plates joined and up to the tail source's drain bar
 set mt_drain [dict get $mt drain]
@@ -262,8 +273,8 @@ rect metal5 95 [lindex [dict get $cb1 plate] 3] 104 [lindex $mt_source 1]
 rect metal5 95 [lindex [dict get $cb2 plate] 3] 104 [lindex [dict get $cb1 plate] 1]
 
 # vss of the tail rows to the decoupling's vss sheet, on TopMetal2 east of the rows
-set return_x0 142
-set return_x1 170
+set return_x0 [expr {$co_x - 14}]
+set return_x1 [expr {$co_x + 14}]
 set return_y0 [lindex $mt_source 0]
 set return_y1 [lindex $st_source 1]
 rect metal5 $return_x0 $return_y0 $return_x1 $return_y1
@@ -272,7 +283,7 @@ for {set y [expr {$return_y0 + 0.6}]} {$y + 0.62 < $return_y1 - 0.5} {set y [exp
   via5_row $return_x0 $y $return_x1 [expr {$y + 0.62}]
 }
 rect via6 [expr {$return_x0 + 1}] [expr {$return_y0 + 1}] [expr {$return_x1 - 1}] [expr {$return_y1 - 1}]
-set return_top [expr {[lindex [dict get $m1 drain] 3] + 2.2 + 35.3 + 2}]
+set return_top [expr {[lindex [dict get $m1 drain] 3] + 2.2 + [dict get $strip_caps CO] + 1.2 + 2}]
 rect metal7 $return_x0 $return_y0 $return_x1 [expr {$return_top + 11}]
 rect metal6 [expr {$return_x0 + 3}] $return_top [expr {$return_x1 - 3}] [expr {$return_top + 11}]
 rect via6 [expr {$return_x0 + 4}] [expr {$return_top + 1}] [expr {$return_x1 - 4}] [expr {$return_top + 10}]
@@ -283,9 +294,10 @@ for {set y [expr {$return_top + 0.6}]} {$y + 0.62 < $return_top + 10.5} {set y [
 # Channel: one metal4 track a net, each terminal rising to it on metal3
 set channel_x 150
 set channel_y 100
-set tracks {vss 1.0 vdd 1.0 gate 2.0 gb 1.0 source 2.0 tail 2.0 vddl 0.4 vref 0.4
+set tracks {n0 0.4 n1 0.6 n2 1.0 n3 2.0 m0 0.4 m1 0.4 m2 0.4 m3 0.4 m4 0.4
+  vss 1.0 vdd 1.0 gate 2.0 gb 1.0 source 2.0 tail 2.0 vddl 0.4 vref 0.4
   bias_en 0.4 en 0.4 range 0.4 c0 0.4 c1 0.4 c2 0.4 c3 0.4 f0 0.4 f1 0.4 f2 0.4 f3 0.4 f4 0.4
-  n0 0.4 n1 0.6 n2 1.0 n3 2.0 m0 0.4 m1 0.4 m2 0.4 m3 0.4 m4 0.4 enbo 0.4 hg 0.4 enb 0.4
+  enbo 0.4 hg 0.4 enb 0.4
   rin 0.4 refswitch 0.4 rep 0.4 rs 0.4 refsupply 0.4 sense 0.4 nbias 0.4 common 0.4 mirror 0.4
   nco 0.4 rm1 0.4 rm2 0.4 rm3 0.4 rt1 0.4}
 set y $channel_y
@@ -489,12 +501,10 @@ set channel_end [expr {$cursor + 2}]
 
 # Capacitors over the channel
 set cap_y [expr {$channel_top + 2}]
-# The row's drops to the lowest tracks clear the bank drops coming up from below
-set x [expr {$channel_x + 62.2}]
-foreach {name w top bottom} {CG 21.39 gate vss CE 36.46 enbo vss CF1 57.7 gb vss CF2 57.7 gb vss} {
+set x [expr {$strip_end + 2}]
+foreach {name w top bottom} {CG 17.08 gate vss CE 36.46 enbo vss CF1 57.7 gb vss CF2 57.7 gb vss} {
   set x [expr {$x + $w / 2.0 + 0.6 + 2.6}]
-  # CE leaves room for the vdd drop in the gap west of it. The gb filter sits under the gb
-  # array, at a place where its drops clear the bank's drops coming up from below.
+  # CE leaves room for the vdd drop in the gap west of it, and the gb filter sits under the gb array
   if {$name eq "CE"} { set x [expr {$x + 4.5}] }
   if {$name eq "CF1"} { set x [expr {max($x, 5 * 75.2 + 31)}] }
   cap $name $w $top $bottom $x
@@ -600,7 +610,7 @@ proc decap {name count column0 columns} {
 decap CV 14 0 5
 decap CGB 11 5 4
 set sheet [expr {$decap_y + 0.5}]
-drop vss 209 $sheet
+drop vss [expr {$strip_end + 1.4}] $sheet
 
 # Drain, vdd and out at T2's pins. CD and CZ sit over M1's drain bar, which is stacked up to
 # TopMetal1, CO and CS beside them, and the vdd decoupling above, so the drain tank closes here.
@@ -613,10 +623,9 @@ dict with m1 {
 }
 field 3 0 $dy0 $d1 $dy1
 field 4 $d0 $dy0 $d1 $dy1
-set cd [plate_cap CD 55.33 53 $strip_y]
-set cz [plate_cap CZ 24.03 111.5 $strip_y]
-set co [plate_cap CO 34.1 138.7 $strip_y]
-set cs [plate_cap CS 28.8 176 $strip_y]
+foreach {name w} $strip_caps {
+  set [string tolower $name] [plate_cap $name $w $strip_left($name) $strip_y]
+}
 
 # drain stubs from the bar's TopMetal1 landing into the top plates of CD and CZ
 set landing_x0 [expr {[dict get $cd x] - 14}]

@@ -13,6 +13,7 @@ C {devices/iopin.sym} 2200 40 0 0 {name=p_gb lab=gb}
 C {devices/iopin.sym} 2200 80 0 0 {name=p_source lab=source}
 C {devices/iopin.sym} 2200 120 0 0 {name=p_drain lab=drain}
 C {devices/iopin.sym} 2200 160 0 0 {name=p_out lab=out}
+C {devices/iopin.sym} 2200 200 0 0 {name=p_source_tank lab=source_tank}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 0 {name=M1
 l=0.13u
 w=500u
@@ -156,8 +157,8 @@ w=39.95u
 l=39.95u
 m=1
 spiceprefix=X}
-N 420 263 420 233 {lab=source}
-C {devices/lab_pin.sym} 420 233 0 1 {name=l25 sig_type=std_logic lab=source}
+N 420 263 420 233 {lab=source_tank}
+C {devices/lab_pin.sym} 420 233 0 1 {name=l25 sig_type=std_logic lab=source_tank}
 N 420 323 420 353 {lab=vss}
 C {devices/lab_pin.sym} 420 353 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {2.40 pF source tank, resonant near the third
@@ -189,16 +190,16 @@ T {4.25 pF drain tank across Ld, so that its
 current closes at Ld's cold end} 1040 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1380 293 0 0 {name=CG
 model=cap_cmim
-w=21.39u
-l=21.39u
+w=17.08u
+l=17.08u
 m=1
 spiceprefix=X}
 N 1380 263 1380 233 {lab=gate}
 C {devices/lab_pin.sym} 1380 233 0 1 {name=l31 sig_type=std_logic lab=gate}
 N 1380 323 1380 353 {lab=vss}
 C {devices/lab_pin.sym} 1380 353 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {0.69 pF fixed tank capacitance, centres
-the coarse range with gb grounded} 1360 383 0 0 0.25 0.25 {}
+T {0.44 pF fixed tank capacitance, centres the
+coarse range with the drawn gate wiring} 1360 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 293 0 0 {name=CV
 model=cap_cmim
 w=73u
