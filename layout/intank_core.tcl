@@ -13,7 +13,7 @@ set tail_groups {56 56}
 set tail_switch_groups {50 50 50 50}
 
 # Drain, out and range capacitors over M1, west to east from the vdd stub
-set strip_caps {CD 55.33 CZ 24.03 CO 34.1 CS 28.8}
+set strip_caps {CD 55.33 CZ 17.50 CO 34.1 CS 28.8}
 set strip_x 53
 foreach {name w} $strip_caps {
   set strip_left($name) $strip_x
@@ -576,7 +576,7 @@ proc bank {prefix net w x y0 counts} {
 # Bank units under the switches
 set bank_y 4
 set coarse_end [bank UC n 6.25 $coarse_x $bank_y {1 2 4 8}]
-bank UF m 1.43 [expr {max($fine_x, $coarse_end + 3)}] $bank_y {1 2 4 8 16}
+bank UF m 2.2 [expr {max($fine_x, $coarse_end + 3)}] $bank_y {1 2 4 8 16}
 
 # Decoupling above the capacitor row
 set decap_pitch 75.2

@@ -165,8 +165,8 @@ T {2.40 pF source tank, resonant near the third
 harmonic with Ls (1 - k1^2)} 400 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 740 293 0 0 {name=CZ
 model=cap_cmim
-w=24.03u
-l=24.03u
+w=17.50u
+l=17.50u
 m=1
 spiceprefix=X}
 N 740 263 740 233 {lab=drain}

@@ -14,8 +14,8 @@ C {devices/ipin.sym} 0 200 0 0 {name=p_f1 lab=f1}
 C {devices/ipin.sym} 0 240 0 0 {name=p_f0 lab=f0}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=U0
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 420 -30 420 -60 {lab=gate}
@@ -55,8 +55,8 @@ N 3600 30 3600 60 {lab=vdd}
 C {devices/lab_pin.sym} 3600 60 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 420 240 0 0 {name=U1A
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 420 210 420 180 {lab=gate}
@@ -65,8 +65,8 @@ N 420 270 420 300 {lab=n1}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l10 sig_type=std_logic lab=n1}
 C {sg13g2_pr/cap_cmim.sym} 600 240 0 0 {name=U1B
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 600 210 600 180 {lab=gate}
@@ -106,8 +106,8 @@ N 3600 270 3600 300 {lab=vdd}
 C {devices/lab_pin.sym} 3600 300 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 420 480 0 0 {name=U2A
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 420 450 420 420 {lab=gate}
@@ -116,8 +116,8 @@ N 420 510 420 540 {lab=n2}
 C {devices/lab_pin.sym} 420 540 0 1 {name=l20 sig_type=std_logic lab=n2}
 C {sg13g2_pr/cap_cmim.sym} 600 480 0 0 {name=U2B
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 600 450 600 420 {lab=gate}
@@ -126,8 +126,8 @@ N 600 510 600 540 {lab=n2}
 C {devices/lab_pin.sym} 600 540 0 1 {name=l22 sig_type=std_logic lab=n2}
 C {sg13g2_pr/cap_cmim.sym} 780 480 0 0 {name=U2C
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 780 450 780 420 {lab=gate}
@@ -136,8 +136,8 @@ N 780 510 780 540 {lab=n2}
 C {devices/lab_pin.sym} 780 540 0 1 {name=l24 sig_type=std_logic lab=n2}
 C {sg13g2_pr/cap_cmim.sym} 960 480 0 0 {name=U2D
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 960 450 960 420 {lab=gate}
@@ -177,8 +177,8 @@ N 3600 510 3600 540 {lab=vdd}
 C {devices/lab_pin.sym} 3600 540 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 420 720 0 0 {name=U3A
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 420 690 420 660 {lab=gate}
@@ -187,8 +187,8 @@ N 420 750 420 780 {lab=n3}
 C {devices/lab_pin.sym} 420 780 0 1 {name=l34 sig_type=std_logic lab=n3}
 C {sg13g2_pr/cap_cmim.sym} 600 720 0 0 {name=U3B
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 600 690 600 660 {lab=gate}
@@ -197,8 +197,8 @@ N 600 750 600 780 {lab=n3}
 C {devices/lab_pin.sym} 600 780 0 1 {name=l36 sig_type=std_logic lab=n3}
 C {sg13g2_pr/cap_cmim.sym} 780 720 0 0 {name=U3C
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 780 690 780 660 {lab=gate}
@@ -207,8 +207,8 @@ N 780 750 780 780 {lab=n3}
 C {devices/lab_pin.sym} 780 780 0 1 {name=l38 sig_type=std_logic lab=n3}
 C {sg13g2_pr/cap_cmim.sym} 960 720 0 0 {name=U3D
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 960 690 960 660 {lab=gate}
@@ -217,8 +217,8 @@ N 960 750 960 780 {lab=n3}
 C {devices/lab_pin.sym} 960 780 0 1 {name=l40 sig_type=std_logic lab=n3}
 C {sg13g2_pr/cap_cmim.sym} 1140 720 0 0 {name=U3E
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 1140 690 1140 660 {lab=gate}
@@ -227,8 +227,8 @@ N 1140 750 1140 780 {lab=n3}
 C {devices/lab_pin.sym} 1140 780 0 1 {name=l42 sig_type=std_logic lab=n3}
 C {sg13g2_pr/cap_cmim.sym} 1320 720 0 0 {name=U3F
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 1320 690 1320 660 {lab=gate}
@@ -237,8 +237,8 @@ N 1320 750 1320 780 {lab=n3}
 C {devices/lab_pin.sym} 1320 780 0 1 {name=l44 sig_type=std_logic lab=n3}
 C {sg13g2_pr/cap_cmim.sym} 1500 720 0 0 {name=U3G
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 1500 690 1500 660 {lab=gate}
@@ -247,8 +247,8 @@ N 1500 750 1500 780 {lab=n3}
 C {devices/lab_pin.sym} 1500 780 0 1 {name=l46 sig_type=std_logic lab=n3}
 C {sg13g2_pr/cap_cmim.sym} 1680 720 0 0 {name=U3H
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 1680 690 1680 660 {lab=gate}
@@ -288,8 +288,8 @@ N 3600 750 3600 780 {lab=vdd}
 C {devices/lab_pin.sym} 3600 780 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 420 960 0 0 {name=U4A
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 420 930 420 900 {lab=gate}
@@ -298,8 +298,8 @@ N 420 990 420 1020 {lab=n4}
 C {devices/lab_pin.sym} 420 1020 0 1 {name=l56 sig_type=std_logic lab=n4}
 C {sg13g2_pr/cap_cmim.sym} 600 960 0 0 {name=U4B
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 600 930 600 900 {lab=gate}
@@ -308,8 +308,8 @@ N 600 990 600 1020 {lab=n4}
 C {devices/lab_pin.sym} 600 1020 0 1 {name=l58 sig_type=std_logic lab=n4}
 C {sg13g2_pr/cap_cmim.sym} 780 960 0 0 {name=U4C
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 780 930 780 900 {lab=gate}
@@ -318,8 +318,8 @@ N 780 990 780 1020 {lab=n4}
 C {devices/lab_pin.sym} 780 1020 0 1 {name=l60 sig_type=std_logic lab=n4}
 C {sg13g2_pr/cap_cmim.sym} 960 960 0 0 {name=U4D
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 960 930 960 900 {lab=gate}
@@ -328,8 +328,8 @@ N 960 990 960 1020 {lab=n4}
 C {devices/lab_pin.sym} 960 1020 0 1 {name=l62 sig_type=std_logic lab=n4}
 C {sg13g2_pr/cap_cmim.sym} 1140 960 0 0 {name=U4E
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 1140 930 1140 900 {lab=gate}
@@ -338,8 +338,8 @@ N 1140 990 1140 1020 {lab=n4}
 C {devices/lab_pin.sym} 1140 1020 0 1 {name=l64 sig_type=std_logic lab=n4}
 C {sg13g2_pr/cap_cmim.sym} 1320 960 0 0 {name=U4F
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 1320 930 1320 900 {lab=gate}
@@ -348,8 +348,8 @@ N 1320 990 1320 1020 {lab=n4}
 C {devices/lab_pin.sym} 1320 1020 0 1 {name=l66 sig_type=std_logic lab=n4}
 C {sg13g2_pr/cap_cmim.sym} 1500 960 0 0 {name=U4G
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 1500 930 1500 900 {lab=gate}
@@ -358,8 +358,8 @@ N 1500 990 1500 1020 {lab=n4}
 C {devices/lab_pin.sym} 1500 1020 0 1 {name=l68 sig_type=std_logic lab=n4}
 C {sg13g2_pr/cap_cmim.sym} 1680 960 0 0 {name=U4H
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 1680 930 1680 900 {lab=gate}
@@ -368,8 +368,8 @@ N 1680 990 1680 1020 {lab=n4}
 C {devices/lab_pin.sym} 1680 1020 0 1 {name=l70 sig_type=std_logic lab=n4}
 C {sg13g2_pr/cap_cmim.sym} 1860 960 0 0 {name=U4I
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 1860 930 1860 900 {lab=gate}
@@ -378,8 +378,8 @@ N 1860 990 1860 1020 {lab=n4}
 C {devices/lab_pin.sym} 1860 1020 0 1 {name=l72 sig_type=std_logic lab=n4}
 C {sg13g2_pr/cap_cmim.sym} 2040 960 0 0 {name=U4J
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 2040 930 2040 900 {lab=gate}
@@ -388,8 +388,8 @@ N 2040 990 2040 1020 {lab=n4}
 C {devices/lab_pin.sym} 2040 1020 0 1 {name=l74 sig_type=std_logic lab=n4}
 C {sg13g2_pr/cap_cmim.sym} 2220 960 0 0 {name=U4K
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 2220 930 2220 900 {lab=gate}
@@ -398,8 +398,8 @@ N 2220 990 2220 1020 {lab=n4}
 C {devices/lab_pin.sym} 2220 1020 0 1 {name=l76 sig_type=std_logic lab=n4}
 C {sg13g2_pr/cap_cmim.sym} 2400 960 0 0 {name=U4L
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 2400 930 2400 900 {lab=gate}
@@ -408,8 +408,8 @@ N 2400 990 2400 1020 {lab=n4}
 C {devices/lab_pin.sym} 2400 1020 0 1 {name=l78 sig_type=std_logic lab=n4}
 C {sg13g2_pr/cap_cmim.sym} 2580 960 0 0 {name=U4M
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 2580 930 2580 900 {lab=gate}
@@ -418,8 +418,8 @@ N 2580 990 2580 1020 {lab=n4}
 C {devices/lab_pin.sym} 2580 1020 0 1 {name=l80 sig_type=std_logic lab=n4}
 C {sg13g2_pr/cap_cmim.sym} 2760 960 0 0 {name=U4N
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 2760 930 2760 900 {lab=gate}
@@ -428,8 +428,8 @@ N 2760 990 2760 1020 {lab=n4}
 C {devices/lab_pin.sym} 2760 1020 0 1 {name=l82 sig_type=std_logic lab=n4}
 C {sg13g2_pr/cap_cmim.sym} 2940 960 0 0 {name=U4O
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 2940 930 2940 900 {lab=gate}
@@ -438,8 +438,8 @@ N 2940 990 2940 1020 {lab=n4}
 C {devices/lab_pin.sym} 2940 1020 0 1 {name=l84 sig_type=std_logic lab=n4}
 C {sg13g2_pr/cap_cmim.sym} 3120 960 0 0 {name=U4P
 model=cap_cmim
-w=1.43u
-l=1.43u
+w=2.2u
+l=2.2u
 m=1
 spiceprefix=X}
 N 3120 930 3120 900 {lab=gate}
