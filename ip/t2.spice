@@ -7,7 +7,7 @@
 *         with CD across Ld and Co, so that the high range makes about 0 dBm at slow_cold
 * k2      0.5, loose enough that the drain stays slightly inductive across the band
 * cint    20 fF between windings, part of the zero-shifting capacitance
-.param ld=0.6n lo=1.0n k2=0.5 q=10 f0=2.44g srf=12g cint=20f
+.param ld=0.53n lo=0.9n k2=0.56 q=10 f0=2.44g srf=12g cint=20f
 Ld drain d1 {ld}
 Rd d1 vdd {6.2831853*f0*ld/q}
 Lo out o1 {lo}

@@ -238,9 +238,11 @@ dict with mt {
 # Source and tail at T1's pins: C2 and the tail bypass west and south of the tail rows, their
 # bottom plates on the rows' source bars, which are stacked up to Metal5
 set sw_top [expr {[lindex [dict get $mt source] 0] - 3}]
-set c2 [plate_cap C2 39.95 2 [expr {$sw_top - 41.15}]]
-set cb1 [plate_cap CB1 57.7 46 [expr {$sw_top - 58.9}]]
-set cb2 [plate_cap CB2 57.7 46 [expr {$sw_top - 2 * 58.9 - 2}]]
+set c2_w 47.50
+set c2 [plate_cap C2 $c2_w 2 [expr {$sw_top - $c2_w - 1.2}]]
+set cb_x [expr {2 + $c2_w + 1.2 + 2.85}]
+set cb1 [plate_cap CB1 57.7 $cb_x [expr {$sw_top - 58.9}]]
+set cb2 [plate_cap CB2 57.7 $cb_x [expr {$sw_top - 2 * 58.9 - 2}]]
 foreach row [list $st $mt] {
   dict with row {
     field 3 $x0 [lindex $source 0] $x1 [lindex $source 1]
@@ -262,15 +264,17 @@ pin source_tank metal6 0 [expr {$tank_y - 6}] 1.8 $tank_y
 
 # Tail bypass top plates joined and up to the tail source's drain bar
 set mt_drain [dict get $mt drain]
-rect metal6 60 [lindex [dict get $cb2 top] 1] 90 [lindex $mt_drain 3]
-field 3 60 [lindex $mt_drain 2] 90 [lindex $mt_drain 3]
-field 4 60 [lindex $mt_drain 2] 90 [lindex $mt_drain 3]
-via5_row 60 [lindex $mt_drain 2] 90 [lindex $mt_drain 3]
+set cb_strap [expr {[dict get $cb1 x] - 15}]
+rect metal6 $cb_strap [lindex [dict get $cb2 top] 1] [expr {$cb_strap + 30}] [lindex $mt_drain 3]
+field 3 $cb_strap [lindex $mt_drain 2] [expr {$cb_strap + 30}] [lindex $mt_drain 3]
+field 4 $cb_strap [lindex $mt_drain 2] [expr {$cb_strap + 30}] [lindex $mt_drain 3]
+via5_row $cb_strap [lindex $mt_drain 2] [expr {$cb_strap + 30}] [lindex $mt_drain 3]
 
 # Bottom plates to the source bars
-rect metal5 25 [lindex [dict get $c2 plate] 3] 40 [lindex $mt_source 1]
-rect metal5 95 [lindex [dict get $cb1 plate] 3] 104 [lindex $mt_source 1]
-rect metal5 95 [lindex [dict get $cb2 plate] 3] 104 [lindex [dict get $cb1 plate] 1]
+rect metal5 [expr {[dict get $c2 x] - 7}] [lindex [dict get $c2 plate] 3] [expr {[dict get $c2 x] + 7}] [lindex $mt_source 1]
+set cb_tie [expr {[lindex [dict get $cb1 plate] 2] - 10}]
+rect metal5 $cb_tie [lindex [dict get $cb1 plate] 3] [expr {$cb_tie + 9}] [lindex $mt_source 1]
+rect metal5 $cb_tie [lindex [dict get $cb2 plate] 3] [expr {$cb_tie + 9}] [lindex [dict get $cb1 plate] 1]
 
 # vss of the tail rows to the decoupling's vss sheet, on TopMetal2 east of the rows
 set return_x0 [expr {$co_x - 14}]
@@ -502,7 +506,7 @@ set channel_end [expr {$cursor + 2}]
 # Capacitors over the channel
 set cap_y [expr {$channel_top + 2}]
 set x [expr {$strip_end + 2}]
-foreach {name w top bottom} {CG 17.08 gate vss CE 36.46 enbo vss CF1 57.7 gb vss CF2 57.7 gb vss} {
+foreach {name w top bottom} {CG 14.10 gate vss CE 36.46 enbo vss CF1 57.7 gb vss CF2 57.7 gb vss} {
   set x [expr {$x + $w / 2.0 + 0.6 + 2.6}]
   # CE leaves room for the vdd drop in the gap west of it, and the gb filter sits under the gb array
   if {$name eq "CE"} { set x [expr {$x + 4.5}] }

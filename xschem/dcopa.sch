@@ -153,8 +153,8 @@ T {Lower leg of the divider, four times
 RH1, about 110 kohm in all} 720 676 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 420 293 0 0 {name=C2
 model=cap_cmim
-w=39.95u
-l=39.95u
+w=47.50u
+l=47.50u
 m=1
 spiceprefix=X}
 N 420 263 420 233 {lab=source_tank}
@@ -190,8 +190,8 @@ T {4.25 pF drain tank across Ld, so that its
 current closes at Ld's cold end} 1040 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1380 293 0 0 {name=CG
 model=cap_cmim
-w=17.08u
-l=17.08u
+w=14.10u
+l=14.10u
 m=1
 spiceprefix=X}
 N 1380 263 1380 233 {lab=gate}
