@@ -13,7 +13,7 @@ set tail_groups {56 56}
 set tail_switch_groups {50 50 50 50}
 
 # Drain, out and range capacitors over M1, west to east from the vdd stub
-set strip_caps {CD 55.33 CZ 17.50 CO 34.1 CS 28.8}
+set strip_caps {CD 55.33 CZ 20.70 CO 34.1 CS 28.8}
 set strip_x 53
 foreach {name w} $strip_caps {
   set strip_left($name) $strip_x
@@ -238,7 +238,7 @@ dict with mt {
 # Source and tail at T1's pins: C2 and the tail bypass west and south of the tail rows, their
 # bottom plates on the rows' source bars, which are stacked up to Metal5
 set sw_top [expr {[lindex [dict get $mt source] 0] - 3}]
-set c2_w 47.50
+set c2_w 44.70
 set c2 [plate_cap C2 $c2_w 2 [expr {$sw_top - $c2_w - 1.2}]]
 set cb_x [expr {2 + $c2_w + 1.2 + 2.85}]
 set cb1 [plate_cap CB1 57.7 $cb_x [expr {$sw_top - 58.9}]]

@@ -153,8 +153,8 @@ T {Lower leg of the divider, four times
 RH1, about 110 kohm in all} 720 676 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 420 293 0 0 {name=C2
 model=cap_cmim
-w=47.50u
-l=47.50u
+w=44.70u
+l=44.70u
 m=1
 spiceprefix=X}
 N 420 263 420 233 {lab=source_tank}
@@ -165,8 +165,8 @@ T {2.40 pF source tank, resonant near the third
 harmonic with Ls (1 - k1^2)} 400 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 740 293 0 0 {name=CZ
 model=cap_cmim
-w=17.50u
-l=17.50u
+w=20.70u
+l=20.70u
 m=1
 spiceprefix=X}
 N 740 263 740 233 {lab=drain}
