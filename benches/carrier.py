@@ -10,7 +10,7 @@ from intank import measure
 
 TARGET = 2.44e9
 TOLERANCE = 2e6
-SEARCH_STOP = 80e-9
+SEARCH_STOP = 110e-9
 LONG_STOP = 150e-9
 RANGES = {"high": 1, "low": 0}
 
@@ -21,29 +21,37 @@ def small_signal(where, rng, codes):
 
 
 def start_codes(where, ranges):
-    """Coarse code nearest the target at mid fine, and the fine step there, from the gate admittance."""
+    """Coarse code nearest the target at mid fine, the fine step there and the fine codes in a coarse step.
+
+    All come from the gate admittance.
+    """
     mid = {name: small_signal(where, rng, [(coarse, 16) for coarse in range(16)])
            for name, rng in ranges.items()}
     chosen = {name: min(range(16), key=lambda coarse: abs(mid[name][(coarse, 16)] - TARGET))
               for name in ranges}
     ends = {name: small_signal(where, ranges[name], [(chosen[name], 0), (chosen[name], 31)]) for name in ranges}
     step = {name: (ends[name][(chosen[name], 0)] - ends[name][(chosen[name], 31)]) / 31 for name in ranges}
-    return chosen, step
+    per_coarse = {}
+    for name in ranges:
+        neighbour = chosen[name] + 1 if chosen[name] < 15 else chosen[name] - 1
+        coarse_step = abs(mid[name][(chosen[name], 16)] - mid[name][(neighbour, 16)])
+        per_coarse[name] = max(1, round(coarse_step / step[name]))
+    return chosen, step, per_coarse
 
 
-def next_code(coarse, fine, measured, step):
+def next_code(coarse, fine, measured, step, per_coarse):
     """Fine code that moves the measured carrier onto the target; a fine code past an end moves coarse."""
     fine = round(fine + (measured - TARGET) / step)
     while fine > 31 and coarse < 15:
-        coarse, fine = coarse + 1, fine - 24
+        coarse, fine = coarse + 1, fine - per_coarse
     while fine < 0 and coarse > 0:
-        coarse, fine = coarse - 1, fine + 24
+        coarse, fine = coarse - 1, fine + per_coarse
     return coarse, min(max(fine, 0), 31)
 
 
 def search(where, ranges=RANGES):
     """Codes that tune each range to the target, by at most three transients."""
-    coarse, step = start_codes(where, ranges)
+    coarse, step, per_coarse = start_codes(where, ranges)
     codes = {name: (coarse[name], 16) for name in ranges}
     measured = {}
     for attempt in range(3):
@@ -53,7 +61,7 @@ def search(where, ranges=RANGES):
             measured[name] = carrier(t, values, SEARCH_STOP - 30e-9, SEARCH_STOP)["f_ghz"] * 1e9
         if all(abs(measured[name] - TARGET) <= TOLERANCE for name in ranges):
             break
-        codes = {name: next_code(*codes[name], measured[name], step[name])
+        codes = {name: next_code(*codes[name], measured[name], step[name], per_coarse[name])
                  if abs(measured[name] - TARGET) > TOLERANCE else codes[name] for name in ranges}
     return codes
 

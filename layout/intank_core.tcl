@@ -13,7 +13,7 @@ set tail_groups {56 56}
 set tail_switch_groups {50 50 50 50}
 
 # Drain, out and range capacitors over M1, west to east from the vdd stub
-set strip_caps {CD 55.33 CZ 20.70 CO 34.1 CS 28.8}
+set strip_caps {CD 55.33 CZ 20.70 CO 38.10 CS 23.40}
 set strip_x 53
 foreach {name w} $strip_caps {
   set strip_left($name) $strip_x
@@ -288,13 +288,14 @@ for {set y [expr {$return_y0 + 0.6}]} {$y + 0.62 < $return_y1 - 0.5} {set y [exp
 }
 rect via6 [expr {$return_x0 + 1}] [expr {$return_y0 + 1}] [expr {$return_x1 - 1}] [expr {$return_y1 - 1}]
 set return_top [expr {[lindex [dict get $m1 drain] 3] + 2.2 + [dict get $strip_caps CO] + 1.2 + 2}]
-rect metal7 $return_x0 $return_y0 $return_x1 [expr {$return_top + 11}]
-rect metal6 [expr {$return_x0 + 3}] $return_top [expr {$return_x1 - 3}] [expr {$return_top + 11}]
-rect via6 [expr {$return_x0 + 4}] [expr {$return_top + 1}] [expr {$return_x1 - 4}] [expr {$return_top + 10}]
-for {set y [expr {$return_top + 0.6}]} {$y + 0.62 < $return_top + 10.5} {set y [expr {$y + 1.6}]} {
+# The island stops 2.5 um under the gb strap on TopMetal2
+set return_end [expr {[lindex [dict get $m1 drain] 3] + 2.2 + 55.33 + 1.2 + 4 - 10}]
+rect metal7 $return_x0 $return_y0 $return_x1 $return_end
+rect metal6 [expr {$return_x0 + 3}] $return_top [expr {$return_x1 - 3}] $return_end
+rect via6 [expr {$return_x0 + 4}] [expr {$return_top + 1}] [expr {$return_x1 - 4}] [expr {$return_end - 1}]
+for {set y [expr {$return_top + 0.6}]} {$y + 0.62 < $return_end - 0.5} {set y [expr {$y + 1.6}]} {
   via5_row [expr {$return_x0 + 3}] $y [expr {$return_x1 - 3}] [expr {$y + 0.62}]
 }
-
 # Channel: one metal4 track a net, each terminal rising to it on metal3
 set channel_x 150
 set channel_y 100

@@ -12,8 +12,8 @@ C {devices/ipin.sym} 0 80 0 0 {name=p_range lab=range}
 C {devices/ipin.sym} 0 120 0 0 {name=p_nbias lab=nbias}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CF
 model=cap_cmim
-w=34.1u
-l=34.1u
+w=38.10u
+l=38.10u
 m=1
 spiceprefix=X}
 N 420 -30 420 -60 {lab=out}
@@ -24,8 +24,8 @@ T {1.75 pF fixed Co, low-range drain load near
 30 ohm, -9.5 dBm from a 2.5 mA tail} 400 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 740 0 0 0 {name=CS
 model=cap_cmim
-w=28.8u
-l=28.8u
+w=23.40u
+l=23.40u
 m=1
 spiceprefix=X}
 N 740 -30 740 -60 {lab=out}
