@@ -12,6 +12,16 @@ set tail_finger 5
 set tail_groups {56 56}
 set tail_switch_groups {50 50 50 50}
 
+# Drain, out and range capacitors over M1, west to east from the vdd stub
+set strip_caps {CD 55.33 CZ 20.70 CO 38.10 CS 23.40}
+set strip_x 53
+foreach {name w} $strip_caps {
+  set strip_left($name) $strip_x
+  set strip_x [expr {$strip_x + $w + 1.2 + 2}]
+}
+set strip_end [expr {$strip_x - 2}]
+set co_x [expr {$strip_left(CO) + [dict get $strip_caps CO] / 2.0 + 0.6}]
+
 # Helpers
 proc rect {layer x1 y1 x2 y2} {
   box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
@@ -228,42 +238,47 @@ dict with mt {
 # Source and tail at T1's pins: C2 and the tail bypass west and south of the tail rows, their
 # bottom plates on the rows' source bars, which are stacked up to Metal5
 set sw_top [expr {[lindex [dict get $mt source] 0] - 3}]
-set c2 [plate_cap C2 39.95 2 [expr {$sw_top - 41.15}]]
-set cb1 [plate_cap CB1 57.7 46 [expr {$sw_top - 58.9}]]
-set cb2 [plate_cap CB2 57.7 46 [expr {$sw_top - 2 * 58.9 - 2}]]
+set c2_w 44.70
+set c2 [plate_cap C2 $c2_w 2 [expr {$sw_top - $c2_w - 1.2}]]
+set cb_x [expr {2 + $c2_w + 1.2 + 2.85}]
+set cb1 [plate_cap CB1 57.7 $cb_x [expr {$sw_top - 58.9}]]
+set cb2 [plate_cap CB2 57.7 $cb_x [expr {$sw_top - 2 * 58.9 - 2}]]
 foreach row [list $st $mt] {
   dict with row {
     field 3 $x0 [lindex $source 0] $x1 [lindex $source 1]
     field 4 $x0 [lindex $source 0] $x1 [lindex $source 1]
-    rect metal5 $x1 [lindex $source 0] 170 [lindex $source 1]
+    rect metal5 $x1 [lindex $source 0] [expr {$co_x + 14}] [lindex $source 1]
   }
 }
 set mt_source [dict get $mt source]
 set st_source [dict get $st source]
 rect metal5 110 [lindex $mt_source 0] 125 [lindex $st_source 1]
 
-# C2's top plate up the west edge to the source pin
+# C2's top plate up the west edge to its own pin under the source pin, so that T1's source
+# terminal meets C2 and M1 apart, each through its own strap
 set source_y [dict get $m1 source]
-rect metal6 8 [expr {[lindex [dict get $c2 top] 3] - 1}] 20 [lindex $source_y 1]
-field 3 8 [lindex $source_y 0] 20 [lindex $source_y 1]
-field 4 8 [lindex $source_y 0] 20 [lindex $source_y 1]
-via5_row 8 [lindex $source_y 0] 20 [lindex $source_y 1]
+set tank_y [expr {[lindex $source_y 0] - 1.2}]
+rect metal6 8 [expr {[lindex [dict get $c2 top] 3] - 1}] 20 $tank_y
+rect metal6 0 [expr {$tank_y - 6}] 20 $tank_y
+pin source_tank metal6 0 [expr {$tank_y - 6}] 1.8 $tank_y
 
 # Tail bypass top plates joined and up to the tail source's drain bar
 set mt_drain [dict get $mt drain]
-rect metal6 60 [lindex [dict get $cb2 top] 1] 90 [lindex $mt_drain 3]
-field 3 60 [lindex $mt_drain 2] 90 [lindex $mt_drain 3]
-field 4 60 [lindex $mt_drain 2] 90 [lindex $mt_drain 3]
-via5_row 60 [lindex $mt_drain 2] 90 [lindex $mt_drain 3]
+set cb_strap [expr {[dict get $cb1 x] - 15}]
+rect metal6 $cb_strap [lindex [dict get $cb2 top] 1] [expr {$cb_strap + 30}] [lindex $mt_drain 3]
+field 3 $cb_strap [lindex $mt_drain 2] [expr {$cb_strap + 30}] [lindex $mt_drain 3]
+field 4 $cb_strap [lindex $mt_drain 2] [expr {$cb_strap + 30}] [lindex $mt_drain 3]
+via5_row $cb_strap [lindex $mt_drain 2] [expr {$cb_strap + 30}] [lindex $mt_drain 3]
 
 # Bottom plates to the source bars
-rect metal5 25 [lindex [dict get $c2 plate] 3] 40 [lindex $mt_source 1]
-rect metal5 95 [lindex [dict get $cb1 plate] 3] 104 [lindex $mt_source 1]
-rect metal5 95 [lindex [dict get $cb2 plate] 3] 104 [lindex [dict get $cb1 plate] 1]
+rect metal5 [expr {[dict get $c2 x] - 7}] [lindex [dict get $c2 plate] 3] [expr {[dict get $c2 x] + 7}] [lindex $mt_source 1]
+set cb_tie [expr {[lindex [dict get $cb1 plate] 2] - 10}]
+rect metal5 $cb_tie [lindex [dict get $cb1 plate] 3] [expr {$cb_tie + 9}] [lindex $mt_source 1]
+rect metal5 $cb_tie [lindex [dict get $cb2 plate] 3] [expr {$cb_tie + 9}] [lindex [dict get $cb1 plate] 1]
 
 # vss of the tail rows to the decoupling's vss sheet, on TopMetal2 east of the rows
-set return_x0 142
-set return_x1 170
+set return_x0 [expr {$co_x - 14}]
+set return_x1 [expr {$co_x + 14}]
 set return_y0 [lindex $mt_source 0]
 set return_y1 [lindex $st_source 1]
 rect metal5 $return_x0 $return_y0 $return_x1 $return_y1
@@ -272,20 +287,22 @@ for {set y [expr {$return_y0 + 0.6}]} {$y + 0.62 < $return_y1 - 0.5} {set y [exp
   via5_row $return_x0 $y $return_x1 [expr {$y + 0.62}]
 }
 rect via6 [expr {$return_x0 + 1}] [expr {$return_y0 + 1}] [expr {$return_x1 - 1}] [expr {$return_y1 - 1}]
-set return_top [expr {[lindex [dict get $m1 drain] 3] + 2.2 + 35.3 + 2}]
-rect metal7 $return_x0 $return_y0 $return_x1 [expr {$return_top + 11}]
-rect metal6 [expr {$return_x0 + 3}] $return_top [expr {$return_x1 - 3}] [expr {$return_top + 11}]
-rect via6 [expr {$return_x0 + 4}] [expr {$return_top + 1}] [expr {$return_x1 - 4}] [expr {$return_top + 10}]
-for {set y [expr {$return_top + 0.6}]} {$y + 0.62 < $return_top + 10.5} {set y [expr {$y + 1.6}]} {
+set return_top [expr {[lindex [dict get $m1 drain] 3] + 2.2 + [dict get $strip_caps CO] + 1.2 + 2}]
+# The island stops 2.5 um under the gb strap on TopMetal2
+set return_end [expr {[lindex [dict get $m1 drain] 3] + 2.2 + 55.33 + 1.2 + 4 - 10}]
+rect metal7 $return_x0 $return_y0 $return_x1 $return_end
+rect metal6 [expr {$return_x0 + 3}] $return_top [expr {$return_x1 - 3}] $return_end
+rect via6 [expr {$return_x0 + 4}] [expr {$return_top + 1}] [expr {$return_x1 - 4}] [expr {$return_end - 1}]
+for {set y [expr {$return_top + 0.6}]} {$y + 0.62 < $return_end - 0.5} {set y [expr {$y + 1.6}]} {
   via5_row [expr {$return_x0 + 3}] $y [expr {$return_x1 - 3}] [expr {$y + 0.62}]
 }
-
 # Channel: one metal4 track a net, each terminal rising to it on metal3
 set channel_x 150
 set channel_y 100
-set tracks {vss 1.0 vdd 1.0 gate 2.0 gb 1.0 source 2.0 tail 2.0 vddl 0.4 vref 0.4
+set tracks {n0 0.4 n1 0.6 n2 1.0 n3 2.0 m0 0.4 m1 0.4 m2 0.4 m3 0.4 m4 0.4
+  vss 1.0 vdd 1.0 gate 2.0 gb 1.0 source 2.0 tail 2.0 vddl 0.4 vref 0.4
   bias_en 0.4 en 0.4 range 0.4 c0 0.4 c1 0.4 c2 0.4 c3 0.4 f0 0.4 f1 0.4 f2 0.4 f3 0.4 f4 0.4
-  n0 0.4 n1 0.6 n2 1.0 n3 2.0 m0 0.4 m1 0.4 m2 0.4 m3 0.4 m4 0.4 enbo 0.4 hg 0.4 enb 0.4
+  enbo 0.4 hg 0.4 enb 0.4
   rin 0.4 refswitch 0.4 rep 0.4 rs 0.4 refsupply 0.4 sense 0.4 nbias 0.4 common 0.4 mirror 0.4
   nco 0.4 rm1 0.4 rm2 0.4 rm3 0.4 rt1 0.4}
 set y $channel_y
@@ -489,12 +506,10 @@ set channel_end [expr {$cursor + 2}]
 
 # Capacitors over the channel
 set cap_y [expr {$channel_top + 2}]
-# The row's drops to the lowest tracks clear the bank drops coming up from below
-set x [expr {$channel_x + 62.2}]
-foreach {name w top bottom} {CG 21.39 gate vss CE 36.46 enbo vss CF1 57.7 gb vss CF2 57.7 gb vss} {
+set x [expr {$strip_end + 2}]
+foreach {name w top bottom} {CG 14.10 gate vss CE 36.46 enbo vss CF1 57.7 gb vss CF2 57.7 gb vss} {
   set x [expr {$x + $w / 2.0 + 0.6 + 2.6}]
-  # CE leaves room for the vdd drop in the gap west of it. The gb filter sits under the gb
-  # array, at a place where its drops clear the bank's drops coming up from below.
+  # CE leaves room for the vdd drop in the gap west of it, and the gb filter sits under the gb array
   if {$name eq "CE"} { set x [expr {$x + 4.5}] }
   if {$name eq "CF1"} { set x [expr {max($x, 5 * 75.2 + 31)}] }
   cap $name $w $top $bottom $x
@@ -566,7 +581,7 @@ proc bank {prefix net w x y0 counts} {
 # Bank units under the switches
 set bank_y 4
 set coarse_end [bank UC n 6.25 $coarse_x $bank_y {1 2 4 8}]
-bank UF m 1.43 [expr {max($fine_x, $coarse_end + 3)}] $bank_y {1 2 4 8 16}
+bank UF m 2.2 [expr {max($fine_x, $coarse_end + 3)}] $bank_y {1 2 4 8 16}
 
 # Decoupling above the capacitor row
 set decap_pitch 75.2
@@ -600,7 +615,7 @@ proc decap {name count column0 columns} {
 decap CV 14 0 5
 decap CGB 11 5 4
 set sheet [expr {$decap_y + 0.5}]
-drop vss 209 $sheet
+drop vss [expr {$strip_end + 1.4}] $sheet
 
 # Drain, vdd and out at T2's pins. CD and CZ sit over M1's drain bar, which is stacked up to
 # TopMetal1, CO and CS beside them, and the vdd decoupling above, so the drain tank closes here.
@@ -613,10 +628,9 @@ dict with m1 {
 }
 field 3 0 $dy0 $d1 $dy1
 field 4 $d0 $dy0 $d1 $dy1
-set cd [plate_cap CD 55.33 53 $strip_y]
-set cz [plate_cap CZ 24.03 111.5 $strip_y]
-set co [plate_cap CO 34.1 138.7 $strip_y]
-set cs [plate_cap CS 28.8 176 $strip_y]
+foreach {name w} $strip_caps {
+  set [string tolower $name] [plate_cap $name $w $strip_left($name) $strip_y]
+}
 
 # drain stubs from the bar's TopMetal1 landing into the top plates of CD and CZ
 set landing_x0 [expr {[dict get $cd x] - 14}]
