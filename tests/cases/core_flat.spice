@@ -1,5 +1,5 @@
 * intank_core as a flat extraction names it: nets of the leaves joined with _, devices renumbered
-.subckt intank_core vdd vss vddl vref bias_en en range c3 c2 c1 c0 f4 f3 f2 f1 f0 gate gb source tail drain out
+.subckt intank_core vdd vss vddl vref bias_en en range c3 c2 c1 c0 f4 f3 f2 f1 f0 gate gb source tail drain out source_tank
 X0 drain gate source vss sg13_lv_nmos w=250u l=0.13u ng=100 pre_layout=0
 X1 drain gate source vss sg13_lv_nmos w=250u l=0.13u ng=100 pre_layout=0
 X2 gate xosc_enb gb vss sg13_lv_nmos w=40u l=0.13u ng=8 pre_layout=0
