@@ -3,9 +3,9 @@
 * Lumped model outside the drawn core, with the same loss and winding capacitance as T1 and an
 * inter-winding capacitance cint.
 .subckt t2 drain vdd out vss
-* ld, lo  0.6 nH and 1.0 nH, step-down to a drain load near 26 ohm (high range) and 30 ohm (low)
-*         with CD across Ld and Co, so that the high range makes about 0 dBm at slow_cold
-* k2      0.5, loose enough that the drain stays slightly inductive across the band
+* ld, lo  0.53 nH and 0.9 nH, a step-down that with CD across Ld and Co lets the high range make
+*         about 0 dBm at slow_cold through the drawn drain and out straps
+* k2      0.56, loose enough that the drain stays slightly inductive across the band
 * cint    20 fF between windings, part of the zero-shifting capacitance
 .param ld=0.53n lo=0.9n k2=0.56 q=10 f0=2.44g srf=12g cint=20f
 Ld drain d1 {ld}
