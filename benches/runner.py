@@ -22,6 +22,14 @@ FAILURES = re.compile(
     r"|no such vector|gmin stepping failed|source stepping failed|transient op)",
     re.IGNORECASE | re.MULTILINE)
 
+# ngspice warns of a singular matrix at a node between two extracted resistor segments and then
+# finds the operating point by gmin stepping. Only a warning that such a completed rescue follows
+# is let through; any other, or a failed rescue, still voids the run.
+RESCUED = re.compile(
+    r"warning: singular matrix:[^\n]*\n\s*note: starting dynamic gmin stepping\s*\n"
+    r"\s*note: dynamic gmin stepping completed",
+    re.IGNORECASE)
+
 CPU_RECORD = "cpu_seconds.txt"
 
 SPICEINIT = """set num_threads=1
@@ -183,14 +191,18 @@ def run_deck(folder, name, text, names):
         _, status, usage = os.wait4(process.pid, 0)
     with open(folder / CPU_RECORD, "a") as record:
         record.write(f"{name} {usage.ru_utime + usage.ru_stime:.2f}\n")
-    log = log_path.read_text()
-    failure = FAILURES.search(log)
+    failure = log_failure(log_path.read_text())
     code = os.waitstatus_to_exitcode(status)
     if code != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit {code}"
         raise BenchError(f"{name}: ngspice failed ({reason}), see {log_path}")
 
     return measure.read_wrdata(data, names)
+
+
+def log_failure(log):
+    """The first line of an ngspice log that voids its run, or None."""
+    return FAILURES.search(RESCUED.sub("", log))
 
 
 def cpu_records(folder):

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import carrier, devices, noise, post, system, tuning
+from benches import carrier, devices, noise, post, runner, system, tuning
 from benches.runner import BenchError, resonance, spice_number
 from intank.measure import PAIRS, MeasureError, dbm
 
@@ -339,3 +339,18 @@ def test_gb_sensitivity_from_two_runs():
 def test_gb_sensitivity_refuses_a_shift_too_small_to_read():
     with pytest.raises(BenchError, match="moved it by 0.010 mV"):
         noise.gb_sensitivity(gb_run(2.44e9, 0.580), gb_run(2.44e9, 0.58001))
+
+
+# ngspice logs
+
+def test_log_with_a_rescued_singular_matrix_passes():
+    log = ("Warning: singular matrix:  check node xip.xcore.net_605\n\n"
+           "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert runner.log_failure(log) is None
+
+
+def test_log_with_an_unrescued_singular_matrix_fails():
+    log = ("Warning: singular matrix:  check node xip.xcore.net_605\n\n"
+           "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n")
+    assert runner.log_failure(log) is not None
+    assert runner.log_failure("Warning: singular matrix:  check node gate\n") is not None
