@@ -50,20 +50,24 @@ def next_code(coarse, fine, measured, step, per_coarse):
 
 
 def search(where, ranges=RANGES):
-    """Codes that tune each range to the target, by at most three transients."""
+    """Codes that tune each range nearest the target, by at most three transients.
+
+    Each transient is read over its last 20 ns, because the low range at slow_cold still pulls its
+    carrier up by several MHz while its amplitude settles near 90 ns.
+    """
     coarse, step, per_coarse = start_codes(where, ranges)
     codes = {name: (coarse[name], 16) for name in ranges}
-    measured = {}
+    tried = {name: {} for name in ranges}
     for attempt in range(3):
         jobs = [carrier_job(f"search{attempt}_{name}", ranges[name], *codes[name], stop=SEARCH_STOP)
                 for name in ranges]
         for name, (t, values) in zip(ranges, simulate(jobs, where)):
-            measured[name] = carrier(t, values, SEARCH_STOP - 30e-9, SEARCH_STOP)["f_ghz"] * 1e9
-        if all(abs(measured[name] - TARGET) <= TOLERANCE for name in ranges):
+            tried[name][codes[name]] = carrier(t, values, SEARCH_STOP - 20e-9, SEARCH_STOP)["f_ghz"] * 1e9
+        if all(abs(tried[name][codes[name]] - TARGET) <= TOLERANCE for name in ranges):
             break
-        codes = {name: next_code(*codes[name], measured[name], step[name], per_coarse[name])
-                 if abs(measured[name] - TARGET) > TOLERANCE else codes[name] for name in ranges}
-    return codes
+        codes = {name: next_code(*codes[name], tried[name][codes[name]], step[name], per_coarse[name])
+                 if abs(tried[name][codes[name]] - TARGET) > TOLERANCE else codes[name] for name in ranges}
+    return {name: min(tried[name], key=lambda code: abs(tried[name][code] - TARGET)) for name in ranges}
 
 
 def stress(t, values, vectors, found, vddl):
