@@ -39,34 +39,53 @@ def start_codes(where, ranges):
     return chosen, step, per_coarse
 
 
-def next_code(coarse, fine, measured, step, per_coarse):
-    """Fine code that moves the measured carrier onto the target; a fine code past an end moves coarse."""
-    fine = round(fine + (measured - TARGET) / step)
-    while fine > 31 and coarse < 15:
-        coarse, fine = coarse + 1, fine - per_coarse
-    while fine < 0 and coarse > 0:
-        coarse, fine = coarse - 1, fine + per_coarse
-    return coarse, min(max(fine, 0), 31)
+def code_index(code, per_coarse):
+    """Position of a code on one scale of fine steps, coarse steps counted as per_coarse fine steps."""
+    return code[0] * per_coarse + code[1]
+
+
+def code_at(index, per_coarse):
+    """Code at a position of that scale, with the fine code kept near its middle."""
+    coarse = min(max(round((index - 16) / per_coarse), 0), 15)
+    return coarse, min(max(round(index - coarse * per_coarse), 0), 31)
+
+
+def next_code(tried, step, per_coarse):
+    """Code expected at the target: from the fine step of the admittance runs after one transient, by
+    the secant through the two transients nearest the target after that."""
+    points = sorted(tried.items(), key=lambda item: abs(item[1] - TARGET))
+    (code, measured) = points[0]
+    index = code_index(code, per_coarse)
+    slope = -step
+    if len(points) > 1:
+        other, other_measured = points[1]
+        span = index - code_index(other, per_coarse)
+        if span and measured != other_measured:
+            slope = (measured - other_measured) / span
+    return code_at(index + (TARGET - measured) / slope, per_coarse)
 
 
 def search(where, ranges=RANGES):
-    """Codes that tune each range nearest the target, by at most three transients.
+    """Codes that tune each range nearest the target, by at most four transients.
 
     Each transient is read over its last 20 ns, because the low range at slow_cold still pulls its
-    carrier up by several MHz while its amplitude settles near 90 ns.
+    carrier up by several MHz while its amplitude settles near 90 ns. The admittance runs start
+    the search only: the large-signal carrier lies up to 30 MHz from their resonance.
     """
     coarse, step, per_coarse = start_codes(where, ranges)
     codes = {name: (coarse[name], 16) for name in ranges}
     tried = {name: {} for name in ranges}
-    for attempt in range(3):
-        jobs = [carrier_job(f"search{attempt}_{name}", ranges[name], *codes[name], stop=SEARCH_STOP)
-                for name in ranges]
-        for name, (t, values) in zip(ranges, simulate(jobs, where)):
-            tried[name][codes[name]] = carrier(t, values, SEARCH_STOP - 20e-9, SEARCH_STOP)["f_ghz"] * 1e9
-        if all(abs(tried[name][codes[name]] - TARGET) <= TOLERANCE for name in ranges):
+    for attempt in range(4):
+        running = [name for name in ranges if codes[name] not in tried[name]]
+        if not running:
             break
-        codes = {name: next_code(*codes[name], tried[name][codes[name]], step[name], per_coarse[name])
-                 if abs(tried[name][codes[name]] - TARGET) > TOLERANCE else codes[name] for name in ranges}
+        jobs = [carrier_job(f"search{attempt}_{name}", ranges[name], *codes[name], stop=SEARCH_STOP)
+                for name in running]
+        for name, (t, values) in zip(running, simulate(jobs, where)):
+            tried[name][codes[name]] = carrier(t, values, SEARCH_STOP - 20e-9, SEARCH_STOP)["f_ghz"] * 1e9
+        for name in ranges:
+            if min(abs(f - TARGET) for f in tried[name].values()) > TOLERANCE:
+                codes[name] = next_code(tried[name], step[name], per_coarse[name])
     return {name: min(tried[name], key=lambda code: abs(tried[name][code] - TARGET)) for name in ranges}
 
 

@@ -354,3 +354,19 @@ def test_log_with_an_unrescued_singular_matrix_fails():
            "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n")
     assert runner.log_failure(log) is not None
     assert runner.log_failure("Warning: singular matrix:  check node gate\n") is not None
+
+
+# Carrier search
+
+def test_carrier_code_scale_keeps_fine_near_its_middle():
+    assert carrier.code_at(8 * 20 + 16, 20) == (8, 16)
+    assert carrier.code_at(8 * 20 + 30, 20) == (9, 10)
+    assert carrier.code_at(-5, 20) == (0, 0)
+    assert carrier.code_at(15 * 20 + 40, 20) == (15, 31)
+
+
+def test_carrier_search_steps_by_the_fine_step_then_by_the_secant():
+    first = carrier.next_code({(8, 16): 2.4705e9}, 1.5e6, 20)
+    assert first == (9, 16)
+    second = carrier.next_code({(8, 16): 2.4705e9, (9, 16): 2.4305e9}, 1.5e6, 20)
+    assert second == carrier.code_at(8 * 20 + 16 + 30.5e6 / 2e6, 20)
