@@ -44,9 +44,11 @@ def code_index(code, per_coarse):
     return code[0] * per_coarse + code[1]
 
 
-def code_at(index, per_coarse):
-    """Code at a position of that scale, with the fine code kept near its middle."""
-    coarse = min(max(round((index - 16) / per_coarse), 0), 15)
+def code_at(index, per_coarse, coarse=None):
+    """Code at a position of that scale: on the given coarse code where its fine span reaches, else
+    with the fine code near its middle."""
+    if coarse is None or not 0 <= index - coarse * per_coarse <= 31:
+        coarse = min(max(round((index - 16) / per_coarse), 0), 15)
     return coarse, min(max(round(index - coarse * per_coarse), 0), 31)
 
 
@@ -62,20 +64,21 @@ def next_code(tried, step, per_coarse):
         span = index - code_index(other, per_coarse)
         if span and measured != other_measured:
             slope = (measured - other_measured) / span
-    return code_at(index + (TARGET - measured) / slope, per_coarse)
+    return code_at(index + (TARGET - measured) / slope, per_coarse, code[0])
 
 
 def search(where, ranges=RANGES):
-    """Codes that tune each range nearest the target, by at most four transients.
+    """Codes that tune each range nearest the target, by at most six transients.
 
     Each transient is read over its last 20 ns, because the low range at slow_cold still pulls its
     carrier up by several MHz while its amplitude settles near 90 ns. The admittance runs start
-    the search only: the large-signal carrier lies up to 30 MHz from their resonance.
+    the search only: the large-signal carrier lies up to 100 MHz from their resonance at fast_hot,
+    and a coarse step in large signal is not the number of fine steps that they give.
     """
     coarse, step, per_coarse = start_codes(where, ranges)
     codes = {name: (coarse[name], 16) for name in ranges}
     tried = {name: {} for name in ranges}
-    for attempt in range(4):
+    for attempt in range(6):
         running = [name for name in ranges if codes[name] not in tried[name]]
         if not running:
             break

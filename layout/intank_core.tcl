@@ -13,7 +13,7 @@ set tail_groups {56 56}
 set tail_switch_groups {50 50 50 50}
 
 # Drain, out and range capacitors over M1, west to east from the vdd stub
-set strip_caps {CD 55.33 CZ 20.70 CO 38.10 CS 23.40}
+set strip_caps {CD 55.33 CZ 20.70 CO 26.50 CS 36.00}
 set strip_x 53
 foreach {name w} $strip_caps {
   set strip_left($name) $strip_x
@@ -489,17 +489,17 @@ res RR rppd 1 34 rin rep
 res RL rppd 1 14 rs vss
 res RF rhigh 0.5 4.4 rep gb
 # RM and RT are drawn as equal segments in series to keep the row low
-res RMA rppd 1 38.75 refsupply rm1
-res RMB rppd 1 38.75 rm1 rm2
-res RMC rppd 1 38.75 rm2 rm3
-res RMD rppd 1 38.75 rm3 sense
+res RMA rppd 1 37.5 refsupply rm1
+res RMB rppd 1 37.5 rm1 rm2
+res RMC rppd 1 37.5 rm2 rm3
+res RMD rppd 1 37.5 rm3 sense
 res RTA rhigh 0.5 55 refsupply rt1
 res RTB rhigh 0.5 55 rt1 common
 mos MIPO sg13_lv_pmos 2 0.13 1 enbo en vddl vddl
 mos MINO sg13_lv_nmos 4 0.13 2 enbo en vss vss
 res RH1 rhigh 0.5 7.5 en hg
 res RH2 rhigh 0.5 30 hg vss
-mos SC sg13_lv_nmos 5 0.13 20 nco range vss vss
+mos SC sg13_lv_nmos 5 0.13 40 nco range vss vss
 res RC rhigh 0.5 60 nco vdd
 
 set channel_end [expr {$cursor + 2}]

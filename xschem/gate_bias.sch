@@ -237,7 +237,7 @@ T {Second header, opens in the high range,
 where ST shorts the tail; 20 um as SM} 1680 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1060 586 0 0 {name=RM
 w=1u
-l=155u
+l=150u
 model=rppd
 body=vss
 spiceprefix=X
@@ -247,8 +247,8 @@ N 1060 556 1060 526 {lab=refsupply}
 C {devices/lab_pin.sym} 1060 526 0 1 {name=l55 sig_type=std_logic lab=refsupply}
 N 1060 616 1060 646 {lab=sense}
 C {devices/lab_pin.sym} 1060 646 0 1 {name=l56 sig_type=std_logic lab=sense}
-T {Sets the tail current, about 40 kohm:
-112 (vref - rs) / RM, 2.7 mA at typical} 1040 676 0 0 0.25 0.25 {}
+T {Sets the tail current, about 39 kohm:
+112 (vref - rs) / RM, 2.8 mA at typical} 1040 676 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 586 0 0 {name=MM
 l=0.5u
 w=5u

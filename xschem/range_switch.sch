@@ -12,39 +12,40 @@ C {devices/ipin.sym} 0 80 0 0 {name=p_range lab=range}
 C {devices/ipin.sym} 0 120 0 0 {name=p_nbias lab=nbias}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CF
 model=cap_cmim
-w=38.10u
-l=38.10u
+w=26.50u
+l=26.50u
 m=1
 spiceprefix=X}
 N 420 -30 420 -60 {lab=out}
 C {devices/lab_pin.sym} 420 -60 0 1 {name=l1 sig_type=std_logic lab=out}
 N 420 30 420 60 {lab=vss}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l2 sig_type=std_logic lab=vss}
-T {1.75 pF fixed Co, low-range drain load near
-30 ohm, -9.5 dBm from a 2.5 mA tail} 400 90 0 0 0.25 0.25 {}
+T {1.06 pF fixed Co, small enough with SC's off
+capacitance that the low range's drain stays
+inductive at slow_cold} 400 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 740 0 0 0 {name=CS
 model=cap_cmim
-w=23.40u
-l=23.40u
+w=36.00u
+l=36.00u
 m=1
 spiceprefix=X}
 N 740 -30 740 -60 {lab=out}
 C {devices/lab_pin.sym} 740 -60 0 1 {name=l3 sig_type=std_logic lab=out}
 N 740 30 740 60 {lab=nco}
 C {devices/lab_pin.sym} 740 60 0 1 {name=l4 sig_type=std_logic lab=nco}
-T {0.85 pF switched in the high range, drain
-load near 26 ohm with vdd grounded} 720 90 0 0 0.25 0.25 {}
+T {1.95 pF switched in the high range, for
+about 3.0 pF of Co in all} 720 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=SC
 l=0.13u
-w=100u
-ng=20
+w=200u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=20.5p
-ad=19p
-ps=118.2u
-pd=107.6u
+as=39.5p
+ad=38p
+ps=225.8u
+pd=215.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1120 -30 1120 -60 {lab=nco}
 C {devices/lab_pin.sym} 1120 -60 0 1 {name=l5 sig_type=std_logic lab=nco}
@@ -53,8 +54,8 @@ C {devices/lab_pin.sym} 1120 60 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l7 sig_type=std_logic lab=range}
 N 1120 0 1210 0 {lab=vss}
 C {devices/lab_pin.sym} 1210 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {Co switch, about 7 ohm on, small against the
-77 ohm of the capacitor} 1040 90 0 0 0.25 0.25 {}
+T {Co switch, about 3.5 ohm on against the 33 ohm
+of CS, so the high range keeps its output Q} 1040 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1380 0 0 0 {name=RC
 w=0.5u
 l=60u
