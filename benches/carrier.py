@@ -15,8 +15,8 @@ LONG_STOP = 150e-9
 RANGES = {"high": 1, "low": 0}
 
 
-def small_signal(where, rng, codes):
-    jobs = [admittance_job(f"ac_r{rng}_c{coarse}_f{fine}", rng, coarse, fine) for coarse, fine in codes]
+def small_signal(where, high_range, codes):
+    jobs = [admittance_job(f"ac_r{high_range}_c{coarse}_f{fine}", high_range, coarse, fine) for coarse, fine in codes]
     return {code: resonance(f, values)[0] for code, (f, values) in zip(codes, simulate(jobs, where))}
 
 
@@ -25,8 +25,8 @@ def start_codes(where, ranges):
 
     All come from the gate admittance.
     """
-    mid = {name: small_signal(where, rng, [(coarse, 16) for coarse in range(16)])
-           for name, rng in ranges.items()}
+    mid = {name: small_signal(where, high_range, [(coarse, 16) for coarse in range(16)])
+           for name, high_range in ranges.items()}
     chosen = {name: min(range(16), key=lambda coarse: abs(mid[name][(coarse, 16)] - TARGET))
               for name in ranges}
     ends = {name: small_signal(where, ranges[name], [(chosen[name], 0), (chosen[name], 31)]) for name in ranges}
@@ -107,11 +107,13 @@ def figures(result, worst):
 
 
 def bench(where):
+    # Devices for the stress check
     found = devices.mos_devices(where.netlist)
     oscillator = {device.path for device in devices.oscillator(found)}
     nodes = sorted({devices.vector(node) for device in found for node in device.nodes.values() if node != "0"})
     vddl = corner_value("VDDL")
 
+    # Long runs at the found codes
     codes = search(where)
     jobs = [carrier_job(f"long_{name}", RANGES[name], *codes[name], stop=LONG_STOP, nodes=nodes) for name in RANGES]
     result, tables = {}, {}
@@ -125,6 +127,7 @@ def bench(where):
     for name in RANGES:
         print(f"{name} range at coarse {codes[name][0]}, fine {codes[name][1]}", file=sys.stderr)
 
+    # Worst stress of both ranges
     worst = thin_oxide_stress(tables, oscillator)
     for pair, (device, value) in worst.items():
         print(f"worst {pair}: {value:.3f} V at {device}", file=sys.stderr)

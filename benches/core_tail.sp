@@ -1,7 +1,8 @@
 intank_core alone, low-range tail current at rest
 
 * The transformers' windings are DC shorts here, so M1 carries the whole tail current from vdd.
-Xcore vdd 0 vddl vref bias_en en range c3 c2 c1 c0 f4 f3 f2 f1 f0 gate gb source tail drain out source intank_core
+Xcore vdd 0 vddl vref bias_en en range coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0
++ gate gb source tail drain out source intank_core
 Vdd vdd 0 {vdd}
 Vvddl vddl 0 {vddl}
 Vref vref 0 1.2
@@ -10,15 +11,15 @@ Ven en 0 {vddl}
 Vrange range 0 0
 
 * coarse 8, fine 16
-Vc3 c3 0 {vddl}
-Vc2 c2 0 0
-Vc1 c1 0 0
-Vc0 c0 0 0
-Vf4 f4 0 {vddl}
-Vf3 f3 0 0
-Vf2 f2 0 0
-Vf1 f1 0 0
-Vf0 f0 0 0
+Vcoarse3 coarse3 0 {vddl}
+Vcoarse2 coarse2 0 0
+Vcoarse1 coarse1 0 0
+Vcoarse0 coarse0 0 0
+Vfine4 fine4 0 {vddl}
+Vfine3 fine3 0 0
+Vfine2 fine2 0 0
+Vfine1 fine1 0 0
+Vfine0 fine0 0 0
 
 * windings
 Vlg gate gb 0

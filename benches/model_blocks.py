@@ -21,7 +21,7 @@ BANK_POINTS = 41
 PIN_OHM = 500
 CALIBRATION_F = 100e-15
 
-# Driven run: three segments at the anchor frequencies, each ramping the gate amplitude up
+# Driven run
 DRIVE_V = {"high": (0.02, 0.8), "low": (0.01, 0.44)}
 SEGMENT = 22e-9
 SETTLE = 2e-9
@@ -32,17 +32,17 @@ GRID_POINTS = 48
 SMOOTHING_ORDER = 5
 GATE_CURRENT_TOLERANCE = 0.03
 
-# A transient is read over the last 25 ns, or over the stretch at its end, at least 10 ns long,
-# where the gate amplitude has stayed within 2% of its final value. 2% over 10 ns is the drift that
-# 5% over 25 ns allows, so a run that settled early in the window is taken without letting a
-# slower drift through. A run that has not settled runs again, longer.
+# A transient is read over its last 25 ns, or over the stretch of at least 10 ns at its end where
+# the gate amplitude stays within 2% of its final value. 2% over 10 ns is the drift that 5% over
+# 25 ns allows, and the shorter stretch takes a run that settled inside the window without letting
+# a slower drift through.
 WINDOW = 25e-9
 SHORTEST = 10e-9
 SETTLED = 0.05
 BAND = SETTLED * SHORTEST / WINDOW
 LONG_STOPS = (100e-9, 200e-9)
 
-# Charge partials of M1, each with the branch voltage that it multiplies
+# M1's charge partials and branches
 CHARGES = {
     "gs": (("cgs", "cgsol"), "gate", "source"),
     "gd": (("cgd", "cgdol"), "gate", "drain"),
@@ -155,8 +155,9 @@ def flat_netlists(text, folder):
         ".subckt dcopa_fixed vdd vss vddl en gate gb source drain out source_tank",
         f"xfixed {' '.join(wrapper[port] for port in ports)} intank_core_fixed",
         ".ends dcopa_fixed",
-        bank_subckt(coarse, "coarse_bank", "xcoarse_", ["gate", "vss", "vdd", "c3", "c2", "c1", "c0"]),
-        bank_subckt(fine, "fine_bank", "xfine_", ["gate", "vss", "vdd", "f4", "f3", "f2", "f1", "f0"]),
+        bank_subckt(coarse, "coarse_bank", "xcoarse_",
+                    ["gate", "vss", "vdd", "coarse3", "coarse2", "coarse1", "coarse0"]),
+        bank_subckt(fine, "fine_bank", "xfine_", ["gate", "vss", "vdd", "fine4", "fine3", "fine2", "fine1", "fine0"]),
     ])
     return write_netlists(folder, network, driven), fixed
 
@@ -174,8 +175,8 @@ def gate_current(where):
 
 def rest_jobs(where):
     vectors = {"gate": "v(xip.gate)", **{name: f"{device(where)}[{name}]" for name in OPERATING}}
-    return [Job(f"model_rest_{name}", rest_settings(rng, *REST_CODE), vectors, ["tran 1p 2p"])
-            for name, rng in RANGES.items()]
+    return [Job(f"model_rest_{name}", rest_settings(high_range, *REST_CODE), vectors, ["tran 1p 2p"])
+            for name, high_range in RANGES.items()]
 
 
 def rest_terms(values):
@@ -190,7 +191,7 @@ def rest_terms(values):
 
 def network_jobs(rest_current):
     jobs = []
-    for name, rng in RANGES.items():
+    for name, high_range in RANGES.items():
         for port, node in NODES.items():
             if port == "out":
                 continue
@@ -198,7 +199,7 @@ def network_jobs(rest_current):
             for probe, probe_node in NODES.items():
                 vectors[f"{probe}_re"] = f"real(v({probe_node}))"
                 vectors[f"{probe}_im"] = f"imag(v({probe_node}))"
-            settings = dict(rest_settings(rng, *REST_CODE), m1_rest=rest_current[name])
+            settings = dict(rest_settings(high_range, *REST_CODE), m1_rest=rest_current[name])
             jobs.append(Job(f"model_network_{name}_{port}", settings, vectors,
                             ["op", f"ac lin {NETWORK_POINTS} {SWEEP[0]:g} {SWEEP[1]:g}"],
                             extra=[f"Iinject 0 {node} dc 0 ac 1"]))
@@ -242,7 +243,7 @@ def bank_deck(where, fixed, gate_dc):
     for range_name in RANGES:
         lines.append(f"Vdc_{range_name} dc_{range_name} 0 {gate_dc[range_name]:.9g}")
         for bank, bits in (("coarse", model.COARSE_BITS), ("fine", model.FINE_BITS)):
-            # Pins run from the top bit down, as the subcircuits list them
+            # Top bit first
             states = {"off": [0] * bits}
             states.update({f"bit{bit}": [int(pin == bits - 1 - bit) for pin in range(bits)] for bit in range(bits)})
             for state, levels in states.items():
@@ -302,9 +303,9 @@ def driven_jobs(where, anchors):
     vectors = {"gate": "v(xip.gate)", "source": "v(xip.source)", "drain": "v(xip.drain)",
                "gate_current": gate_current(where)}
     vectors.update({name: f"{device(where)}[{name}]" for name in OPERATING})
-    return [Job(f"model_drive_{name}", rest_settings(rng, *REST_CODE), vectors, [f"tran 4p {3 * SEGMENT:g} 0 4p"],
-                extra=drive_source(anchors[name], *DRIVE_V[name]))
-            for name, rng in RANGES.items()]
+    return [Job(f"model_drive_{name}", rest_settings(high_range, *REST_CODE), vectors,
+                [f"tran 4p {3 * SEGMENT:g} 0 4p"], extra=drive_source(anchors[name], *DRIVE_V[name]))
+            for name, high_range in RANGES.items()]
 
 
 def fundamental_terms(t, values, frequency, starts):
@@ -390,13 +391,13 @@ def parameters(where):
     driven = replace(where, netlist=paths["driven"])
     passive = replace(where, netlist=paths["network"])
 
-    # Rest point, then the passive network at M1's rest current
+    # Rest point and passive network
     rest = dict(zip(RANGES, simulate(rest_jobs(where), driven)))
     rest_point = {name: rest_terms(values) for name, (_, values) in rest.items()}
     jobs = network_jobs({name: f"{point['ids']:.6g}" for name, (point, _) in rest_point.items()})
     tanks = network_impedance({job.name: result for job, result in zip(jobs, simulate(jobs, passive))})
 
-    # Banks at the gate's DC level
+    # Banks at the gate's level
     gate_dc = {name: point["gate"] for name, (point, _) in rest_point.items()}
     text, names = bank_deck(where, fixed, gate_dc)
     bank_f, bank_values = run_deck(folder, "model_banks", text, names)
@@ -411,7 +412,7 @@ def parameters(where):
             "bank_frequencies_hz": bank_f.tolist(),
             "banks": {key: _complex(values) for key, values in banks[name].items()}}}
 
-    # Band from the rest point sets the driven run's anchors
+    # Anchors from the rest band
     anchors = {}
     for name in RANGES:
         tank = model.Tank(sections[name]["tank"], f"{name} tank")
@@ -489,7 +490,7 @@ def compared(where, built, runs, codes, stop, prefix):
                        source="own" if code in missing else "given")
             for code in codes}
 
-    # A slow start leaves a code short of its steady carrier, so it runs again, longer
+    # Longer runs for unsettled codes
     for longer in LONG_STOPS:
         again = [code for code, row in rows.items() if row["settled"] is False and row["model_starts"]]
         jobs = [carrier_job(f"{prefix}_{name}_c{coarse}_f{fine}_{longer * 1e9:.0f}ns", RANGES[name], coarse, fine,
@@ -512,7 +513,7 @@ def figures(rows, where, name, band=None):
 
     (where.folder / f"{name}.json").write_text(json.dumps({key(code): row for code, row in rows.items()}, indent=1))
 
-    # A code that neither the model nor its transient starts has no carrier to compare
+    # Codes with a transient carrier
     compared_rows = {code: row for code, row in rows.items() if row["transient_hz"] is not None}
     code, error = model.largest_error({code: row["model_hz"] for code, row in compared_rows.items()},
                                       {code: row["transient_hz"] for code, row in compared_rows.items()})

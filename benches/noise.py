@@ -15,8 +15,8 @@ SPAN = 4e6
 POINTS = 9
 RANGE = "high"
 
-# Sensitivity to gb: a DC current into gb shifts it by about 1.3 mV, and a run without it gives the
-# carrier at equal times, because gb is still settling from start-up
+# A DC current into gb shifts it by about 1.3 mV. The carrier is compared with a run without it at
+# equal times, because gb is still settling from start-up.
 GB_CURRENT = 100e-9
 GB_STOP = 100e-9
 GB_WINDOW = 30e-9
@@ -26,7 +26,7 @@ GB_SHIFT_V = (0.3e-3, 10e-3)
 LEFT_OUT = ("M1's 1/f noise upconverted into the carrier", "M1's cyclostationary noise at large signal",
             "the gate bias's noise under the swing, which enters only as gb's noise at the rest point")
 
-# The kit's poly resistors as the gate bias and the banks draw them, against an ideal one
+# Resistors of the noise check
 RESISTORS = {
     "rppd": "xr a 0 0 rppd w=1u l=25u m=1 b=0",
     "rhigh": "xr a 0 0 rhigh w=0.5u l=60u m=1 b=0",
@@ -63,16 +63,17 @@ def code_near(built, target):
 
 def jobs(code, frequency):
     """.noise at the gate around the carrier and at gb around the offset, and the two runs for the sensitivity."""
-    rng = model_blocks.RANGES[RANGE]
-    gate = Job(f"noise_{RANGE}", rest_settings(rng, *code), {"inoise": "inoise_spectrum", "onoise": "onoise_spectrum"},
+    high_range = model_blocks.RANGES[RANGE]
+    gate = Job(f"noise_{RANGE}", rest_settings(high_range, *code),
+               {"inoise": "inoise_spectrum", "onoise": "onoise_spectrum"},
                ["op", f"noise v(xip.gate) Itest lin {POINTS} {frequency - SPAN / 2:g} {frequency + SPAN / 2:g}",
                 "setplot noise1"],
                extra=["Itest 0 xip.gate dc 0 ac 1"])
-    gb = Job(f"noise_{RANGE}_gb", rest_settings(rng, *code), {"onoise": "onoise_spectrum"},
+    gb = Job(f"noise_{RANGE}_gb", rest_settings(high_range, *code), {"onoise": "onoise_spectrum"},
              ["op", f"noise v(xip.gb) Igb lin 5 {OFFSET / 2:g} {2 * OFFSET:g}", "setplot noise1"],
              extra=["Igb 0 xip.gb dc 0 ac 1"])
-    nominal = carrier_job(f"gb_{RANGE}_nominal", rng, *code, stop=GB_STOP)
-    shifted = carrier_job(f"gb_{RANGE}_shifted", rng, *code, stop=GB_STOP)
+    nominal = carrier_job(f"gb_{RANGE}_nominal", high_range, *code, stop=GB_STOP)
+    shifted = carrier_job(f"gb_{RANGE}_shifted", high_range, *code, stop=GB_STOP)
     shifted.extra = [f"Ishift 0 xip.gb dc {GB_CURRENT:g}"]
     return [gate, gb, nominal, shifted]
 
@@ -106,14 +107,14 @@ def estimate(where):
     frequency = result.frequency_hz
     (_, gate), (gb_f, gb), nominal, shifted = simulate(jobs(code, frequency), where)
 
-    # Tank noise: equivalent noise current at the gate, referred through the gate impedance by .noise
+    # Tank noise at the gate
     density = float(np.mean(gate["inoise"] ** 2))
     conductance, capacitance, quality = built.gate_tank(RANGE, *code, frequency, result.amplitude_v)
     leeson = model.phase_noise(density, result.amplitude_v, conductance, quality, frequency, OFFSET, temperature)
     if leeson["noise_factor"] < 1:
         raise BenchError(f"noise factor {leeson['noise_factor']:.2f} is below 1, so a lossy part is silent")
 
-    # Gate bias: gb's noise at the offset moves the carrier through its measured sensitivity
+    # FM from gb's noise
     sensitivity, shift = gb_sensitivity(nominal, shifted)
     gb_density = float(np.interp(OFFSET, gb_f, gb["onoise"] ** 2))
     gb_fm = model.fm_noise(gb_density, sensitivity, OFFSET)

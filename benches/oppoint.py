@@ -1,8 +1,4 @@
-"""Operating-point table of the oscillator transistor, typical and slow_cold, both ranges.
-
-Run by `make oppoint`, outside signoff, with the kit's corner libraries named here. It writes
-doc/operating_point_table.rst and build/oppoint/oppoint.json.
-"""
+"""Operating-point table of the oscillator transistor, typical and slow_cold, both ranges."""
 
 import json
 import os
@@ -16,6 +12,7 @@ from benches.runner import (ROOT, Corner, Job, admittance_job, carrier, carrier_
                             simulate)
 from intank import measure
 
+# Runs outside signoff, so it names the kit's corner libraries itself
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 CORNERS = {
     "typical": dict(process="tt", res="res_typ", cap="cap_typ", temp=27, vdd=0.50, vddl=1.2),
@@ -38,22 +35,23 @@ def header(name, corner, folder):
     return path
 
 
-def code_for_target(where, rng):
+def code_for_target(where, high_range):
     """Code whose small-signal carrier is nearest the target, over coarse codes at three fine codes."""
     codes = [(coarse, fine) for coarse in range(16) for fine in (0, 16, 31)]
-    jobs = [admittance_job(f"op_ac_r{rng}_c{coarse}_f{fine}", rng, coarse, fine) for coarse, fine in codes]
+    jobs = [admittance_job(f"op_ac_r{high_range}_c{coarse}_f{fine}", high_range, coarse, fine)
+            for coarse, fine in codes]
     frequencies = [resonance(f, values)[0] for f, values in simulate(jobs, where)]
     return codes[int(np.argmin(np.abs(np.array(frequencies) - TARGET)))]
 
 
-def rest_jobs(rng, code):
+def rest_jobs(high_range, code):
     """Gate admittance and rest gm at the reference voltage and 0.1 V below it."""
     jobs = []
     for vref in (1.2, 1.1):
         change = [f"alter vref dc={vref}"]
-        admittance = admittance_job(f"op_ac_r{rng}_{vref}", rng, *code)
+        admittance = admittance_job(f"op_ac_r{high_range}_{vref}", high_range, *code)
         admittance.analysis = change + admittance.analysis
-        rest = Job(f"op_rest_r{rng}_{vref}", dict(admittance.params),
+        rest = Job(f"op_rest_r{high_range}_{vref}", dict(admittance.params),
                    {"gm": f"{DEVICE}[gm]", "ids": f"{DEVICE}[ids]"}, change + ["tran 1p 2p"])
         jobs += [admittance, rest]
     return jobs
@@ -98,11 +96,11 @@ def main():
     rows = []
     for name, settings in CORNERS.items():
         where = Corner(name, settings["vdd"], header(name, settings, folder), netlist, folder / name, settings["temp"])
-        for range_name, rng in RANGES.items():
-            code = code_for_target(where, rng)
-            job = carrier_job(f"op_{range_name}", rng, *code, stop=STOP)
+        for range_name, high_range in RANGES.items():
+            code = code_for_target(where, high_range)
+            job = carrier_job(f"op_{range_name}", high_range, *code, stop=STOP)
             job.vectors.update({"ids": f"{DEVICE}[ids]", "vds": f"{DEVICE}[vds]"})
-            (t, values), *small = simulate([job] + rest_jobs(rng, code), where)
+            (t, values), *small = simulate([job] + rest_jobs(high_range, code), where)
             rest = small[1][1]
             span = (STOP - 40e-9, STOP)
             figures = carrier(t, values, *span)

@@ -27,10 +27,10 @@ def find(bench, corner, name):
 def tuning(corner="typical"):
     record = json.loads(find("tuning", corner, "tuning.json").read_text())
     figure, axis = plt.subplots(figsize=(6, 3.6))
-    for name, rng, colour in (("high", 1, "tab:blue"), ("low", 0, "tab:orange")):
+    for name, high_range, colour in (("high", 1, "tab:blue"), ("low", 0, "tab:orange")):
         codes = np.arange(16)
         for fine, style in ((0, "-"), (31, "--")):
-            estimate = [record["small_signal"][f"{rng} {coarse} {fine}"] / 1e9 for coarse in codes]
+            estimate = [record["small_signal"][f"{high_range} {coarse} {fine}"] / 1e9 for coarse in codes]
             axis.plot(codes, estimate, style, color=colour, alpha=0.5,
                       label=f"{name} range, fine {fine} (small-signal)")
         measured = [(int(key.split()[1]), value / 1e9) for key, value in record["measured"].items()

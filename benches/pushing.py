@@ -22,8 +22,9 @@ def record(where, code):
 
     # The gate bias is still settling, so each step is held against a run without one at equal times
     steps = {"nominal": 0.0, "up": STEP, "down": -STEP}
-    jobs = [carrier_job(f"pushing_{name}", 1, *code, stop=stop, dvdd=f"{dvdd:g}", tup=f"{EDGE:g}", tdown=1)
-            for name, dvdd in steps.items()]
+    jobs = [carrier_job(f"pushing_{name}", 1, *code, stop=stop, supply_step=f"{step:g}", step_up_time=f"{EDGE:g}",
+                        step_down_time=1)
+            for name, step in steps.items()]
     results = dict(zip(steps, simulate(jobs, where)))
     found = {name: carrier(t, values, start, stop) for name, (t, values) in results.items()}
     before = {name: carrier(t, values, EDGE - 30e-9, EDGE)["f_ghz"] for name, (t, values) in results.items()}
@@ -33,7 +34,7 @@ def record(where, code):
     found.update({"code": list(code), "window_ns": [start * 1e9, stop * 1e9], "bond_wire_h": bond_wire(),
                   "before_step_ghz": before, "shift_hz": delta, "signed_mhz_per_v": slope / 1e6})
 
-    # The model reads the nominal, up and down points, which here share one window
+    # Model's spur
     found["spur"] = model_blocks.supply_spur(found, STEP)
     return found
 
@@ -43,7 +44,7 @@ def bench(where):
     found = record(where, codes["high"])
     (where.folder / "pushing.json").write_text(json.dumps(found, indent=1))
 
-    # The limit is on the size of the pushing; its sign stays in pushing.json
+    # The row takes the size, and pushing.json keeps the sign
     return {"pushing_mhz_per_v": abs(found["signed_mhz_per_v"]), "spur_dbc": found["spur"]["spur_dbc"]}
 
 

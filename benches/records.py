@@ -1,10 +1,4 @@
-"""Recorded sweeps too long for CI: the vdd bond-wire range, the crossings of the corners, the model
-over supply and temperature, and the supply ripple on transistors.
-
-Each case is one `signoff sim` run in its own folder, and the page lists every row that the run
-judged with signoff's own status, or the figures of the bench's own record, failures and runs that
-could not finish too.
-"""
+"""Recorded sweeps too long for CI, each written as a page in doc/."""
 
 import json
 import os
@@ -21,7 +15,7 @@ BONDWIRE = [(corner, inductance) for corner in ("slow_cold", "fast_hot") for ind
 CROSSINGS = ["cross_ss_cold", "cross_ff_hot_low", "cross_ss_bcs", "cross_ff_wcs"]
 SWEEPS = "benches/sweeps.toml"
 
-# Points of the model sweep: the typical process at the typical point and at the ends of each range
+# Model sweep points
 POINTS = {"typical_0v45": (0.45, 27), "typical": (0.50, 27), "typical_0v55": (0.55, 27),
           "typical_cold": (0.50, -20), "typical_hot": (0.50, 85)}
 RIPPLE_CORNERS = ["typical", "slow_cold", "fast_hot"]
@@ -125,11 +119,11 @@ def bondwire(chosen):
         cases.append((label, *run("signoff/intank.toml", "carrier", corner, folder, f"lbond={inductance}")))
     missing = [f"{corner}, {float(inductance) * 1e9:g} nH" for corner, inductance in BONDWIRE
                if (corner, inductance) not in chosen]
-    intro = ["The carrier bench run with the vdd bond wire at both ends of its range (0.5 and 2 nH, with",
-             "the bench's 0.5 ohm) at the slow and fast corners. Every row of the carrier bench is",
-             "listed against its limit with signoff's status, misses included, and the status names the",
-             "netlist that signoff simulated (the schematic, or the configured extraction). This page is",
-             "written by ``make bondwire``. Carriers come from a 4 ps Gear step and read about 3 MHz low."]
+    intro = ["We run the carrier bench with the vdd bond wire at both ends of its range, 0.5 and 2 nH with the",
+             "bench's 0.5 ohm, at the slow and fast corners. Every row of the carrier bench is listed against",
+             "its limit with signoff's status, misses included, and the status names the netlist that signoff",
+             "simulated (the schematic, or the configured extraction). Carriers come from a 4 ps Gear step and",
+             "read about 3 MHz low. ``make bondwire`` writes this page."]
     return page("vdd bond-wire range", intro, cases, "signoff/intank.toml", missing)
 
 
@@ -142,16 +136,20 @@ def crossings(chosen):
         folder = OUT / f"crossing_{corner}_{bench}"
         cases.append((f"{corner}, {bench}", *run("benches/crossings.toml", bench, corner, folder)))
     missing = [f"{corner}, {bench}" for corner in CROSSINGS for bench in benches if (corner, bench) not in chosen]
-    intro = ["Each block's shortest bench run once at the crossings of the specification's ranges, from",
-             "benches/crossings.toml: slow and cold with the largest passives (cross_ss_cold), fast and",
-             "hot at 0.45 V (cross_ff_hot_low), slow transistors with the smallest passives at 0.45 V and",
-             "-20 C (cross_ss_bcs, the weakest loop with the band pushed up), and fast transistors with",
-             "the largest passives at 0.55 V and 85 C (cross_ff_wcs, the highest stress with the band and",
-             "the notch pushed down). vddl follows vdd to its own end of the range. The small-signal bench",
-             "stands for the banks and the start-up, the carrier bench for the oscillator and the range",
-             "switch. Every row of those benches is listed with signoff's status, misses included, and the",
-             "status names the netlist that signoff simulated. This page is written by ``make crossings``.",
-             "Carriers come from a 4 ps Gear step and read about 3 MHz low."]
+    intro = ["We run each block's shortest bench once at four crossings of the specification's ranges",
+             "(benches/crossings.toml), with vddl at the same end of its range as vdd:",
+             "",
+             "- cross_ss_cold, slow and cold with the largest passives",
+             "- cross_ff_hot_low, fast and hot at 0.45 V",
+             "- cross_ss_bcs, slow transistors with the smallest passives at 0.45 V and -20 C, the weakest loop",
+             "  with the band pushed up",
+             "- cross_ff_wcs, fast transistors with the largest passives at 0.55 V and 85 C, the highest stress",
+             "  with the band and the notch pushed down",
+             "",
+             "The small-signal bench stands for the banks and the start-up, and the carrier bench for the",
+             "oscillator and the range switch. Every row of those benches is listed with signoff's status,",
+             "misses included, and the status names the netlist that signoff simulated. Carriers come from a",
+             "4 ps Gear step and read about 3 MHz low. ``make crossings`` writes this page."]
     return page("Crossings", intro, cases, "benches/crossings.toml", missing)
 
 
@@ -176,15 +174,15 @@ def model_sweep(chosen):
         cases.append((point, *run_record(SWEEPS, "model_sweep", point, folder, "model_sweep")))
     title = "Model over supply and temperature"
     lines = [title, "=" * len(title), "",
-             "The model is built from its block runs at the typical process at five points: the typical",
-             "0.50 V and 27 C, the supply's ends 0.45 and 0.55 V at 27 C, and the temperature's ends -20 and",
-             "85 C at 0.50 V, with vddl at 1.2 V throughout (benches/sweeps.toml). At each point it is held",
-             "against transistor transients of coarse codes 0, 7 and 15 at fine 16 in both ranges, on the",
-             "netlist that signoff supplied (named in the last table). A transient is read where its gate",
-             "amplitude has settled, or runs again to 100 and then 200 ns, and one still growing is held to",
-             "the model at its own amplitude without a power figure. Transient carriers come from a 4 ps Gear",
-             "step and read about 3 MHz low, and the model's carrier is taken to the same step. This page is",
-             "written by ``make model-sweep``.", ""]
+             "We build the model from its block runs at the typical process at five points, the typical 0.50 V",
+             "and 27 C, the supply's ends 0.45 and 0.55 V at 27 C, and the temperature's ends -20 and 85 C at",
+             "0.50 V, with vddl at 1.2 V throughout (benches/sweeps.toml). At each point we hold it against",
+             "transistor transients of coarse codes 0, 7 and 15 at fine 16 in both ranges, on the netlist that",
+             "signoff supplied (named under Runs). A transient is read where its gate amplitude has settled, or",
+             "runs again to 100 and then 200 ns, and one still growing is held to the model at its own",
+             "amplitude without a power figure. Transient carriers come from a 4 ps Gear step and read about",
+             "3 MHz low, and the model's carrier is taken to the same step. ``make model-sweep`` writes this",
+             "page.", ""]
     entries = []
     found = {}
     for label, command, record, reason in cases:
@@ -209,7 +207,7 @@ def model_sweep(chosen):
         lines += table(["Point", "vdd V", "temp C", "Code", "Transistor GHz", "Model GHz", "Error MHz",
                         "Transistor dBm", "Model dBm", "Difference dB", "Read"], entries) + [""]
 
-    # Carrier moved across each range from the typical point's other end, as each side sees it
+    # Supply and temperature slopes
     moves = []
     for axis, low, high, span, unit in (("supply", "typical_0v45", "typical_0v55", 0.1, "MHz/V"),
                                          ("temperature", "typical_cold", "typical_hot", 105, "kHz/C")):
@@ -243,15 +241,15 @@ def ripple(chosen):
         cases.append((corner, *run_record(SWEEPS, "ripple", corner, folder, "ripple")))
     title = "Supply ripple on transistors"
     lines = [title, "=" * len(title), "",
-             "The high range at its 2.44 GHz code runs for 1.2 us with a sine of 2 mVpp at 2 MHz in series",
+             "We run the high range at its 2.44 GHz code for 1.2 us with a sine of 2 mVpp at 2 MHz in series",
              "with the vdd source, ahead of the fixture's 0.5 ohm and 1 nH, and once more without it. The",
              "sidebands at 2 MHz from the carrier are read at the antenna over the two whole ripple periods",
-             "from 0.19 to 1.2 us. The gate bias still settles in that time and moves the carrier, so the",
-             "run without the ripple shows sidebands of its own. The ripple's sidebands are therefore taken",
-             "as the difference of the two runs' fitted sideband phasors, over the carrier. The model's",
-             "sidebands come from the pushing bench's three runs at the same code (the supply_spur row),",
-             "with FM and AM in phase. The ripple that reached the IP's vdd pin is the 2 MHz tone of the",
-             "difference of the two runs there. This page is written by ``make ripple``.", ""]
+             "from 0.19 to 1.2 us. The gate bias still settles in that time and moves the carrier, so the run",
+             "without the ripple shows sidebands of its own. We therefore take the ripple's sidebands as the",
+             "difference of the two runs' fitted sideband phasors, over the carrier. The model's sidebands",
+             "come from the pushing bench's three runs at the same code (the supply_spur row), with FM and AM",
+             "in phase. The ripple that reached the IP's vdd pin is the 2 MHz tone of the difference of the",
+             "two runs there. ``make ripple`` writes this page.", ""]
     entries = []
     for corner, command, record, reason in cases:
         if record is None:

@@ -13,7 +13,7 @@ from intank import measure
 RIPPLE_VPP = 2e-3
 OFFSET = 2e6
 
-# Two whole ripple periods after start-up, with a little to spare so that the window holds both
+# Two whole ripple periods after start-up, with a little to spare
 START = 0.19e-6
 STOP = 1.2e-6
 VECTORS = {"out": "v(out)", "gb": "v(xip.gb)", "vdd": "v(vddp)"}
@@ -22,7 +22,7 @@ VECTORS = {"out": "v(out)", "gb": "v(xip.gb)", "vdd": "v(vddp)"}
 def ripple_jobs(code):
     """The run with the ripple and a reference run without it, which differ in nothing else."""
     jobs = []
-    for name, extra in (("ripple", [f".param ripple={RIPPLE_VPP:g} fripple={OFFSET:g}"]), ("reference", [])):
+    for name, extra in (("ripple", [f".param ripple={RIPPLE_VPP:g} ripple_frequency={OFFSET:g}"]), ("reference", [])):
         job = carrier_job(f"ripple_{name}", 1, *code, stop=STOP)
         jobs.append(Job(job.name, job.params, dict(VECTORS), job.analysis, extra=extra))
     return jobs
@@ -40,7 +40,7 @@ def bench(where):
     drift = measure.sidebands(time_reference, out_reference, f0, OFFSET)
     net = measure.sidebands_against(time, out, time_reference, out_reference, f0, OFFSET)
 
-    # Ripple that reached the IP's vdd pin, from the difference of the two runs
+    # Ripple at the vdd pin
     supply = measure.window(t, run["vdd"], START, STOP)[1] - np.interp(time, t_reference, reference["vdd"])
     supply_vpp = 2 * measure.tone(time, supply, OFFSET)
     model = steps["spur"]

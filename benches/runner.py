@@ -16,7 +16,7 @@ from intank import measure
 ROOT = Path(__file__).resolve().parent.parent
 WORKERS = 3
 
-# Lines of an ngspice log that void a run
+# Failed-run log lines
 FAILURES = re.compile(
     r"(^\s*error|fatal|timestep too small|singular matrix|could not find|unknown (sub)?circuit"
     r"|no such vector|gmin stepping failed|source stepping failed|transient op)",
@@ -49,7 +49,7 @@ CARRIER_VECTORS = {
     "iddl": "i(Vvddl)",
 }
 
-# vdd bond wire of the fixture, as signoff's --at lbond=... sets it
+# Default vdd bond wire
 BOND_WIRE = "1n"
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -219,23 +219,25 @@ def simulate(jobs, where):
         return list(pool.map(work, jobs))
 
 
-def carrier_job(name, rng, coarse, fine, stop=60e-9, nodes=(), **params):
+def carrier_job(name, high_range, coarse, fine, stop=60e-9, nodes=(), **params):
     """A transient from the enable edge at 2 ns, with a 4 ps maximum step throughout, saving nodes too."""
     vectors = dict(CARRIER_VECTORS)
     vectors.update({node: node for node in nodes if node not in vectors.values()})
-    settings = dict(rng=rng, ccode=coarse, fcode=fine, enop=0, ten="2n", dvdd=0, tup=1, tdown=2)
+    settings = dict(high_range=high_range, coarse_code=coarse, fine_code=fine, enable_at_start=0, enable_time="2n",
+                    supply_step=0, step_up_time=1, step_down_time=2)
     settings.update(params)
     return Job(name, settings, vectors, [f"tran 4p {stop:g} 0 4p"])
 
 
-def rest_settings(rng, coarse, fine):
+def rest_settings(high_range, coarse, fine):
     """Fixture settings with en high at the operating point and no supply step, for runs at rest."""
-    return dict(rng=rng, ccode=coarse, fcode=fine, enop=1, ten="1n", dvdd=0, tup=1, tdown=2)
+    return dict(high_range=high_range, coarse_code=coarse, fine_code=fine, enable_at_start=1, enable_time="1n",
+                supply_step=0, step_up_time=1, step_down_time=2)
 
 
-def admittance_job(name, rng, coarse, fine):
+def admittance_job(name, high_range, coarse, fine):
     """Small-signal admittance into the gate node with the oscillator enabled at its rest bias."""
-    return Job(name, rest_settings(rng, coarse, fine), {"real": "real(y)", "imag": "imag(y)"},
+    return Job(name, rest_settings(high_range, coarse, fine), {"real": "real(y)", "imag": "imag(y)"},
                ["op", "ac lin 1401 1.8g 3.2g", "let y = 1/v(xip.gate)"],
                extra=["Itest 0 xip.gate dc 0 ac 1"])
 

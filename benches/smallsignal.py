@@ -1,17 +1,4 @@
-"""Small-signal bench: start-up growth from the gate admittance, and the HD2 notch of T2 with Cz.
-
-Both run at the rest operating point with the oscillator enabled. The growth time constant is
-the worst over the coarse codes whose small-signal carrier lies near the band, in both ranges.
-The notch is the drain-current to antenna transimpedance at twice the carrier over that at the
-carrier, worst over the band, in the high range. The hold figure is the least gate conductance
-from 1.8 to 3.2 GHz with en low, over both ranges and the ends and middle of the coarse bank,
-which must stay positive for the tank to be held while the gate bias settles.
-
-The notch is judged again with the gate loop held (en low) at the coarse codes nearest each band
-edge, so that the loop's own resonance stays out of the ratio. Every coarse code at both fine
-ends gives the overlap of neighbouring codes, and a wide sweep at the source at the 2.44 GHz code
-finds T1's second resonance, which belongs near the third harmonic.
-"""
+"""Small-signal bench: start-up growth, HD2 notch, tank hold, code overlap and T1's second resonance."""
 
 import json
 import sys
@@ -28,9 +15,9 @@ RANGES = {"high": 1, "low": 0}
 WIDE = (1.8e9, 10e9)
 
 
-def transfer_job(name="transfer", coarse=8, enop=1):
+def transfer_job(name="transfer", coarse=8, enable_at_start=1):
     settings = rest_settings(1, coarse, 16)
-    settings.update(enop=enop)
+    settings.update(enable_at_start=enable_at_start)
     return Job(name, settings, {"magnitude": "mag(v(out))"},
                ["op", "ac lin 1081 2.3g 5.0g"], extra=["Idrain 0 xip.drain dc 0 ac 1"])
 
@@ -85,12 +72,13 @@ def second_resonance(f, values, f0):
 
 
 def bench(where):
+    # Rest, held and span runs
     codes = [(name, coarse) for name in RANGES for coarse in (0, 2, 4, 6, 8, 10, 12, 15)]
     jobs = [admittance_job(f"gain_{name}_c{coarse}", RANGES[name], coarse, 16) for name, coarse in codes]
     held = [(name, coarse) for name in RANGES for coarse in (0, 8, 15)]
     for name, coarse in held:
         job = admittance_job(f"held_{name}_c{coarse}", RANGES[name], coarse, 16)
-        job.params.update(enop=0, ten=1)
+        job.params.update(enable_at_start=0, enable_time=1)
         jobs.append(job)
     jobs.append(transfer_job())
     results = simulate(jobs + span_jobs(), where)
@@ -99,6 +87,7 @@ def bench(where):
     hold = {f"{name} {coarse}": float(values["real"].min()) * 1e3
             for (name, coarse), (_, values) in zip(held, results[len(codes):-1])}
 
+    # Worst growth near the band
     growth = {}
     for (name, coarse), (f, values) in zip(codes, results):
         frequency, conductance, tau = resonance(f, values)
@@ -107,23 +96,25 @@ def bench(where):
     if not near:
         raise BenchError("no coarse code has its small-signal carrier near the band")
 
+    # Notch over the band
     f, values = results[-1]
     magnitude = values["magnitude"]
     notch = [measure.notch_ratio(f, magnitude, carrier) for carrier in BAND]
 
-    # Band edges with the loop held, at the coarse codes nearest each edge at mid fine
+    # The notch is judged again at the band edges with the loop held, to keep the loop's own
+    # resonance out of the ratio
     middle = {coarse: (carriers[("high", coarse, 0)] + carriers[("high", coarse, 31)]) / 2 for coarse in range(16)}
     edges = {edge: min(middle, key=lambda coarse: abs(middle[coarse] - edge)) for edge in (BAND[0], BAND[-1])}
     chosen = sorted(set(edges.values()))
     code = code_for(carriers, TARGET)
-    jobs = [transfer_job(f"transfer_held_c{coarse}", coarse, enop=0) for coarse in chosen]
+    jobs = [transfer_job(f"transfer_held_c{coarse}", coarse, enable_at_start=0) for coarse in chosen]
     jobs += [admittance_job(f"gate_c{code[0]}_f{code[1]}", 1, *code), source_job(*code)]
     *held, gate, (f_wide, wide) = simulate(jobs, where)
     held = dict(zip(chosen, held))
     notch_edges = {f"{edge / 1e9:.4f} GHz at coarse {coarse}": measure.notch_ratio(held[coarse][0], held[coarse][1]["magnitude"], edge)
                    for edge, coarse in edges.items()}
 
-    # T1's second resonance at the 2.44 GHz code
+    # T1's second resonance
     f0 = resonance(*gate)[0]
     second = second_resonance(f_wide, wide, f0)
 

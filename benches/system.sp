@@ -8,7 +8,7 @@ vvddl vddl_ip 0 {vddl}
 vvref vref_src 0 1.2
 rvref vref_src vref_ip 100
 
-* Reference clock, reset and transmit request
+* Clock, reset and request
 * Rising clock edges are at 10 ns + k * 31.25 ns. The request is first sampled at 103.8 ns,
 * so en rises 512 cycles later at 16.104 us.
 vclk clk_a 0 pulse(0 {vddl} 10n 100p 100p 15.525n 31.25n)
@@ -41,7 +41,7 @@ asequencer [clk_d reset_d request_d range_select_d
 + fine4_d fine3_d fine2_d fine1_d fine0_d] sequencer
 .model sequencer d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/intank_seq.vvp"] delay=300p)
 
-* Control pins at the vddl level through 500 ohm
+* Control pins through 500 ohm
 adrive [bias_en_d en_d range_d coarse3_d coarse2_d coarse1_d coarse0_d
 + fine4_d fine3_d fine2_d fine1_d fine0_d]
 + [bias_en_drv en_drv range_drv coarse3_drv coarse2_drv coarse1_drv coarse0_drv

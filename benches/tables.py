@@ -40,7 +40,7 @@ def main():
             samples.setdefault((record["row"], corner), []).append(float(record["value"]))
             kinds[record["row"]] = record["netlist"]
 
-    # Mismatch samples keep their worst value against the row's limit
+    # Worst mismatch sample per row
     worst = {row["name"]: (max if "max" in row else min) for row in rows()}
     values = {key: worst[key[0]](found) for key, found in samples.items()}
 

@@ -15,7 +15,6 @@ COUNT = 16e-6
 BAND = 0.05
 
 
-
 def tail_current(where):
     return f"@n.{inner(where, 'xrange.xmt')}.nsg13_lv_nmos[ids]"
 
@@ -34,15 +33,15 @@ def rest_vectors(where):
     }
 
 
-def held(rng):
+def held(high_range):
     """Fixture settings with en low throughout, so the tank is held as during the sequencer's count."""
-    settings = rest_settings(rng, *CODE)
-    settings.update(enop=0, ten=1)
+    settings = rest_settings(high_range, *CODE)
+    settings.update(enable_at_start=0, enable_time=1)
     return settings
 
 
-def rest_job(where, name, rng):
-    return Job(name, held(rng), rest_vectors(where), ["tran 1n 10n"])
+def rest_job(where, name, high_range):
+    return Job(name, held(high_range), rest_vectors(where), ["tran 1n 10n"])
 
 
 def probed(where):
@@ -93,10 +92,11 @@ def loop_job(where):
 def start_job(where):
     vectors = {"tail": tail_current(where), "iref": "i(Vref)", "ivddl": "i(Vvddl)"}
     return Job("start", held(0), vectors, [f"tran 10n {BIAS_EDGE + COUNT:g} 0 20n"],
-               extra=[f".param tbias={BIAS_EDGE:g}"])
+               extra=[f".param bias_enable_time={BIAS_EDGE:g}"])
 
 
 def bench(where):
+    # Rest, start and loop runs
     jobs = [rest_job(where, "rest_low", 0), rest_job(where, "rest_high", 1), start_job(where)]
     (_, low), (_, high), (t, start) = simulate(jobs, where)
     probe = probed(where)
@@ -112,6 +112,7 @@ def bench(where):
     crossover, margin = phase_margin(f, gain)
     settle = settle_time(t, start["tail"], BIAS_EDGE, BAND, tail)
 
+    # Record of the tail reference
     before = t < BIAS_EDGE
     record = {
         "tail_ma": tail * 1e3,

@@ -1,9 +1,4 @@
-"""Tuning bench: band ends and the overlap of neighbouring coarse codes, in both ranges.
-
-The gate admittance of every coarse code picks the codes whose fine span reaches into the band,
-and transients of those codes at both fine ends give the carrier figures. The model check reads
-the same transients again and runs only the coarse codes that they miss.
-"""
+"""Tuning bench: band ends, overlap of neighbouring coarse codes and the model check, in both ranges."""
 
 import json
 import sys
@@ -18,17 +13,20 @@ RANGES = {"high": 1, "low": 0}
 
 
 def small_signal(where):
-    codes = [(rng, coarse, fine) for rng in RANGES.values() for coarse in range(16) for fine in (0, 31)]
-    jobs = [admittance_job(f"ac_r{rng}_c{coarse}_f{fine}", rng, coarse, fine) for rng, coarse, fine in codes]
+    codes = [(high_range, coarse, fine) for high_range in RANGES.values() for coarse in range(16)
+             for fine in (0, 31)]
+    jobs = [admittance_job(f"ac_r{high_range}_c{coarse}_f{fine}", high_range, coarse, fine)
+            for high_range, coarse, fine in codes]
     return {code: resonance(f, values)[0] for code, (f, values) in zip(codes, simulate(jobs, where))}
 
 
-def band_codes(estimate, rng):
+def band_codes(estimate, high_range):
     """Coarse codes whose small-signal fine span, widened by 1%, reaches into the band."""
     codes = [coarse for coarse in range(16)
-             if estimate[(rng, coarse, 31)] * 0.99 <= BAND[1] and estimate[(rng, coarse, 0)] * 1.01 >= BAND[0]]
+             if estimate[(high_range, coarse, 31)] * 0.99 <= BAND[1]
+             and estimate[(high_range, coarse, 0)] * 1.01 >= BAND[0]]
     if not codes:
-        raise BenchError(f"no coarse code of range {rng} reaches the band")
+        raise BenchError(f"no coarse code of range {high_range} reaches the band")
     return list(range(max(codes[0] - 1, 0), min(codes[-1] + 1, 15) + 1))
 
 
@@ -88,9 +86,11 @@ def band_ends(lowest, highest):
 
 def bench(where):
     estimate = small_signal(where)
+
+    # Both fine ends of the codes that reach the band, which the model check reads again
     runs = []
-    for name, rng in RANGES.items():
-        codes = band_codes(estimate, rng)
+    for name, high_range in RANGES.items():
+        codes = band_codes(estimate, high_range)
         runs += [(name, 0, 0), (name, 15, 31)]
         runs += [(name, coarse, fine) for coarse in codes for fine in (0, 31) if (coarse, fine) not in ((0, 0), (15, 31))]
     jobs = [carrier_job(f"tune_{name}_c{coarse}_f{fine}", RANGES[name], coarse, fine, stop=STOP)
@@ -99,7 +99,7 @@ def bench(where):
     measured = {run: carrier_frequency(*result) for run, result in zip(runs, results)}
     waves = {run: kept(*result) for run, result in zip(runs, results)}
 
-    # Codes above the lowest carrier may fail to start, every other run must oscillate
+    # Codes above the lowest carrier may fail to start, but every other run must oscillate
     lowest = {}
     for name in RANGES:
         lowest[name], last = lowest_carrier(where, measured, name, waves)
@@ -113,7 +113,8 @@ def bench(where):
     overlap = {name: least_overlap(measured, name) for name in RANGES}
 
     record = {"measured": {f"{name} {coarse} {fine}": value for (name, coarse, fine), value in measured.items()},
-              "small_signal": {f"{rng} {coarse} {fine}": value for (rng, coarse, fine), value in estimate.items()}}
+              "small_signal": {f"{high_range} {coarse} {fine}": value
+                               for (high_range, coarse, fine), value in estimate.items()}}
     (where.folder / "tuning.json").write_text(json.dumps(record, indent=1))
     for name in RANGES:
         print(f"{name} range: {lowest[name] / 1e9:.4f} to {highest[name] / 1e9:.4f} GHz, "

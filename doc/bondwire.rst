@@ -1,11 +1,11 @@
 vdd bond-wire range
 ===================
 
-The carrier bench run with the vdd bond wire at both ends of its range (0.5 and 2 nH, with
-the bench's 0.5 ohm) at the slow and fast corners. Every row of the carrier bench is
-listed against its limit with signoff's status, misses included, and the status names the
-netlist that signoff simulated (the schematic, or the configured extraction). This page is
-written by ``make bondwire``. Carriers come from a 4 ps Gear step and read about 3 MHz low.
+We run the carrier bench with the vdd bond wire at both ends of its range, 0.5 and 2 nH with the
+bench's 0.5 ohm, at the slow and fast corners. Every row of the carrier bench is listed against
+its limit with signoff's status, misses included, and the status names the netlist that signoff
+simulated (the schematic, or the configured extraction). Carriers come from a 4 ps Gear step and
+read about 3 MHz low. ``make bondwire`` writes this page.
 
 =================  ===============  ========  ====  =============================  ==============================
 Case               Row              Value     Unit  Limit                          Status

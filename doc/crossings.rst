@@ -1,16 +1,20 @@
 Crossings
 =========
 
-Each block's shortest bench run once at the crossings of the specification's ranges, from
-benches/crossings.toml: slow and cold with the largest passives (cross_ss_cold), fast and
-hot at 0.45 V (cross_ff_hot_low), slow transistors with the smallest passives at 0.45 V and
--20 C (cross_ss_bcs, the weakest loop with the band pushed up), and fast transistors with
-the largest passives at 0.55 V and 85 C (cross_ff_wcs, the highest stress with the band and
-the notch pushed down). vddl follows vdd to its own end of the range. The small-signal bench
-stands for the banks and the start-up, the carrier bench for the oscillator and the range
-switch. Every row of those benches is listed with signoff's status, misses included, and the
-status names the netlist that signoff simulated. This page is written by ``make crossings``.
-Carriers come from a 4 ps Gear step and read about 3 MHz low.
+We run each block's shortest bench once at four crossings of the specification's ranges
+(benches/crossings.toml), with vddl at the same end of its range as vdd:
+
+- cross_ss_cold, slow and cold with the largest passives
+- cross_ff_hot_low, fast and hot at 0.45 V
+- cross_ss_bcs, slow transistors with the smallest passives at 0.45 V and -20 C, the weakest loop
+  with the band pushed up
+- cross_ff_wcs, fast transistors with the largest passives at 0.55 V and 85 C, the highest stress
+  with the band and the notch pushed down
+
+The small-signal bench stands for the banks and the start-up, and the carrier bench for the
+oscillator and the range switch. Every row of those benches is listed with signoff's status,
+misses included, and the status names the netlist that signoff simulated. Carriers come from a
+4 ps Gear step and read about 3 MHz low. ``make crossings`` writes this page.
 
 =============================  ===============  =========  =======  =============================  ==============================
 Case                           Row              Value      Unit     Limit                          Status

@@ -152,7 +152,7 @@ Small-signal runs with the tank held
 ------------------------------------
 
 The first gate-admittance runs had en low at the operating point, so the hold switch shorted
-Lg and the high range showed a positive conductance. The bench fixture now takes enop, which
+Lg and the high range showed a positive conductance. The bench fixture now takes enable_at_start, which
 holds en high at the operating point for small-signal runs only.
 
 Hold switch that did not hold
@@ -365,5 +365,5 @@ PDK before it sources the kit's rc. A second tran in one ngspice run restarts fr
 system deck settles without a step limit, stops at 16.1 us and resumes with the 4 ps limit.
 
 ngspice reads a .param named ln as its ln() function and stops with a formula error. The
-fixture's tbias has a default, and because the last .param of a name wins, a deck sets its own
-tbias after including the fixture (Job.extra in the command benches).
+fixture's bias_enable_time has a default, and because the last .param of a name wins, a deck sets its own
+bias_enable_time after including the fixture (Job.extra in the command benches).

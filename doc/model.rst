@@ -2,13 +2,13 @@ The model against transistors
 =============================
 
 The model (intank/model.py) solves the loop of the gate, source and drain networks with M1's
-large-signal gm and charge partials. Its parameters come from block runs at the corner where a
-bench runs (benches/model_blocks.py): the passive network with M1 at rest, the banks bit by bit,
-and a driven run of M1 inside its transformers. From these it gives the carrier and the output
-power of any code in either range. The supply spur comes from the pushing measured on transistors,
-and the phase noise is an estimate. Here we gather how each of these compares with transistor
-runs. Every figure here comes from the schematic netlist with estimated wire loads, from
-``signoff sim`` runs of this tree whose commands are given with each table.
+large-signal gm and charge partials. We take its parameters from block runs at the corner where a
+bench runs (benches/model_blocks.py), which are the passive network with M1 at rest, the banks bit
+by bit, and a driven run of M1 inside its transformers. From these it gives the carrier and the
+output power of any code in either range. The supply spur comes from the pushing measured on
+transistors, and the phase noise is an estimate. Every figure on this page comes from the
+schematic netlist with estimated wire loads, from ``signoff sim`` runs of this tree whose commands
+are given with each table.
 
 Carrier and output power at the three corners
 ---------------------------------------------
@@ -63,7 +63,7 @@ Supply and temperature
 We build the model at the typical process at the ends of the supply range (0.45 and 0.55 V at
 27 C) and of the temperature range (-20 and 85 C at 0.50 V), and compare it there with transistor
 carriers and power at coarse 0, 7 and 15 of fine 16 in both ranges. ``make model-sweep`` runs it
-and writes doc/model_sweep.rst.
+and writes the page Model over supply and temperature.
 
 Over the five points the model's carrier stays within 4.8 MHz of the transistors', the largest
 error again at the low range's coarse 0 (-4.78 MHz at 0.55 V). Its power stays within 0.2 dB in the
@@ -82,11 +82,11 @@ Supply spur
 
 The supply_spur row takes the model's spur from the pushing bench's three runs. ``make ripple``
 runs the transistors with 2 mVpp at 2 MHz on vdd for 1.2 us at each corner and reads both
-sidebands beside the model's, in doc/ripple.rst. The gate bias is still settling during that run,
+sidebands beside the model's, on the page Supply ripple on transistors. The gate bias is still settling during that run,
 and the carrier's drift puts sidebands of its own at 2 MHz, -51 dBc at typical and -39 dBc at
 fast_hot in a run without the ripple. Read alone, the ripple run at fast_hot would give -35.8 dBc
 on the lower sideband, over the specification's -36 dBc, from the drift rather than the ripple.
-The bench therefore takes the difference of the two runs' fitted sideband phasors.
+We therefore take the difference of the two runs' fitted sideband phasors.
 
 =========== =============== =============== =============== ===============
 Corner      Lower, ripple   Lower, model    Upper, ripple   Upper, model
@@ -109,11 +109,12 @@ Phase noise
 The phase_noise row is an estimate, and the noise bench prints it as one. It adds two parts:
 
 - the tank's noise, Leeson's formula with the equivalent noise current at the gate from .noise at
-  the rest point, the gate tank's loaded Q from the model and the model's gate swing;
+  the rest point, the gate tank's loaded Q from the model and the model's gate swing
 - the FM from the gate bias's noise, K^2 v^2 / (2 fm^2), with gb's noise v^2 at 1 MHz from .noise
-  at the rest point and K the carrier's sensitivity to gb. K is measured in two 100 ns transients
-  at the estimate's code, one with 100 nA into gb, which moves gb by 1.0 to 2.1 mV, compared over
-  their last 30 ns.
+  at the rest point and K the carrier's sensitivity to gb
+
+We measure K in two 100 ns transients at the estimate's code, one with 100 nA into gb, which moves
+gb by 1.0 to 2.1 mV, and compare them over their last 30 ns.
 
 It leaves out M1's 1/f noise upconverted into the carrier, M1's cyclostationary noise at large
 signal, and the gate bias's noise under the swing, which enters only as gb's noise at the rest
@@ -155,8 +156,8 @@ fast_hot    28.1 min (11.7 min)    17.5 min (3.2 min)     -38%
 All three   95.7 min (51.2 min)    55.5 min (16.4 min)    -42%
 =========== ====================== ====================== =====================
 
-Before is the last whole ``signoff run signoff/intank.toml`` of the tree before this change,
-after are the tuning runs above. The tuning bench's own transients are the same decks in both but
-for the fixture's ripple source at zero, yet their CPU time differs by up to 16% between the two
-runs with the load on the machine. The noise
-bench grew by about 1 CPU-min a corner for its gb runs.
+Before is the last whole ``signoff run signoff/intank.toml`` of the tree before the check read
+the tuning bench's transients, and after are the tuning runs above. The tuning bench's own
+transients are the same decks in both but for the fixture's ripple source at zero, yet their CPU
+time differs by up to 16% between the two runs with the load on the machine. The noise bench grew
+by about 1 CPU-min a corner for its gb runs.

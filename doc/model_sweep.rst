@@ -1,15 +1,15 @@
 Model over supply and temperature
 =================================
 
-The model is built from its block runs at the typical process at five points: the typical
-0.50 V and 27 C, the supply's ends 0.45 and 0.55 V at 27 C, and the temperature's ends -20 and
-85 C at 0.50 V, with vddl at 1.2 V throughout (benches/sweeps.toml). At each point it is held
-against transistor transients of coarse codes 0, 7 and 15 at fine 16 in both ranges, on the
-netlist that signoff supplied (named in the last table). A transient is read where its gate
-amplitude has settled, or runs again to 100 and then 200 ns, and one still growing is held to
-the model at its own amplitude without a power figure. Transient carriers come from a 4 ps Gear
-step and read about 3 MHz low, and the model's carrier is taken to the same step. This page is
-written by ``make model-sweep``.
+We build the model from its block runs at the typical process at five points, the typical 0.50 V
+and 27 C, the supply's ends 0.45 and 0.55 V at 27 C, and the temperature's ends -20 and 85 C at
+0.50 V, with vddl at 1.2 V throughout (benches/sweeps.toml). At each point we hold it against
+transistor transients of coarse codes 0, 7 and 15 at fine 16 in both ranges, on the netlist that
+signoff supplied (named under Runs). A transient is read where its gate amplitude has settled, or
+runs again to 100 and then 200 ns, and one still growing is held to the model at its own
+amplitude without a power figure. Transient carriers come from a 4 ps Gear step and read about
+3 MHz low, and the model's carrier is taken to the same step. ``make model-sweep`` writes this
+page.
 
 Carrier and output power, model against transistors:
 

@@ -1,15 +1,15 @@
 Supply ripple on transistors
 ============================
 
-The high range at its 2.44 GHz code runs for 1.2 us with a sine of 2 mVpp at 2 MHz in series
+We run the high range at its 2.44 GHz code for 1.2 us with a sine of 2 mVpp at 2 MHz in series
 with the vdd source, ahead of the fixture's 0.5 ohm and 1 nH, and once more without it. The
 sidebands at 2 MHz from the carrier are read at the antenna over the two whole ripple periods
-from 0.19 to 1.2 us. The gate bias still settles in that time and moves the carrier, so the
-run without the ripple shows sidebands of its own. The ripple's sidebands are therefore taken
-as the difference of the two runs' fitted sideband phasors, over the carrier. The model's
-sidebands come from the pushing bench's three runs at the same code (the supply_spur row),
-with FM and AM in phase. The ripple that reached the IP's vdd pin is the 2 MHz tone of the
-difference of the two runs there. This page is written by ``make ripple``.
+from 0.19 to 1.2 us. The gate bias still settles in that time and moves the carrier, so the run
+without the ripple shows sidebands of its own. We therefore take the ripple's sidebands as the
+difference of the two runs' fitted sideband phasors, over the carrier. The model's sidebands
+come from the pushing bench's three runs at the same code (the supply_spur row), with FM and AM
+in phase. The ripple that reached the IP's vdd pin is the 2 MHz tone of the difference of the
+two runs there. ``make ripple`` writes this page.
 
 Sidebands in dBc, lower and upper:
 

@@ -1,15 +1,14 @@
 * intank: the IP, core with its two transformers
-
-* Magic extracts no inductance, so each drawn strap between the core and a transformer terminal
-* gets the straight-strap estimate L = 0.2 l (ln(2 l / (w + t)) + 0.5) nH, l in mm. M1's and the
-* tail switch's straps run from the middle of their arrays to the pins on the core's west edge.
 .subckt intank vdd vss vddl vref out bias_en en range coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0
 xcore core_vdd vss vddl vref bias_en en range coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0
 + gate gb source tail drain core_out source_tank intank_core
 xt1 t1_gate t1_gb t1_source t1_tail t1
 xt2 t2_drain vdd out vss t2
 
-* straps
+* Straps
+* Magic extracts no inductance, so each drawn strap between the core and a transformer terminal
+* gets the straight-strap estimate L = 0.2 l (ln(2 l / (w + t)) + 0.5) nH, l in mm. M1's and the
+* tail switch's straps run from the middle of their arrays to the pins on the core's west edge.
 * gate bar, Metal2 1.0 um wide, 79 um
 Lgate gate t1_gate 0.082n
 * gb, TopMetal2 20 um wide and 400 um from its decoupling array, then Metal5 14 um wide, 65 um

@@ -1,12 +1,9 @@
 * T2 of intank: non-inverting step-down, drain winding Ld and output winding Lo, dotted ends at drain and out
-
-* Lumped model outside the drawn core, with the same loss and winding capacitance as T1 and an
-* inter-winding capacitance cint.
 .subckt t2 drain vdd out vss
-* ld, lo  0.6 nH and 1.0 nH, step-down to a drain load near 26 ohm (high range) and 30 ohm (low)
-*         with CD across Ld and Co, so that the high range makes about 0 dBm at slow_cold
-* k2      0.5, loose enough that the drain stays slightly inductive across the band
-* cint    20 fF between windings, part of the zero-shifting capacitance
+* ld, lo  step-down to the drain load, with CD across Ld and Co, for about 0 dBm at slow_cold
+* k2      loose enough that the drain stays slightly inductive across the band
+* cint    capacitance between the windings, part of the zero-shifting capacitance
+* Loss and winding capacitance are modelled as in T1.
 .param ld=0.53n lo=0.9n k2=0.56 q=10 f0=2.44g srf=12g cint=20f
 Ld drain d1 {ld}
 Rd d1 vdd {6.2831853*f0*ld/q}

@@ -1,4 +1,4 @@
-# intank_core drawn from the kit's device generators, wired by hand
+# intank_core from the kit's device generators
 load intank_core -silent
 box 0 0 0 0
 units microns
@@ -43,7 +43,7 @@ proc pin {name layer x1 y1 x2 y2} {
   select clear
 }
 
-# One via from metal$n to metal[n+1] centred at (x, y) on 0.4 um pads
+# Via on 0.4 um pads
 proc via {n x y} {
   rect metal$n [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
   rect metal[expr {$n + 1}] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -54,14 +54,14 @@ proc stack {x y lo hi} {
   for {set n $lo} {$n < $hi} {incr n} { via $n $x $y }
 }
 
-# Via field over the overlap of two stacked bars
+# Via field between stacked bars
 proc field {n x1 y1 x2 y2} {
   rect metal$n $x1 $y1 $x2 $y2
   rect metal[expr {$n + 1}] $x1 $y1 $x2 $y2
   rect via$n [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
-# Capacitor placed by its plate's lower left corner: its centre, MIM and top plate
+# MIM capacitor by plate corner
 proc plate_cap {name w x y} {
   set half [expr {$w / 2.0}]
   set cx [expr {$x + $half + 0.6}]
@@ -71,7 +71,7 @@ proc plate_cap {name w x y} {
     top [list [expr {$cx - $half + 0.2}] [expr {$cy - $half + 0.2}] [expr {$cx + $half - 0.2}] [expr {$cy + $half - 0.2}]]]
 }
 
-# TopVia1 squares along a box, with Metal5 and TopMetal1 over it
+# TopVia1 row
 proc via5_row {x1 y1 x2 y2} {
   rect metal5 $x1 $y1 $x2 $y2
   for {set x [expr {$x1 + 0.6}]} {$x + 0.62 <= $x2 - 0.5} {set x [expr {$x + 1.6}]} {
@@ -91,11 +91,12 @@ proc ring {x1 y1 x2 y2} {
   rect psubdiffcont [expr {$x2 - 0.26}] [expr {$y1 + 0.5}] [expr {$x2 - 0.1}] [expr {$y2 - 0.5}]
 }
 
-# NMOS row in one ring, its source bar tied to the ring where tied is set: each device is {name fingers role}. Roles: dummy (every terminal on the
-# ring), main (source bar below, gate bar and drain bar above), replica (diode on its own metal4
-# line at strap height, source on its own metal3 line under the ring) and side (a main device
-# whose drain leaves on its own metal4 line). Neighbours sit one missing finger apart, so the
-# finger pitch runs on across every device.
+# NMOS row in one ring
+# Each device is {name fingers role}, and the row's source bar is tied to the ring where tied is
+# set. Roles: dummy (every terminal on the ring), main (source bar below, gate bar and drain bar
+# above), replica (diode on its own metal4 line at strap height, source on its own metal3 line
+# under the ring) and side (a main device whose drain leaves on its own metal4 line). Neighbours
+# sit one missing finger apart, so the finger pitch runs on across every device.
 proc mosrow {x0 y0 w l devices {tied 0} {options {}}} {
   set pitch [expr {$l + 0.38}]
   set strap_lo [expr {$y0 + $w / 2.0 - 0.02}]
@@ -186,7 +187,7 @@ foreach fingers $m1_groups { lappend m1_devices [list M1 $fingers main] }
 lappend m1_devices [list MRR $replica_fingers replica] {M1DR 2 dummy}
 set m1 [mosrow $row_x $m1_y $m1_finger 0.13 $m1_devices]
 
-# Tail switch and tail source, MM at the east end of MT's row
+# Tail switch and source
 set st_devices {{STDL 2 dummy}}
 foreach fingers $tail_switch_groups { lappend st_devices [list ST $fingers main] }
 lappend st_devices {STDR 2 dummy}
@@ -197,7 +198,7 @@ lappend mt_devices {MM 1 side} {MTDR 2 dummy}
 # The generator's strips at l = 0.5 end 0.15 um under the gate strap (M2.b), so they are shortened.
 set mt [mosrow $row_x [expr {$m1_y - 28}] $tail_finger 0.5 $mt_devices 1 {viasrc 90 viadrn 90}]
 
-# Rings joined by a metal1 spine east of the rows
+# Metal1 spine joining rings
 set spine [expr {max([dict get $m1 x1], [dict get $st x1], [dict get $mt x1]) + 0.5}]
 foreach row [list $m1 $st $mt] {
   dict with row { rect metal1 [expr {$x1 - 0.3}] $y0 [expr {$spine + 1}] [expr {$y0 + 0.36}] }
@@ -254,15 +255,15 @@ set mt_source [dict get $mt source]
 set st_source [dict get $st source]
 rect metal5 110 [lindex $mt_source 0] 125 [lindex $st_source 1]
 
-# C2's top plate up the west edge to its own pin under the source pin, so that T1's source
-# terminal meets C2 and M1 apart, each through its own strap
+# C2's own source pin
+# T1's source terminal meets C2 and M1 apart, each through its own strap.
 set source_y [dict get $m1 source]
 set tank_y [expr {[lindex $source_y 0] - 1.2}]
 rect metal6 8 [expr {[lindex [dict get $c2 top] 3] - 1}] 20 $tank_y
 rect metal6 0 [expr {$tank_y - 6}] 20 $tank_y
 pin source_tank metal6 0 [expr {$tank_y - 6}] 1.8 $tank_y
 
-# Tail bypass top plates joined and up to the tail source's drain bar
+# Tail bypass top plates
 set mt_drain [dict get $mt drain]
 set cb_strap [expr {[dict get $cb1 x] - 15}]
 rect metal6 $cb_strap [lindex [dict get $cb2 top] 1] [expr {$cb_strap + 30}] [lindex $mt_drain 3]
@@ -276,7 +277,7 @@ set cb_tie [expr {[lindex [dict get $cb1 plate] 2] - 10}]
 rect metal5 $cb_tie [lindex [dict get $cb1 plate] 3] [expr {$cb_tie + 9}] [lindex $mt_source 1]
 rect metal5 $cb_tie [lindex [dict get $cb2 plate] 3] [expr {$cb_tie + 9}] [lindex [dict get $cb1 plate] 1]
 
-# vss of the tail rows to the decoupling's vss sheet, on TopMetal2 east of the rows
+# Tail rows' vss return
 set return_x0 [expr {$co_x - 14}]
 set return_x1 [expr {$co_x + 14}]
 set return_y0 [lindex $mt_source 0]
@@ -296,12 +297,13 @@ rect via6 [expr {$return_x0 + 4}] [expr {$return_top + 1}] [expr {$return_x1 - 4
 for {set y [expr {$return_top + 0.6}]} {$y + 0.62 < $return_end - 0.5} {set y [expr {$y + 1.6}]} {
   via5_row [expr {$return_x0 + 3}] $y [expr {$return_x1 - 3}] [expr {$y + 0.62}]
 }
-# Channel: one metal4 track a net, each terminal rising to it on metal3
+# Channel tracks on metal4
 set channel_x 150
 set channel_y 100
 set tracks {n0 0.4 n1 0.6 n2 1.0 n3 2.0 m0 0.4 m1 0.4 m2 0.4 m3 0.4 m4 0.4
   vss 1.0 vdd 1.0 gate 2.0 gb 1.0 source 2.0 tail 2.0 vddl 0.4 vref 0.4
-  bias_en 0.4 en 0.4 range 0.4 c0 0.4 c1 0.4 c2 0.4 c3 0.4 f0 0.4 f1 0.4 f2 0.4 f3 0.4 f4 0.4
+  bias_en 0.4 en 0.4 range 0.4 coarse0 0.4 coarse1 0.4 coarse2 0.4 coarse3 0.4
+  fine0 0.4 fine1 0.4 fine2 0.4 fine3 0.4 fine4 0.4
   enbo 0.4 hg 0.4 enb 0.4
   rin 0.4 refswitch 0.4 rep 0.4 rs 0.4 refsupply 0.4 sense 0.4 nbias 0.4 common 0.4 mirror 0.4
   nco 0.4 rm1 0.4 rm2 0.4 rm3 0.4 rt1 0.4}
@@ -321,7 +323,7 @@ proc riser {net x y} {
   lappend track_span($net) $x
 }
 
-# Plate drop from metal5 to a track
+# Plate drop to a track
 proc drop {net x y} {
   global track track_span
   rect metal5 [expr {$x - 0.4}] [expr {min($y, $track($net))}] [expr {$x + 0.4}] [expr {max($y, $track($net))}]
@@ -329,7 +331,7 @@ proc drop {net x y} {
   lappend track_span($net) $x
 }
 
-# Lanes from the rows' east ends, each on metal2 to a riser of its own
+# Lanes from the rows
 set lane_x [expr {$spine + 5}]
 proc lane {net x y0 y1} {
   global lane_x
@@ -360,8 +362,7 @@ dict with mt {
   lane sense [expr {$x1 + 3.6}] [expr {$strap - 0.2}] [expr {$strap + 0.2}]
 }
 
-# Standalone device with its own ring and both gate contacts: drains up, sources down,
-# gate out east on metal2, ring from its lower west corner
+# Standalone device in a ring
 set cursor $channel_x
 set device_y 30
 proc mos {name model w l nf d g s b {gap 3.0}} {
@@ -415,7 +416,7 @@ proc mos {name model w l nf d g s b {gap 3.0}} {
   set cursor [expr {$east + $gap}]
 }
 
-# Resistor along y, bar 0: top head up, lower head round the west side, ring from its upper east corner
+# Resistor along y, bar 0
 proc res {name kind w l a b {bulk vss}} {
   global cursor device_y
   set rx [expr {$w / 2.0 + 0.71}]
@@ -438,8 +439,7 @@ proc res {name kind w l a b {bulk vss}} {
   set cursor [expr {$corner + 0.9 + 1.5}]
 }
 
-# Capacitor over the channel: bottom plate dropped straight down, top plate through TopVia1
-# to a metal5 tab west of the plate
+# Capacitor over the channel
 proc cap {name w top bottom x} {
   global cap_y
   set y [expr {$cap_y + $w / 2.0 + 0.6}]
@@ -460,14 +460,14 @@ mos MHP sg13_lv_pmos 5 0.13 16 gate hg gb gb
 # Bank switches and off-node bias
 set coarse_x $cursor
 foreach bit {0 1 2 3} fingers {8 16 32 64} {
-  mos S$bit sg13_lv_nmos 2.475 0.13 $fingers n$bit c$bit vss vss
+  mos S$bit sg13_lv_nmos 2.475 0.13 $fingers n$bit coarse$bit vss vss
   res R$bit rhigh 0.5 60 n$bit vdd
 }
 set fine_x $cursor
 # Fine switches as single fingers in parallel, each 0.67 um finger too small for a strip on metal2
 foreach bit {0 1 2 3 4} fingers {1 2 4 8 16} {
   for {set k 0} {$k < $fingers} {incr k} {
-    mos T$bit sg13_lv_nmos 0.67 0.13 1 m$bit f$bit vss vss 1.0
+    mos T$bit sg13_lv_nmos 0.67 0.13 1 m$bit fine$bit vss vss 1.0
   }
   res Q$bit rhigh 0.5 60 m$bit vdd
 }
@@ -518,8 +518,7 @@ foreach {name w top bottom} {CG 14.10 gate vss CE 36.46 enbo vss CF1 57.7 gb vss
 }
 set channel_end [expr {max($channel_end, $x)}]
 
-# Bank row under its switches with an edge dummy at each end. Bottom plates are joined per bit and
-# dropped to the bit's track, top plates rise to a TopMetal1 bar dropped to the gate track.
+# Bank row with edge dummies
 proc bank {prefix net w x y0 counts} {
   set plate [expr {$w / 2.0 + 0.6}]
   set pitch [expr {$w + 2.2}]
@@ -617,8 +616,9 @@ decap CGB 11 5 4
 set sheet [expr {$decap_y + 0.5}]
 drop vss [expr {$strip_end + 1.4}] $sheet
 
-# Drain, vdd and out at T2's pins. CD and CZ sit over M1's drain bar, which is stacked up to
-# TopMetal1, CO and CS beside them, and the vdd decoupling above, so the drain tank closes here.
+# Drain, vdd and out pins
+# CD and CZ sit over M1's drain bar, which is stacked up to TopMetal1, with CO and CS beside them
+# and the vdd decoupling above, so the drain tank closes here.
 set strip_y [expr {[lindex [dict get $m1 drain] 3] + 2.2}]
 dict with m1 {
   set d0 [lindex $drain 0]
@@ -632,7 +632,7 @@ foreach {name w} $strip_caps {
   set [string tolower $name] [plate_cap $name $w $strip_left($name) $strip_y]
 }
 
-# drain stubs from the bar's TopMetal1 landing into the top plates of CD and CZ
+# Drain stubs to CD and CZ
 set landing_x0 [expr {[dict get $cd x] - 14}]
 set landing_x1 [expr {[dict get $cz x] + 9}]
 rect metal6 $landing_x0 [expr {$dy0 - 0.1}] $landing_x1 [expr {$dy1 + 0.1}]
@@ -641,8 +641,7 @@ rect metal5 $d0 $dy0 $d1 $dy1
 rect metal6 $landing_x0 $dy0 [expr {[dict get $cd x] + 14}] [expr {[lindex [dict get $cd top] 1] + 1}]
 rect metal6 [expr {[dict get $cz x] - 9}] $dy0 $landing_x1 [expr {[lindex [dict get $cz top] 1] + 1}]
 
-# vdd: a stub from the first decoupling unit's middle down to the pin, CD's bottom plate
-# joined to it through TopVia1
+# vdd stub to the pin
 set vdd_x0 [expr {0.5 * $decap_pitch - 13}]
 set vdd_x1 [expr {0.5 * $decap_pitch + 13}]
 rect metal6 $vdd_x0 $strip_y $vdd_x1 [expr {$decap_y + 3}]
@@ -655,7 +654,7 @@ for {set y [expr {[lindex $cd_plate 1] + 7}]} {$y < [lindex $cd_plate 3] - 7} {s
   rect via5 [expr {$vdd_x1 - 3}] $y [expr {$vdd_x1 - 2.38}] [expr {$y + 0.62}]
 }
 
-# vdd to the channel's vdd track, down a gap of the capacitor row beside CE's top-plate drop
+# vdd down to its track
 set vdd_drop [expr {$cap_x(CE) - 36.46 / 2.0 - 0.6 - 4.6}]
 set vdd_tab [expr {4.5 * $decap_pitch}]
 rect metal6 [expr {$vdd_tab - 0.82}] [expr {$sheet - 6.6}] [expr {$vdd_tab + 0.82}] [expr {$decap_y + 3}]
@@ -663,8 +662,7 @@ rect metal5 [expr {$vdd_drop - 0.4}] [expr {$sheet - 6.2}] [expr {$vdd_tab + 0.6
 rect via5 [expr {$vdd_tab - 0.31}] [expr {$sheet - 5.91}] [expr {$vdd_tab + 0.31}] [expr {$sheet - 5.29}]
 drop vdd $vdd_drop [expr {$sheet - 5.6}]
 
-# out: CZ's bottom plate up through TopVia1 to a TopMetal1 island, on to the top plates of CO
-# and CS, and west on TopMetal2 to the pin beside vdd
+# out island and pin
 set cz_plate [dict get $cz plate]
 set island_y0 [expr {[lindex $cz_plate 3] + 1.5}]
 set island_y1 [expr {$island_y0 + 5}]
@@ -676,13 +674,12 @@ rect via6 [expr {[lindex $cz_plate 0] + 3}] [expr {$island_y0 + 1}] [expr {[lind
 rect metal7 0 $island_y0 [expr {[lindex $cz_plate 2] - 2}] $island_y1
 pin out metal7 0 $island_y0 3 $island_y1
 
-# CO's bottom plate joins the decoupling's vss sheet, CS's drops to nco
+# CO and CS bottom plates
 set co_plate [dict get $co plate]
 rect metal5 [expr {[dict get $co x] - 14}] [expr {[lindex $co_plate 3] - 1}] [expr {[dict get $co x] + 14}] [expr {$sheet + 1}]
 drop nco [dict get $cs x] [lindex [dict get $cs plate] 1]
 
-# gb: TopMetal2 from the gb decoupling over the vdd array to a Metal5 strap down the west edge.
-# CF1 and CF2 join the gb sheet through stubs from their top plates.
+# gb strap and filter
 set gb_y0 [expr {$decap_y - 7.5}]
 set gb_y1 [expr {$decap_y + 12.5}]
 foreach name {CF1 CF2} {
@@ -700,12 +697,12 @@ rect metal5 2 $gb_pin 16 [expr {$decap_y - 2}]
 via5_row 2 [expr {$gb_y0 + 0.5}] 16 [expr {$gb_y0 + 2.5}]
 pin gb metal5 0 $gb_pin 16 [expr {$gb_pin + 1.6}]
 
-# Tracks and pins at the channel's east end
+# East-end tracks and pins
 set east 0
 foreach {net width} $tracks {
   foreach x $track_span($net) { set east [expr {max($east, $x + 2)}] }
 }
-set east_pins {vddl vref bias_en en c3 c2 c1 c0 f4 f3 f2 f1 f0}
+set east_pins {vddl vref bias_en en coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0}
 foreach net $east_pins { lappend track_span($net) $east }
 foreach {net width} $tracks {
   set xs $track_span($net)

@@ -1,12 +1,12 @@
 `timescale 1ns / 1ps
 
-// intank_seq with one input and one output vector, for d_cosim in ngspice.
-// d_cosim connects vector bits most significant first, so pins_in[12] is the first input node.
+// intank_seq with one input and one output vector, for d_cosim in ngspice
 module intank_seq_cosim (
     input  logic [12:0] pins_in,
     output logic [12:0] pins_out
 );
 
+    // d_cosim connects vector bits most significant first, so pins_in[12] is the first input node.
     intank_seq sequencer (
         .clk         (pins_in[12]),
         .reset_n     (pins_in[11]),

@@ -48,7 +48,7 @@ def test_devices_fail_without_the_oscillator(tmp_path):
 
 def test_devices_fail_on_a_short_mos_line(tmp_path):
     netlist = tmp_path / "core.spice"
-    netlist.write_text((CASES / "core_flat.spice").read_text().replace("X6 xcoarse_n0 c0 vss vss", "X6 xcoarse_n0 c0 vss"))
+    netlist.write_text((CASES / "core_flat.spice").read_text().replace("X6 xcoarse_n0 coarse0 vss vss", "X6 xcoarse_n0 coarse0 vss"))
     with pytest.raises(BenchError, match="needs 4 nodes"):
         devices.mos_devices(netlist)
 
@@ -126,7 +126,7 @@ def test_startup_figures_without_growth_in_one_range():
         {"t90_ns": 55.0})
 
 
-# Carrier figures from the vectors of a run
+# Carrier figures
 
 def carrier_run():
     """Vectors of a carrier run whose figures are known after 90 ns, with a weaker start before it."""

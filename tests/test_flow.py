@@ -123,7 +123,7 @@ def test_refused_route_metrics(tmp_path, text, message):
     assert message in result.stderr
 
 
-# The flow script with stand-ins for ORFS and OpenROAD
+# Flow script with stand-ins
 
 FAKE_MAKE = """#!/usr/bin/env bash
 for argument in "$@"; do

@@ -109,7 +109,7 @@ def test_command_fails_on_a_refused_file(tmp_path, capsys):
     assert "10 MOS in, 1 shorted dummies dropped, 4 MOS out" in capsys.readouterr().out
 
 
-# Names and orientation from the schematic
+# Names and orientation
 
 @pytest.fixture(scope="module")
 def named():

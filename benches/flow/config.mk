@@ -19,7 +19,7 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export HOLD_SLACK_MARGIN = 0.1
 
-# Timing repair after the tree, with the constraints sourced again
+# Timing repair after the tree
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(INTANK_ROOT)/benches/flow/post_cts.tcl
 

@@ -1,4 +1,4 @@
-# Slack at each Liberty corner and antenna check of the routed block
+# Slack and antennas
 set results $::env(FLOW_RESULTS)
 set lib_dir $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib
 set corners $::env(FLOW_CORNERS)
@@ -18,7 +18,7 @@ source $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 
-# Worst slack of the paths through the ports
+# Port path slack
 # Each search frees the paths of the one before, so every slack is read before the next search.
 proc port_slack {corner side} {
   set inputs [delete_from_list [all_inputs] [get_ports clk]]

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# intank_seq through the stock ORFS flow on ihp-sg13g2, to a routed block.
+# intank_seq through the stock ORFS flow
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -26,7 +26,7 @@ results=$orfs/results/ihp-sg13g2/intank_seq/base
 logs=$orfs/logs/ihp-sg13g2/intank_seq/base
 [[ -f $results/6_final.odb && -f $results/6_final.spef ]] || fail "no routed block in $results"
 
-# Slack at each Liberty corner, and antennas
+# Slack and antennas
 FLOW_RESULTS=$results FLOW_CORNERS="${corners[*]}" FLOW_SDC=$root/benches/flow/constraint.sdc \
     openroad -no_init -exit "$root/benches/flow/report.tcl" > "$work/report.log" 2>&1 \
     || fail "timing report failed, see $work/report.log"

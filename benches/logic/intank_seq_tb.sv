@@ -114,7 +114,7 @@ module intank_seq_tb;
     int enables = 0;
     always @(posedge en) enables++;
 
-    // Unknown outputs in the reset test
+    // Unknown outputs after reset
     int unknown_bits = 0;
     logic [12:0] seen_unknown = '0;
 
@@ -125,7 +125,7 @@ module intank_seq_tb;
             if ($isunknown(outputs[i])) seen_unknown[i] = 1'b1;
     endtask
 
-    // Sequence checks on the design itself
+    // Sequence checks
     task automatic request_to_enable(int low_cycles, string where);
         int rise_cycle;
         tx_request = 1'b1;
@@ -205,12 +205,12 @@ module intank_seq_tb;
         for (int i = 0; i < 13; i++) unknown_bits += seen_unknown[i];
         $display("RESULT unknown_output_bits %0d", unknown_bits);
 
-        // Back to a known state for the checked sequences
+        // Back to a known state
         tx_request = 1'b0;
         pulse_reset("reset");
         steps(4, "idle");
 
-        // Request, enable and release, in both ranges
+        // Request, enable, release
         range_select = 1'b1;
         coarse_word  = 4'd8;
         fine_word    = 5'd16;
@@ -218,7 +218,7 @@ module intank_seq_tb;
         range_select = 1'b0;
         request_to_enable(3, "request low range");
 
-        // Abort during the count, then request again
+        // Abort and request again
         request_for(300, 2, "abort at 300");
         expect_true(!bias_en, "abort at 300: bias_en low two cycles after the request");
         request_to_enable(2, "request after abort");
@@ -231,7 +231,7 @@ module intank_seq_tb;
         request_for(400, 1, "first request");
         request_to_enable(2, "request after a one-cycle gap");
 
-        // Tune word changes while idle, counting and transmitting
+        // Tune word changes
         for (int i = 0; i < 16; i++) begin
             coarse_word  = 4'(i);
             fine_word    = 5'(31 - 2 * i);
@@ -250,7 +250,7 @@ module intank_seq_tb;
         tx_request = 1'b0;
         steps(4, "tune release");
 
-        // Reset in the middle of a count and while transmitting
+        // Reset mid-count and transmitting
         tx_request = 1'b1;
         steps(200, "count before reset");
         pulse_reset("reset during count");
@@ -259,7 +259,7 @@ module intank_seq_tb;
         tx_request = 1'b0;
         steps(4, "after reset");
 
-        // Random run with a fixed seed
+        // Seeded random run
         random_run(RandomCycles);
 
         $display("RESULT cycles %0d checks %0d enables %0d", cycle, checks, enables);

@@ -18,7 +18,6 @@ run_step() {
     "$@" > "$log" 2>&1 || fail "$name failed, see $log"
 }
 
-# A missing RESULT line means that the run did not finish.
 result() {
     local log=$1 name=$2 value
     value=$(awk -v name="$name" '$1 == "RESULT" && $2 == name { found = $3 } END { print found }' "$log")

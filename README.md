@@ -80,29 +80,33 @@ The model (intank/model.py) takes its parameters from block runs at the same cor
 
 ## Setting up and testing
 
-On a fresh machine of this project's kind (the EDA tools, the kit under $PDK_ROOT and the OpenROAD flow under $FLOW_HOME come with the machine image):
+On a fresh machine of this project's kind (the EDA tools, the kit under $PDK_ROOT and the OpenROAD flow under $FLOW_HOME come with the machine image), two commands run the IP and pass the tests:
 
 ```
-.ci/install
+make system
 make test
 ```
 
-`.ci/install` installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH. `make test` builds the netlists from the schematics and the sequencer's co-simulation image, then runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. Its last whole run, on a clean clone with an empty HOME, took 30 min 7 s on 8 cores and 185 CPU-min, above the 150 CPU-min that a 2-core machine allows with margin. The tuning bench was the largest part (about 96 CPU-min of ngspice), mostly the model's check of 32 transients a corner and its 200 ns reruns at slow_cold. The check now reads the tuning bench's own transients and runs again only what has not settled, which brought the bench to 55.5 CPU-min over the three corners (doc/model.rst); the whole run has not been timed again since.
+Each first runs `.ci/install`, which installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH, and then builds what `make all` builds. `make system` runs the system bench at typical, the whole IP with its sequencer from a transmit request, on the netlist that signoff/intank.toml configures (the drawn core's folded extraction), and prints its carrier and output power. `make test` runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. Its last whole run, on a clean clone with an empty HOME, took 30 min 7 s on 8 cores and 185 CPU-min, above the 150 CPU-min that a 2-core machine allows with margin. The tuning bench was the largest part (about 96 CPU-min of ngspice), mostly the model's check of 32 transients a corner and its 200 ns reruns at slow_cold. The check now reads the tuning bench's own transients and runs again only what has not settled, which brought the bench to 55.5 CPU-min over the three corners (The model against transistors, CPU of the tuning bench). The whole run has not been timed again since.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at the typical, slow_cold and fast_hot corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make all` | leaf netlists (build/xschem), core netlist (build/netlist), co-simulation image (build/cosim), the drawn core's GDS and its folded extraction (build/layout) |
+| `make system` | the system bench at typical (`signoff sim signoff/intank.toml system --corner typical`), its log in build/signoff/system |
 | `make test` | pytest of the measurements, the model, the benches' figure picks, the netlists and the layout scripts |
 | `make signoff` | `signoff run` on each configuration |
-| `make oppoint` | operating-point table, doc/operating_point_table.rst |
+| `make reference` | the leaves' reference netlist for the netlist tests, written again whenever a schematic changes on purpose |
+| `make oppoint` | the operating-point table of the page Operating point |
 | `make logic`, `make flow` | the sequencer's bench and its OpenROAD flow on their own |
-| `make bondwire` | the carrier bench with a 0.5 and a 2 nH vdd bond wire at slow_cold and fast_hot, recorded in doc/bondwire.rst |
-| `make crossings` | each block's shortest bench at the crossings of the corners (benches/crossings.toml), recorded in doc/crossings.rst |
-| `make model-sweep` | the model built at the typical process at 0.45 and 0.55 V and at -20 and 85 C against transistor carriers and power (benches/sweeps.toml), recorded in doc/model_sweep.rst |
-| `make ripple` | 2 mVpp at 2 MHz on vdd for 1.2 us at each corner, both sidebands beside the model's, recorded in doc/ripple.rst |
-| `make tables`, `make plots` | the datasheet's results table and curves from the last signoff run |
-| `make layout`, `make extraction` | the drawn core's GDS with its resistor markers, and its extraction with folded fingers named after the schematic (doc/layout.rst) |
+| `make bondwire` | the carrier bench with a 0.5 and a 2 nH vdd bond wire at slow_cold and fast_hot, recorded in the page vdd bond-wire range |
+| `make crossings` | each block's shortest bench at the crossings of the corners (benches/crossings.toml), recorded in the page Crossings |
+| `make model-sweep` | the model built at the typical process at 0.45 and 0.55 V and at -20 and 85 C against transistor carriers and power (benches/sweeps.toml), recorded in the page Model over supply and temperature |
+| `make ripple` | 2 mVpp at 2 MHz on vdd for 1.2 us at each corner, both sidebands beside the model's, recorded in the page Supply ripple on transistors |
+| `make tables` | the datasheet's results table, from the values of the last `signoff run signoff/intank.toml` (build/signoff/intank/spec/values.csv) |
+| `make plots` | the datasheet's curves (doc/tuning.png and doc/carrier.png at typical, doc/startup.png at slow_cold), from the bench outputs of that run |
+| `make layout`, `make extraction` | the drawn core's GDS with its resistor markers, and its extraction with folded fingers named after the schematic (Drawing the core) |
 | `make layout-plot` | doc/layout.png, generated from the drawn core's GDS |
+| `make clean` | removes build/ |
 | `signoff sim signoff/intank.toml BENCH --corner typical` | one bench at one corner while designing |
