@@ -1,74 +1,497 @@
-"""Results table of the datasheet from the last signoff run (build/signoff/intank/spec/values.csv)."""
+"""Datasheet tables from the sign-off configuration and a signoff run (make tables)."""
 
+import argparse
 import csv
+import json
+import math
+import re
 import sys
 import tomllib
+from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-VALUES = ROOT / "build" / "signoff" / "intank" / "spec" / "values.csv"
-CORNERS = ("typical", "slow_cold", "fast_hot")
+CONFIG = "signoff/intank.toml"
+RUN = "build/signoff/intank"
+DOC = ROOT / "doc"
+
+GEAR = ("Carriers come from transients at a 4 ps Gear step, which reads a 2.44 GHz carrier about 3 MHz "
+        "low.")
+
+# Datasheet names of the rows
+NAMES = {
+    "system_typical": "Output power, whole IP with its sequencer, typical alone",
+    "system_corners": "Output power, whole IP with its sequencer",
+    "system_band": "Carrier, whole IP with its sequencer",
+    "band_low": "Lowest carrier by code, worse range",
+    "band_high": "Highest carrier by code, worse range",
+    "band_overlap": "Overlap of neighbouring coarse codes",
+    "bank_overlap_mismatch": "Overlap of neighbouring coarse codes (small-signal)",
+    "model_frequency": "Model's carrier error, worst coarse code",
+    "carrier_at_2g44": "Carrier at the 2.44 GHz code, high range",
+    "pout_high": "Output power, high range",
+    "pdc_high": "DC power, high range",
+    "hd2": "Second harmonic, high range",
+    "hd3": "Third harmonic, high range",
+    "vgs_peak": "M1 gate-source peak, high range",
+    "vgd_peak": "M1 gate-drain peak, high range",
+    "pout_low": "Output power, low range",
+    "efficiency_low": "DC-to-RF efficiency, low range",
+    "pushing": "Supply pushing, high range",
+    "supply_spur": "Spur for 2 mVpp at 2 MHz on vdd",
+    "startup": "Start-up, enable to 90 % of amplitude",
+    "startup_mismatch": "Start-up over mismatch, enable to 90 % of amplitude",
+    "startup_noise": "Start-up from the noise level",
+    "startup_growth": "Growth time constant at rest",
+    "phase_noise": "Phase noise at 1 MHz offset",
+    "hd2_notch": "Notch of T2 with Cz at 2f",
+    "hd2_notch_edges": "Notch of T2 with Cz at 2f, band edges, loop held",
+    "tank_hold": "Gate conductance with the tank held",
+    "tail_stability": "Phase margin of the tail amplifier",
+    "tail_start": "Tail current settling from bias_en",
+    "tail_mismatch": "Tail current, low range",
+    "vdd_wire": "Carrier current in the vdd bond wire",
+    "stress_vgs": "Gate-source peak, other thin-oxide devices",
+    "stress_vgd": "Gate-drain peak, other thin-oxide devices",
+    "stress_vds": "Drain-source peak, other thin-oxide devices",
+    "stress_vgb": "Gate-bulk peak, other thin-oxide devices",
+    "logic_bench": "Sequencer bench failures",
+    "logic_reset": "Sequencer outputs unknown after reset",
+    "flow_setup_slack": "Sequencer setup slack, routed",
+    "flow_hold_slack": "Sequencer hold slack, routed",
+    "flow_violations": "Sequencer routing, DRC and antenna violations",
+}
+
+# Benches that no corner bears on, and what their figures come from
+WITHOUT_CORNERS = {"logic": "RTL simulation", "flow": "routed sequencer"}
+
+FLOW_KINDS = ("setup", "hold", "port_setup", "port_hold")
+FLOW_FIGURE = re.compile(r"(port_setup|port_hold|setup|hold)_slack_(\w+?)_ns")
+PRINTED = re.compile(r"(\w+) = (\S+)")
+TYPICAL_PROCESS = "tt"
 
 
-def rows():
-    limits = tomllib.loads((ROOT / "signoff" / "intank.limits.toml").read_text())["spec"]
-    limits += tomllib.loads((ROOT / "signoff" / "intank.toml").read_text()).get("spec", [])
-    return limits
+class TableError(Exception):
+    pass
+
+
+# Configuration
+
+def load_toml(path):
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise TableError(f"{path} does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{path} does not read as TOML: {error}") from None
+
+
+def configuration(path, root=ROOT):
+    """Corners, rows, benches and the netlist kind of a sign-off configuration and its included limits.
+
+    Paths are relative to the project's root, as signoff reads them.
+    """
+    own = load_toml(Path(root) / path)
+    if "include" not in own:
+        raise TableError(f"{path} includes no limits file")
+    limits = load_toml(Path(root) / own["include"])
+    corners = limits.get("corner", []) + own.get("corner", [])
+    if not corners:
+        raise TableError(f"{path} and {own['include']} name no corner")
+    rows = [dict(row, origin="specification") for row in limits.get("spec", [])]
+    rows += [dict(row, origin="own") for row in own.get("spec", [])]
+    names = [row["name"] for row in rows]
+    if len(set(names)) != len(names):
+        raise TableError(f"{path} and {own['include']} name a row twice")
+    benches = {bench["name"]: bench for bench in own.get("bench", [])}
+    layout = bool(own.get("library", {}).get("layout"))
+    return {"path": str(path), "limits": own["include"], "corners": corners, "rows": rows, "benches": benches,
+            "layout": layout, "netlist": "extracted layout" if layout else "schematic"}
+
+
+def bench_of(row, config):
+    name = row["figure"].split(".")[0]
+    if name not in config["benches"]:
+        raise TableError(f"row {row['name']} names bench {name}, which {config['path']} does not list")
+    return name
+
+
+def source(row, config):
+    """What a row's figure comes from: the model, the schematic, the extracted layout or the logic's own runs."""
+    bench = bench_of(row, config)
+    if config["benches"][bench].get("no_corners"):
+        if bench not in WITHOUT_CORNERS:
+            raise TableError(f"bench {bench} runs at no corner, and its figures have no source here")
+        return WITHOUT_CORNERS[bench]
+    if row.get("about", "").endswith("(model)"):
+        return f"model on the {config['netlist']}"
+    return config["netlist"]
+
+
+def corners_of(row, config):
+    """Corners where signoff runs a row: its own, the typical one for mismatch samples, or all."""
+    names = [corner["name"] for corner in config["corners"]]
+    if row.get("corners"):
+        unknown = [name for name in row["corners"] if name not in names]
+        if unknown:
+            raise TableError(f"row {row['name']} names corners {unknown}, which the configuration lacks")
+        return list(row["corners"])
+    if row.get("samples"):
+        typical = [corner["name"] for corner in config["corners"]
+                   if corner["process"] == TYPICAL_PROCESS and not any(key in corner for key in ("res", "cap", "hbt"))]
+        if len(typical) != 1:
+            raise TableError(f"row {row['name']} has samples, and the configuration has {len(typical)} typical corners")
+        return typical
+    return names
+
+
+def name_of(row):
+    if row["name"] not in NAMES:
+        raise TableError(f"row {row['name']} has no datasheet name in benches/tables.py")
+    return NAMES[row["name"]]
+
+
+# Values of a run
+
+def read_values(path):
+    """{row: [(where, value, netlist)]} from signoff's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{relative(path)} does not exist; run signoff run {CONFIG} first")
+    found = {}
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise TableError(f"{relative(path)} does not start with signoff's header row,where,value,unit,netlist")
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != 5:
+            raise TableError(f"{relative(path)} line {number} has {len(line)} fields, not 5: {line}")
+        row, where, text, _, netlist = line
+        try:
+            value = float(text)
+        except ValueError:
+            raise TableError(f"{relative(path)} line {number}: {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise TableError(f"{relative(path)} line {number}: {row} is {text}")
+        found.setdefault(row, []).append((where, value, netlist))
+    if not found:
+        raise TableError(f"{relative(path)} holds no value")
+    return found
+
+
+def check_netlists(values, config):
+    """Refuse values from a run on another netlist than the configuration names now."""
+    plain = {row["name"] for row in config["rows"]
+             if not config["benches"][bench_of(row, config)].get("no_corners")}
+    for name, entries in values.items():
+        kinds = {netlist for _, _, netlist in entries}
+        if config["layout"] and "schematic" in kinds:
+            raise TableError(f"row {name} was simulated on the schematic, but {config['path']} names a layout: "
+                             f"run signoff run {config['path']} again")
+        if not config["layout"] and name in plain and kinds != {"schematic"}:
+            raise TableError(f"row {name} was simulated on {', '.join(sorted(kinds))}, but {config['path']} "
+                             f"names no layout: run signoff run {config['path']} again")
+
+
+def margin(row, value):
+    """Distance of a value inside the row's limits, negative outside."""
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    if not sides:
+        raise TableError(f"row {row['name']} has neither min nor max")
+    return min(sides)
+
+
+def worst(row, numbers):
+    return min(numbers, key=lambda value: margin(row, value))
+
+
+def corner_values(row, values, config):
+    """{corner: (worst value, number of samples or 0)} at each corner of the row, all present."""
+    entries = values.get(row["name"])
+    if not entries:
+        raise TableError(f"row {row['name']} has no value in the run")
+    grouped = {}
+    for where, value, _ in entries:
+        corner, _, sample = where.partition(" sample ")
+        if sample and not sample.isdigit():
+            raise TableError(f"row {row['name']} has a value at {where!r}, which is not a corner or a sample")
+        grouped.setdefault(corner, {"values": [], "samples": set()})
+        grouped[corner]["values"].append(value)
+        if sample:
+            grouped[corner]["samples"].add(sample)
+    wanted = corners_of(row, config)
+    if set(grouped) != set(wanted):
+        raise TableError(f"row {row['name']} has values at {sorted(grouped)}, not at {sorted(wanted)}")
+    found = {}
+    for corner, group in grouped.items():
+        if len(group["samples"]) != row.get("samples", 0):
+            raise TableError(f"row {row['name']} has {len(group['samples'])} samples at {corner}, "
+                             f"not {row.get('samples', 0)}")
+        found[corner] = (worst(row, group["values"]), len(group["samples"]))
+    return found
+
+
+# Numbers
+
+def significant(value, digits=3):
+    """A value to three significant figures, trailing zeros kept (0.200, 16.5, -123)."""
+    if value == 0:
+        return "0"
+    places = max(digits - 1 - math.floor(math.log10(abs(value))), 0)
+    text = f"{value:.{places}f}"
+    if places and math.floor(math.log10(abs(float(text)))) > math.floor(math.log10(abs(value))):
+        text = f"{value:.{places - 1}f}"
+    return text
+
+
+def shown(value, unit):
+    # Carriers are given to 1 MHz, because three figures of 2.44 GHz cannot show a 10 MHz window
+    if unit == "GHz":
+        return f"{value:.3f}"
+    if value == int(value) and abs(value) < 1000 and not unit:
+        return f"{int(value)}"
+    return significant(value)
 
 
 def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
-        text = f"{row['min']:g} to {row['max']:g}{unit}"
-    elif "min" in row:
-        text = f"at least {row['min']:g}{unit}"
-    else:
-        text = f"at most {row['max']:g}{unit}"
-    return text + (" (stretch)" if row.get("stretch") else "")
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f"at least {row['min']:g}"
+    return f"at most {row['max']:g}"
 
 
-def main():
-    if not VALUES.is_file():
-        raise FileNotFoundError(f"{VALUES} is missing; run signoff first")
-    samples = {}
-    kinds = {}
-    with open(VALUES, newline="") as source:
-        for record in csv.DictReader(source):
-            corner = record["where"]
-            if " sample " in corner:
-                corner = corner.split(" sample ")[0] + " mismatch"
-            samples.setdefault((record["row"], corner), []).append(float(record["value"]))
-            kinds[record["row"]] = record["netlist"]
+def statuses(path, config):
+    """signoff's own status of each row, from the table.md of the run, keyed by row name."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{relative(path)} does not exist")
+    names = {row.get("about") or row["name"]: row["name"] for row in config["rows"]}
+    found = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+        if len(cells) != 8:
+            raise TableError(f"{relative(path)} has a line of {len(cells)} cells, not 8: {line!r}")
+        if cells[0] not in names:
+            raise TableError(f"{relative(path)} has a row {cells[0]!r} that the configuration lacks")
+        found[names[cells[0]]] = cells[7]
+    return found
 
-    # Mismatch samples keep their worst value against the row's limit
-    worst = {row["name"]: (max if "max" in row else min) for row in rows()}
-    values = {key: worst[key[0]](found) for key, found in samples.items()}
 
-    heads = ["Row", "Limit", "typical", "slow_cold", "fast_hot", "Netlist"]
-    cells = []
-    for row in rows():
-        name = row["name"]
-        found = [values.get((name, corner)) for corner in CORNERS]
-        for i, corner in enumerate(CORNERS):
-            if (row["name"], f"{corner} mismatch") in values:
-                found[i] = values[(row["name"], f"{corner} mismatch")]
-                name = f"{row['name']} (worst of {len(samples[(row['name'], f'{corner} mismatch')])} samples)"
-        text = ["" if value is None else f"{value:.4g}" for value in found]
-        kind = kinds.get(row["name"], "not measured")
-        cells.append([name, limit_text(row), *text, kind])
+def simple_table(header, lines):
+    """An RST simple table; every cell must hold text."""
+    for line in lines:
+        if len(line) != len(header) or not all(str(cell).strip() for cell in line):
+            raise TableError(f"table line {line} has an empty or missing cell")
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
 
-    widths = [max(len(head), *(len(cell[i]) for cell in cells)) for i, head in enumerate(heads)]
-    rule = " ".join("=" * width for width in widths)
-    lines = ["..", "   Generated by `make tables` (benches/tables.py) from build/signoff/intank/spec/values.csv.", "",
-             rule, " ".join(head.ljust(width) for head, width in zip(heads, widths)), rule]
-    lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in cells]
-    lines.append(rule)
-    (ROOT / "doc" / "results_table.rst").write_text("\n".join(lines) + "\n")
+    def text(line):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip()
+
+    return [rule, text(header), rule, *map(text, lines), rule]
+
+
+def generated(inputs, command):
+    return ["..", f"   Generated by {command} (benches/tables.py) from {inputs}.",
+            "   Edit the generator, not this file.", ""]
+
+
+# Runs
+
+def relative(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def run_label(run):
+    """How a run folder was made: a whole signoff run leaves report.json, signoff sim does not."""
+    run = Path(run)
+    report = run / "report.json"
+    if report.is_file():
+        try:
+            verdict = json.loads(report.read_text())["verdict"]
+        except (ValueError, KeyError, TypeError):
+            raise TableError(f"{report} holds no verdict") from None
+        return f"signoff run ({relative(run)}, SIGNOFF {verdict})"
+    return f"signoff sim ({relative(run)})"
+
+
+def written(path):
+    return datetime.fromtimestamp(Path(path).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
+def bench_folder(run, bench, corner):
+    folder = Path(run) / "spec" / bench / corner
+    if not folder.is_dir():
+        raise TableError(f"{folder} does not exist; the run holds no {bench} bench at {corner}")
+    return folder
+
+
+def flow_slack(run):
+    """Slack of each kind at each Liberty corner, and the worst figures, from the flow bench's output."""
+    log = bench_folder(run, "flow", "typical") / "command.log"
+    if not log.is_file():
+        raise TableError(f"{log} does not exist")
+    printed = {}
+    for line in log.read_text().splitlines():
+        match = PRINTED.fullmatch(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        if name in printed:
+            raise TableError(f"{log} prints {name} twice")
+        try:
+            printed[name] = float(text)
+        except ValueError:
+            raise TableError(f"{log}: {name} is {text!r}, not a number") from None
+    slack = {}
+    for name, value in printed.items():
+        match = FLOW_FIGURE.fullmatch(name)
+        if match:
+            slack.setdefault(match.group(2), {})[match.group(1)] = value
+    if not slack:
+        raise TableError(f"{log} holds no slack of a Liberty corner")
+    for corner, kinds in slack.items():
+        if set(kinds) != set(FLOW_KINDS):
+            raise TableError(f"{log} lacks {sorted(set(FLOW_KINDS) - set(kinds))} at {corner}")
+    for name in ("setup_slack_ns", "hold_slack_ns", "violations"):
+        if name not in printed:
+            raise TableError(f"{log} prints no {name}")
+    for kind in ("setup", "hold"):
+        least = min(min(kinds[kind], kinds[f"port_{kind}"]) for kinds in slack.values())
+        if not math.isclose(least, printed[f"{kind}_slack_ns"], abs_tol=1e-4):
+            raise TableError(f"{log}: {kind}_slack_ns is {printed[f'{kind}_slack_ns']}, but the least "
+                             f"{kind} slack of the Liberty corners is {least}")
+    return slack, printed
+
+
+def check_flow(row, value, printed):
+    """The flow rows of values.csv and the flow bench's own output must be one run's."""
+    name = row["figure"].split(".")[1]
+    if name not in printed or not math.isclose(value, printed[name], abs_tol=1e-4):
+        raise TableError(f"{row['name']} is {value:g} in values.csv, but the flow bench printed "
+                         f"{name} = {printed.get(name)}")
+
+
+# Tables
+
+def results(config, run):
+    """Every row of the configuration against its limit, from the run's values.csv."""
+    path = Path(run) / "spec" / "values.csv"
+    values = read_values(path)
+    check_netlists(values, config)
+    extra = sorted(set(values) - {row["name"] for row in config["rows"]})
+    if extra:
+        raise TableError(f"{relative(path)} holds rows {extra} that {config['path']} does not")
+    corners = [corner["name"] for corner in config["corners"]]
+    slack, printed = flow_slack(run)
+    judged = statuses(Path(run) / "spec" / "table.md", config)
+
+    analog, logic = [], []
+    for row in config["rows"]:
+        found = corner_values(row, values, config)
+        unit = row.get("unit", "")
+        if row["name"] not in judged:
+            raise TableError(f"row {row['name']} has no status in the run's table.md")
+        bench = bench_of(row, config)
+        if config["benches"][bench].get("no_corners"):
+            (value, _), = found.values()
+            text = shown(value, unit)
+            if bench == "flow":
+                check_flow(row, value, printed)
+
+                # A slack row names the Liberty corner of its worst path
+                kind = next((kind for kind in ("setup", "hold") if f"_{kind}_" in row["name"]), None)
+                if kind:
+                    where = min(slack, key=lambda corner: min(slack[corner][kind], slack[corner][f"port_{kind}"]))
+                    text += f" at {where}"
+            logic.append([name_of(row), unit or "count", limit_text(row), text, judged[row["name"]], row["origin"],
+                          source(row, config)])
+            continue
+        cells = []
+        for corner in corners:
+            if corner not in found:
+                cells.append("–")
+                continue
+            value, samples = found[corner]
+            cells.append(shown(value, unit) + (f" (worst of {samples})" if samples else ""))
+        analog.append([name_of(row), unit or "count", limit_text(row), *cells, judged[row["name"]], row["origin"],
+                       source(row, config)])
+
+    inputs = f"{relative(path)} and {config['path']}"
+    lines = generated(inputs, "make tables")
+    lines += simple_table(["Parameter", "Unit", "Limit", *corners, "Status", "Limit of", "Source"], analog)
+    lines += ["", f"Figures of {run_label(run)}, values.csv written {written(path)}. A dash marks a corner that "
+              f"the row does not run at, and a worst of N is the worst of N mismatch samples. {GEAR}", ""]
+    lines += simple_table(["Parameter", "Unit", "Limit", "Value", "Status", "Limit of", "Source"], logic)
+    lines += ["", "The sequencer's rows are run once, at no process corner, and each slack is the worst of the "
+              "flow's Liberty corners.", ""]
+    return "\n".join(lines)
+
+
+def corners_table(config):
+    lines = generated(f"{config['path']} and {config['limits']}", "make tables")
+    entries = []
+    for corner in config["corners"]:
+        passives = sorted({corner.get(part, "typical") for part in ("res", "cap", "hbt")})
+        params = corner.get("params", {})
+        if "vddl" not in params:
+            raise TableError(f"corner {corner['name']} sets no vddl")
+        entries.append([corner["name"], corner["process"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}",
+                        f"{params['vddl']:.2f}", ", ".join(passives)])
+    lines += simple_table(["Corner", "MOS", "vdd (V)", "Temperature (C)", "vddl (V)",
+                           "Resistors, capacitors and HBT"], entries)
+    return "\n".join(lines) + "\n"
+
+
+def timing_table(run):
+    slack, printed = flow_slack(run)
+    log = bench_folder(run, "flow", "typical") / "command.log"
+    lines = generated(f"the flow bench's command.log in {relative(run)}", "make tables")
+    entries = [[corner, *(significant(slack[corner][kind]) for kind in FLOW_KINDS)] for corner in slack]
+    lines += simple_table(["Liberty corner", "Setup (ns)", "Hold (ns)", "Setup, port paths (ns)",
+                           "Hold, port paths (ns)"], entries)
+    lines += ["", f"Slack of the routed sequencer in the flow bench of {run_label(run)}, output written "
+              f"{written(log)}, with {int(printed['violations'])} routing, DRC and antenna violations.", ""]
+    return "\n".join(lines)
+
+
+TABLES = ("results", "corners", "timing")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.tables")
+    parser.add_argument("tables", nargs="*", help=f"tables to write, of {', '.join(TABLES)}; all by default")
+    parser.add_argument("--run", default=RUN, help=f"signoff's output folder, {RUN} by default")
+    parser.add_argument("--config", default=CONFIG, help=f"configuration, {CONFIG} by default")
+    parser.add_argument("--root", default=ROOT, help="project root that the configuration's paths start from")
+    parser.add_argument("--doc", default=DOC, help="folder that the tables are written to")
+    args = parser.parse_args(arguments)
+    unknown = [name for name in args.tables if name not in TABLES]
+    if unknown:
+        raise TableError(f"no table {unknown}; there are {', '.join(TABLES)}")
+    config = configuration(args.config, args.root)
+    run = Path(args.root) / args.run
+    writers = {
+        "results": ("results_table.rst", lambda: results(config, run)),
+        "corners": ("corners_table.rst", lambda: corners_table(config)),
+        "timing": ("sequencer_timing.rst", lambda: timing_table(run)),
+    }
+
+    # Every table is made before any is written, so a failed input leaves the old ones whole
+    texts = {writers[name][0]: writers[name][1]() for name in args.tables or TABLES}
+    for file_name, text in texts.items():
+        (Path(args.doc) / file_name).write_text(text)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (FileNotFoundError, KeyError, ValueError) as error:
+    except TableError as error:
         print(f"tables: {error}", file=sys.stderr)
         sys.exit(1)

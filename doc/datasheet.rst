@@ -1,127 +1,236 @@
 intank datasheet
 ================
 
-intank is a 2.4 GHz transmit oscillator for Bluetooth Low Energy on IHP SG13G2. A single NMOS is
-the digitally controlled oscillator and the power amplifier at once, with source-to-gate
-transformer feedback and a zero-shifting capacitor across the output transformer for the second
-harmonic. It delivers 0 dBm (high range) or -10 dBm (low range) into a 50 ohm antenna port from a
-0.45 to 0.55 V supply, over -20 to 85 C.
+intank is a 2.4 GHz transmit oscillator IP for a Bluetooth Low Energy wearable patch chip, built on
+IHP SG13G2 with sg13_lv devices. One NMOS, M1, is both the digitally controlled oscillator and the
+power amplifier, so there is no divider or driver chain. Its gate sits on the primary Lg of
+transformer T1 and its source on the secondary Ls, so the source current feeds the gate back in
+phase. The drain drives the antenna port through T2, a non-inverting step-down transformer, and a
+zero-shifting capacitor Cz across T2 puts a transmission zero at the second harmonic. Because the
+feedback runs from source to gate, the antenna port stays away from the gate tank that sets the
+carrier.
 
-Every figure here comes from the schematic netlist with estimated wire loads. The core is drawn
-and DRC clean, but no figure comes from its extraction yet.
+.. code-block:: text
+
+    vref ─► gate_bias ──gb────────┐                      vdd (0.45 to 0.55 V, decoupled)
+    bias_en, en, range ─►   hold  │ Lg           Cz           │ Ld
+                           (en=0) T1 ═╗   ┌──────┤├──────┐    T2 ═╗
+    coarse_bank, fine_bank ──gate──────M1 drain──────────┴────┘    ║ Lo ── out ─► 50 ohm
+                                      │ source                      ║        │
+                                 Ls ══╝ ║ C2                     range_switch (Co)
+                                      tail: short (high range), current source (low range), RF-bypassed
+                                       vss
+
+The carrier is set by two binary-weighted cap_cmim banks at the gate, a coarse bank of 4 bits and
+a fine bank of 5 bits, each unit switched by an NMOS. C2 across Ls makes the source tank resonate
+near the third harmonic. The gate bias gb comes from a replica of M1 fed from vref through an
+rppd, which holds M1 at a fixed current density over process and temperature. In the high range (0 dBm) the tail under Ls is shorted and
+the output capacitance Co is switched in. In the low range (-10 dBm) the tail is a current source
+set by its own reference amplifier, and part of Co is switched out.
+
+The drawn core holds M1, the banks, the gate bias, the range switch, the hold switch and the RF
+decoupling of vdd and gb. The transformers stay outside it as lumped models with a winding Q of
+10 at 2.44 GHz and a self-resonance near 12 GHz. A small sequencer (rtl/intank_seq.sv), clocked by
+the chip's 32 MHz reference, drives the enables and registers the tune word.
 
 Pins
 ----
 
-============== ========= ==================== ==============================================
-Pin            Direction Level                Function
-============== ========= ==================== ==============================================
-vdd            supply    0.45 to 0.55 V       oscillator supply at the T2 primary
-vss            ground    0 V
-vddl           supply    1.2 V +/-10 %        logic level of every control pin
-vref           input     1.2 V                reference for the gate bias and the tail mirror
-out            RF        50 ohm               antenna port
-bias_en        input     vddl logic           gate-bias generator on
-en             input     vddl logic           oscillator on; while low, the tank is held
-range          input     vddl logic           1 = high range (0 dBm), 0 = low range (-10 dBm)
-coarse[3:0]    input     vddl logic           coarse capacitor bank, 1 adds capacitance
-fine[4:0]      input     vddl logic           fine capacitor bank, 1 adds capacitance
-============== ========= ==================== ==============================================
+Every control pin drives a thin-oxide gate, so its high level must stay at or below 1.32 V.
 
-The control pins are driven by the sequencer rtl/intank_seq.sv, clocked by the 32 MHz reference.
-A transmit request raises bias_en, the gate-bias filter settles for 512 cycles (16 us) with the
-tank held, and en and ready then rise together. The tune word is registered on the clock, so that
-every bank bit switches on one edge. A falling request drops en first and bias_en one cycle later.
+================  =======  =========  ========  ========  =================================================
+Pin               Type     Direction  Minimum   Maximum   Function
+================  =======  =========  ========  ========  =================================================
+vdd               supply   input      0.45 V    0.55 V    supply of M1 through T2's primary Ld
+vss               ground   input      0 V       0 V       ground of the core and of T2's secondary
+vddl              supply   input      1.08 V    1.32 V    logic supply inside the core, level of the control pins
+vref              analog   input      1.2 V     1.2 V     reference of the gate bias and the tail current
+out               RF       output     0 V DC    0 V DC    antenna port into 50 ohm, at vss through T2's secondary
+bias_en           logic    input      0 V       vddl      gate bias and tail reference on
+en                logic    input      0 V       vddl      oscillator on, the tank is held while it is low
+range             logic    input      0 V       vddl      1 for the high range (0 dBm), 0 for the low range (-10 dBm)
+coarse3..coarse0  logic    input      0 V       vddl      coarse bank, binary, a 1 adds capacitance
+fine4..fine0      logic    input      0 V       vddl      fine bank, binary, a 1 adds capacitance
+================  =======  =========  ========  ========  =================================================
+
+The carrier at out swings about its DC level of 0 V, with the amplitude that the output power
+in Performance gives. The core also has the terminals of the two transformers on its west edge
+(gate and gb for T1's primary, source, source_tank and tail for its secondary, drain and vdd for
+T2's primary), which stay inside the IP.
 
 Operating conditions
 --------------------
 
-The benches feed the IP as a chip would: vdd through 0.5 ohm and 1 nH, vref through 100 ohm, the
-control pins through 500 ohm with 100 ps edges, and out into 50 ohm with 0.3 pF of pad
-capacitance. DC power is everything drawn from vdd, vref and vddl together.
+======================  ========  ========  ========  ======  ================================================
+Condition               Minimum   Typical   Maximum   Unit    Note
+======================  ========  ========  ========  ======  ================================================
+vdd                     0.45      0.50      0.55      V       through 0.5 ohm and the bond wire below
+vddl                    1.08      1.20      1.32      V       each corner sets its own (Corners)
+vref                    1.2       1.2       1.2       V       through 100 ohm, no other level was simulated
+Temperature             -20       27        85        C
+Load at out             50        50        50        ohm     with 0.3 pF of pad capacitance
+vdd bond wire           0.5       1         2         nH      1 nH in every bench but the bond-wire record
+Control pin source      500       500       500       ohm     100 ps edges
+Sequencer clock         32        32        32        MHz     the 512-cycle count assumes 32 MHz
+======================  ========  ========  ========  ======  ================================================
+
+The benches feed the IP as a chip would, with every source impedance of the table, and count as DC
+power everything drawn from vdd, vref and vddl together. The record *vdd bond-wire range* runs the
+carrier bench with 0.5 and 2 nH at slow_cold and fast_hot (``make bondwire``, schematic). Every row
+holds there except the carrier current in the bond wire with 0.5 nH, which reads 1.27 mA at
+slow_cold and 1.83 mA at fast_hot against 1 mA, because the shorter wire takes a larger share of
+M1's current from the decoupling.
+
+Corners
+-------
+
+Every row is held at the three corners below, unless the performance table marks a corner with a
+dash. Mismatch rows draw 8 samples with fixed seeds at the corner that the row names.
+
+.. include:: corners_table.rst
+
+The resistors, MIM capacitors and HBTs move to the kit's worst-case (wcs) or best-case (bcs)
+corner with the transistors. Their other combinations, slow transistors with the smallest
+passives and fast ones with the largest, are run outside the sign-off in the record *Crossings*
+(``make crossings``, schematic). There the low range does not start at cross_ff_wcs (ff, 0.55 V,
+85 C, largest passives), and its output reads -7.67 dBm against -8 dBm at cross_ss_bcs (ss,
+0.45 V, -20 C, smallest passives).
+
+Sequencer
+---------
+
+The sequencer raises the gate bias first and enables the oscillator once the bias has settled
+with the tank held, and it registers the tune word so that every bank bit switches on the same
+clock edge.
+
+==============  =========  =====  ==============================================================
+Port            Direction  Width  Function
+==============  =========  =====  ==============================================================
+clk             input      1      32 MHz reference clock
+reset_n         input      1      asynchronous reset, active low, clears every register
+tx_request      input      1      transmit request, from registers of the 32 MHz domain
+range_select    input      1      range of the tune word
+coarse_word     input      4      coarse code of the tune word
+fine_word       input      5      fine code of the tune word
+bias_en         output     1      to the IP's bias_en
+en              output     1      to the IP's en
+ready           output     1      high while the oscillator is enabled
+range           output     1      range_select, registered, to the IP's range
+coarse          output     4      coarse_word, registered, to coarse3..coarse0
+fine            output     5      fine_word, registered, to fine4..fine0
+==============  =========  =====  ==============================================================
+
+tx_request is sampled by several registers without a synchroniser, so it must come from a register
+on the same 32 MHz clock tree. The sequence counts in clock edges from the first edge that samples
+a rising request:
+
+=====================================  ==========  ===============
+Event                                  Edge        Time at 32 MHz
+=====================================  ==========  ===============
+bias_en rises                          0           0
+en and ready rise together             512         16 us
+=====================================  ==========  ===============
+
+The tune word is registered on every edge, so range, coarse and fine follow their inputs one edge
+later.
+
+A falling request drops en and ready on the first edge that samples it and bias_en one edge later.
+A request that falls during the count aborts it, and the next request counts 512 edges from zero.
+
+The sequencer goes through the kit's stock OpenROAD flow to a routed block. The flow times it at
+31.25 ns with a 5% derate at both Liberty corners of the kit's standard cells. Each input and
+output is given a fifth of the period outside the block, counted from the mean clock arrival at
+the block's registers, with minimum delays of 0 because the outside registers are credited no
+clock-to-Q. Inputs are driven by sg13g2_buf_1 and outputs load 0.05 pF.
+
+.. include:: sequencer_timing.rst
+
+Programming
+-----------
+
+Every bank bit adds capacitance at the gate, so the carrier falls as the coarse or fine code rises.
+The fine bank spans at least 1.3 coarse steps by design, so the spans of neighbouring coarse codes
+overlap and the band has no gap between codes. The carrier is open loop. Its code moves with
+process, supply and temperature, and the benches find the 2.44 GHz code at each corner by a
+search, so the chip must find the code for a channel by its own means. The tuning curve (Curves)
+gives the carrier of every coarse code at both ends of the fine bank.
+
+A transmission goes as follows:
+
+1. With tx_request low, set range_select, coarse_word and fine_word. They reach the IP on the next
+   edge.
+2. Raise tx_request. bias_en rises on the first edge that samples it, and the gate bias and the
+   low range's tail reference settle with the tank held.
+3. 512 edges (16 us) later en and ready rise, and the carrier reaches 90% of its amplitude
+   within the start-up time of Performance.
+4. Lower tx_request to stop. en falls first, so the tank is held again before the bias goes off.
 
 Performance
 -----------
 
-Every row of the specification, from the last `signoff run signoff/intank.toml` of the schematic
-(build/signoff/intank/spec/values.csv). A blank cell is a corner that the row does not name. The
-rows that are still missed, and the figures not measured yet, are listed with their reasons in
-signoff/pending.
+The tables below give every row of the sign-off against its limit. The specification's rows are
+binding, and the project's own rows cover what the design needs besides them (start-up growth,
+the notch, the held tank, the tail reference, device stress and the carrier current in the vdd
+bond wire). The source column says whether a figure comes from the model, the schematic or the
+extracted layout. Rows that are missed stand in the sign-off's pending list with their causes.
 
 .. include:: results_table.rst
 
-Further figures from the same run at typical, from the carrier, pushing and noise benches
-(schematic):
-
-======================================= ================ ======================================
-Parameter                               Value            Note
-======================================= ================ ======================================
-High range efficiency                   26 %             output over DC power of vdd, vref and
-                                                         vddl
-High range DC power by pin              5.06 mW vdd,     vddl draws under 1 uW
-                                        0.09 mW vref
-Low range DC power by pin               1.41 mW vdd,
-                                        0.09 mW vref
-Carrier in the vdd bond wire            0.74 mA high,    fundamental of the 1 nH wire's current
-                                        0.19 mA low
-Carrier at vdd and gb                   23 and 20 mVpp   high range
-Codes at 2.44 GHz                       5/14 high, 6/21  coarse/fine
-                                        low
-Pushing                                 -6.4 MHz/V       larger magnitude of the +10 and -10 mV
-                                                         steps, each against a run without a
-                                                         step
-Spur sidebands, 2 mVpp at 2 MHz         -50.7 dBc lower, model, FM and AM add on the lower side
-                                        -71.6 dBc upper
-Spur sidebands on transistors           -49.9 dBc lower, 1.2 us with the ripple less a run
-                                        -53.8 dBc upper  without it (``make ripple``,
-                                                         doc/ripple.rst)
-Phase noise at 1 MHz offset             -122.6 dBc/Hz    estimate: tank -123.0 (Q 7.6, noise
-                                                         factor 1.24) and FM from gb's noise
-                                                         -133.2 (noise bench, doc/model.rst)
-======================================= ================ ======================================
-
-The phase noise is an estimate from .noise at the rest point, because ngspice has no periodic
-noise analysis. It adds the tank's noise through Leeson's formula to the FM that gb's noise makes
-through the carrier's measured sensitivity to gb (-162 MHz/V at typical). It leaves out M1's 1/f
-noise upconverted into the carrier, M1's cyclostationary noise at large signal, and the gate
-bias's noise under the swing, which enters only as gb's noise at the rest point. The rows of the
-spur on transistors and of the phase noise come from ``signoff sim`` runs of the ripple and noise
-benches of the same tree (schematic), the others from the signoff run.
+Three rows come from the model (intank/model.py), whose parameters come from block runs at the
+same corner. The model's carrier error compares it with transistor transients on every coarse
+code. The spur is the model's, from the pushing measured on transistors with FM and AM in phase.
+The phase noise is an estimate, because ngspice has no periodic noise analysis. It adds the tank's
+noise from .noise through Leeson's formula to the FM that gb's noise makes through the carrier's
+measured sensitivity to gb, and it leaves out M1's upconverted 1/f noise and its cyclostationary
+noise at large signal.
 
 Curves
 ------
 
+The title of each curve names its bench, corner, netlist and run. The spur and the curves over
+supply and temperature come from the records *Supply ripple on transistors* and *Model over supply
+and temperature*, and the others from the output of the benches themselves. Carriers come from
+transients at a 4 ps Gear step, which reads a 2.44 GHz carrier about 3 MHz low.
+
 .. image:: tuning.png
 
-Carrier against coarse code at both ends of the fine bank, in both ranges. Lines are the
-small-signal resonance of the gate admittance, points the carrier of transient runs, and the grey
-band is 2.40 to 2.4835 GHz (tuning bench, typical, schematic).
+Carrier against coarse code at both ends of the fine bank in each range (tuning bench, typical).
+Lines are the small-signal resonance of the gate, points the carriers of transients, and the grey
+band is 2.40 to 2.4835 GHz.
 
 .. image:: carrier.png
 
-The antenna waveform at 2.44 GHz in each range, and its first five harmonics (carrier bench,
-typical, schematic).
+The antenna port at the 2.44 GHz code in each range, and its spectrum over the last 40 ns with
+the first five harmonics marked (carrier bench, typical).
 
 .. image:: startup.png
 
-Start-up from the held state with the gate bias settled, at the lower band edge in each range
-(startup bench, slow_cold, schematic).
+Start-up from the held state at the band's lower edge with the gate bias settled, with the
+envelope and the time at which it reaches 90% of its final value (startup bench, slow_cold).
+
+.. image:: pushing.png
+
+vdd stepped by +10 and -10 mV in the high range at the 2.44 GHz code (pushing bench, typical).
+Each run is compared with a run without a step at equal times, because the gate bias still
+settles and moves the carrier. The pushing is read in the grey window, after the bond wire's ring.
+
+.. image:: spur.png
+
+Sidebands of 2 mVpp at 2 MHz on vdd in the high range at 2.44 GHz, on transistors (the ripple run
+less a run without it) and in the model, at each corner against the limit of the spur.
+
+.. image:: supply.png
+
+Carrier and output power over the supply and temperature ranges at the typical process, for
+coarse 0, 7 and 15 at fine 16 in both ranges. Points are transistor transients and lines the model
+built at the same point. Each carrier is given less the transistors' carrier of its code at
+0.50 V and 27 C, so the model's own offset shows at that point too. A point without power is a
+run that was still growing at its end.
 
 Layout
 ------
 
 .. image:: layout.png
 
-The drawn core, 705 x 443 um, from layout/intank_core.tcl (``make layout-plot``). The vdd and gb
-decoupling arrays fill the top, M1 with its replica and the tail rows sit at the west edge beside
-the transformer pins, and the banks and bias devices run along the channel of tracks below.
-
-Programming
------------
-
-Codes rise with capacitance, so the carrier falls with code. At typical the high range reaches
-2.44 GHz at coarse 5, fine 14, and the low range at coarse 6, fine 21. Near 2.44 GHz the coarse
-step is about 31 MHz and the fine step about 1.7 MHz in the high range (26 MHz and 1.3 MHz in the
-low range). The fine span is about 1.6 coarse steps, so neighbouring coarse codes overlap by at
-least 10 MHz inside the band at typical and the band has no gap between codes (tuning bench,
-band_overlap, schematic).
+The drawn core, from layout/intank_core.tcl (``make layout-plot``). The transformers are outside
+it, and their terminals are the pins on its west edge.
