@@ -6,6 +6,7 @@ import sys
 from benches import model_blocks
 from benches.runner import BenchError, admittance_job, carrier, carrier_job, main, resonance, simulate
 from intank.measure import MeasureError
+from intank.model import ModelError
 
 BAND = (2.40e9, 2.4835e9)
 STOP = 60e-9
@@ -121,12 +122,17 @@ def bench(where):
               f"least overlap {overlap[name] / 1e6:.1f} MHz", file=sys.stderr)
 
     low, high = band_ends(lowest, highest)
-    return {
-        "f_low_ghz": low / 1e9,
-        "f_high_ghz": high / 1e9,
-        "overlap_mhz": min(overlap.values()) / 1e6,
-        **model_blocks.check(where, waves, STOP, BAND),
-    }
+    figures = {"f_low_ghz": low / 1e9, "f_high_ghz": high / 1e9, "overlap_mhz": min(overlap.values()) / 1e6}
+
+    # A model that finds no steady state leaves its own figures unprinted, so signoff reports
+    # them as not measured, while the band's figures still stand
+    try:
+        figures.update(model_blocks.check(where, waves, STOP, BAND))
+    except BenchError as error:
+        if not isinstance(error.__cause__, ModelError):
+            raise
+        print(f"model check failed, its figures are not printed: {error}", file=sys.stderr)
+    return figures
 
 
 if __name__ == "__main__":

@@ -320,6 +320,47 @@ source loop. Raising k1 to 0.55 restores a 9.4 ns growth but puts hd2_notch_edge
 and k1 of 0.50 or Ls of 0.27 nH does not restore the start. The loop is retuned with the straps
 in ip/intank.spice, together with the redrawn floorplan.
 
+Retune for the drawn straps
+---------------------------
+
+With the redrawn floorplan, the straps go into ip/intank.spice with their drawn lengths (doc/layout.rst),
+and the loop had to be tuned again for about 0.35 nH of series wiring in the gate and source
+loop. We raised k1 from 0.45 to 0.51 and lowered Lg from 2 to 1.56 nH, set the fixed gate
+capacitor CG to 14.1 um and the fine unit to 2.2 um to bring the band back over 2.40 to
+2.4835 GHz, and put C2 on
+its own pin (source_tank) with its own strap to T1's source terminal, so that the source tank's
+current does not share M1's source bar. The drain and out straps (0.07 and 0.10 nH) then stopped
+the low range's start at slow_cold, and T2 went from 0.6 and 1.0 nH with k2 = 0.5 to 0.53 and
+0.9 nH with k2 = 0.56, with C2 and Cz re-centred after it. These steps were judged with the
+smallsignal and carrier benches at typical and slow_cold on the folded extraction.
+
+Low range starved at slow_cold
+------------------------------
+
+The first carrier runs on the extraction with the straps met every high-range row, but the low
+range gave -14.1 dBm and 3.2 % at slow_cold, -10.4 dBm and 6.1 % at typical (carrier bench, extracted
+layout). Its gate swung only 70 mV at slow_cold and 120 mV at typical, so M1 never reached the
+tail's current limit and the amplitude settled wherever the loop gain fell to one. A small-signal
+run with M1's vgs held at zero showed why: the drain-to-out transimpedance was 28 to 29 ohm at
+every corner, but with 2.18 pF of fixed Co the drain network resonated below 2.44 GHz at slow_cold
+and looked capacitive there (-14 degrees), which through M1's gate-drain capacitance loads the
+gate. We cut the fixed Co (CF) from 38.1 to 26.5 um and put the difference into the switched part
+(CS, 23.4 to 36 um), so the high range keeps about 3.0 pF, widened the Co switch SC from 100 to 200
+um so that CS's larger current does not lower the high range's output Q, and shortened RM from 155
+to 150 um for 3 % more tail current. The low range then gave -9.75 dBm and 8.4 % at slow_cold and
+-8.62 dBm and 7.4 % at fast_hot (carrier bench, extracted layout).
+
+Carrier search that ran out of codes
+------------------------------------
+
+At fast_hot the large-signal carrier lies up to 100 MHz above the gate admittance's resonance, and
+a coarse step in large signal is not the number of fine steps that the admittance runs give. The
+carrier bench's three transients then ended 5 to 8 MHz from 2.44 GHz and the bench stopped. It now
+steps by the secant through the two transients nearest the target, keeps the coarse code where
+the fine span reaches, runs at most six transients and takes the nearest code it ran. Each
+transient is read over its last 20 ns, because the low range at slow_cold still pulls its carrier
+up by several MHz while its amplitude settles near 90 ns.
+
 Drawing slips that LVS catches
 ------------------------------
 

@@ -266,6 +266,14 @@ def _gm(tank, transistor, amplitude, frequency, m1):
         previous, current, previous_residual = (
             current, current - current_residual * (current - previous) / (current_residual - previous_residual),
             current_residual)
+
+    # Near the top of the tables the secant can leave the curve, so a damped iteration takes over
+    current = curve(transistor.terms["rho"][1](amplitude))
+    for _ in range(400):
+        step = residual(current)
+        if abs(step) < 1e-9:
+            return current
+        current = current + 0.3 * step
     raise ModelError(f"Gm does not settle at {amplitude:.3f} V and {frequency / 1e9:.4f} GHz")
 
 

@@ -25,16 +25,16 @@ capacitance that the low range's drain stays
 inductive at slow_cold} 400 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 740 0 0 0 {name=CS
 model=cap_cmim
-w=36.00u
-l=36.00u
+w=33.00u
+l=33.00u
 m=1
 spiceprefix=X}
 N 740 -30 740 -60 {lab=out}
 C {devices/lab_pin.sym} 740 -60 0 1 {name=l3 sig_type=std_logic lab=out}
 N 740 30 740 60 {lab=nco}
 C {devices/lab_pin.sym} 740 60 0 1 {name=l4 sig_type=std_logic lab=nco}
-T {1.95 pF switched in the high range, for
-about 3.0 pF of Co in all} 720 90 0 0 0.25 0.25 {}
+T {1.64 pF switched in the high range, 2.7 pF
+of Co in all, which holds vgd_peak at fast_hot} 720 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=SC
 l=0.13u
 w=200u
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 1120 60 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l7 sig_type=std_logic lab=range}
 N 1120 0 1210 0 {lab=vss}
 C {devices/lab_pin.sym} 1210 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {Co switch, about 3.5 ohm on against the 33 ohm
+T {Co switch, about 3.5 ohm on against the 40 ohm
 of CS, so the high range keeps its output Q} 1040 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1380 0 0 0 {name=RC
 w=0.5u
