@@ -3,9 +3,10 @@ intank start-up testbench, both ranges, from the held state with the gate bias s
 .include $ROOT/ip/t1.spice
 .include $ROOT/ip/t2.spice
 .include $ROOT/ip/intank.spice
-* Coarse 4, fine 16 lies near the band's lower edge at slow_cold, where the tank is largest and the
-* start slowest, so the code must be chosen again whenever the band moves.
-.param high_range=1 coarse_code=4 fine_code=16 enable_at_start=0 enable_time=2n supply_step=0 step_up_time=1 step_down_time=2 lbond=1n
+* High 8/0 and low 6/24 run near 2.40 GHz at slow_cold (carrier bench search runs, extracted
+* layout), the band's lower edge, where the tank is largest and the start slowest. The codes must
+* be chosen again whenever the band moves.
+.param high_range=1 coarse_code=8 fine_code=0 enable_at_start=0 enable_time=2n supply_step=0 step_up_time=1 step_down_time=2 lbond=1n
 .include $ROOT/benches/fixture.spice
 Itest 0 xip.gate dc 0 ac 1
 
@@ -19,7 +20,8 @@ save v(out) v(en) v(xip.gate)
 tran 4p 150n 0 4p
 wrdata startup_high.txt v(out) v(en) v(xip.gate)
 alterparam high_range=0
-alterparam coarse_code=4
+alterparam coarse_code=6
+alterparam fine_code=24
 reset
 tran 4p 150n 0 4p
 wrdata startup_low.txt v(out) v(en) v(xip.gate)
@@ -45,7 +47,8 @@ wrdata startup_low_held_noise.txt onoise_spectrum
 
 * High range
 alterparam high_range=1
-alterparam coarse_code=4
+alterparam coarse_code=8
+alterparam fine_code=0
 alterparam enable_at_start=1
 reset
 op
