@@ -3,9 +3,9 @@ intank start-up testbench, both ranges, from the held state with the gate bias s
 .include $ROOT/ip/t1.spice
 .include $ROOT/ip/t2.spice
 .include $ROOT/ip/intank.spice
-* High 8/0 and low 6/24 run near 2.40 GHz at slow_cold (carrier bench search runs, extracted
-* layout), the band's lower edge, where the tank is largest and the start slowest. The codes must
-* be chosen again whenever the band moves.
+* High 8/0 and low 6/24 run at 2.399 and 2.403 GHz at slow_cold on the extracted layout, the
+* band's lower edge, where the tank is largest and the start slowest. The codes must be chosen
+* again whenever the band moves.
 .param high_range=1 coarse_code=8 fine_code=0 enable_at_start=0 enable_time=2n supply_step=0 step_up_time=1 step_down_time=2 lbond=1n
 .include $ROOT/benches/fixture.spice
 Itest 0 xip.gate dc 0 ac 1

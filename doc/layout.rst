@@ -12,70 +12,94 @@ the nets), so that the benches probe the extraction as they probe the schematic
 What is drawn
 -------------
 
-Every device of the schematic (build/netlist/intank_core.spice) is drawn at its present size. M1
-with its replica and the tail rows sit at the west edge, with the source, gate, drain and tail pins
-on that edge and the gb and vdd pins beside the gate and the drain. The small devices stand in one
-row under a channel of metal4 tracks, one a net, and the capacitors of dcopa, gate_bias and
-range_switch sit over the channel. The coarse and fine bank units are rows of cap_cmim under their
-switches, with a dummy on vss at each end. The vdd and gb decoupling (14 and 11 units of 73 um) are
-two arrays on one vss bottom plate above those capacitors. The rows join the tracks at their east
-ends. The pins of bias_en, en, the bank codes, vddl, vref and out are at the tracks' east end, and
-range is at the tail switch's row. RM is drawn as four segments of 38.75 um, RT as two of 55 um,
-and the fine switches as single fingers in parallel.
+Every device of the drawn core's schematic (build/netlist/drawn/intank_core.spice) is drawn at its
+present size. The floorplan closes each RF current at the transformer pin it belongs to, because
+Magic extracts no inductance and every micrometre between a capacitor and its pin adds series
+inductance that the schematic does not see.
 
-The generator draws the 1.43 um fine unit without a Vmim, which the kit's deck requires (MIM.h), so
-the script paints mimcc over that cell's MIM. Metal5 or TopMetal1 wider than 30 um where no MIM
-stands fails Slt.c, so the decoupling plates are joined only over their units.
+================================  ==================================================================
+Part                              Where it is drawn
+================================  ==================================================================
+Transformer pins                  gate, gb, source, source_tank, tail, drain, vdd and out on the west edge
+M1 and its replica                one row of four 50-finger devices with a 2-finger replica at each end, at the west edge
+Drain tank                        CD and CZ over M1's drain bar, which is stacked up to TopMetal1
+Output capacitors                 CO (fixed) and CS (switched) beside CD and CZ; out on TopMetal2 to its pin
+vdd decoupling                    the array above the drain strip, its first unit on the vdd pin
+gb decoupling                     the second array, joined to gb on TopMetal2 and a Metal5 strap down the west edge
+C2 and the tail bypass            west and south of the tail rows, bottom plates on the rows' stacked source bars
+Tail switch ST and source MT      rows south of M1, their vss returned on TopMetal2 to the decoupling's vss sheet
+Switches, bias and logic          one device row, the hold switches and the banks' switches first, nearest M1's gate
+Bank units                        rows of cap_cmim under their switches, a dummy on vss at each end
+Control pins                      on metal4 tracks at the channel's east end; range at the tail switch's row
+================================  ==================================================================
+
+The small devices stand in one row under a channel of metal4 tracks, one a net, with the bank
+bits' tracks lowest. The capacitors of gate_bias sit over the channel. RM is drawn as four segments
+of 37.5 um, RT as two of 55 um, and the fine switches as single fingers in parallel.
+
+The generator draws the fine unit without a Vmim, which the kit's deck requires (MIM.h), so the
+script paints mimcc over that cell's MIM. Metal5 or TopMetal1 wider than 30 um where no MIM stands
+fails Slt.c, so the decoupling plates are joined only over their units. The sizes of the strip's
+capacitors come from one list at the top of the script (strip_caps), which must follow the
+schematic's values.
 
 The drawn core's own configuration is signoff/intank_core.toml. Its schematic is the core
-without the seven estimated wire loads (build/netlist/drawn/intank_core.spice), which the
-drawing replaces, and its one row judges the low-range tail current of the core alone on the
-folded extraction (benches/core_tail.sp, windings as DC shorts).
+without the estimated wire loads of the schematic-only netlist, which the drawing replaces, and its
+one row judges the low-range tail current of the core alone on the folded extraction
+(benches/core_tail.sp, windings as DC shorts).
 
-====================================================  ==================================================
-``signoff run signoff/intank_core.toml``              Result
-====================================================  ==================================================
-DRC, the kit's deck                                   pass
-LVS against the core without its wire loads           pass
-Extraction (signoff extract, then layout/fold.py)     764 transistors in, 12 shorted dummies dropped, 32 out
-core_tail, typical / slow_cold / fast_hot             2.737 / 2.529 / 2.984 mA (2.32 to 3.14 mA)
-Area                                                  316,466 um2 (705 by 443 um)
-Verdict                                               SIGNOFF PASS
-====================================================  ==================================================
+Straps
+------
+
+ip/intank.spice puts each drawn strap between the core and a transformer terminal as a series
+inductor, from the straight-strap estimate L = 0.2 l (ln(2 l / (w + t)) + 0.5) nH with l in mm.
+
+==================  ================================================================  ========
+Strap               Drawn                                                             L (nH)
+==================  ================================================================  ========
+Lgate               gate bar, Metal2 1.0 um wide, 79 um                               0.082
+Lgb                 TopMetal2 20 um wide, 400 um from the gb array, then Metal5 14    0.36
+                    um wide, 65 um
+Lsource             source bar, Metal2 and Metal3 1.6 um wide, 79 um                  0.076
+Lsource_tank        C2's own strap, TopMetal1 12 um wide, 44 um                       0.02
+Ltail               tail switch drain bar, Metal3 1.6 um wide, 77 um, and its         0.185
+                    return through the stacked source bar and TopMetal2
+Ldrain              drain bar, Metal3 to Metal5 1.6 um wide, 79 um                    0.07
+Lout                TopMetal2 5 um wide, 130 um from CZ and Co to the pin             0.10
+Lvdd                TopMetal1 26 um wide, 50 um from the vdd array to the pin         0.02
+==================  ================================================================  ========
+
+Extraction
+----------
+
+The extraction is capacitance only. Its wiring capacitance on the RF nets, summed from the folded
+netlist of this tree (make extraction), is:
+
+============  ===========  =====================================
+Net           Wiring (fF)  Largest parts (fF)
+============  ===========  =====================================
+gate          354          gb 118, vss 118, drain 37, vdd 18
+gb            528          vss 267, gate 118, vdd 104
+source        206          drain 142, vss 22, gate 18
+drain         248          source 142, gate 37, vss 25
+tail          534          vss 443, range 41, nbias 39
+out           57           vss 36, drain 13
+============  ===========  =====================================
+
+The gate's 354 fF sits in the tank with the fixed gate capacitor CG, which is sized for it. The
+metal resistance of the straps and tracks is not extracted. The longest track that carries RF
+current is nco, from CS's bottom plate to the Co switch SC in the device row (about 500 um of
+metal4 0.4 um wide), so the switched part of Co sees more series resistance than the simulations
+include.
 
 The drawing at RF
 -----------------
 
-The drawing passes its checks but is not fit for the carrier yet, so signoff/intank.toml still
-simulates the schematic with its estimated wire loads. We ran the benches on the folded
-extraction at typical (signoff sim with the layout key set in a scratch copy of
-signoff/intank.toml) and estimated the straps with L = 0.2 l (ln(2 l / (w + t)) + 0.5) nH.
-
-==========================================  =====================================================
-Finding on the present drawing              Figure
-==========================================  =====================================================
-Wiring at the gate, extracted               423 fF (gb 142, vss 115, vdd 48, drain 40, source 19), against 100 fF estimated
-Band at typical, extraction, no straps      2.12 to 2.43 GHz (schematic 2.24 to 2.64), growth tau 2.5 to 4.7 ns
-gb route to its decoupling                  Metal5 1.2 um wide, 175 um, 0.20 nH
-vdd route to its decoupling                 TopMetal1 1.64 um wide, 395 um, 0.46 nH
-CD to vdd                                   a 1 um Metal4 track of about 290 um, about 25 ohm estimated
-Band at typical, extraction, all straps     1.90 to 2.27 GHz, the high range starts only from coarse 10 down
-Gate, source, drain bars to their pins      0.082, 0.076 and 0.076 nH (1 to 1.6 um wide, 79 um)
-Tail switch bar and its return to vss       0.18 nH
-==========================================  =====================================================
-
-Even the four bars alone stop the schematic's high range from starting at slow_cold
-(smallsignal, growth tau infinite). The tail strap alone gives 22.7 ns against the 20 ns row,
-and gate, source and drain alone stop the start. With all four, raising T1's coupling k1 from
-0.45 to 0.55 brings the growth back to 9.4 ns, but hd2_notch_edges reads -26.8 dB there, and k1
-was lowered to 0.45 for the gate-drain peak at fast_hot. Raising Ls to 0.27 nH or k1 to 0.50
-does not restore the start.
-
-The next drawing therefore puts the vdd and gb decoupling, CD, CZ, Co and C2 at the transformer
-pins they serve, with straps of TopMetal1 and TopMetal2 sized for the current, and brings the
-coarse bank to M1's gate. The loop is retuned with the straps in ip/intank.spice before the
-layout key goes into signoff/intank.toml. The estimated wire loads leave the schematic at that
-step.
+signoff/intank.toml has the layout key, so every row of the IP is simulated on the folded
+extraction with the straps above. The first floorplan had the decoupling arrays 175 and 395 um
+from their pins (0.20 and 0.46 nH) and CD on a 1 um track to vdd, and with those straps the high
+range did not start. The present one puts every tank capacitor at its pin, and the loop was tuned
+again for the straps (doc/design_notes.rst, Retune for the drawn straps).
 
 What follows was found on throw-away cells (a 208-finger M1-like row and a cell holding every
 device kind), checked with the kit's KLayout deck on one thread and with ``signoff run`` on a
