@@ -13,7 +13,7 @@ set tail_groups {56 56}
 set tail_switch_groups {50 50 50 50}
 
 # Drain, out and range capacitors over M1, west to east from the vdd stub
-set strip_caps {CD 55.33 CZ 20.70 CO 26.50 CS 33.00}
+set strip_caps {CD 55.33 CZ 21.00 CO 26.50 CS 33.00}
 set strip_x 53
 foreach {name w} $strip_caps {
   set strip_left($name) $strip_x

@@ -165,17 +165,17 @@ T {2.40 pF source tank, resonant near the third
 harmonic with Ls (1 - k1^2)} 400 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 740 293 0 0 {name=CZ
 model=cap_cmim
-w=20.70u
-l=20.70u
+w=21.00u
+l=21.00u
 m=1
 spiceprefix=X}
 N 740 263 740 233 {lab=drain}
 C {devices/lab_pin.sym} 740 233 0 1 {name=l27 sig_type=std_logic lab=drain}
 N 740 323 740 353 {lab=out}
 C {devices/lab_pin.sym} 740 353 0 1 {name=l28 sig_type=std_logic lab=out}
-T {0.87 pF zero-shifting capacitor across T2,
-zero 2.5% above 2f0 at typical, which gives
-the best HD2 at the worse cap corner} 720 383 0 0 0.25 0.25 {}
+T {0.66 pF zero-shifting capacitor across T2,
+centred so that the held notch at both band
+edges is equal at slow_cold and fast_hot} 720 383 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1060 293 0 0 {name=CD
 model=cap_cmim
 w=55.33u
