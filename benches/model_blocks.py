@@ -22,7 +22,7 @@ PIN_OHM = 500
 CALIBRATION_F = 100e-15
 
 # Driven run
-DRIVE_V = {"high": (0.02, 1.1), "low": (0.01, 0.6)}
+DRIVE_V = {"high": (0.02, 0.8), "low": (0.01, 0.44)}
 SEGMENT = 22e-9
 SETTLE = 2e-9
 HOLD = 3e-9
