@@ -65,7 +65,7 @@ Lsource_tank        C2's own strap, TopMetal1 12 um wide, 44 um                 
 Ltail               tail switch drain bar, Metal3 1.6 um wide, 77 um, and its         0.185
                     return through the stacked source bar and TopMetal2
 Ldrain              drain bar, Metal3 to Metal5 1.6 um wide, 79 um                    0.07
-Lout                TopMetal2 5 um wide, 130 um from CZ and Co to the pin             0.10
+Lout                TopMetal2 4.3 um wide, 130 um from CZ and Co to the pin           0.10
 Lvdd                TopMetal1 26 um wide, 50 um from the vdd array to the pin         0.02
 ==================  ================================================================  ========
 

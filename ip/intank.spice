@@ -22,7 +22,7 @@ Lsource_tank source_tank t1_source 0.02n
 Ltail tail t1_tail 0.185n
 * drain bar, Metal3 to Metal5 1.6 um wide, 79 um
 Ldrain drain t2_drain 0.07n
-* out, TopMetal2 5 um wide, 130 um from CZ and Co to the pin
+* out, TopMetal2 4.3 um wide, 130 um from CZ and Co to the pin
 Lout core_out out 0.10n
 * vdd, TopMetal1 26 um wide, 50 um from the vdd decoupling to the pin that T2 and the bond wire share
 Lvdd core_vdd vdd 0.02n

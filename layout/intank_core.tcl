@@ -665,7 +665,7 @@ drop vdd $vdd_drop [expr {$sheet - 5.6}]
 # out island and pin
 set cz_plate [dict get $cz plate]
 set island_y0 [expr {[lindex $cz_plate 3] + 1.5}]
-set island_y1 [expr {$island_y0 + 5}]
+set island_y1 [expr {$island_y0 + 4.3}]
 rect metal5 [expr {[lindex $cz_plate 0] + 3}] [expr {[lindex $cz_plate 3] - 1}] [expr {[lindex $cz_plate 2] - 3}] $island_y1
 rect metal6 [expr {[lindex $cz_plate 0] + 2}] $island_y0 [expr {[lindex [dict get $co top] 0] + 8}] $island_y1
 via5_row [expr {[lindex $cz_plate 0] + 3}] [expr {$island_y0 + 0.5}] [expr {[lindex $cz_plate 2] - 3}] [expr {$island_y1 - 0.5}]
