@@ -345,10 +345,28 @@ run with M1's vgs held at zero showed why: the drain-to-out transimpedance was 2
 every corner, but with 2.18 pF of fixed Co the drain network resonated below 2.44 GHz at slow_cold
 and looked capacitive there (-14 degrees), which through M1's gate-drain capacitance loads the
 gate. We cut the fixed Co (CF) from 38.1 to 26.5 um and put the difference into the switched part
-(CS, 23.4 to 36 um), so the high range keeps about 3.0 pF, widened the Co switch SC from 100 to 200
-um so that CS's larger current does not lower the high range's output Q, and shortened RM from 155
-to 150 um for 3 % more tail current. The low range then gave -9.75 dBm and 8.4 % at slow_cold and
--8.62 dBm and 7.4 % at fast_hot (carrier bench, extracted layout).
+(CS, 23.4 to 36 um), widened the Co switch SC from 100 to 200 um so that CS's larger current does
+not lower the high range's output Q, and shortened RM from 155 to 150 um for 3 % more tail
+current. The low range then gave -9.75 dBm and 8.4 % at slow_cold and -8.62 dBm and 7.4 % at
+fast_hot, but vgd_peak at fast_hot rose from 1.164 to 1.205 V. A scratch sweep of CS at fast_hot
+(36, 38 and 40 um gave 1.205, 1.223 and 1.238 V; 33 and 30 um gave 1.188 and 1.194 V) set CS to 33 um,
+so the high range now has 2.7 pF of Co. The last carrier runs before the sign-off run gave
+-8.25 dBm and 9.7 % at typical, -9.73 dBm and 8.4 % at slow_cold and -8.63 dBm and 7.4 % at
+fast_hot, with vgd_peak 1.197 V at fast_hot (carrier bench, extracted layout). The low range is
+now within 0.25 dB of its -8 dBm limit at typical, and its efficiency within 0.4 % of 7 % at
+fast_hot.
+
+Held notch after the Co split
+-----------------------------
+
+With less Co, the held notch at the band's lower edge read -29.4 dB at fast_hot
+(hd2_notch_edges, smallsignal bench on the extraction), while the upper edge at slow_cold read
+-31.3 dB. The zero sits above 5 GHz at fast_hot and at 4.79 GHz at slow_cold, because the cap
+corners move it by about 5 % either way, and the notch is too narrow to cover 4.80 to 4.97 GHz
+over that spread. A scratch sweep of Cz on the held transfer deck gave, for 20.7, 21.2 and 21.7 um,
+-29.4, -30.7 and -32.1 dB at fast_hot and -31.3, -30.0 and -28.8 dB at slow_cold, so Cz is now
+21.0 um, which puts both corners near -30.3 dB. The switched part of Cz that the architecture
+allows was not built.
 
 Carrier search that ran out of codes
 ------------------------------------
@@ -365,9 +383,29 @@ Drawing slips that LVS catches
 ------------------------------
 
 The layout fault was first meant to be a bank bit swapped at its switch or a tail reference
-segment drawn short, caught by the core's own row. LVS refuses both, and signoff extract then
-writes no netlist, so no row could run on the faulty copy. A fault for the row must be a slip
-that only the extracted capacitance shows, such as a track drawn wider or along another RF net.
+segment drawn short, caught by a row. ``make all`` runs signoff extract, which checks LVS and
+writes no netlist for a drawing that differs from its schematic, so such a slip stops the build
+before any row runs, which is no catch. A slip that LVS passes changes only wiring capacitance,
+and the largest we found, the n0 and n3 tracks' widths crossed, moved the least room of the fine
+span over a coarse step by 1 fF of the 11.7 fF it has at fast_hot (a scratch deck on the folded
+extraction), which no row with a bound from the band can see. The layout fault is therefore a
+crossed coarse weight in the drawing (tests/faults/coarse_bits_crossed.patch), which
+signoff/intank_core.toml's LVS must refuse. The two schematic faults of signoff/intank.toml
+(the hold switch's control inverted and the vdd decoupling on gb) are drawn in the core as well,
+so that the faulty copy still passes LVS and its extraction carries the slip to the start-up and
+spur rows.
+
+Model tables uneven on the extraction
+-------------------------------------
+
+On the extraction the model's check stopped the tuning bench: at typical the high range's loop
+gain at code 0/0 was still 1.57 at the top of the driven run's tables (0.8 V), and the Gm
+iteration failed near the tables' top at other codes. Raising the drive to 1.1 V in the high
+range and 0.6 V in the low left the loop gain uneven in amplitude (at slow_cold, high 1/0 rose from
+1.71 to 2.39 and fell to 1.88 between 0.47 and 0.62 V), and 16 of 96 codes found no steady state.
+The drive is back at 0.8 and 0.44 V, a damped iteration takes over where the Gm secant fails, and
+a model that finds no steady state now leaves its own figures unprinted, so that the tuning
+bench's band figures still stand and model_frequency reads as not measured.
 
 Spur read while the bias settles
 --------------------------------
@@ -404,6 +442,11 @@ The shell of these machines names another kit in PDK, and the kit's xschemrc the
 and xschem writes a top-level deck instead of a subcircuit, still exiting 0. xschem/xschemrc sets
 PDK before it sources the kit's rc. A second tran in one ngspice run restarts from zero, so the
 system deck settles without a step limit, stops at 16.1 us and resumes with the 4 ps limit.
+
+ngspice warns of a singular matrix at the node between two extracted segments of RM in some
+mismatch samples, then finds the operating point by gmin stepping. The benches let that one
+pattern through when the completed rescue follows it, and any other singular matrix still voids
+the run.
 
 ngspice reads a .param named ln as its ln() function and stops with a formula error. The
 fixture's bias_enable_time has a default, and because the last .param of a name wins, a deck sets its own

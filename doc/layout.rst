@@ -48,6 +48,23 @@ without the estimated wire loads of the schematic-only netlist, which the drawin
 one row judges the low-range tail current of the core alone on the folded extraction
 (benches/core_tail.sp, windings as DC shorts).
 
+====================================================  ==================================================
+``signoff run signoff/intank_core.toml``              Result
+====================================================  ==================================================
+DRC, the kit's deck                                   pass
+LVS against the core without its wire loads           pass
+Extraction (signoff extract, then layout/fold.py)     784 transistors in, 12 shorted dummies dropped, 32 out
+core_tail, typical / slow_cold / fast_hot             2.822 / 2.607 / 3.076 mA (2.32 to 3.14 mA)
+Fault: coarse bits 2 and 3 crossed in the drawing     caught by LVS
+Area                                                  311,952 um2 (692 by 451 um)
+Verdict                                               SIGNOFF PASS
+====================================================  ==================================================
+
+The layout fault (tests/faults/coarse_bits_crossed.patch) draws eight units on bit 2's track and
+four on bit 3's. ``make all`` runs signoff extract, which refuses a drawing that LVS does not
+match, so a drawing slip can only be caught by LVS itself (doc/design_notes.rst, Drawing slips
+that LVS catches).
+
 Straps
 ------
 
