@@ -87,7 +87,8 @@ now covers it. The figures beside each row are in README.md and doc/datasheet.rs
      - B
      - The drain tank capacitance CD returns across Ld, 113 pF of decoupling sits at Ld's cold
        end, and gb is an RF ground of 99 pF with its filter resistor cut to about 13 kohm. The
-       drain loads were set again with vdd grounded (T2 Ld 0.6 nH, Lo 1.0 nH, Co 1.75 and 3.0 pF).
+       drain loads were set again with vdd grounded, and again for the drawn straps (T2 Ld
+       0.53 nH, Lo 0.9 nH, k2 0.56; Co 1.06 pF fixed and 2.7 pF in the high range).
      - vdd_wire row (carrier in the bond wire at most 1 mA, every corner); ``make bondwire``
        (doc/bondwire.rst)
    * - V2
@@ -102,8 +103,9 @@ now covers it. The figures beside each row are in README.md and doc/datasheet.rs
      - The Cz zero sat 5% above 2f0 at typical and 11% above at fast_hot, so HD2 was -39.8 dBc at
        fast_hot, and the notch was judged at one code inside the active loop.
      - B
-     - Cz is 0.87 pF, set for the best HD2 at the worse corner. A switched part was not built,
-       because with Q = 10 windings it gains about 1 dB (doc/design_notes.rst).
+     - Cz is 0.66 pF on the drawn core, centred so that the held notch at both band edges is
+       equal at slow_cold and fast_hot. A switched part was not built, because with Q = 10
+       windings it gains about 1 dB (doc/design_notes.rst).
      - hd2 row; hd2_notch row; hd2_notch_edges row (T2 with Cz at the band-edge codes, loop held)
    * - V4
      - The low-range tail current moved -21% and +26% over the corners, so the efficiency was
@@ -140,9 +142,12 @@ now covers it. The figures beside each row are in README.md and doc/datasheet.rs
    * - V9
      - Magic extracts no inductance, and the replica was two fingers in another leaf.
      - M
-     - The replica is four fingers, drawn at the ends of M1's row. The core is drawn, but its
-       extraction is not simulated yet, so the strap inductances are not yet in ip/intank.spice.
-     - listed in signoff/pending (layout)
+     - The replica is four fingers, drawn at the ends of M1's row. The core is drawn with every
+       tank capacitor at its transformer pin, ip/intank.spice carries each strap's estimated
+       inductance with its drawn length, and every row of signoff/intank.toml is simulated on the
+       folded extraction.
+     - every row of signoff/intank.toml; signoff/intank_core.toml (DRC, LVS, core_tail, the
+       layout fault); doc/layout.rst
    * - V10
      - The model was not compared with transistors on power or the spur, and has no supply or
        temperature axis.
@@ -170,14 +175,15 @@ Review of the revised plan
      - Grounding gb moves every code about 10% low.
      - B
      - After gb was grounded the band was re-centred: the fixed gate capacitance first, then the
-       bank steps (coarse unit 6.25 um, fine unit 1.43 um), then the model's tank, which reads the
-       netlist.
+       bank steps (coarse unit 6.25 um, fine unit 1.43 um, 2.2 um on the drawn core), then the
+       model's tank, which reads the netlist.
      - band_low, band_high, band_overlap, model_frequency; bank_overlap_mismatch
    * - P2
      - Grounding vdd raises the drain load, so the high range falls to -2 to -3.5 dBm at slow_cold.
      - B
-     - T2 was retuned with vdd grounded (about 26 ohm in the high range), and CD set to 4.6 pF, so
-       that the drain stays slightly inductive at every cap corner.
+     - T2 was retuned with vdd grounded and CD set to 4.6 pF. On the drawn core the low range's
+       drain looked capacitive at slow_cold, so the fixed Co was cut to 1.06 pF (doc/design_notes.rst,
+       Low range starved at slow_cold).
      - pout_high, pout_low, hd2 at every corner; doc/bondwire.rst
    * - P3
      - Twice critical gm lets the held tank run, and the noise-start formula mixed nodes.
@@ -194,6 +200,50 @@ Review of the revised plan
      - 20 mVpp at vdd and gb needs over 200 pF, and the straps' inductance is comparable to the
        decoupling's impedance.
      - M
-     - The drain tank returns across Ld, so that only M1's own current passes the decoupling. The
-       straps' inductance waits for the drawn core.
+     - The drain tank returns across Ld, so that only M1's own current passes the decoupling, and
+       the drawn decoupling stands at the vdd and gb pins with straps of 0.02 and 0.36 nH.
      - vdd_wire row; ``make bondwire``
+
+Review of the model, the tests and the logic's ports
+----------------------------------------------------
+
+The same review read the model against its claims, planted two slips in copies of the measurement
+code, and read the flow's constraints. V8 and V10 above cover the port timing and the model's
+coverage. The rest:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 5 35 20
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - T1
+     - supply_gains taking only the up slopes passed all 79 tests, because its case file came from
+       an older design where the up slope was the larger one.
+     - M
+     - The present down-dominant pushing record, with unequal values in both orders, is a case
+       file, and the slip is a patch that a test plants in a copy of intank/model.py.
+     - tests/test_faults.py with tests/faults/supply_gains_up_only.patch; tests/test_model.py
+   * - T2
+     - settle_time taking 90% of the peak instead of the final amplitude passed all tests.
+     - M
+     - An overshooting envelope is a test case, and the slip is planted in a copy of
+       intank/measure.py.
+     - tests/test_faults.py with tests/faults/settle_from_peak.patch; tests/test_measure.py
+   * - T3
+     - The benches' picks (the carrier's figures from vectors, the worse range of the start-up and
+       system posts, the tuning bench's lowest and highest, the resonance) had no test.
+     - M
+     - The picks were factored out of the benches unchanged and tested on synthetic records, with
+       a second carrier frequency.
+     - tests/test_benches.py
+   * - N1
+     - The phase-noise estimate did not say what it leaves out and had no FM term from gb.
+     - M
+     - The noise bench adds gb's noise through the carrier's measured sensitivity to gb, and the
+       record and the datasheet list what the estimate leaves out (1/f upconversion, M1's
+       cyclostationary noise, the gate bias's noise under the swing).
+     - phase_noise row (stretch, labelled as an estimate); doc/datasheet.rst
