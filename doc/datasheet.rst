@@ -149,7 +149,7 @@ Programming
 -----------
 
 Every bank bit adds capacitance at the gate, so the carrier falls as the coarse or fine code rises.
-The fine bank spans at least 1.3 coarse steps by design, so the spans of neighbouring coarse codes
+The fine bank spans more than one coarse step, so the spans of neighbouring coarse codes
 overlap and the band has no gap between codes. The carrier is open loop. Its code moves with
 process, supply and temperature, and the benches find the 2.44 GHz code at each corner by a
 search, so the chip must find the code for a channel by its own means. The tuning curve (Curves)
