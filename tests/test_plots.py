@@ -242,11 +242,7 @@ def test_every_curve_of_the_datasheet_is_committed_and_small():
         assert (DOC / f"{name}.png").stat().st_size < 100_000, name
 
 
-# The tuning bench has not finished on the extracted layout yet (its model check stops at high 0/0),
-# so the committed tuning curve is still the one drawn before make plots wrote its text chunks.
-@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(
-    strict=True, reason="tuning.png predates the generator's text chunks; make plots rewrites it"))
-    if name == "tuning" else name for name in plots.CURVES])
+@pytest.mark.parametrize("name", plots.CURVES)
 def test_every_curve_says_it_is_generated(name):
     small_png(DOC / f"{name}.png")
 
