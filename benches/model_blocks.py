@@ -481,6 +481,10 @@ def compared(where, built, runs, codes, stop, prefix):
 
     runs holds transients to stop by code, and each code that it misses gets a run of its own.
     """
+    # A model that finds no steady state at some code stops the check before its transients run
+    for code in codes:
+        built.carrier(*code)
+
     missing = [code for code in codes if code not in runs]
     jobs = [carrier_job(f"{prefix}_{name}_c{coarse}_f{fine}", RANGES[name], coarse, fine, stop=stop)
             for name, coarse, fine in missing]

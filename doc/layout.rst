@@ -27,7 +27,7 @@ Output capacitors                 CO (fixed) and CS (switched) beside CD and CZ;
 vdd decoupling                    the array above the drain strip, its first unit on the vdd pin
 gb decoupling                     the second array, joined to gb on TopMetal2 and a Metal5 strap down the west edge
 C2 and the tail bypass            west and south of the tail rows, bottom plates on the rows' stacked source bars
-Tail switch ST and source MT      rows south of M1, their vss returned on TopMetal2 to the decoupling's vss sheet
+Tail switch ST and source MT      rows just south of M1, their vss returned on TopMetal2 to the decoupling's vss sheet
 Switches, bias and logic          one device row, the hold switches and the banks' switches first, nearest M1's gate
 Bank units                        rows of cap_cmim under their switches, a dummy on vss at each end
 Control pins                      on metal4 tracks at the channel's east end; range at the tail switch's row
