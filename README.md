@@ -87,7 +87,7 @@ make system
 make test
 ```
 
-Each first runs `.ci/install`, which installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH, and then builds what `make all` builds. `make system` runs the system bench at typical, the whole IP with its sequencer from a transmit request, on the netlist that signoff/intank.toml configures (the drawn core's folded extraction), and prints its carrier and output power. `make test` runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. On the extracted core the whole `signoff run signoff/intank.toml` took 52 min 30 s on 8 cores and 298 CPU-min in the working tree (spec 40 min, the three faults 12 min), twice the 150 CPU-min that a 2-core machine allows within CI's 120 minutes, so CI on a 2-core machine is not yet safe. The tuning bench is the largest part (103 CPU-min: 122 band transients of 60 ns at about 37 CPU-s each and 30 model-check transients), then the carrier (38), pushing (32, and 31 again in the decoupling fault), start-up with its 8 samples and small-signal (22) benches. A `.ci/run` on a clean clone before the tuning bench's time-out was raised to 60 minutes ended with SIGNOFF ERROR, because the tuning bench at fast_hot passed signoff's default 30 minutes; the model check now stops before its own transients when the model finds no steady state.
+Each first runs `.ci/install`, which installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH, and then builds what `make all` builds. `make system` runs the system bench at typical, the whole IP with its sequencer from a transmit request, on the netlist that signoff/intank.toml configures (the drawn core's folded extraction), and prints its carrier and output power. `make test` runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. On the extracted core the whole `signoff run signoff/intank.toml` took 52 min 30 s on 8 cores and 298 CPU-min in the working tree (spec 40 min, the three faults 12 min), twice the 150 CPU-min that a 2-core machine allows within CI's 120 minutes, so CI on a 2-core machine is not yet safe. The tuning bench is the largest part (103 CPU-min: 122 band transients of 60 ns at about 37 CPU-s each and 30 model-check transients), then the carrier (38), pushing (32, and 31 again in the decoupling fault), start-up with its 8 samples and small-signal (22) benches. A `.ci/run` on a clean clone before the tuning bench's time-out was raised to 60 minutes ended with SIGNOFF ERROR, because the tuning bench at fast_hot passed signoff's default 30 minutes; the model check now stops before its own transients when the model finds no steady state. The last `.ci/run`, on a clean clone of that tree with an empty HOME, passed in 48 min 12 s on 8 cores and 282 CPU-min (SIGNOFF OPEN for signoff/intank.toml with spec 30 of 38 and the faults 3 of 3, SIGNOFF PASS for signoff/intank_core.toml). `make tables` refuses that run, because model_frequency has no value in it, so doc/results_table.rst is still the table of the last schematic run and says so in its netlist column; the table above holds the extracted figures.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at the typical, slow_cold and fast_hot corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
