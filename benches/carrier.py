@@ -10,7 +10,8 @@ from intank import measure
 
 TARGET = 2.44e9
 TOLERANCE = 2e6
-SEARCH_STOP = 110e-9
+SEARCH_STOP = 30e-9
+SEARCH_READ = 12e-9
 LONG_STOP = 150e-9
 RANGES = {"high": 1, "low": 0}
 
@@ -68,12 +69,12 @@ def next_code(tried, step, per_coarse):
 
 
 def search(where, ranges=RANGES):
-    """Codes that tune each range nearest the target, by at most six transients.
+    """Codes that tune each range nearest the target, by at most six kicked transients.
 
-    Each transient is read over its last 20 ns, because the low range at slow_cold still pulls its
-    carrier up by several MHz while its amplitude settles near 90 ns. The admittance runs start
-    the search only: the large-signal carrier lies up to 100 MHz from their resonance at fast_hot,
-    and a coarse step in large signal is not the number of fine steps that they give.
+    Each transient is read over its last 12 ns, which start 17 ns after the kick, where its carrier
+    lies within 0.2 MHz of a 150 ns run started from en. The admittance runs start the search only:
+    the large-signal carrier lies up to 100 MHz from their resonance at fast_hot, and a coarse step
+    in large signal is not the number of fine steps that they give.
     """
     coarse, step, per_coarse = start_codes(where, ranges)
     codes = {name: (coarse[name], 16) for name in ranges}
@@ -82,10 +83,10 @@ def search(where, ranges=RANGES):
         running = [name for name in ranges if codes[name] not in tried[name]]
         if not running:
             break
-        jobs = [carrier_job(f"search{attempt}_{name}", ranges[name], *codes[name], stop=SEARCH_STOP)
+        jobs = [carrier_job(f"search{attempt}_{name}", ranges[name], *codes[name], stop=SEARCH_STOP, kicked=True)
                 for name in running]
         for name, (t, values) in zip(running, simulate(jobs, where)):
-            tried[name][codes[name]] = carrier(t, values, SEARCH_STOP - 20e-9, SEARCH_STOP)["f_ghz"] * 1e9
+            tried[name][codes[name]] = carrier(t, values, SEARCH_STOP - SEARCH_READ, SEARCH_STOP)["f_ghz"] * 1e9
         for name in ranges:
             if min(abs(f - TARGET) for f in tried[name].values()) > TOLERANCE:
                 codes[name] = next_code(tried[name], step[name], per_coarse[name])

@@ -435,15 +435,16 @@ def parameters(where):
     return data
 
 
-def compare(built, range_name, coarse, fine, t, values, stop, step=4e-12):
+def compare(built, range_name, coarse, fine, t, values, stop, step=4e-12, window=WINDOW):
     """One transient's carrier and output power against the model's, as the transient shows them.
 
-    A settled run is held to the model's steady state. A run still growing or dying is held to the
-    model at the gate amplitude it passes through, because a slow start at slow_cold can leave a
-    code mid-way at 60 ns, where its carrier is not yet the steady one; it has no power to compare.
+    The transient is read over the window before stop. A settled run is held to the model's steady
+    state. A run still growing or dying is held to the model at the gate amplitude it passes
+    through, because a slow start at slow_cold can leave a code mid-way at 60 ns, where its carrier
+    is not yet the steady one; it has no power to compare.
     """
     result = built.carrier(range_name, coarse, fine)
-    start = stop - WINDOW
+    start = stop - window
     try:
         frequency = measure.frequency(*measure.window(t, values["out"], start, stop))
         time, gate = measure.window(t, values["gate"], start, stop)
@@ -458,7 +459,7 @@ def compare(built, range_name, coarse, fine, t, values, stop, step=4e-12):
     if amplitude.size < 10:
         raise BenchError(f"{range_name} range code {coarse}/{fine}: {amplitude.size} periods are too few to judge")
 
-    settled = bool(stop - settled_from >= SHORTEST)
+    settled = bool(stop - settled_from >= min(SHORTEST, window))
     row = {"settled": settled, "model_gate_v": result.amplitude_v, "model_starts": bool(result.small_signal_gain > 1),
            "model_dbm": result.pout_dbm, "transient_dbm": None}
     if settled:
@@ -476,10 +477,11 @@ def compare(built, range_name, coarse, fine, t, values, stop, step=4e-12):
     return row
 
 
-def compared(where, built, runs, codes, stop, prefix):
+def compared(where, built, runs, codes, stop, prefix, window=WINDOW):
     """Model against a transient for each (range, coarse, fine) code, longer runs for those not settled.
 
-    runs holds transients to stop by code, and each code that it misses gets a run of its own.
+    runs holds transients by code, each read over the window before its own end, and each code that
+    it misses gets a run of its own to stop.
     """
     # A model that finds no steady state at some code stops the check before its transients run
     for code in codes:
@@ -490,9 +492,12 @@ def compared(where, built, runs, codes, stop, prefix):
             for name, coarse, fine in missing]
     waves = {code: runs[code] for code in codes if code in runs}
     waves.update(zip(missing, simulate(jobs, where)))
-    rows = {code: dict(compare(built, *code, *waves[code], stop), stop_ns=round(stop * 1e9, 3),
-                       source="own" if code in missing else "given")
-            for code in codes}
+    rows = {}
+    for code in codes:
+        t, values = waves[code]
+        end, read = (stop, WINDOW) if code in missing else (float(t[-1]), window)
+        rows[code] = dict(compare(built, *code, t, values, end, window=read), stop_ns=round(end * 1e9, 3),
+                          source="own" if code in missing else "given")
 
     # Longer runs for unsettled codes
     for longer in LONG_STOPS:
@@ -554,18 +559,19 @@ def figures(rows, where, name, band=None):
     return found
 
 
-def check(where, runs, stop, band, fine=16):
+def check(where, runs, window, band, fine=16, stop=60e-9):
     """Model against transistors on every coarse code of both ranges, reusing the given transients.
 
-    runs holds transients to stop by (range, coarse, fine); each coarse code that none of them holds
-    gets a run of its own at fine.
+    runs holds transients by (range, coarse, fine), each read over the window before its own end;
+    each coarse code that none of them holds gets a run of its own at fine, to stop.
     """
     try:
         built = model.load(parameters(where))
         held = {(name, coarse) for name, coarse, _ in runs}
         codes = sorted(runs) + [(name, coarse, fine) for name in RANGES for coarse in range(16)
                                 if (name, coarse) not in held]
-        return figures(compared(where, built, runs, codes, stop, "model_check"), where, "model_check", band)
+        rows = compared(where, built, runs, codes, stop, "model_check", window)
+        return figures(rows, where, "model_check", band)
     except model.ModelError as error:
         raise BenchError(f"model: {error}") from error
 

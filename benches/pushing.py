@@ -8,7 +8,8 @@ from benches.runner import bond_wire, bond_wire_ohm, carrier, carrier_job, main,
 from intank import measure
 
 STEP = 0.01
-EDGE = 80e-9
+EDGE = 30e-9
+BEFORE = 12e-9
 WINDOW = 50e-9
 
 # The step rings in the bond wire against the decoupling, and the ring decays with 2L/R
@@ -22,12 +23,12 @@ def record(where, code):
 
     # The gate bias is still settling, so each step is held against a run without one at equal times
     steps = {"nominal": 0.0, "up": STEP, "down": -STEP}
-    jobs = [carrier_job(f"pushing_{name}", 1, *code, stop=stop, supply_step=f"{step:g}", step_up_time=f"{EDGE:g}",
-                        step_down_time=1)
+    jobs = [carrier_job(f"pushing_{name}", 1, *code, stop=stop, kicked=True, supply_step=f"{step:g}",
+                        step_up_time=f"{EDGE:g}", step_down_time=1)
             for name, step in steps.items()]
     results = dict(zip(steps, simulate(jobs, where)))
     found = {name: carrier(t, values, start, stop) for name, (t, values) in results.items()}
-    before = {name: carrier(t, values, EDGE - 30e-9, EDGE)["f_ghz"] for name, (t, values) in results.items()}
+    before = {name: carrier(t, values, EDGE - BEFORE, EDGE)["f_ghz"] for name, (t, values) in results.items()}
 
     delta = {name: (found[name]["f_ghz"] - found["nominal"]["f_ghz"]) * 1e9 for name in ("up", "down")}
     slope = measure.step_pushing(delta["up"], delta["down"], STEP)

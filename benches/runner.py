@@ -57,6 +57,11 @@ CARRIER_VECTORS = {
     "iddl": "i(Vvddl)",
 }
 
+# A 10 mA, 100 ps pulse across T1's secondary starts a run near its final amplitude within
+# about 10 ns. Driven from gb to the gate, it leaves no net charge on the gate bias, which a pulse
+# to ground does and which then pulls the carrier by several MHz for tens of ns.
+KICK = "Ikick xip.gb xip.gate pulse(0 10m 1n 10p 10p 100p 1)"
+
 # Default vdd bond wire
 BOND_WIRE = "1n"
 
@@ -84,6 +89,7 @@ class Job:
     vectors: dict
     analysis: list
     extra: list = field(default_factory=list)
+    schedule: list = field(default_factory=list)
 
 
 def corner():
@@ -144,6 +150,22 @@ def bond_wire_ohm():
     return spice_number(found[0])
 
 
+def stepped_fixture(schedule):
+    """The fixture with its tune pins stepped through (start, coarse, fine) codes, 100 ps edges."""
+    text = (ROOT / "benches" / "fixture.spice").read_text()
+    for word, bits in (("coarse", 4), ("fine", 5)):
+        for bit in range(bits):
+            levels = [(start, (code[0] if word == "coarse" else code[1]) >> bit & 1) for start, *code in schedule]
+            points = [f"0 {{{levels[0][1]}*vddl}}"]
+            for (_, before), (start, after) in zip(levels, levels[1:]):
+                points.append(f"{start:g} {{{before}*vddl}} {start + 100e-12:g} {{{after}*vddl}}")
+            pattern = re.compile(rf"(?m)^(V{word}{bit} {word}{bit}_src 0) .*$")
+            text, count = pattern.subn(lambda match: f"{match.group(1)} pwl({' '.join(points)})", text)
+            if count != 1:
+                raise BenchError(f"benches/fixture.spice has {count} V{word}{bit} sources, 1 expected")
+    return text
+
+
 def deck(job, where):
     settings = {"lbond": f"{bond_wire():g}", **job.params}
     params = " ".join(f"{key}={value}" for key, value in settings.items())
@@ -160,7 +182,7 @@ def deck(job, where):
         f".include {ROOT}/ip/t2.spice",
         f".include {ROOT}/ip/intank.spice",
         f".param {params}",
-        f".include {ROOT}/benches/fixture.spice",
+        stepped_fixture(job.schedule) if job.schedule else f".include {ROOT}/benches/fixture.spice",
         *job.extra,
         ".control",
         "option method=gear reltol=1e-4",
@@ -231,14 +253,39 @@ def simulate(jobs, where):
         return list(pool.map(work, jobs))
 
 
-def carrier_job(name, high_range, coarse, fine, stop=60e-9, nodes=(), **params):
-    """A transient from the enable edge at 2 ns, with a 4 ps maximum step throughout, saving nodes too."""
+def carrier_job(name, high_range, coarse, fine, stop=60e-9, nodes=(), kicked=False, **params):
+    """A transient from the enable edge at 2 ns, with a 4 ps maximum step throughout, saving nodes too.
+
+    A kicked run has en high from its operating point and starts from KICK instead.
+    """
     vectors = dict(CARRIER_VECTORS)
     vectors.update({node: node for node in nodes if node not in vectors.values()})
-    settings = dict(high_range=high_range, coarse_code=coarse, fine_code=fine, enable_at_start=0, enable_time="2n",
-                    supply_step=0, step_up_time=1, step_down_time=2)
+    settings = dict(high_range=high_range, coarse_code=coarse, fine_code=fine, enable_at_start=int(kicked),
+                    enable_time="2n", supply_step=0, step_up_time=1, step_down_time=2)
     settings.update(params)
-    return Job(name, settings, vectors, [f"tran 4p {stop:g} 0 4p"])
+    return Job(name, settings, vectors, [f"tran 4p {stop:g} 0 4p"], extra=[KICK] if kicked else [])
+
+
+def stepped_job(name, high_range, codes, segment, lead):
+    """A kicked transient that holds each (coarse, fine) code for one segment, in the order given.
+
+    The first code also holds for lead before its segment, while the kick settles.
+    """
+    schedule = [(0, *codes[0])] + [(lead + index * segment, coarse, fine)
+                                   for index, (coarse, fine) in enumerate(codes) if index]
+    job = carrier_job(name, high_range, *codes[0], stop=lead + len(codes) * segment, kicked=True)
+    job.schedule = schedule
+    return job
+
+
+def segments(t, values, count, segment, lead):
+    """The waveforms of a stepped run cut into its segments, each with its own time axis."""
+    parts = []
+    for index in range(count):
+        start = lead + index * segment if index else 0.0
+        inside = (t >= start - 1e-15) & (t <= lead + (index + 1) * segment + 1e-15)
+        parts.append((t[inside], {name: wave[inside] for name, wave in values.items()}))
+    return parts
 
 
 def rest_settings(high_range, coarse, fine):
@@ -250,7 +297,7 @@ def rest_settings(high_range, coarse, fine):
 def admittance_job(name, high_range, coarse, fine):
     """Small-signal admittance into the gate node with the oscillator enabled at its rest bias."""
     return Job(name, rest_settings(high_range, coarse, fine), {"real": "real(y)", "imag": "imag(y)"},
-               ["op", "ac lin 1401 1.8g 3.2g", "let y = 1/v(xip.gate)"],
+               ["op", "ac lin 351 1.8g 3.2g", "let y = 1/v(xip.gate)"],
                extra=["Itest 0 xip.gate dc 0 ac 1"])
 
 

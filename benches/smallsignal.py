@@ -13,6 +13,7 @@ BAND = (2.40e9, 2.44e9, 2.4835e9)
 TARGET = 2.44e9
 RANGES = {"high": 1, "low": 0}
 WIDE = (1.8e9, 10e9)
+RIPPLE = 2e6
 
 
 def transfer_job(name="transfer", coarse=8, enable_at_start=1):
@@ -32,6 +33,12 @@ def source_job(coarse, fine):
     job.analysis = ["op", f"ac lin 4101 {WIDE[0]:g} {WIDE[1]:g}", "let y = 1/v(xip.source)"]
     job.extra = ["Itest 0 xip.source dc 0 ac 1"]
     return job
+
+
+def supply_job():
+    """gb's ripple against the vdd pin's, at rest in the high range near the band."""
+    return Job("supply", rest_settings(1, 8, 16), {"magnitude": "mag(ratio)"},
+               ["op", "alter @vripple[acmag]=1", f"ac lin 3 {RIPPLE / 2:g} {RIPPLE * 3 / 2:g}", "let ratio = v(xip.gb)/v(vddp)"])
 
 
 SPANS = [(name, coarse, fine) for name in RANGES for coarse in range(16) for fine in (0, 31)]
@@ -108,11 +115,14 @@ def bench(where):
     chosen = sorted(set(edges.values()))
     code = code_for(carriers, TARGET)
     jobs = [transfer_job(f"transfer_held_c{coarse}", coarse, enable_at_start=0) for coarse in chosen]
-    jobs += [admittance_job(f"gate_c{code[0]}_f{code[1]}", 1, *code), source_job(*code)]
-    *held, gate, (f_wide, wide) = simulate(jobs, where)
+    jobs += [admittance_job(f"gate_c{code[0]}_f{code[1]}", 1, *code), source_job(*code), supply_job()]
+    *held, gate, (f_wide, wide), (f_supply, supply) = simulate(jobs, where)
     held = dict(zip(chosen, held))
     notch_edges = {f"{edge / 1e9:.4f} GHz at coarse {coarse}": measure.notch_ratio(held[coarse][0], held[coarse][1]["magnitude"], edge)
                    for edge, coarse in edges.items()}
+
+    # gb's supply rejection
+    rejection = 20 * np.log10(float(np.interp(RIPPLE, f_supply, supply["magnitude"])))
 
     # T1's second resonance
     f0 = resonance(*gate)[0]
@@ -121,6 +131,7 @@ def bench(where):
     overlap = {name: least_overlap(carriers, name) for name in RANGES}
     record = {"growth": growth, "notch_db": notch, "hold_ms": hold, "notch_held_db": notch_edges,
               "second_resonance": {"code": list(code), "f0_ghz": f0 / 1e9, "f_ghz": second / 1e9},
+              "gb_rejection_db": rejection,
               "overlap_mhz": {name: {f"{upper} {lower}": gap / 1e6 for (upper, lower), gap in gaps.items()}
                               for name, (_, gaps) in overlap.items()},
               "carriers_ghz": {f"{name} {coarse} {fine}": value / 1e9 for (name, coarse, fine), value in carriers.items()}}
@@ -130,7 +141,7 @@ def bench(where):
     return {"growth_tau_ns": max(near), "notch_db": max(notch), "hold_ms": min(hold.values()),
             "notch_held_db": max(notch_edges.values()),
             "overlap_mhz": min(least for least, _ in overlap.values()) / 1e6,
-            "t1_second_ghz": second / 1e9, "t1_second_ratio": second / (3 * f0)}
+            "t1_second_ghz": second / 1e9, "t1_second_ratio": second / (3 * f0), "gb_rejection_db": rejection}
 
 
 if __name__ == "__main__":

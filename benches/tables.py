@@ -47,6 +47,7 @@ NAMES = {
     "hd2_notch": "Notch of T2 with Cz at 2f",
     "hd2_notch_edges": "Notch of T2 with Cz at 2f, band edges, loop held",
     "tank_hold": "Gate conductance with the tank held",
+    "gb_supply_rejection": "Ripple on gb over ripple on vdd, 2 MHz",
     "tail_stability": "Phase margin of the tail amplifier",
     "tail_start": "Tail current settling from bias_en",
     "tail_mismatch": "Tail current, low range",

@@ -3,63 +3,127 @@
 import json
 import sys
 
+import numpy as np
+
 from benches import model_blocks
-from benches.runner import BenchError, admittance_job, carrier, carrier_job, main, resonance, simulate
-from intank.measure import MeasureError
+from benches.runner import (BenchError, admittance_job, main, resonance, segments, simulate, stepped_job)
+from intank import measure
 from intank.model import ModelError
 
 BAND = (2.40e9, 2.4835e9)
-STOP = 60e-9
 RANGES = {"high": 1, "low": 0}
+
+# Each code is held for one segment of a kicked run and read over the segment's last READ, which
+# starts 10 ns after its code step. By then the carrier lies within 0.3 MHz of a fresh run's. The
+# first code has LEAD more for the kick to settle, and no run crosses from coarse 7 to 8, where
+# every coarse bit switches and the amplitude takes longer.
+SEGMENT = 16e-9
+READ = 6e-9
+LEAD = 10e-9
+STEADY = 0.05
+
+# Large-signal carriers sit up to 4.3% above the gate admittance's resonance (fast_hot, high range),
+# and the fine ends of a code lie within 1% of the span that its fine-16 carrier predicts
+MARGIN = 0.01
+ROUNDS = 3
 
 
 def small_signal(where):
+    """Resonance and conductance of the gate admittance at rest, at both fine ends of every code."""
     codes = [(high_range, coarse, fine) for high_range in RANGES.values() for coarse in range(16)
              for fine in (0, 31)]
     jobs = [admittance_job(f"ac_r{high_range}_c{coarse}_f{fine}", high_range, coarse, fine)
             for high_range, coarse, fine in codes]
-    return {code: resonance(f, values)[0] for code, (f, values) in zip(codes, simulate(jobs, where))}
+    return {code: resonance(f, values)[:2] for code, (f, values) in zip(codes, simulate(jobs, where))}
 
 
-def band_codes(estimate, high_range):
-    """Coarse codes whose small-signal fine span, widened by 1%, reaches into the band."""
-    codes = [coarse for coarse in range(16)
-             if estimate[(high_range, coarse, 31)] * 0.99 <= BAND[1]
-             and estimate[(high_range, coarse, 0)] * 1.01 >= BAND[0]]
-    if not codes:
-        raise BenchError(f"no coarse code of range {high_range} reaches the band")
-    return list(range(max(codes[0] - 1, 0), min(codes[-1] + 1, 15) + 1))
-
-
-def carrier_frequency(t, values):
-    """Carrier of a run, or None where the run has no carrier to measure."""
+def steady_carrier(t, values):
+    """Carrier over the end of one segment, or None where the gate amplitude is not steady there."""
+    stop = t[-1]
     try:
-        return carrier(t, values, STOP - 25e-9, STOP)["f_ghz"] * 1e9
-    except MeasureError:
+        time, out = measure.window(t, values["out"], stop - READ, stop)
+        frequency = measure.frequency(time, out)
+        gate = measure.window(t, values["gate"], stop - 2 * READ, stop)
+        amplitude = measure.envelope(*gate, frequency)[1]
+    except measure.MeasureError:
         return None
+    early, late = np.mean(amplitude[:amplitude.size // 2]), np.mean(amplitude[amplitude.size // 2:])
+    if not late > 0 or abs(late / early - 1) > STEADY:
+        return None
+    return frequency
 
 
-def kept(t, values):
-    """The part of a run that the model check reads again."""
-    return t, {name: values[name] for name in ("out", "gate")}
+def run_stepped(where, runs):
+    """Carriers and segment waveforms of stepped runs, from {(name, label): [(coarse, fine), ...]}."""
+    jobs = [stepped_job(f"tune_{name}_{label}", RANGES[name], codes, SEGMENT, LEAD)
+            for (name, label), codes in runs.items()]
+    measured, waves = {}, {}
+    for ((name, _), codes), (t, values) in zip(runs.items(), simulate(jobs, where)):
+        for code, (time, parts) in zip(codes, segments(t, values, len(codes), SEGMENT, LEAD)):
+            measured[(name, *code)] = steady_carrier(time, parts)
+            waves[(name, *code)] = (time, {key: parts[key] for key in ("out", "gate")})
+    return measured, waves
 
 
-def lowest_carrier(where, measured, name, waves):
-    """Carrier and coarse code of the highest coarse code at full fine that oscillates."""
+def predicted_span(estimate, carrier_16, high_range, coarse):
+    """Fine ends of a code from its fine-16 carrier, scaled by the admittance's fine span."""
+    low, high = estimate[(high_range, coarse, 31)][0], estimate[(high_range, coarse, 0)][0]
+    scale = carrier_16 / ((low + high) / 2)
+    return low * scale, high * scale
+
+
+def band_codes(estimate, measured, name):
+    """Coarse codes whose predicted span, widened by MARGIN, reaches into the band."""
+    codes = []
+    for coarse in range(16):
+        carrier_16 = measured.get((name, coarse, 16))
+        if carrier_16 is None:
+            continue
+        low, high = predicted_span(estimate, carrier_16, RANGES[name], coarse)
+        if low * (1 - MARGIN) <= BAND[1] and high * (1 + MARGIN) >= BAND[0]:
+            codes.append(coarse)
+    if not codes:
+        raise BenchError(f"no coarse code of the {name} range reaches the band at fine 16")
+    return codes
+
+
+def missing_ends(measured, name, codes):
+    """Fine ends still to run: both ends of each code, and one end of each code beyond the band's ends.
+
+    The band is closed when the code above the top code lies wholly above it at fine 31 and the
+    code below the bottom code wholly below it at fine 0, or when a code is the first or last.
+    """
+    wanted = {(coarse, fine) for coarse in codes for fine in (0, 31)}
+    top, bottom = min(codes), max(codes)
+    while top > 0 and not (measured.get((name, top - 1, 31)) or 0) > BAND[1]:
+        if (name, top - 1, 31) not in measured:
+            wanted.add((top - 1, 31))
+            break
+        top -= 1
+        wanted |= {(top, 0), (top, 31)}
+    while bottom < 15 and not (measured.get((name, bottom + 1, 0)) or np.inf) < BAND[0]:
+        if (name, bottom + 1, 0) not in measured:
+            wanted.add((bottom + 1, 0))
+            break
+        bottom += 1
+        wanted |= {(bottom, 0), (bottom, 31)}
+    wanted |= {(0, 0), (15, 31)}
+    return sorted(code for code in wanted if (name, *code) not in measured)
+
+
+def oscillates(estimate, measured, name, coarse, fine):
+    """A code oscillates where the admittance at rest starts it and its kicked run holds a steady carrier."""
+    return estimate[(RANGES[name], coarse, fine)][1] < 0 and measured.get((name, coarse, fine)) is not None
+
+
+def lowest_carrier(estimate, measured, name):
+    """Carrier and coarse code of the highest coarse code at full fine that oscillates, or the code to run next."""
     for coarse in range(15, -1, -1):
         if (name, coarse, 31) not in measured:
-            job = carrier_job(f"tune_{name}_c{coarse}_f31", RANGES[name], coarse, 31, stop=STOP)
-            result = simulate([job], where)[0]
-            measured[(name, coarse, 31)] = carrier_frequency(*result)
-            waves[(name, coarse, 31)] = kept(*result)
-        if measured[(name, coarse, 31)] is not None:
+            return None, coarse
+        if oscillates(estimate, measured, name, coarse, 31):
             return measured[(name, coarse, 31)], coarse
     raise BenchError(f"{name} range does not oscillate at full fine on any coarse code")
-
-
-def lowest_code(measured, name):
-    return max(coarse for run_name, coarse, fine in measured
-               if run_name == name and fine == 31 and measured[(run_name, coarse, fine)] is not None)
 
 
 def least_overlap(measured, name):
@@ -85,37 +149,65 @@ def band_ends(lowest, highest):
     return max(lowest.values()), min(highest.values())
 
 
+def stepped_runs(name, wanted, label=""):
+    """Runs for the wanted (coarse, fine) codes of one range: one for each fine code and half of
+    the coarse codes, in coarse order."""
+    runs = {}
+    for coarse, fine in sorted(wanted, key=lambda code: (code[1], code[0])):
+        runs.setdefault((name, f"{label}f{fine}_c{coarse // 8 * 8}"), []).append((coarse, fine))
+    return runs
+
+
 def bench(where):
     estimate = small_signal(where)
 
-    # Both fine ends of the codes that reach the band, which the model check reads again
-    runs = []
-    for name, high_range in RANGES.items():
-        codes = band_codes(estimate, high_range)
-        runs += [(name, 0, 0), (name, 15, 31)]
-        runs += [(name, coarse, fine) for coarse in codes for fine in (0, 31) if (coarse, fine) not in ((0, 0), (15, 31))]
-    jobs = [carrier_job(f"tune_{name}_c{coarse}_f{fine}", RANGES[name], coarse, fine, stop=STOP)
-            for name, coarse, fine in runs]
-    results = simulate(jobs, where)
-    measured = {run: carrier_frequency(*result) for run, result in zip(runs, results)}
-    waves = {run: kept(*result) for run, result in zip(runs, results)}
-
-    # Codes above the lowest carrier may fail to start, but every other run must oscillate
-    lowest = {}
+    # Every coarse code at fine 16, which places the band and feeds the model check
+    runs = {}
     for name in RANGES:
-        lowest[name], last = lowest_carrier(where, measured, name, waves)
-        if last < 15:
-            print(f"{name} range: coarse codes above {last} do not oscillate at full fine", file=sys.stderr)
-    failed = [run for run, value in measured.items()
-              if value is None and not (run[2] == 31 and run[1] > lowest_code(measured, run[0]))]
+        runs.update(stepped_runs(name, [(coarse, 16) for coarse in range(16)]))
+    measured, waves = run_stepped(where, runs)
+
+    # Fine ends of the band's codes, until the band is closed on both sides
+    codes = {name: band_codes(estimate, measured, name) for name in RANGES}
+    for round_number in range(ROUNDS):
+        runs = {}
+        for name in RANGES:
+            wanted = missing_ends(measured, name, codes[name])
+            lowest, coarse = lowest_carrier(estimate, {**measured, **{(name, *code): 0 for code in wanted}}, name)
+            if lowest is None:
+                wanted.append((coarse, 31))
+            runs.update(stepped_runs(name, wanted, f"r{round_number}_"))
+        runs = {key: value for key, value in runs.items() if value}
+        if not runs:
+            break
+        found, segment_waves = run_stepped(where, runs)
+        measured.update(found)
+        waves.update(segment_waves)
+    else:
+        raise BenchError(f"the band's codes are still open after {ROUNDS} rounds of runs")
+
+    # Codes above the lowest carrier may fail to start, but every other code run must oscillate
+    lowest, last = {}, {}
+    for name in RANGES:
+        lowest[name], last[name] = lowest_carrier(estimate, measured, name)
+        if last[name] < 15:
+            print(f"{name} range: coarse codes above {last[name]} do not oscillate at full fine", file=sys.stderr)
+    failed = [code for code, value in measured.items() if value is None and code[1] <= last[code[0]]]
     if failed:
-        raise BenchError(f"no carrier in runs {failed}")
+        raise BenchError(f"no steady carrier in the segments of {failed}")
+    unstarted = [code for code in measured if code[2] != 16 and code[1] <= last[code[0]]
+                 and not oscillates(estimate, measured, *code)]
+    if unstarted:
+        raise BenchError(f"the gate admittance at rest does not start {unstarted}")
     highest = {name: measured[(name, 0, 0)] for name in RANGES}
     overlap = {name: least_overlap(measured, name) for name in RANGES}
 
     record = {"measured": {f"{name} {coarse} {fine}": value for (name, coarse, fine), value in measured.items()},
-              "small_signal": {f"{high_range} {coarse} {fine}": value
-                               for (high_range, coarse, fine), value in estimate.items()}}
+              "small_signal": {f"{high_range} {coarse} {fine}": value[0]
+                               for (high_range, coarse, fine), value in estimate.items()},
+              "conductance_s": {f"{high_range} {coarse} {fine}": value[1]
+                                for (high_range, coarse, fine), value in estimate.items()},
+              "segment_ns": SEGMENT * 1e9, "read_ns": READ * 1e9}
     (where.folder / "tuning.json").write_text(json.dumps(record, indent=1))
     for name in RANGES:
         print(f"{name} range: {lowest[name] / 1e9:.4f} to {highest[name] / 1e9:.4f} GHz, "
@@ -127,7 +219,7 @@ def bench(where):
     # A model that finds no steady state leaves its own figures unprinted, so signoff reports
     # them as not measured, while the band's figures still stand
     try:
-        figures.update(model_blocks.check(where, waves, STOP, BAND))
+        figures.update(model_blocks.check(where, waves, READ, BAND))
     except BenchError as error:
         if not isinstance(error.__cause__, ModelError):
             raise

@@ -288,12 +288,46 @@ def spans(name, edges):
     return {(name, coarse, fine): value for coarse, pair in edges.items() for fine, value in zip((31, 0), pair)}
 
 
+def starting(names, conductance=-1e-3):
+    """Admittance estimates of every code of the named ranges with the given conductance."""
+    return {(tuning.RANGES[name], coarse, fine): (2.4e9, conductance) for name in names for coarse in range(16)
+            for fine in (0, 31)}
+
+
 def test_tuning_lowest_carrier_of_the_highest_coarse_code_that_oscillates():
     measured = spans("high", {coarse: (2.60e9 - 0.03e9 * coarse, 2.65e9 - 0.03e9 * coarse) for coarse in range(16)})
     measured[("high", 15, 31)] = None
-    measured[("high", 14, 31)] = None
-    assert tuning.lowest_carrier(None, measured, "high", {}) == (pytest.approx(2.21e9), 13)
-    assert tuning.lowest_code(measured, "high") == 13
+    estimate = starting(["high"])
+    estimate[(1, 14, 31)] = (2.2e9, 1e-4)
+    assert tuning.lowest_carrier(estimate, measured, "high") == (pytest.approx(2.21e9), 13)
+
+
+def test_tuning_lowest_carrier_names_the_code_to_run_next():
+    measured = spans("high", {coarse: (2.60e9 - 0.03e9 * coarse, 2.65e9 - 0.03e9 * coarse) for coarse in range(10, 16)})
+    measured[("high", 15, 31)] = None
+    del measured[("high", 14, 31)]
+    assert tuning.lowest_carrier(starting(["high"]), measured, "high") == (None, 14)
+
+
+def test_tuning_band_closed_by_codes_beyond_its_ends():
+    # Codes 2 to 5 reach the band, 1 lies above it at fine 31 and 6 below it at fine 0
+    edges = {coarse: (2.56e9 - 0.04e9 * coarse, 2.63e9 - 0.04e9 * coarse) for coarse in range(16)}
+    measured = {(name, coarse, fine): value for (name, coarse, fine), value in spans("high", edges).items()
+                if 3 <= coarse <= 5}
+    measured.update({("high", 0, 0): edges[0][1], ("high", 15, 31): edges[15][0]})
+    assert tuning.missing_ends(measured, "high", [3, 4, 5]) == [(2, 31), (6, 0)]
+    measured.update({("high", 2, 31): edges[2][0], ("high", 6, 0): edges[6][1]})
+    assert tuning.missing_ends(measured, "high", [3, 4, 5]) == [(1, 31), (2, 0)]
+    measured.update({("high", 1, 31): edges[1][0], ("high", 2, 0): edges[2][1]})
+    assert tuning.missing_ends(measured, "high", [3, 4, 5]) == []
+
+
+def test_tuning_steady_carrier_refuses_a_dying_segment():
+    t = np.arange(0, tuning.SEGMENT, 4e-12)
+    steady = {"out": 0.3 * np.sin(2 * np.pi * 2.44e9 * t), "gate": 0.5 * np.sin(2 * np.pi * 2.44e9 * t)}
+    assert tuning.steady_carrier(t, steady) == pytest.approx(2.44e9, rel=1e-4)
+    dying = {name: wave * np.exp(-t / 20e-9) for name, wave in steady.items()}
+    assert tuning.steady_carrier(t, dying) is None
 
 
 @pytest.mark.parametrize("reach", [("high", "low"), ("low", "high")])
