@@ -22,7 +22,9 @@ PIN_OHM = 500
 CALIBRATION_F = 100e-15
 
 # Driven run
-DRIVE_V = {"high": (0.02, 0.8), "low": (0.01, 0.44)}
+# The high range's top codes settle near 0.85 V of gate swing on the extraction, so its drive
+# runs to 1.1 V. The low range is held by its tail current and stays under 0.3 V.
+DRIVE_V = {"high": (0.02, 1.1), "low": (0.01, 0.44)}
 SEGMENT = 22e-9
 SETTLE = 2e-9
 HOLD = 3e-9
@@ -335,7 +337,6 @@ def fundamental_terms(t, values, frequency, starts):
             if node == "gate":
                 predicted = predicted + current
         row["gm"] = phasor(sample["ids"]) / (voltage["gate"] - voltage["source"])
-        row["rho"] = (voltage["drain"] - voltage["source"]) / (voltage["gate"] - voltage["source"])
         measured = phasor(sample["gate_current"])
         row["gate_current_error"] = abs(phasor(predicted) - measured) / abs(measured)
         rows.append(row)

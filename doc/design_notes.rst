@@ -430,6 +430,53 @@ a run from where its amplitude has stayed within 2% of its final value for at le
 again to 100 ns only what has not settled, and reads the tuning bench's own runs wherever they
 hold the code (doc/model.rst).
 
+Gm folded along vds/vgs at large swing
+--------------------------------------
+
+On the extraction the high range settles with 0.76 to 0.85 V of gate swing at code 0/0 (tuning
+runs of the last ``.ci/run``), above the 0.73 V top of the driven run's tables. The 1.1 V drive
+tried before (Model tables uneven on the extraction) reached that far, but the model took Gm as a
+quadratic in vds/vgs through the three anchors, and at large swing that curve folds. Two anchors
+then reach nearly the same vds/vgs while the source takes a different share of the gate swing,
+so their vgs and their Gm differ. In the driven run to 1.1 V at slow_cold on the extraction, at
+0.78 V of gate swing, the anchors at 2.42 and 2.72 GHz read vds/vgs of -0.81 and -0.84, vs/vg of
+0.29 and 0.36, and Gm of 19.9 and 24.8 mS. Through such points the model's Gm at high 1/0 turned
+by 17 degrees between 0.52 and 0.58 V, which is the uneven loop gain of the earlier note.
+
+Gm now goes through the anchors as a quadratic in frequency, like the charge terms, and the high
+range's drive runs to 1.1 V, which gives tables up to 0.99 to 1.01 V. The low range stays at
+0.44 V, because its tail current holds it under 0.3 V. A code whose loop gain at the smallest
+amplitude is below 1 no longer looks at the tables' top, which at slow_cold had put the loop phase
+zero of low 0/0 outside the anchors' window. With parameter files that parameters() built from
+the corner headers and the extracted core of that CI run (header.spice and cells.spice of its
+tuning folders), the model finds its steady state at every coarse code of both ranges at fine 0,
+16 and 31 at all three corners. The loop gain of high 0/0 at the tables' top is 0.73 at typical,
+0.70 at slow_cold and 0.71 at fast_hot.
+
+The table gives the model less the transistors in MHz, the model taken to the 4 ps Gear step, at
+the code that differs most. The first column is against the CI run's tuning.json, which reads
+each run's last 25 ns, over the codes whose run had settled by 60 ns. The second reads the settled
+stretch by the model check's rule, and at typical it adds 100 ns runs of the seven codes that were
+still growing at 60 ns (high 2/31 to 7/31 and low 0/0).
+
+=========== ======= ====================== ===========================
+Corner      Range   Against tuning.json    Settled stretch
+=========== ======= ====================== ===========================
+typical     high    +14.09 (8/31)          -5.79 (7/31)
+typical     low     -11.66 (1/0)           -22.70 (0/0)
+fast_hot    high    +6.82 (0/0)            +6.82 (0/0)
+fast_hot    low     -3.16 (0/0)            -3.16 (0/0)
+=========== ======= ====================== ===========================
+
+High 8/31 at typical grew until about 50 ns, so its 25 ns reading sits 18 MHz below its settled
+carrier. Outside low 0/0 to 2/0 at typical the model stays within 5.8 MHz at typical and 6.8 MHz
+at fast_hot (high 0/0, with a gate swing of 0.785 V against the transistors' 0.760 V). Low 0/0 at
+typical settles at 0.078 V on transistors and 0.038 V in the model, the start-up weakness of The
+model against transistors, Carrier and output power at the three corners. The tuning bench
+itself was not run with these files, so the model check's own fine-16 runs of the coarse codes
+that the tuning runs miss are not in the table, and slow_cold, whose high-range runs had not
+finished starting, was solved but not compared.
+
 Tool traps met
 --------------
 

@@ -20,9 +20,9 @@ BANKS = (["coarse_off"] + [f"coarse_bit{bit}" for bit in range(COARSE_BITS)]
          + ["fine_off"] + [f"fine_bit{bit}" for bit in range(FINE_BITS)] + ["fixed"])
 
 # M1 at the fundamental: gate, source and drain charge partials, each weighted by its own branch
-# voltage, the channel current over vgs, and vds over vgs where the driven run took them
+# voltage, and the channel current over vgs
 CHARGE_TERMS = ("gs", "gd", "gb", "sg", "sd", "sb", "dg", "ds", "db")
-M1_TERMS = CHARGE_TERMS + ("gm", "rho")
+M1_TERMS = CHARGE_TERMS + ("gm",)
 
 # Rows gate, source, drain: each term with the node at the other end of its branch (None for vss)
 STAMPS = {0: (("gs", 1), ("gd", 2), ("gb", None)),
@@ -160,13 +160,6 @@ class Tank:
         out = z[3] @ (np.linalg.inv(z[:3]) @ voltages)
         return voltages[0] - voltages[1], np.append(voltages, out)
 
-    def forced(self, y, gm):
-        """vds/vgs with the gate held at 1 V, as in the driven run, from the admittance and M1's Gm."""
-        s, d = 1, 2
-        matrix = np.array([[y[s, s] + gm, y[s, d]], [y[d, s] - gm, y[d, d]]])
-        source, drain = np.linalg.solve(matrix, np.array([gm - y[s, 0], -gm - y[d, 0]]))
-        return (drain - source) / (1 - source)
-
     def loop_frequency(self, coarse, fine, m1):
         """Frequency where Gm times the loop transimpedance is real, for fixed M1 terms."""
         def phase(frequency):
@@ -220,61 +213,19 @@ class Transistor:
             raise ModelError(f"gate amplitude {amplitude:.3f} V is outside the driven run, {low:.3f} to {high:.3f} V")
 
     def at(self, amplitude, frequency):
-        """Charge terms at this amplitude, quadratic in frequency through the three anchors."""
+        """M1's terms at this amplitude, quadratic in frequency through the three anchors.
+
+        Gm goes through the anchors in frequency like the charges. At large swing two anchors can
+        reach nearly the same vds/vgs while the source takes a different share of the gate swing,
+        so their vgs and Gm differ and Gm is no function of vds/vgs there.
+        """
         self._amplitude(amplitude)
         span = self.anchors[-1] - self.anchors[0]
         if not self.anchors[0] - 0.1 * span <= frequency <= self.anchors[-1] + 0.1 * span:
             raise ModelError(f"{frequency / 1e9:.4f} GHz is too far outside the driven run's anchors "
                              f"{self.anchors[0] / 1e9:.3f} to {self.anchors[-1] / 1e9:.3f} GHz")
         return {term: _lagrange(frequency, self.anchors, [table(amplitude) for table in self.terms[term]])
-                for term in CHARGE_TERMS}
-
-    def gm(self, amplitude):
-        """Channel current over vgs as a function of vds/vgs, quadratic through the three anchors.
-
-        The drain tank turns vds/vgs by about 40 degrees across the band, and Gm follows that
-        trajectory far more smoothly than it follows frequency.
-        """
-        self._amplitude(amplitude)
-        nodes = [table(amplitude) for table in self.terms["rho"]]
-        if min(abs(nodes[i] - nodes[j]) for i, j in ((0, 1), (0, 2), (1, 2))) < 1e-3:
-            raise ModelError(f"the driven run's anchors give nearly the same vds/vgs at {amplitude:.3f} V")
-        values = [table(amplitude) for table in self.terms["gm"]]
-        return lambda rho: _lagrange(rho, nodes, values)
-
-
-def _gm(tank, transistor, amplitude, frequency, m1):
-    """Gm where the forced-gate trajectory and the Gm that drives it agree, by the secant method.
-
-    Plain iteration rings near the lowest anchor, where Gm turns fastest with vds/vgs.
-    """
-    curve = transistor.gm(amplitude)
-    y = tank.admittance(frequency, m1)
-
-    def residual(gm):
-        return curve(tank.forced(y, gm)) - gm
-
-    previous = curve(transistor.terms["rho"][1](amplitude))
-    current = previous + residual(previous) / 2
-    previous_residual = residual(previous)
-    for _ in range(50):
-        current_residual = residual(current)
-        if abs(current_residual) < 1e-9:
-            return current
-        if current_residual == previous_residual:
-            break
-        previous, current, previous_residual = (
-            current, current - current_residual * (current - previous) / (current_residual - previous_residual),
-            current_residual)
-
-    # Near the top of the tables the secant can leave the curve, so a damped iteration takes over
-    current = curve(transistor.terms["rho"][1](amplitude))
-    for _ in range(400):
-        step = residual(current)
-        if abs(step) < 1e-9:
-            return current
-        current = current + 0.3 * step
-    raise ModelError(f"Gm does not settle at {amplitude:.3f} V and {frequency / 1e9:.4f} GHz")
+                for term in M1_TERMS}
 
 
 def _lagrange(x, nodes, values):
@@ -377,16 +328,16 @@ class Model:
 
         small_frequency = phase_zero(smallest)
         small_signal_gain = abs(gain(small_frequency, smallest))
-        large_gain = abs(gain(phase_zero(largest), largest))
-        if large_gain > 1:
-            raise ModelError(f"{range_name} range code {coarse}/{fine}: loop gain is {large_gain:.3f} at "
-                             f"{largest:.3f} V, so the steady state lies above the driven run's tables")
 
         # Below unit loop gain at the smallest amplitude the oscillator sits at its start-up threshold,
         # growing or dying too slowly to settle, and runs where the small-signal loop phase is zero
         if small_signal_gain <= 1:
             frequency, amplitude = small_frequency, smallest
         else:
+            large_gain = abs(gain(phase_zero(largest), largest))
+            if large_gain > 1:
+                raise ModelError(f"{range_name} range code {coarse}/{fine}: loop gain is {large_gain:.3f} at "
+                                 f"{largest:.3f} V, so the steady state lies above the driven run's tables")
             middle = transistor.amplitudes[transistor.amplitudes.size // 2]
             solution = root(mismatch, [phase_zero(middle) / 1e9, middle], method="hybr")
             frequency, amplitude = solution.x[0] * 1e9, solution.x[1]
@@ -398,7 +349,6 @@ class Model:
 
         m1 = transistor.at(amplitude, frequency)
         transimpedance, voltages = tank.loop(coarse, fine, frequency, m1)
-        gm = _gm(tank, transistor, amplitude, frequency, m1)
         scale = amplitude / abs(voltages[0])
         source_ratio, drain_ratio = voltages[1] / voltages[0], voltages[2] / voltages[0]
         omega = 2 * math.pi * frequency
@@ -411,7 +361,7 @@ class Model:
             frequency_hz=frequency, amplitude_v=amplitude, settled=small_signal_gain > 1,
             small_signal_gain=small_signal_gain, small_signal_hz=small_frequency,
             source_ratio=source_ratio, drain_ratio=drain_ratio,
-            gm_s=gm, fixed_f=fixed, bank_f=bank, m1_share_f=share, tank_f=fixed + bank + share,
+            gm_s=m1["gm"], fixed_f=fixed, bank_f=bank, m1_share_f=share, tank_f=fixed + bank + share,
             inductance_h=inductance, tank_frequency_hz=tank_frequency(inductance, fixed + bank + share),
             drain_v=abs(voltages[2]) * scale, out_v=out,
             pout_dbm=10 * math.log10(out ** 2 / (2 * LOAD_OHM) / 1e-3))
@@ -426,7 +376,7 @@ class Model:
 
         def gain(frequency, amplitude):
             m1 = transistor.at(amplitude, frequency)
-            return tank.loop(coarse, fine, frequency, m1)[0] * _gm(tank, transistor, amplitude, frequency, m1)
+            return tank.loop(coarse, fine, frequency, m1)[0] * m1["gm"]
 
         def phase_zero(amplitude):
             return _falling_zero(lambda f: np.angle(gain(f, amplitude)), low, high, points=41)

@@ -22,12 +22,14 @@ def complex_entry(values):
 
 
 def synthetic(inductance=2e-9, capacitance=2e-12, resistance=500.0, coupling=0.3, source_ohm=5.0,
-              drain_ohm=40.0, gm0=0.025, saturation=1.0, cgd=0.0, bank_bit0=0.0):
+              drain_ohm=40.0, gm0=0.025, saturation=1.0, cgd=0.0, bank_bit0=0.0, gm_scale=(1.0, 1.0, 1.0),
+              gm_phase=0.0):
     """Parameters of a tank with a known carrier.
 
     The gate is a parallel RLC that an ideal transformer of ratio k couples to the source, and
     the drain is a resistor, so vgs per unit channel current is k (1 - k) Z_rlc - Rs and the
-    carrier is 1 / (2 pi sqrt(L C)) wherever Gm is real.
+    carrier is 1 / (2 pi sqrt(L C)) wherever Gm is real. Gm is gm0 (1 - a / saturation) at
+    the phase gm_phase, scaled at each anchor by gm_scale.
     """
     frequencies = np.linspace(1.8e9, 3.4e9, 401)
     omega = 2 * np.pi * frequencies
@@ -49,8 +51,8 @@ def synthetic(inductance=2e-9, capacitance=2e-12, resistance=500.0, coupling=0.3
     terms = {term: [complex_entry(np.zeros(amplitudes.size)) for _ in range(3)] for term in model.CHARGE_TERMS}
     terms["gd"] = [complex_entry(np.full(amplitudes.size, cgd)) for _ in range(3)]
     terms["dg"] = [complex_entry(np.full(amplitudes.size, cgd)) for _ in range(3)]
-    terms["gm"] = [complex_entry(gm0 * (1 - amplitudes / saturation)) for _ in range(3)]
-    terms["rho"] = [complex_entry(np.full(amplitudes.size, rho)) for rho in (-1.0, -1.2 + 0.1j, -1.4)]
+    terms["gm"] = [complex_entry(scale * gm0 * np.exp(1j * gm_phase) * (1 - amplitudes / saturation))
+                   for scale in gm_scale]
     section = {
         "tank": {"frequencies_hz": frequencies.tolist(),
                  "impedance": {node: {port: complex_entry(values) for port, values in row.items()}
@@ -91,6 +93,32 @@ def test_bank_bit_adds_its_capacitance():
     with_bit = built.carrier("high", 1, 0)
     assert with_bit.frequency_hz == pytest.approx(model.tank_frequency(2e-9, 2.1e-12), rel=1e-6)
     assert with_bit.bank_f == pytest.approx(100e-15, rel=1e-6)
+
+
+def test_gm_goes_through_the_anchors_in_frequency():
+    # Gm of 20, 25 and 30 mS at 2.2, 2.5 and 2.8 GHz is 25 mS (1 + (f - 2.5 GHz) / 1.5 GHz) at f0,
+    # and Gm (1 - a) must meet the 1 / 100 that the loop needs
+    built = model.load(synthetic(gm_scale=(0.8, 1.0, 1.2)))
+    result = built.carrier("high", 0, 0)
+    f0 = model.tank_frequency(2e-9, 2e-12)
+    gm = 0.025 * (1 + (f0 - 2.5e9) / 1.5e9)
+    assert result.frequency_hz == pytest.approx(f0, rel=1e-6)
+    assert result.amplitude_v == pytest.approx(1 - 0.01 / gm, abs=1e-4)
+    assert result.gm_s.real == pytest.approx(gm * (1 - result.amplitude_v), rel=1e-4)
+
+
+def test_gm_phase_moves_the_carrier():
+    # The loop is (k (1 - k) Z_rlc - Rs) Gm = (100 - 5 j y) / (1 + j y) Gm with y = Q (f/f0 - f0/f)
+    # and Q = R / (w0 L) = 15.8, so a Gm leading by atan(y / 20) + atan(y) puts the carrier at y,
+    # 5.3 degrees for 7 MHz above f0
+    f0 = model.tank_frequency(2e-9, 2e-12)
+    frequency = f0 + 7e6
+    y = 500 / (2 * math.pi * f0 * 2e-9) * (frequency / f0 - f0 / frequency)
+    phase = math.atan(y / 20) + math.atan(y)
+    assert math.degrees(phase) == pytest.approx(5.3, abs=0.05)
+    result = model.load(synthetic(gm_phase=phase)).carrier("high", 0, 0)
+    assert result.frequency_hz == pytest.approx(frequency, rel=1e-6)
+    assert result.amplitude_v == pytest.approx(1 - abs(1 + 1j * y) / (0.025 * abs(100 - 5j * y)), abs=1e-4)
 
 
 def test_miller_share_with_both_signs():
@@ -273,7 +301,6 @@ def test_capacitance_of_a_pumped_capacitor():
     assert row["gs"].real == pytest.approx(330e-15, rel=1e-4)
     assert abs(row["gd"]) < 1e-20
     assert row["gm"] == pytest.approx(0.03, rel=1e-6)
-    assert row["rho"] == pytest.approx((-0.7 - 0.3) / (1 - 0.3), rel=1e-6)
     assert row["gate_current_error"] < 1e-4
 
 
@@ -448,6 +475,20 @@ def test_oscillator_at_its_threshold():
     assert result.small_signal_gain == pytest.approx(0.0101 * 0.95 * 100, rel=1e-4)
     assert result.frequency_hz == pytest.approx(model.tank_frequency(2e-9, 2e-12), rel=1e-6)
     assert model.load(synthetic()).carrier("high", 0, 0).settled
+
+
+def test_code_that_does_not_start_ignores_the_tables_top():
+    # Cgs rising to 3 pF at 0.8 V puts the loop phase's zero near 1.9 GHz at the tables' top, below
+    # the anchors' window, but a code at 0.5 of loop gain never gets there
+    data = synthetic(gm0=0.005)
+    amplitudes = np.array(data["ranges"]["high"]["m1"]["amplitudes_v"])
+    data["ranges"]["high"]["m1"]["terms"]["gs"] = [complex_entry(3e-12 * amplitudes / 0.8) for _ in range(3)]
+    built = model.load(data)
+    with pytest.raises(ModelError, match="no zero"):
+        built.carrier_at("high", 0, 0, 0.8)
+    result = built.carrier("high", 0, 0)
+    assert not result.settled
+    assert result.small_signal_gain == pytest.approx(0.005 * 0.95 * 100, rel=0.01)
 
 
 def test_amplitude_above_the_driven_run_fails():
