@@ -133,8 +133,11 @@ model-sweep: all
 ripple: all
 	CASES="$(CASES)" $(PYTHON) -m benches.records ripple
 
+# Datasheet curves and tables (make tables RUN=FOLDER for another signoff run)
+RUN := build/signoff/intank
+
 plots:
-	$(PYTHON) -m benches.plots
+	$(PYTHON) -m benches.plots --run $(RUN)
 
 tables:
-	$(PYTHON) -m benches.tables
+	$(PYTHON) -m benches.tables --run $(RUN)

@@ -1,6 +1,5 @@
 """Datasheet curves from a signoff run and the recorded sweeps (make plots)."""
 
-import argparse
 import io
 import json
 import re
@@ -22,8 +21,7 @@ from benches.post import enable_time
 from benches.runner import CARRIER_VECTORS
 from intank import measure
 
-ROOT = Path(__file__).resolve().parent.parent
-DOC = ROOT / "doc"
+DOC = tables.DOC
 RANGES = {"high": ("tab:blue", 1), "low": ("tab:orange", 0)}
 BAND = (2.40, 2.4835)
 GEAR = "carriers read about 3 MHz low (4 ps Gear step)"
@@ -423,16 +421,7 @@ CURVES = ("tuning", "carrier", "startup", "pushing", "supply", "spur")
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m benches.plots")
-    parser.add_argument("curves", nargs="*", help=f"curves to draw, of {', '.join(CURVES)}; all by default")
-    parser.add_argument("--run", default=tables.RUN, help=f"signoff's output folder, {tables.RUN} by default")
-    parser.add_argument("--config", default=tables.CONFIG, help=f"configuration, {tables.CONFIG} by default")
-    parser.add_argument("--root", default=ROOT, help="project root that the configuration's paths start from")
-    parser.add_argument("--doc", default=DOC, help="folder that the curves are written to")
-    args = parser.parse_args(arguments)
-    unknown = [name for name in args.curves if name not in CURVES]
-    if unknown:
-        raise PlotError(f"no curve {unknown}; there are {', '.join(CURVES)}")
+    args = tables.command_line("plots", "curve", CURVES, arguments, PlotError)
     config = tables.configuration(args.config, args.root)
     run = Path(args.root) / args.run
     doc = Path(args.doc)
@@ -447,9 +436,9 @@ def main(arguments=None):
             "supply": lambda: supply(folder, doc / "model_sweep.rst"),
             "spur": lambda: spur(config, folder, doc / "ripple.rst"),
         }
-        for name in args.curves or CURVES:
+        for name in args.chosen:
             drawn[name]()
-        for name in args.curves or CURVES:
+        for name in args.chosen:
             shutil.copyfile(Path(folder) / f"{name}.png", doc / f"{name}.png")
 
 

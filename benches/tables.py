@@ -8,10 +8,12 @@ import re
 import sys
 import tomllib
 from datetime import datetime, timezone
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/intank.toml"
+PENDING = "signoff/pending"
 RUN = "build/signoff/intank"
 DOC = ROOT / "doc"
 
@@ -105,7 +107,8 @@ def configuration(path, root=ROOT):
         raise TableError(f"{path} and {own['include']} name a row twice")
     benches = {bench["name"]: bench for bench in own.get("bench", [])}
     layout = bool(own.get("library", {}).get("layout"))
-    return {"path": str(path), "limits": own["include"], "corners": corners, "rows": rows, "benches": benches,
+    return {"path": str(path), "name": own.get("name", Path(path).stem), "root": Path(root),
+            "limits": own["include"], "corners": corners, "rows": rows, "benches": benches,
             "layout": layout, "netlist": "extracted layout" if layout else "schematic"}
 
 
@@ -233,6 +236,71 @@ def corner_values(row, values, config):
                              f"not {row.get('samples', 0)}")
         found[corner] = (worst(row, group["values"]), len(group["samples"]))
     return found
+
+
+# Rows without a value
+
+def pending_reasons(config):
+    """{row: reason} of the spec rows that signoff/pending lists for this configuration.
+
+    A key is NAME:CHECK or NAME:CHECK:ITEM with * allowed in NAME and ITEM, as signoff reads it.
+    Keys without a colon are the project's own rows and name no sign-off row.
+    """
+    path = config["root"] / PENDING
+    if not path.is_file():
+        raise TableError(f"{PENDING} does not exist")
+    listed = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split(None, 1)
+        if len(fields) != 2:
+            raise TableError(f"{PENDING} line {number} gives no reason: {line!r}")
+        key, reason = fields
+        parts = key.split(":")
+        if len(parts) > 3:
+            raise TableError(f"{PENDING} line {number} has a key of {len(parts)} parts: {key}")
+        if len(parts) > 1:
+            listed.append((parts, reason.strip()))
+    reasons = {}
+    for row in config["rows"]:
+        for (name, check, *item), reason in listed:
+            if fnmatchcase(config["name"], name) and check == "spec" and fnmatchcase(row["name"], (item or ["*"])[0]):
+                reasons.setdefault(row["name"], reason)
+    return reasons
+
+
+def stretch_reason(row, run):
+    """signoff's own reason for a stretch row without a value, from the run's report.json.
+
+    A stretch row gates nothing, so signoff/pending cannot list it, and signoff notes its reason instead.
+    """
+    report = Path(run) / "report.json"
+    if not report.is_file():
+        raise TableError(f"stretch row {row['name']} has no value, and {relative(report)} does not exist "
+                         f"to give the reason")
+    try:
+        notes = json.loads(report.read_text())["checks"]["spec"]["notes"]
+    except (ValueError, KeyError, TypeError):
+        raise TableError(f"{relative(report)} holds no notes of the spec check") from None
+    prefix = f"stretch row {row['name']}, not measured: "
+    found = [note[len(prefix):] for note in notes if isinstance(note, str) and note.startswith(prefix)]
+    if len(found) != 1:
+        raise TableError(f"stretch row {row['name']} has no value, and {relative(report)} gives no reason for it")
+    return found[0]
+
+
+def unmeasured_reason(row, run, config, judged):
+    """Why a row has no value: its pending row, or signoff's note of a stretch row. Any other row fails."""
+    if not judged.get(row["name"], "").startswith("not measured"):
+        raise TableError(f"row {row['name']} has no value in the run, but its status is "
+                         f"{judged.get(row['name'])!r}, not 'not measured'")
+    pending = pending_reasons(config)
+    if row["name"] in pending:
+        return pending[row["name"]]
+    if row.get("stretch"):
+        return stretch_reason(row, run)
+    raise TableError(f"row {row['name']} has no value in the run and is not listed in {PENDING}")
 
 
 # Numbers
@@ -392,13 +460,28 @@ def results(config, run):
     slack, printed = flow_slack(run)
     judged = statuses(Path(run) / "spec" / "table.md", config)
 
-    analog, logic = [], []
+    analog, logic, unmeasured = [], [], []
     for row in config["rows"]:
-        found = corner_values(row, values, config)
         unit = row.get("unit", "")
         if row["name"] not in judged:
             raise TableError(f"row {row['name']} has no status in the run's table.md")
         bench = bench_of(row, config)
+
+        # Not measured
+        if row["name"] not in values:
+            reason = unmeasured_reason(row, run, config, judged)
+            unmeasured.append((row, reason))
+            if config["benches"][bench].get("no_corners"):
+                logic.append([name_of(row), unit or "count", limit_text(row), "not measured", judged[row["name"]],
+                              row["origin"], source(row, config)])
+            else:
+                wanted = corners_of(row, config)
+                cells = ["not measured" if corner in wanted else "–" for corner in corners]
+                analog.append([name_of(row), unit or "count", limit_text(row), *cells, judged[row["name"]],
+                               row["origin"], source(row, config)])
+            continue
+
+        found = corner_values(row, values, config)
         if config["benches"][bench].get("no_corners"):
             (value, _), = found.values()
             text = shown(value, unit)
@@ -426,12 +509,30 @@ def results(config, run):
     inputs = f"{relative(path)} and {config['path']}"
     lines = generated(inputs, "make tables")
     lines += simple_table(["Parameter", "Unit", "Limit", *corners, "Status", "Limit of", "Source"], analog)
-    lines += ["", f"Figures of {run_label(run)}, values.csv written {written(path)}. A dash marks a corner that "
+    lines += ["", f"Figures of {run_label(run)}, values.csv written {written(path)}, simulated on the "
+              f"{config['netlist']} unless the source column names the model. A dash marks a corner that "
               f"the row does not run at, and a worst of N is the worst of N mismatch samples. {GEAR}", ""]
     lines += simple_table(["Parameter", "Unit", "Limit", "Value", "Status", "Limit of", "Source"], logic)
-    lines += ["", "The sequencer's rows are run once, at no process corner, and each slack is the worst of the "
-              "flow's Liberty corners.", ""]
+    lines += ["", "The sequencer's rows come from the same run, once, at no process corner, and each slack is the "
+              "worst of the flow's Liberty corners.", ""]
+    lines += not_measured(unmeasured)
     return "\n".join(lines)
+
+
+def not_measured(unmeasured):
+    """The paragraph under the tables on rows without a value, with their reasons."""
+    if not unmeasured:
+        return []
+    misses = sum(not row.get("stretch") for row, _ in unmeasured)
+    stretch = len(unmeasured) - misses
+    text = (f"A row marked not measured has no value in this run. It counts as a listed miss of the sign-off, "
+            f"with the reason that {PENDING} gives, unless it is a stretch row, which gates nothing and takes "
+            f"its reason from signoff's note in the run's report.json. Listed misses not measured: {misses}. "
+            f"Stretch rows not measured: {stretch}.")
+    lines = [text, ""]
+    for row, reason in unmeasured:
+        lines += [f"{name_of(row)} ({row['name']}{', stretch' if row.get('stretch') else ''})", f"   {reason}"]
+    return lines + [""]
 
 
 def corners_table(config):
@@ -456,25 +557,34 @@ def timing_table(run):
     entries = [[corner, *(significant(slack[corner][kind]) for kind in FLOW_KINDS)] for corner in slack]
     lines += simple_table(["Liberty corner", "Setup (ns)", "Hold (ns)", "Setup, port paths (ns)",
                            "Hold, port paths (ns)"], entries)
-    lines += ["", f"Slack of the routed sequencer in the flow bench of {run_label(run)}, output written "
-              f"{written(log)}, with {int(printed['violations'])} routing, DRC and antenna violations.", ""]
+    lines += ["", f"Slack of the routed sequencer, timed on the parasitics extracted from its layout "
+              f"(6_final.spef), in the flow bench of {run_label(run)}, output written {written(log)}, with "
+              f"{int(printed['violations'])} routing, DRC and antenna violations.", ""]
     return "\n".join(lines)
 
 
 TABLES = ("results", "corners", "timing")
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m benches.tables")
-    parser.add_argument("tables", nargs="*", help=f"tables to write, of {', '.join(TABLES)}; all by default")
+def command_line(module, kind, choices, arguments, error):
+    """Arguments of make tables and make plots: what to write, of choices, and the run and folders."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m benches.{module}")
+    parser.add_argument("chosen", nargs="*", metavar=f"{kind}s",
+                        help=f"{kind}s to write, of {', '.join(choices)}; all by default")
     parser.add_argument("--run", default=RUN, help=f"signoff's output folder, {RUN} by default")
     parser.add_argument("--config", default=CONFIG, help=f"configuration, {CONFIG} by default")
     parser.add_argument("--root", default=ROOT, help="project root that the configuration's paths start from")
-    parser.add_argument("--doc", default=DOC, help="folder that the tables are written to")
+    parser.add_argument("--doc", default=DOC, help=f"folder that the {kind}s are written to")
     args = parser.parse_args(arguments)
-    unknown = [name for name in args.tables if name not in TABLES]
+    unknown = [name for name in args.chosen if name not in choices]
     if unknown:
-        raise TableError(f"no table {unknown}; there are {', '.join(TABLES)}")
+        raise error(f"no {kind} {unknown}; there are {', '.join(choices)}")
+    args.chosen = args.chosen or list(choices)
+    return args
+
+
+def main(arguments=None):
+    args = command_line("tables", "table", TABLES, arguments, TableError)
     config = configuration(args.config, args.root)
     run = Path(args.root) / args.run
     writers = {
@@ -484,7 +594,7 @@ def main(arguments=None):
     }
 
     # Every table is made before any is written, so a failed input leaves the old ones whole
-    texts = {writers[name][0]: writers[name][1]() for name in args.tables or TABLES}
+    texts = {writers[name][0]: writers[name][1]() for name in args.chosen}
     for file_name, text in texts.items():
         (Path(args.doc) / file_name).write_text(text)
 

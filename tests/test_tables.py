@@ -241,6 +241,108 @@ def test_status_is_signoffs_own(tmp_path):
     assert "missed" in table_rows(results(tmp_path, config))["Drain-source peak, other thin-oxide devices"]
 
 
+# Rows without a value
+
+MODEL_REASON = "the model finds no steady state at the high range's code 0/0"
+NOISE_REASON = "bench failed: model: high range code 0/16: loop gain is 1.065 at 0.733 V"
+
+
+def without(tmp_path, config, names, status="not measured"):
+    """A run in which the named rows have no value and signoff's status for them."""
+    values = [line for line in write_run(tmp_path / "whole", config) if line[0] not in names]
+    write_run(tmp_path / "run", config, values)
+    table = tmp_path / "run" / "spec" / "table.md"
+    lines = table.read_text().splitlines()
+    for name in names:
+        row = next(row for row in config["rows"] if row["name"] == name)
+        lines = [line.replace("| 1 | 1 | met |", f"|  |  | {status}{' (stretch)' if row.get('stretch') else ''} |")
+                 if line.startswith(f"| {row['about']} |") else line for line in lines]
+    table.write_text("\n".join(lines) + "\n")
+
+
+def pending(tmp_path, text):
+    (tmp_path / "signoff" / "pending").write_text(text)
+
+
+def test_a_pending_row_without_a_value_renders_as_a_listed_miss(tmp_path):
+    config = project(tmp_path)
+    without(tmp_path, config, ["model_frequency"])
+    pending(tmp_path, "intank:spec:pushing           56.8 MHz/V at typical against 50\n"
+                      f"intank:spec:model_frequency   not measured on the extraction: {MODEL_REASON}\n"
+                      "crossings                     make crossings has not been run on the extraction\n")
+    text = results(tmp_path, config)
+    line = table_rows(text)["Model's carrier error, worst coarse code"]
+    assert re.split(r" {2,}", line.rstrip())[1:] == ["MHz", "at most 5", *["not measured"] * 4, "specification",
+                                                    "model on the extracted layout"]
+    assert "Listed misses not measured: 1. Stretch rows not measured: 0." in text
+    assert f"Model's carrier error, worst coarse code (model_frequency)\n   not measured on the extraction: " \
+           f"{MODEL_REASON}" in text
+
+
+def test_a_wildcard_pending_key_covers_a_row(tmp_path):
+    config = project(tmp_path)
+    without(tmp_path, config, ["hd2"])
+    pending(tmp_path, "intank:spec:hd*   not run on this layout yet\n")
+    assert "   not run on this layout yet" in results(tmp_path, config)
+
+
+def test_a_stretch_row_without_a_value_takes_signoffs_note(tmp_path):
+    config = project(tmp_path)
+    without(tmp_path, config, ["phase_noise"])
+    pending(tmp_path, "")
+    report = tmp_path / "run" / "report.json"
+    note = f"stretch row phase_noise, not measured: 3 of 3 runs gave no value: {NOISE_REASON}"
+    report.write_text(json.dumps({"verdict": "OPEN", "checks": {"spec": {"notes": ["other note", note]}}}))
+    text = results(tmp_path, config)
+    assert "not measured (stretch)" in table_rows(text)["Phase noise at 1 MHz offset"]
+    assert "Listed misses not measured: 0. Stretch rows not measured: 1." in text
+    assert f"Phase noise at 1 MHz offset (phase_noise, stretch)\n   3 of 3 runs gave no value: {NOISE_REASON}" in text
+
+
+def test_a_stretch_row_without_signoffs_note_fails(tmp_path):
+    config = project(tmp_path)
+    without(tmp_path, config, ["phase_noise"])
+    pending(tmp_path, "")
+    report = tmp_path / "run" / "report.json"
+    report.write_text(json.dumps({"verdict": "OPEN", "checks": {"spec": {"notes": ["stretch row hd3, missed"]}}}))
+    with pytest.raises(TableError, match="gives no reason for it"):
+        results(tmp_path, config)
+
+
+def test_a_row_without_a_value_that_is_not_pending_fails(tmp_path):
+    config = project(tmp_path)
+    without(tmp_path, config, ["model_frequency"])
+    pending(tmp_path, "intank:spec:pushing   56.8 MHz/V at typical against 50\n"
+                      "intank:spec:model_frequency/schematic   held to the schematic\n"
+                      "intank_core:spec:model_frequency   another design's row\n")
+    with pytest.raises(TableError, match="row model_frequency has no value in the run and is not listed in "
+                                         "signoff/pending"):
+        results(tmp_path, config)
+
+
+def test_a_row_without_a_value_and_without_pending_fails(tmp_path):
+    config = project(tmp_path)
+    without(tmp_path, config, ["model_frequency"])
+    with pytest.raises(TableError, match="signoff/pending does not exist"):
+        results(tmp_path, config)
+
+
+def test_a_pending_line_without_a_reason_fails(tmp_path):
+    config = project(tmp_path)
+    without(tmp_path, config, ["model_frequency"])
+    pending(tmp_path, "intank:spec:model_frequency\n")
+    with pytest.raises(TableError, match="line 1 gives no reason"):
+        results(tmp_path, config)
+
+
+def test_a_row_without_a_value_that_signoff_judged_fails(tmp_path):
+    config = project(tmp_path)
+    without(tmp_path, config, ["model_frequency"], status="met")
+    pending(tmp_path, f"intank:spec:model_frequency   {MODEL_REASON}\n")
+    with pytest.raises(TableError, match="its status is 'met'"):
+        results(tmp_path, config)
+
+
 # Sequencer timing
 
 def test_flow_rows_must_match_the_flow_output(tmp_path):
