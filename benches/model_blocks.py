@@ -500,9 +500,11 @@ def compared(where, built, runs, codes, stop, prefix, window=WINDOW):
         rows[code] = dict(compare(built, *code, t, values, end, window=read), stop_ns=round(end * 1e9, 3),
                           source="own" if code in missing else "given")
 
-    # Longer runs for unsettled codes
+    # Longer runs for unsettled codes of own runs; a given run that has not settled is held to the
+    # model at its own amplitude
     for longer in LONG_STOPS:
-        again = [code for code, row in rows.items() if row["settled"] is False and row["model_starts"]]
+        again = [code for code, row in rows.items()
+                 if row["settled"] is False and row["model_starts"] and row["source"] == "own"]
         jobs = [carrier_job(f"{prefix}_{name}_c{coarse}_f{fine}_{longer * 1e9:.0f}ns", RANGES[name], coarse, fine,
                             stop=longer)
                 for name, coarse, fine in again]
