@@ -268,6 +268,79 @@ NMOS's overlap. Decoupling only shrinks the excess, because the DC level stays a
 stays listed until the logic nodes inside the core sit below vddl or are filtered to well under
 a millivolt.
 
+bias_en beside en
+-----------------
+
+The channel ran the bias_en and en tracks side by side, with 6.86 fF between them in the folded
+extraction. bias_en is held only by the 500 ohm pin source, so en's 100 ps edge lifted it 39 mV
+over vddl, and the bias inverter's NMOS (xbias.xmin) saw 1.359 V from gate to bulk at fast_hot.
+The tracks now run vref, bias_en, vddl, en and range, so bias_en lies between two static nets,
+and the extraction gives 0.17 fF from en to bias_en. bias_en then peaks at 1.3209 V at the edge
+and carries +/-0.4 mV of carrier afterwards (run 2 in the table below). That is still 0.9 mV over
+the bound, because its DC level is vddl itself. Only an input that sits below vddl inside the
+core, for example a divider ahead of the inverter as for MHP, would clear it. This was not drawn.
+
+Inverter outputs under vss
+--------------------------
+
+Both enable inverters pull their output to vss, and the carrier moves that output a little
+either side of it. At fast_hot the en inverter's enb swung +/-14 mV through MH's overlap and the
+bias inverter's enb +/-5 mV through the tracks beside it, so each inverter's off PMOS saw vddl
+plus the trough (1.334 V at xosc.xmip, 1.325 V at xbias.xmip). The two earlier attempts, 2 pF on
+enb and a pull-down of 8 um instead of 1 um (Inverter node pulled by the hold switch, above),
+shrank the swing but could not end the dip, because the DC level stays at vss.
+
+Each inverter's pull-down now returns to a floor about 30 mV over vss, set from vddl by rhigh
+(130 kohm over 3.3 kohm, RE1 and RE2 in dcopa, RB1 and RB2 in gate_bias), so that enb's trough
+stays above vss while its level stays far under gb. The en inverter's floor carries 5 pF (CL).
+It takes CE's charge at en's edge, so enb falls to 0.76 V 0.5 ns after the edge (0.50 V
+without the floor) and to 0.49 V after 1 ns, and MH lets go of the tank within 0.2 ns of its
+former time. In the carrier bench's long runs at fast_hot the output reaches 90% of its final
+amplitude 20 ns after the edge in the high range and 16 ns in the low range, against 21 and
+17 ns in run 0 (1 ns steps, run 2 in the table below). With en low, MIP holds enb at vddl and
+the floor is not in MH's path, so the held conductance does not change. The floors draw about
+10 uA each from vddl, about 26 uW at fast_hot, which pdc counts.
+
+The first version fed each floor from its inverter's own input, so that it drew nothing while
+disabled. en's edge kicks enb 1.7 mV over vddl through the inverter's own overlap while that
+floor is still at vss, and the pull-down then saw 1.321 V from drain to source (xosc.xmin, run
+1). Run 0 had the same kick, hidden behind the larger figures. Fed from vddl, the floor is up
+before the edge.
+
+Carrier bench runs (``signoff sim signoff/intank.toml carrier``), extracted layout of each
+version. The device named is the worst of both ranges:
+
+===============  ==================  ==================  ==================  ==================
+Run, fast_hot    stress_vgs (V)      stress_vgd (V)      stress_vds (V)      stress_vgb (V)
+===============  ==================  ==================  ==================  ==================
+0, before        1.357 xbias.xmin    1.357 xbias.xmin    1.334 xosc.xmip     1.359 xbias.xmin
+1, floors fed    1.328 xfine.xs0     1.346 xfine.xs0     1.321 xosc.xmin     1.338 xcoarse.xs1
+   from inputs
+2, floors fed    1.328 xfine.xs0     1.346 xfine.xs0     1.301 xosc.xmip     1.338 xcoarse.xs1
+   from vddl
+===============  ==================  ==================  ==================  ==================
+
+Run 0 is the sign-off run of the tree before these changes, and runs 1 and 2 went to
+build/signoff/stress_fast_hot. At typical the same version as run 2 gave 1.208, 1.208, 1.180 and
+1.218 V (build/signoff/stress_typical), against 1.234, 1.234, 1.210 and 1.236 V in run 0. In run 2
+the other carrier rows moved little against run 0: pout_high 1.805 dBm (1.806), pout_low
+-8.60 dBm (-8.63), efficiency_low 7.28% (7.37%), vgd_peak 1.195 V (1.197) and pdc_high 5.27 mW
+(5.23). At typical efficiency_low went from 9.73% to 9.62%. The smallsignal bench on the same
+extraction gave tank_hold 62.29 mS at fast_hot and 2.420 mS at slow_cold (62.23 and 2.420 mS in
+run 0), and startup_growth 3.36 and 12.02 ns (3.38 and 12.01 ns).
+
+Bank switch gates over vddl
+---------------------------
+
+With both fixes the stress rows at fast_hot are set by the bank switches in the high range
+(run 2). coarse1's gate swings +/-17 mV at the carrier, so S1 sees 1.338 V from gate to bulk.
+The extraction puts 56 fF between the coarse1 and coarse2 tracks, and coarse2's off switch S2
+swings its own pin +/-54 mV through its drain overlap, which would account for most of it. fine0's single 0.67 um finger lets its drain swing from -79 to +99 mV
+while on, so its gate-drain pair reaches 1.396 V, and the allowance for a conducting switch's
+own drop takes off only 50 mV of that (1.346 V). Closing these rows needs the bank gates below vddl inside the core, or vss shields
+between the control tracks and wider fine switches, which moves the banks' capacitance and the
+tuning. Neither was attempted here.
+
 Sequencer port hold left unchecked
 ----------------------------------
 

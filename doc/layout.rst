@@ -34,7 +34,9 @@ Control pins                      on metal4 tracks at the channel's east end; ra
 ================================  ==================================================================
 
 The small devices stand in one row under a channel of metal4 tracks, one a net, with the bank
-bits' tracks lowest. The capacitors of gate_bias sit over the channel. RM is drawn as four segments
+bits' tracks lowest. bias_en runs between vref and vddl, because beside en it took up en's edge
+behind its 500 ohm pin source (Design notes, bias_en beside en). The capacitors of gate_bias sit
+over the channel, and so do CE and CL, the en inverter's output and floor capacitors. RM is drawn as four segments
 of 37.5 um, RT as two of 55 um, and the fine switches as single fingers in parallel.
 
 The generator draws the fine unit without a Vmim, which the kit's deck requires (MIM.h), so the
@@ -56,7 +58,7 @@ LVS against the core without its wire loads           pass
 Extraction (signoff extract, then layout/fold.py)     784 transistors in, 12 shorted dummies dropped, 32 out
 core_tail, typical / slow_cold / fast_hot             2.822 / 2.607 / 3.076 mA (2.32 to 3.14 mA)
 Fault: coarse bits 2 and 3 crossed in the drawing     caught by LVS
-Area                                                  311,952 um2 (692 by 451 um)
+Area                                                  322,089 um2 (714 by 451 um)
 Verdict                                               SIGNOFF PASS
 ====================================================  ==================================================
 

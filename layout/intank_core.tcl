@@ -300,11 +300,13 @@ for {set y [expr {$return_top + 0.6}]} {$y + 0.62 < $return_end - 0.5} {set y [e
 # Channel tracks on metal4
 set channel_x 150
 set channel_y 100
+# bias_en runs between vref and vddl, both static. Beside en it took up en's edge behind its
+# 500 ohm pin source, 39 mV over vddl at the bias inverter's gate.
 set tracks {n0 0.4 n1 0.6 n2 1.0 n3 2.0 m0 0.4 m1 0.4 m2 0.4 m3 0.4 m4 0.4
-  vss 1.0 vdd 1.0 gate 2.0 gb 1.0 source 2.0 tail 2.0 vddl 0.4 vref 0.4
-  bias_en 0.4 en 0.4 range 0.4 coarse0 0.4 coarse1 0.4 coarse2 0.4 coarse3 0.4
+  vss 1.0 vdd 1.0 gate 2.0 gb 1.0 source 2.0 tail 2.0 vref 0.4 bias_en 0.4
+  vddl 0.4 en 0.4 range 0.4 coarse0 0.4 coarse1 0.4 coarse2 0.4 coarse3 0.4
   fine0 0.4 fine1 0.4 fine2 0.4 fine3 0.4 fine4 0.4
-  enbo 0.4 hg 0.4 enb 0.4
+  enbo 0.4 hg 0.4 enb 0.4 floor 0.4 bias_floor 0.4
   rin 0.4 refswitch 0.4 rep 0.4 rs 0.4 refsupply 0.4 sense 0.4 nbias 0.4 common 0.4 mirror 0.4
   nco 0.4 rm1 0.4 rm2 0.4 rm3 0.4 rt1 0.4}
 set y $channel_y
@@ -473,7 +475,9 @@ foreach bit {0 1 2 3 4} fingers {1 2 4 8 16} {
 }
 # Gate bias and oscillator control
 mos MIPB sg13_lv_pmos 2 0.13 1 enb bias_en vddl vddl
-mos MINB sg13_lv_nmos 1 0.13 1 enb bias_en vss vss
+mos MINB sg13_lv_nmos 1 0.13 1 enb bias_en bias_floor vss
+res RB1 rhigh 0.5 45 vddl bias_floor
+res RB2 rhigh 0.5 1 bias_floor vss
 mos SR sg13_lv_pmos 2 0.13 2 rin enb vref vref
 mos SM sg13_lv_pmos 5 0.13 4 refswitch enb vref vref
 mos SN sg13_lv_pmos 5 0.13 4 refsupply range refswitch vref
@@ -496,7 +500,9 @@ res RMD rppd 1 37.5 rm3 sense
 res RTA rhigh 0.5 55 refsupply rt1
 res RTB rhigh 0.5 55 rt1 common
 mos MIPO sg13_lv_pmos 2 0.13 1 enbo en vddl vddl
-mos MINO sg13_lv_nmos 4 0.13 2 enbo en vss vss
+mos MINO sg13_lv_nmos 4 0.13 2 enbo en floor vss
+res RE1 rhigh 0.5 45 vddl floor
+res RE2 rhigh 0.5 1 floor vss
 res RH1 rhigh 0.5 7.5 en hg
 res RH2 rhigh 0.5 30 hg vss
 mos SC sg13_lv_nmos 5 0.13 40 nco range vss vss
@@ -507,7 +513,7 @@ set channel_end [expr {$cursor + 2}]
 # Capacitors over the channel
 set cap_y [expr {$channel_top + 2}]
 set x [expr {$strip_end + 2}]
-foreach {name w top bottom} {CG 14.10 gate vss CE 36.46 enbo vss CF1 57.7 gb vss CF2 57.7 gb vss} {
+foreach {name w top bottom} {CG 14.10 gate vss CE 36.46 enbo vss CL 57.7 floor vss CF1 57.7 gb vss CF2 57.7 gb vss} {
   set x [expr {$x + $w / 2.0 + 0.6 + 2.6}]
   # CE leaves room for the vdd drop in the gap west of it, and the gb filter sits under the gb array
   if {$name eq "CE"} { set x [expr {$x + 4.5}] }

@@ -92,13 +92,13 @@ pd=8.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1420 -30 1420 -60 {lab=enb}
 C {devices/lab_pin.sym} 1420 -60 0 1 {name=l13 sig_type=std_logic lab=enb}
-N 1420 30 1420 60 {lab=vss}
-C {devices/lab_pin.sym} 1420 60 0 1 {name=l14 sig_type=std_logic lab=vss}
+N 1420 30 1420 60 {lab=floor}
+C {devices/lab_pin.sym} 1420 60 0 1 {name=l14 sig_type=std_logic lab=floor}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l15 sig_type=std_logic lab=en}
 N 1420 0 1510 0 {lab=vss}
 C {devices/lab_pin.sym} 1510 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {Holds enb at vss against MH's overlap
-current while en is high} 1340 90 0 0 0.25 0.25 {}
+T {Holds enb at the floor against MH's
+overlap current while en is high} 1340 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1750 0 0 0 {name=MHP
 l=0.13u
 w=80u
@@ -238,7 +238,51 @@ C {devices/lab_pin.sym} 1380 526 0 1 {name=l37 sig_type=std_logic lab=enb}
 N 1380 616 1380 646 {lab=vss}
 C {devices/lab_pin.sym} 1380 646 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {2 pF on enb, so that MH's gate overlap
-cannot swing it below vss} 1360 676 0 0 0.25 0.25 {}
+swings it by only 14 mV at fast_hot} 1360 676 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1700 586 0 0 {name=RE1
+w=0.5u
+l=45u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 1700 556 1700 526 {lab=vddl}
+C {devices/lab_pin.sym} 1700 526 0 1 {name=l49 sig_type=std_logic lab=vddl}
+N 1700 616 1700 646 {lab=floor}
+C {devices/lab_pin.sym} 1700 646 0 1 {name=l50 sig_type=std_logic lab=floor}
+T {About 130 kohm from vddl, 10 uA. The floor
+is fed from vddl rather than en, so that it
+is up before en's edge kicks enb over vddl} 1680 676 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 2020 586 0 0 {name=RE2
+w=0.5u
+l=1u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 2020 556 2020 526 {lab=floor}
+C {devices/lab_pin.sym} 2020 526 0 1 {name=l51 sig_type=std_logic lab=floor}
+N 2020 616 2020 646 {lab=vss}
+C {devices/lab_pin.sym} 2020 646 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {3.3 kohm, puts the floor about 30 mV
+(0.024 of vddl) over vss, so that enb's
+trough stays above vss and MIP never sees
+more than vddl} 2000 676 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2340 586 0 0 {name=CL
+model=cap_cmim
+w=57.7u
+l=57.7u
+m=1
+spiceprefix=X}
+N 2340 556 2340 526 {lab=floor}
+C {devices/lab_pin.sym} 2340 526 0 1 {name=l53 sig_type=std_logic lab=floor}
+N 2340 616 2340 646 {lab=vss}
+C {devices/lab_pin.sym} 2340 646 0 1 {name=l54 sig_type=std_logic lab=vss}
+T {5 pF on the floor takes CE's charge at
+the en edge, so enb falls under gb within
+1 ns and MH lets go of the tank at once} 2320 676 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 420 880 0 0 {name=WG
 model=cparasitic
 C=100f

@@ -44,12 +44,13 @@ pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 780 -30 780 -60 {lab=enb}
 C {devices/lab_pin.sym} 780 -60 0 1 {name=l5 sig_type=std_logic lab=enb}
-N 780 30 780 60 {lab=vss}
-C {devices/lab_pin.sym} 780 60 0 1 {name=l6 sig_type=std_logic lab=vss}
+N 780 30 780 60 {lab=floor}
+C {devices/lab_pin.sym} 780 60 0 1 {name=l6 sig_type=std_logic lab=floor}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l7 sig_type=std_logic lab=bias_en}
 N 780 0 870 0 {lab=vss}
 C {devices/lab_pin.sym} 870 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {Minimum inverter for the enable switches} 400 90 0 0 0.25 0.25 {}
+T {Minimum inverter for the enable switches,
+its pull-down on a floor above vss} 400 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 0 0 0 {name=SR
 l=0.13u
 w=4u
@@ -431,3 +432,32 @@ C {devices/lab_pin.sym} 2380 940 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {Wire load estimate of nbias to MT} 2360 970 0 0 0.25 0.25 {}
 T {Tail reference: the amplifier MA to MD holds MM's drain at rs through MM's gate, nbias,
 so RM sets the current at MT's own Vds. MT's gate capacitance is the dominant pole.} 400 1180 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 420 1400 0 0 {name=RB1
+w=0.5u
+l=45u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 420 1370 420 1340 {lab=vddl}
+C {devices/lab_pin.sym} 420 1340 0 1 {name=l91 sig_type=std_logic lab=vddl}
+N 420 1430 420 1460 {lab=floor}
+C {devices/lab_pin.sym} 420 1460 0 1 {name=l92 sig_type=std_logic lab=floor}
+T {About 130 kohm from vddl, 10 uA, so that
+the floor is up before bias_en's edge} 400 1490 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 740 1400 0 0 {name=RB2
+w=0.5u
+l=1u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 740 1370 740 1340 {lab=floor}
+C {devices/lab_pin.sym} 740 1340 0 1 {name=l93 sig_type=std_logic lab=floor}
+N 740 1430 740 1460 {lab=vss}
+C {devices/lab_pin.sym} 740 1460 0 1 {name=l94 sig_type=std_logic lab=vss}
+T {3.3 kohm, holds enb about 30 mV over vss,
+so that the carrier it picks up cannot pull
+it under vss and put more than vddl across MIP} 720 1490 0 0 0.25 0.25 {}
