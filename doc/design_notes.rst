@@ -305,8 +305,8 @@ At slow_cold the nominal deck of the start-up bench was run on its own (ngspice 
 then ``python3 -m benches.post startup``, outside signoff, no mismatch samples). It gave t90
 44.6 ns against 54.3 ns in run 0, and t90 from the noise level 64.7 ns against 64.6 ns, with the
 growth tau 6.79 ns against 6.78 ns. The gain in t90 comes from a larger kick at the edge (the
-output 4 ns after en is 1.1 mV against 0.27 mV), because enb now falls in two steps while CE's
-charge moves onto CL. The start-up from noise, which must not rest on that kick, is unchanged.
+output swings 1.1 mV 4 to 6 ns after en, against 0.27 mV), most likely because enb now falls in
+two steps while CE's charge moves onto CL. The start-up from noise, which must not rest on that kick, is unchanged.
 
 The first version fed each floor from its inverter's own input, so that it drew nothing while
 disabled. en's edge kicks enb 1.7 mV over vddl through the inverter's own overlap while that
