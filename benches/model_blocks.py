@@ -460,7 +460,7 @@ def compare(built, range_name, coarse, fine, t, values, stop, step=4e-12, window
     if amplitude.size < 10:
         raise BenchError(f"{range_name} range code {coarse}/{fine}: {amplitude.size} periods are too few to judge")
 
-    settled = bool(stop - settled_from >= min(SHORTEST, window))
+    settled = bool(settled_from <= time[0] or stop - settled_from >= SHORTEST)
     row = {"settled": settled, "model_gate_v": result.amplitude_v, "model_starts": bool(result.small_signal_gain > 1),
            "model_dbm": result.pout_dbm, "transient_dbm": None}
     if settled:

@@ -31,6 +31,8 @@ RESCUED = re.compile(
     re.IGNORECASE)
 
 CPU_RECORD = "cpu_seconds.txt"
+BATCH = 24
+CODE_KEYS = {"high_range", "coarse_code", "fine_code"}
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -90,6 +92,7 @@ class Job:
     analysis: list
     extra: list = field(default_factory=list)
     schedule: list = field(default_factory=list)
+    batched: bool = False
 
 
 def corner():
@@ -166,7 +169,8 @@ def stepped_fixture(schedule):
     return text
 
 
-def deck(job, where):
+def deck(job, where, following=()):
+    """The deck of a job, and of the following jobs in the same run, each with its own parameters."""
     settings = {"lbond": f"{bond_wire():g}", **job.params}
     params = " ".join(f"{key}={value}" for key, value in settings.items())
     saves = " ".join(job.vectors.values())
@@ -189,21 +193,45 @@ def deck(job, where):
         *saves_line,
         *job.analysis,
         f"wrdata {job.name}.txt {saves}",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
+    current = job.params
+    for other in following:
+        lines.append("destroy all")
+        changed = {key for key in other.params if other.params[key] != current.get(key)}
+        if changed <= CODE_KEYS:
+            lines += code_alters(other.params)
+        else:
+            lines += [*(f"alterparam {key}={value}" for key, value in other.params.items()), "reset"]
+            current = other.params
+        lines += [*other.analysis, f"wrdata {other.name}.txt {' '.join(other.vectors.values())}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def run_deck(folder, name, text, names):
-    """One ngspice run of a deck in its folder; the waveforms of the named vectors it writes."""
+def code_alters(params):
+    """Lines that set the fixture's range and tune pins to a job's code without parsing the deck again.
+
+    alterparam only takes effect after reset, which parses the kit's models again and costs
+    several times a small-signal analysis, while alter sets a source in place.
+    """
+    vddl = corner_value("VDDL")
+    levels = {"vrange": int(params["high_range"])}
+    levels.update({f"vcoarse{bit}": int(params["coarse_code"]) >> bit & 1 for bit in range(4)})
+    levels.update({f"vfine{bit}": int(params["fine_code"]) >> bit & 1 for bit in range(5)})
+    return [f"alter {source} = {level * vddl:g}" for source, level in levels.items()]
+
+
+def run_deck(folder, name, text, names, outputs=None):
+    """One ngspice run of a deck in its folder; the waveforms of the named vectors it writes.
+
+    A deck that writes several files names them in outputs, and gets the waveforms of each.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     init = folder / ".spiceinit"
     if not init.exists():
         init.write_text(SPICEINIT.format(pdk=Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"))
     (folder / f"{name}.sp").write_text(text)
-    data = folder / f"{name}.txt"
-    data.unlink(missing_ok=True)
+    for output in outputs or [name]:
+        (folder / f"{output}.txt").unlink(missing_ok=True)
 
     # The child's own rusage gives its CPU time, which other workers do not disturb
     log_path = folder / f"{name}.log"
@@ -219,7 +247,9 @@ def run_deck(folder, name, text, names):
         reason = failure.group(0).strip() if failure else f"exit {code}"
         raise BenchError(f"{name}: ngspice failed ({reason}), see {log_path}")
 
-    return measure.read_wrdata(data, names)
+    if outputs is None:
+        return measure.read_wrdata(folder / f"{name}.txt", names)
+    return [measure.read_wrdata(folder / f"{output}.txt", names) for output in outputs]
 
 
 def log_failure(log):
@@ -238,19 +268,40 @@ def cpu_records(folder):
 
 
 def simulate(jobs, where):
-    """Run the jobs on up to WORKERS ngspice processes, one folder each, in the order given."""
+    """Run the jobs on up to WORKERS ngspice processes, one folder each, in the order given.
+
+    Batched jobs that share their analysis share runs too, up to BATCH a run, because parsing the
+    kit's models takes longer than a small-signal analysis.
+    """
     local = threading.local()
     names = iter(range(WORKERS))
     lock = threading.Lock()
 
-    def work(job):
+    groups = {}
+    for index, job in enumerate(jobs):
+        key = (tuple(job.analysis), tuple(job.extra), tuple(job.vectors.items())) if job.batched else index
+        groups.setdefault(key, []).append(index)
+    runs = []
+    for indices in groups.values():
+        size = min(BATCH, -(-len(indices) // WORKERS)) if jobs[indices[0]].batched else 1
+        runs += [indices[start:start + size] for start in range(0, len(indices), size)]
+
+    def work(indices):
         if not hasattr(local, "folder"):
             with lock:
                 local.folder = where.folder / f"worker{next(names)}"
-        return run_deck(local.folder, job.name, deck(job, where), list(job.vectors))
+        first, *following = (jobs[index] for index in indices)
+        if not following:
+            return [run_deck(local.folder, first.name, deck(first, where), list(first.vectors))]
+        return run_deck(local.folder, first.name, deck(first, where, following), list(first.vectors),
+                        [first.name] + [job.name for job in following])
 
+    results = [None] * len(jobs)
     with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(work, jobs))
+        for indices, found in zip(runs, pool.map(work, runs)):
+            for index, result in zip(indices, found):
+                results[index] = result
+    return results
 
 
 def carrier_job(name, high_range, coarse, fine, stop=60e-9, nodes=(), kicked=False, **params):
@@ -298,7 +349,7 @@ def admittance_job(name, high_range, coarse, fine):
     """Small-signal admittance into the gate node with the oscillator enabled at its rest bias."""
     return Job(name, rest_settings(high_range, coarse, fine), {"real": "real(y)", "imag": "imag(y)"},
                ["op", "ac lin 351 1.8g 3.2g", "let y = 1/v(xip.gate)"],
-               extra=["Itest 0 xip.gate dc 0 ac 1"])
+               extra=["Itest 0 xip.gate dc 0 ac 1"], batched=True)
 
 
 def resonance(f, values):

@@ -16,14 +16,15 @@ save v(out) v(en) v(xip.gate)
 
 * Enable edges
 * The operating point stands for the end of the sequencer's count, with bias_en high, gb settled
-* and the tank held. en then rises at 2 ns through its 500 ohm pin resistor.
+* and the tank held. en then rises at 2 ns through its 500 ohm pin resistor. The low range
+* settles within 60 ns, so its record is shorter.
 tran 4p 150n 0 4p
 wrdata startup_high.txt v(out) v(en) v(xip.gate)
 alterparam high_range=0
 alterparam coarse_code=6
 alterparam fine_code=24
 reset
-tran 4p 150n 0 4p
+tran 4p 110n 0 4p
 wrdata startup_low.txt v(out) v(en) v(xip.gate)
 
 * Growth admittance and gate noise, low range first

@@ -14,11 +14,11 @@ BAND = (2.40e9, 2.4835e9)
 RANGES = {"high": 1, "low": 0}
 
 # Each code is held for one segment of a kicked run and read over the segment's last READ, which
-# starts 10 ns after its code step. By then the carrier lies within 0.3 MHz of a fresh run's. The
+# starts 9 ns after its code step. By then the carrier lies within 0.3 MHz of a fresh run's. The
 # first code has LEAD more for the kick to settle, and no run crosses from coarse 7 to 8, where
 # every coarse bit switches and the amplitude takes longer.
-SEGMENT = 16e-9
-READ = 6e-9
+SEGMENT = 14e-9
+READ = 5e-9
 LEAD = 10e-9
 STEADY = 0.05
 
@@ -169,7 +169,7 @@ def bench(where):
 
     # Fine ends of the band's codes, until the band is closed on both sides
     codes = {name: band_codes(estimate, measured, name) for name in RANGES}
-    for round_number in range(ROUNDS):
+    for round_number in range(ROUNDS + 1):
         runs = {}
         for name in RANGES:
             wanted = missing_ends(measured, name, codes[name])
@@ -177,14 +177,13 @@ def bench(where):
             if lowest is None:
                 wanted.append((coarse, 31))
             runs.update(stepped_runs(name, wanted, f"r{round_number}_"))
-        runs = {key: value for key, value in runs.items() if value}
         if not runs:
             break
+        if round_number == ROUNDS:
+            raise BenchError(f"the band's codes are still open after {ROUNDS} rounds of runs")
         found, segment_waves = run_stepped(where, runs)
         measured.update(found)
         waves.update(segment_waves)
-    else:
-        raise BenchError(f"the band's codes are still open after {ROUNDS} rounds of runs")
 
     # Codes above the lowest carrier may fail to start, but every other code run must oscillate
     lowest, last = {}, {}

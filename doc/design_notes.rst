@@ -557,6 +557,79 @@ itself was not run with these files, so the model check's own fine-16 runs of th
 that the tuning runs miss are not in the table, and slow_cold, whose high-range runs had not
 finished starting, was solved but not compared.
 
+Tuning runs read before they had settled
+----------------------------------------
+
+The tuning bench ran each code from the en edge for 60 ns and read its last 25 ns. On the
+extraction some codes had not finished starting by then. Low 0/0 at typical read 2.6291 GHz,
+while a 200 ns run of the same deck settles at 2.6416 GHz from 70 ns on, and at slow_cold the
+high range's search runs at 6/13 moved from 2.395 to 2.440 GHz between 50 and 110 ns as the
+oscillation grew (carrier and tuning benches of the last ``.ci/run``). The band rows at slow_cold
+therefore partly read small-signal carriers.
+
+The benches that measure a steady carrier now start it with a kick instead of the en edge, and
+the tuning bench steps one run through several codes (Kicked and stepped runs, below). Low 0/0 at
+typical then reads 2.6416 GHz, the 200 ns run's figure.
+
+Kick into the gate bias
+-----------------------
+
+The first kick was a 100 ps current pulse from ground into the gate. At slow_cold (high 6/13)
+it settled the amplitude within 10 ns, but at 2.4381, 2.4360 and 2.4320 GHz for 5, 10 and 20 mA,
+against 2.4402 GHz from a 150 ns run started by en. The pulse leaves its charge on the gate bias,
+which drains away through gb's filter over tens of ns. A pulse of 10 mA for 100 ps from gb to the
+gate, across T1's secondary, leaves no net charge, and reads 2.4401 GHz from 10 ns after it
+(scratch runs from the carrier bench's decks of the last ``.ci/run``).
+
+Kicked and stepped runs
+-----------------------
+
+With the kick from gb to the gate and en high from the operating point, a run reads its carrier
+within 0.2 MHz of a 150 ns run started by en from about 15 ns on, in both ranges at all three
+corners (search codes of the carrier bench, extracted layout). The carrier search therefore runs
+30 ns and reads its last 12 ns, and the pushing bench steps vdd at 30 ns instead of 80 ns.
+
+The tuning bench holds each code for 14 ns of one kicked run and reads the segment's last 5 ns,
+so each code costs 14 ns instead of 60. After a step of one coarse code the carrier lies within
+0.3 MHz of its settled value 8 to 9 ns later, except across coarse 7 to 8, where every coarse bit
+switches and the amplitude takes a few ns longer, so no run crosses that step. At typical the
+stepped runs gave 2.60248 and 2.39565 GHz at high 2/16 and 9/16 against 2.60230 and 2.39524 GHz
+from fresh kicked runs, and 2.50502 and 2.35676 GHz at low 5/16 and 12/16 against 2.50502 and
+2.35685 GHz. The bench first runs every coarse code at fine 16, places the band from those
+carriers and the gate admittance's fine span, then runs the fine ends of the codes that reach the
+band until a code wholly above and one wholly below close it. A code counts as reached where its
+segment holds a steady amplitude and the gate admittance at rest has a negative conductance, so
+that the kick cannot stand in for a start. The start itself stays with the startup rows and the
+system bench, which run from en, and the carrier bench's long runs still start from en, because
+the stress rows must see that edge.
+
+With 16 ns segments read over their last 6 ns, at typical, the stepped bench gave the same band
+as the 60 ns runs within their accuracy (2.2880 against 2.2876 GHz at the bottom, overlap 15.7
+against 15.9 MHz) except at the top codes of the low range, which the 60 ns runs had read
+unsettled. Its runs cost 16.5 CPU-minutes at typical against 28.2 for the 60 ns runs, which had
+not yet run the model check's own transients. The segments were then cut to 14 ns.
+
+Pushing from the bank's off nodes
+---------------------------------
+
+The bank switches' off nodes are biased to vdd through 200 kohm, so we suspected that their
+junction capacitance carries vdd into the carrier. In a scratch copy of the extracted core with
+those eleven resistors returned to an ideal 0.5 V source, the pushing runs at typical (7/24, kicked)
+gave 56.65 MHz/V against 57.47 with the resistors at vdd. The off nodes are not the cause, and
+the design is unchanged. Returning them to gb instead is no option, because the switches that are
+on then load gb through the resistors: gb fell to 0.35 V in the same scratch run.
+
+Decoupling fault read from gb's ripple
+--------------------------------------
+
+The decoupling fault (the vdd capacitor landing on gb) was caught by supply_spur, whose pushing
+runs at three corners cost 33.5 CPU-minutes in the fault check alone. The fault's mechanism is
+that vdd's ripple reaches gb, so the small-signal bench now gives that ratio at 2 MHz
+(gb_supply_rejection, at most -30 dB, where gb's part of the spur stays near -60 dBc from the
+carrier's sensitivity of about 120 MHz/V to gb). At typical on the extraction it reads -42.5 dB,
+and -5.5 dB with the fault planted (smallsignal bench, signoff sim). The row costs one AC run,
+and the fault check now runs the small-signal bench.
+
 Tool traps met
 --------------
 
