@@ -404,3 +404,60 @@ def test_carrier_search_steps_by_the_fine_step_then_by_the_secant():
     assert first == (9, 16)
     second = carrier.next_code({(8, 16): 2.4705e9, (9, 16): 2.4305e9}, 1.5e6, 20)
     assert second == carrier.code_at(8 * 20 + 16 + 30.5e6 / 2e6, 20)
+
+
+# Stepped and batched runs
+
+def test_stepped_fixture_steps_each_tune_pin_at_the_segment_starts():
+    text = runner.stepped_fixture([(0, 3, 0), (14e-9, 4, 31)])
+    assert "Vcoarse2 coarse2_src 0 pwl(0 {0*vddl} 1.4e-08 {0*vddl} 1.41e-08 {1*vddl})" in text
+    assert "Vcoarse0 coarse0_src 0 pwl(0 {1*vddl} 1.4e-08 {1*vddl} 1.41e-08 {0*vddl})" in text
+    assert "Vfine4 fine4_src 0 pwl(0 {0*vddl} 1.4e-08 {0*vddl} 1.41e-08 {1*vddl})" in text
+
+
+def test_stepped_fixture_without_a_tune_source_fails(monkeypatch, tmp_path):
+    (tmp_path / "benches").mkdir()
+    text = (runner.ROOT / "benches" / "fixture.spice").read_text()
+    (tmp_path / "benches" / "fixture.spice").write_text(text.replace("Vfine3 fine3_src", "Vf3 fine3_src"))
+    monkeypatch.setattr(runner, "ROOT", tmp_path)
+    with pytest.raises(BenchError, match="0 Vfine3 sources"):
+        runner.stepped_fixture([(0, 3, 0), (14e-9, 4, 31)])
+
+
+def test_segments_give_the_first_code_its_lead():
+    t = np.arange(0, 38.001e-9, 1e-9)
+    parts = runner.segments(t, {"out": t}, 2, 14e-9, 10e-9)
+    assert parts[0][0][0] == 0 and parts[0][0][-1] == pytest.approx(24e-9)
+    assert parts[1][0][0] == pytest.approx(24e-9) and parts[1][0][-1] == pytest.approx(38e-9)
+
+
+def test_batched_deck_alters_codes_and_parses_again_for_other_settings(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    where = runner.Corner("typical", 0.5, tmp_path / "header.spice", tmp_path / "core.spice", tmp_path, 27.0)
+    first = runner.admittance_job("a", 1, 3, 0)
+    code = runner.admittance_job("b", 0, 5, 31)
+    held = runner.admittance_job("c", 0, 5, 31)
+    held.params.update(enable_at_start=0)
+    text = runner.deck(first, where, [code, held])
+    block = text.split("wrdata a.txt")[1].split("wrdata b.txt")[0]
+    assert "alter vrange = 0" in block and "alter vcoarse2 = 1.2" in block and "alter vfine4 = 1.2" in block
+    assert "reset" not in block
+    block = text.split("wrdata b.txt")[1]
+    assert "alterparam enable_at_start=0" in block and "reset" in block
+
+
+def test_simulate_batches_only_jobs_that_share_their_analysis(monkeypatch, tmp_path):
+    decks = []
+
+    def run_deck(folder, name, text, names, outputs=None):
+        decks.append(outputs or [name])
+        return [(name, output) for output in outputs] if outputs else (name, name)
+
+    monkeypatch.setattr(runner, "run_deck", run_deck)
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    where = runner.Corner("typical", 0.5, tmp_path / "header.spice", tmp_path / "core.spice", tmp_path, 27.0)
+    jobs = [runner.admittance_job(f"ac{index}", 1, index, 0) for index in range(6)]
+    jobs.insert(2, runner.carrier_job("tran", 1, 0, 0))
+    results = runner.simulate(jobs, where)
+    assert [result[1] for result in results] == [job.name for job in jobs]
+    assert sorted(len(outputs) for outputs in decks) == [1, 2, 2, 2]
