@@ -76,10 +76,11 @@ Sequencer clock         32        32        32        MHz     the 512-cycle coun
 
 The benches feed the IP as a chip would, with every source impedance of the table, and count as DC
 power everything drawn from vdd, vref and vddl together. The record *vdd bond-wire range* runs the
-carrier bench with 0.5 and 2 nH at slow_cold and fast_hot (``make bondwire``, schematic). Every row
-holds there except the carrier current in the bond wire with 0.5 nH, which reads 1.27 mA at
-slow_cold and 1.83 mA at fast_hot against 1 mA, because the shorter wire takes a larger share of
-M1's current from the decoupling.
+carrier bench with 0.5 and 2 nH at slow_cold and fast_hot (``make bondwire``, extracted layout).
+With 0.5 nH the carrier current in the bond wire reads 1.025 mA at slow_cold and 1.026 mA at
+fast_hot against 1 mA, because the shorter wire takes a larger share of M1's current from the
+decoupling. Every other row of the carrier bench reads there as with 1 nH, and the stress rows
+miss at fast_hot with every wire, as in Performance.
 
 Corners
 -------
@@ -170,15 +171,15 @@ Performance
 
 The tables below give every row of the sign-off against its limit. The specification's rows are
 binding, and the project's own rows cover what the design needs besides them (start-up growth,
-the notch, the held tank, the tail reference, device stress and the carrier current in the vdd
-bond wire). The source column says whether a figure comes from the model, the schematic or the
+the notch, the held tank, the tail reference, device stress, the carrier current in the vdd
+bond wire and the ripple that vdd puts on gb). The source column says whether a figure comes from the model, the schematic or the
 extracted layout. Rows that are missed stand in the sign-off's pending list with their causes.
 
 .. include:: results_table.rst
 
 Three rows come from the model (intank/model.py), whose parameters come from block runs at the
 same corner. The model's carrier error compares it with transistor transients on every coarse
-code. The spur is the model's, from the pushing measured on transistors with FM and AM in phase.
+code at fine 16 and at both fine ends of the codes that reach the band. The spur is the model's, from the pushing measured on transistors with FM and AM in phase.
 The phase noise is an estimate, because ngspice has no periodic noise analysis. It adds the tank's
 noise from .noise through Leeson's formula to the FM that gb's noise makes through the carrier's
 measured sensitivity to gb, and it leaves out M1's upconverted 1/f noise and its cyclostationary
@@ -196,7 +197,10 @@ transients at a 4 ps Gear step, which reads a 2.44 GHz carrier about 3 MHz low.
 
 Carrier against coarse code at both ends of the fine bank in each range (tuning bench, typical).
 Lines are the small-signal resonance of the gate, points the carriers of transients, and the grey
-band is 2.40 to 2.4835 GHz.
+band is 2.40 to 2.4835 GHz. The bench starts each run with a 1 pC kick across T1's secondary and
+holds each code for 14 ns of it, so the points are steady carriers. A code counts as reached only
+where the gate admittance at rest also starts it, because the start from en is judged by the
+start-up rows.
 
 .. image:: carrier.png
 
