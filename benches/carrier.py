@@ -55,7 +55,12 @@ def code_at(index, per_coarse, coarse=None):
 
 def next_code(tried, step, per_coarse):
     """Code expected at the target: from the fine step of the admittance runs after one transient, by
-    the secant through the two transients nearest the target after that."""
+    the secant through the two transients nearest the target after that.
+
+    Where a coarse step is not per_coarse fine steps, two codes a coarse and a fine step apart can
+    give nearly the same carrier, and a secant flatter than a quarter of the fine step falls back
+    to the fine step.
+    """
     points = sorted(tried.items(), key=lambda item: abs(item[1] - TARGET))
     (code, measured) = points[0]
     index = code_index(code, per_coarse)
@@ -63,7 +68,7 @@ def next_code(tried, step, per_coarse):
     if len(points) > 1:
         other, other_measured = points[1]
         span = index - code_index(other, per_coarse)
-        if span and measured != other_measured:
+        if span and (measured - other_measured) / span < -step / 4:
             slope = (measured - other_measured) / span
     return code_at(index + (TARGET - measured) / slope, per_coarse, code[0])
 

@@ -93,9 +93,12 @@ dash. Mismatch rows draw 8 samples with fixed seeds at the corner that the row n
 The resistors, MIM capacitors and HBTs move to the kit's worst-case (wcs) or best-case (bcs)
 corner with the transistors. Their other combinations, slow transistors with the smallest
 passives and fast ones with the largest, are run outside the sign-off in the record *Crossings*
-(``make crossings``, schematic). There the low range does not start at cross_ff_wcs (ff, 0.55 V,
-85 C, largest passives), and its output reads -7.67 dBm against -8 dBm at cross_ss_bcs (ss,
-0.45 V, -20 C, smallest passives).
+(``make crossings``, extracted layout). At cross_ff_wcs (ff, 0.55 V, 85 C, largest passives) the
+low range gives only -18.0 dBm at 1.05% efficiency, and the stress rows miss as at fast_hot. At
+cross_ff_hot_low (ff, 0.45 V, 85 C) the notch at the band edges reads -29.8 dB against -30 dB.
+At cross_ss_bcs (ss, 0.45 V, -20 C, smallest passives) the carrier search stopped at 2.4552 GHz,
+outside the 2.44 GHz row, because two of its codes gave nearly the same carrier; the search has
+since been mended and that crossing was not run again.
 
 Sequencer
 ---------

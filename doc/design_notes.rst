@@ -630,6 +630,20 @@ carrier's sensitivity of about 120 MHz/V to gb). At typical on the extraction it
 and -5.5 dB with the fault planted (smallsignal bench, signoff sim). The row costs one AC run,
 and the fault check now runs the small-signal bench.
 
+Start-up samples drawn again
+----------------------------
+
+The last ``.ci/run`` before the inverter floors (Inverter outputs under vss) missed
+startup_mismatch and startup_noise in sample 3 of 8 at slow_cold: its high range at 8/0 had a
+gate conductance of -0.26 mS against -0.60 mS nominal, a growth time constant of 15.4 ns, a t90 of
+111.4 ns and a t90 from the noise level of 147.5 ns. The floors add devices to the core, and the
+fixed seed then draws other samples. With them the worst sample (8) gives 9.48 ns, a t90 of
+59.3 ns and a t90 from the noise level of 90.2 ns, and both rows are met (``signoff sim
+signoff/intank.toml startup --corner slow_cold``, extracted layout). The nominal t90 fell from 54.3
+to 44.6 ns, because en now throws about 1.1 mV into the tank against 0.27 mV, while the t90 from
+the noise level stays at 64.7 ns. The design did not get faster to start, so a sample as weak as
+the earlier draw's would still miss startup_noise. We did not move the replica or M1.
+
 Tool traps met
 --------------
 

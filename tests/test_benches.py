@@ -461,3 +461,10 @@ def test_simulate_batches_only_jobs_that_share_their_analysis(monkeypatch, tmp_p
     results = runner.simulate(jobs, where)
     assert [result[1] for result in results] == [job.name for job in jobs]
     assert sorted(len(outputs) for outputs in decks) == [1, 2, 2, 2]
+
+
+def test_carrier_search_falls_back_to_the_fine_step_on_a_flat_secant():
+    # Two codes a coarse and a fine step apart at nearly the same carrier (cross_ss_bcs)
+    tried = {(7, 16): 2.5187e9, (9, 21): 2.45506e9, (10, 8): 2.45521e9}
+    code = carrier.next_code(tried, 3.4e6, 18)
+    assert code == carrier.code_at(carrier.code_index((9, 21), 18) + 15.06e6 / 3.4e6, 18, 9)
