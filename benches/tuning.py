@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from benches import model_blocks
-from benches.runner import (BenchError, admittance_job, main, resonance, segments, simulate, stepped_job)
+from benches.runner import BenchError, admittance_job, main, resonance, segments, simulate, stepped_job
 from intank import measure
 from intank.model import ModelError
 
@@ -22,8 +22,7 @@ READ = 5e-9
 LEAD = 10e-9
 STEADY = 0.05
 
-# Large-signal carriers sit up to 4.3% above the gate admittance's resonance (fast_hot, high range),
-# and the fine ends of a code lie within 1% of the span that its fine-16 carrier predicts
+# The fine ends of a code lie within 1% of the span that its fine-16 carrier predicts
 MARGIN = 0.01
 ROUNDS = 3
 
