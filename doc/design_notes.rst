@@ -348,6 +348,113 @@ own drop takes off only 50 mV of that (1.346 V). Closing these rows needs the ba
 between the control tracks and wider fine switches, which moves the banks' capacitance and the
 tuning. Neither was attempted here.
 
+Bank switch gates under vddl
+----------------------------
+
+We first ran the carrier bench again on the tree as it stood (build/signoff/stress2_base_fast_hot,
+extracted layout). Its search ended at high 11/0 and low 12/9, so fine0 was off in the high range,
+and it gave 1.325, 1.325, 1.301 and 1.338 V for stress_vgs, stress_vgd, stress_vds and stress_vgb
+at fast_hot. Below the worst device, ten more were over the bound. Every device gated from range
+(SL, PN, SC and ST) saw 1.325 V, because range carries +/-5 mV of carrier, S0 and S3 saw 1.327 and
+1.334 V, the bias inverter's NMOS 1.321 V, and MH 1.322 V from gate to bulk, because en's edge
+kicks enb 1.7 mV over vddl while MIP holds it there. A gate whose DC level is vddl itself goes over
+with whatever couples onto it, so decoupling or shields can shrink the excess but never end it.
+
+Every control pin now reaches its gates through a divider, a series rhigh and two 60 um rhigh
+segments (about 0.35 Mohm) to vss, so each line's high level sits under vddl and the series resistor
+filters what the long pin tracks pick up. The bank bits' dividers are in coarse_bank and fine_bank,
+and those of range, bias_en and en in the core (ip/intank_core.spice). en uses the hold PMOS's
+own gate divider as its shunt, with RH1 cut from 7.5 to 6.2 um so that MHP's gate stays at 0.8 of
+vddl. The en inverter's pull-up (MIP, source and n-well) and the floor's divider now hang from a
+ceiling 3.3 kohm (RE0) under vddl, which puts the ceiling about 30 mV under vddl on the floor's own
+10 uA, so en's edge cannot lift enb over vddl. fine0 has two fingers instead of one.
+
+We tried the dividers first in scratch decks, the folded extraction of the earlier drawing with the
+dividers added to its netlist, run as the carrier bench's two long decks at fast_hot (high 11/1, so
+that fine0 is on, and low 12/9) with ngspice on one thread outside signoff:
+
+=====================================================  =========  =========  =========  ===============
+Scratch run, fast_hot                                  stress_vgs stress_vgd stress_vds stress_vgb
+=====================================================  =========  =========  =========  ===============
+A, 3.3 kohm and 0.35 Mohm on every pin, 8 um (bank)    1.320      1.320      1.301      1.324 xosc.xmh
+and 5 um cap_cmim on each line, fine0 two fingers
+B, A with the ceiling                                  1.310      1.310      1.294      1.312 xcoarse.xs3
+C, B without the capacitors                            1.310      1.310      1.294      1.315 xcoarse.xs3
+=====================================================  =========  =========  =========  ===============
+
+Without the capacitors an off bank gate swings more through its own drain overlap (coarse2 +/-165
+mV against +/-70 mV in B), but it stays far under threshold and the carrier moved by 0.35 MHz. The
+bank rows have no room for cap_cmim near the switches, because the units' drops fill Metal5 there,
+so C was drawn, with each divider in the device row just ahead of the devices it drives.
+
+The first drawn version (run 3, extracted layout, in build/signoff/stress2_fast_hot until run 4
+replaced it) still missed by 1 and 3.5 mV. Its search ended at high 10/10, where fine1 and fine3
+are on, and a fine switch that is on carries its drain's swing (-77 to +94 mV) onto its own gate
+through the channel, which the divided node holds less firmly than the 500 ohm pin did. fine3's gate
+swung 1.289 to 1.323 V. The bank lines' series resistors went from 1 to 2 um (about 6.2 kohm),
+which holds their high level 25 mV under the pin (run 4). range and bias_en keep 1 um and 14 mV.
+Runs 3 and 4 had the bank dividers in the core netlist, which the paragraph after the table
+explains. The final version has the same drawing and the same extracted circuit.
+
+==========================  ==================  ==================  ==================  ==================
+Carrier bench, fast_hot     stress_vgs (V)      stress_vgd (V)      stress_vds (V)      stress_vgb (V)
+==========================  ==================  ==================  ==================  ==================
+Rerun of the tree before    1.325 xbias.xpn     1.325 xbias.xpn     1.301 xosc.xmip     1.338 xcoarse.xs1
+3, 1 um series everywhere   1.312               1.321 xfine.xs1     1.294               1.323 xfine.xs3
+4, 2 um on the bank lines   1.309 xbias.xsl     1.309 xfine.xs1     1.294 xbias.xmip    1.313 xfine.xs3
+==========================  ==================  ==================  ==================  ==================
+
+Run 4 went to build/signoff/stress2_fast_hot as well (high 10/10, low 12/8), and the final version,
+with the bank dividers in the bank cells, gave the same figures there to the last digit. fine1, which has the
+same width per unit as fine0 had, reached 1.3095 V gate to drain with the 25 mV drop alone, so
+fine0's second finger is not what closes the rows. It stays because it is what the tuning run below
+checked. The other carrier rows of run 4 against the rerun: pout_high 1.745 dBm (1.817), pout_low
+-8.61 dBm (-8.60), efficiency_low 7.285% (7.284%), vgd_peak 1.167 V (1.198), pdc_high 5.260 mW
+(5.264) and hd2 -52.0 dBc (-51.6), each at its own run's code. From the resistor values a divider
+draws about 3.7 uA at fast_hot while its pin is high, and the ceiling runs on the floor's current.
+
+The bank dividers were first drawn in the core netlist, and the tuning bench at fast_hot on that
+version stopped in its model check. The model's bank runs take each bank out of the flat extraction
+by its cell's net names, so they found the switch gates outside the bank and tied them to vss, and
+the model's carrier came out near 2.75 GHz at every code. Its transients had already given the band
+(high 2.3168 to 2.7356 GHz with a least overlap of 23.4 MHz, low 2.3610 to 2.7142 GHz with 19.3
+MHz). The dividers then moved into the bank cells, which gives the same drawing and the same
+extracted circuit with the bank's own net names.
+
+The tuning bench at fast_hot on the final version (build/signoff/stress2_tuning, extracted layout)
+gave the same band from its transients, high 2.3168 to 2.7356 GHz and low 2.3610 to 2.7142 GHz with
+least overlaps of 23.4 and 19.3 MHz, and the model now follows the codes (high 9/16 at 2.4517 GHz
+against 2.4524 GHz on transistors). The bench still exited with "high range has no settled
+transient to compare output power with", so band_low, band_high and band_overlap read as not
+measured there. Every segment of its stepped runs had settled, but the model check judges a given
+run settled only when the stretch from settled_start to the segment's end is at least its 6 ns read
+window, and settled_start returns the window's first sample, which lies just after the window's
+start (5.99997 ns for the first segment of tune_high_f16_c0). This comes from the model check in
+benches/model_blocks.py and does not depend on the dividers, but the tuning bench at fast_hot was
+not run on the tree before them to show it there.
+
+The carrier bench at typical on the final version (build/signoff/stress2_typical, extracted layout)
+gave 1.199, 1.199, 1.177 and 1.205 V for the four stress rows, against 1.208, 1.208, 1.180 and
+1.218 V in run 2 of Inverter outputs under vss, with pout_high 0.871 dBm, pout_low -8.22 dBm,
+efficiency_low 9.63%, pdc_high 4.44 mW, hd2 -56.8 dBc and vgd_peak 0.859 V.
+
+The smallsignal, start-up, pushing and system benches were not run on this version, and nothing was
+run at slow_cold. Two effects there are still to be measured. MH's gate now rests at the ceiling
+with en low, about 27 mV under vddl at slow_cold, which lowers the held conductance (tank_hold),
+and a bank switch that is on has 25 mV less gate drive.
+
+``signoff run signoff/intank_core.toml`` on the final drawing ended SIGNOFF PASS (DRC, LVS, the
+crossed-bits fault caught by LVS, core_tail 2.822, 2.607 and 3.076 mA as before). The core is now
+413,007 um2, because the dividers lengthen the device row. The hold-switch fault's patch
+(tests/faults/hold_switch_inverted.patch) now crosses MH's gate and RH1's head over the divided en
+net, so that it still applies to the drawing and the schematic.
+
+Each resistor body that the extraction leaves floating has 1e15 ohm to ground, and with 35 more of
+them every transient took three times the CPU time for the same number of steps and iterations
+(a 4 ns deck on the folded extraction, 7.9 s against 2.7 s). With pivtol at 1e-20 the same deck
+took 3.0 s, and its gate and out waveforms agreed with the default's within 1 nV, so
+signoff/intank.toml now passes that option to every deck.
+
 Sequencer port hold left unchecked
 ----------------------------------
 

@@ -30,11 +30,15 @@ C2 and the tail bypass            west and south of the tail rows, bottom plates
 Tail switch ST and source MT      rows just south of M1, their vss returned on TopMetal2 to the decoupling's vss sheet
 Switches, bias and logic          one device row, the hold switches and the banks' switches first, nearest M1's gate
 Bank units                        rows of cap_cmim under their switches, a dummy on vss at each end
-Control pins                      on metal4 tracks at the channel's east end; range at the tail switch's row
+Control pins                      on metal4 tracks at the channel's east end
 ================================  ==================================================================
 
 The small devices stand in one row under a channel of metal4 tracks, one a net, with the bank
-bits' tracks lowest. bias_en runs between vref and vddl, because beside en it took up en's edge
+bits' tracks lowest. Each control pin's divider (Design notes, Bank switch gates under vddl) stands
+in the row just ahead of the devices it drives, so that the long tracks from the east pins carry
+the pins and only short tracks carry the divided levels. The shunt's two 60 um segments stand side
+by side, joined at their lower heads. The tail switch's gate bar carries range's divided level to
+its track, so range has its pin at the east end with the others. bias_en runs between vref and vddl, because beside en it took up en's edge
 behind its 500 ohm pin source (Design notes, bias_en beside en). The capacitors of gate_bias sit
 over the channel, and so do CE and CL, the en inverter's output and floor capacitors. RM is drawn as four segments
 of 37.5 um, RT as two of 55 um, and the fine switches as single fingers in parallel.
@@ -55,10 +59,10 @@ one row judges the low-range tail current of the core alone on the folded extrac
 ====================================================  ==================================================
 DRC, the kit's deck                                   pass
 LVS against the core without its wire loads           pass
-Extraction (signoff extract, then layout/fold.py)     784 transistors in, 12 shorted dummies dropped, 32 out
+Extraction (signoff extract, then layout/fold.py)     785 transistors in, 12 shorted dummies dropped, 32 out
 core_tail, typical / slow_cold / fast_hot             2.822 / 2.607 / 3.076 mA (2.32 to 3.14 mA)
 Fault: coarse bits 2 and 3 crossed in the drawing     caught by LVS
-Area                                                  322,089 um2 (714 by 451 um)
+Area                                                  413,007 um2
 Verdict                                               SIGNOFF PASS
 ====================================================  ==================================================
 

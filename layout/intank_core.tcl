@@ -228,7 +228,7 @@ dict with m1 {
   pin vss metal1 $x0 $y0 [expr {$x0 + 0.36}] [expr {$y0 + 0.36}]
 }
 dict with st {
-  pin range metal2 [lindex $gate 0] [lindex $gate 2] [expr {$x1 + 4}] [lindex $gate 3]
+  rect metal2 [lindex $gate 0] [lindex $gate 2] [expr {$x1 + 4}] [lindex $gate 3]
 }
 dict with mt {
   rect metal2 [lindex $gate 0] [lindex $gate 2] [expr {$x1 + 4}] [lindex $gate 3]
@@ -299,13 +299,17 @@ for {set y [expr {$return_top + 0.6}]} {$y + 0.62 < $return_end - 0.5} {set y [e
 }
 # Channel tracks on metal4
 set channel_x 150
-set channel_y 100
+# The channel starts 4.5 um over the heads of the row's 60 um resistors
+set channel_y 89
 # bias_en runs between vref and vddl, both static. Beside en it took up en's edge behind its
 # 500 ohm pin source, 39 mV over vddl at the bias inverter's gate.
 set tracks {n0 0.4 n1 0.6 n2 1.0 n3 2.0 m0 0.4 m1 0.4 m2 0.4 m3 0.4 m4 0.4
   vss 1.0 vdd 1.0 gate 2.0 gb 1.0 source 2.0 tail 2.0 vref 0.4 bias_en 0.4
   vddl 0.4 en 0.4 range 0.4 coarse0 0.4 coarse1 0.4 coarse2 0.4 coarse3 0.4
   fine0 0.4 fine1 0.4 fine2 0.4 fine3 0.4 fine4 0.4
+  coarse0_drive 0.4 coarse1_drive 0.4 coarse2_drive 0.4 coarse3_drive 0.4
+  fine0_drive 0.4 fine1_drive 0.4 fine2_drive 0.4 fine3_drive 0.4 fine4_drive 0.4
+  range_drive 0.4 bias_en_drive 0.4 en_drive 0.4 ceiling 0.4
   enbo 0.4 hg 0.4 enb 0.4 floor 0.4 bias_floor 0.4
   rin 0.4 refswitch 0.4 rep 0.4 rs 0.4 refsupply 0.4 sense 0.4 nbias 0.4 common 0.4 mirror 0.4
   nco 0.4 rm1 0.4 rm2 0.4 rm3 0.4 rt1 0.4}
@@ -352,7 +356,7 @@ dict with m1 {
   lane rs [expr {$x1 + 3.6}] {*}$line
 }
 dict with st {
-  lane range [expr {$x1 + 3}] [lindex $gate 2] [lindex $gate 3]
+  lane range_drive [expr {$x1 + 3}] [lindex $gate 2] [lindex $gate 3]
   field 2 [expr {[lindex $drain 1] - 2}] [lindex $drain 2] [lindex $drain 1] [lindex $drain 3]
   lane tail [expr {[lindex $drain 1] - 2}] [lindex $drain 2] [lindex $drain 3]
 }
@@ -441,6 +445,36 @@ proc res {name kind w l a b {bulk vss}} {
   set cursor [expr {$corner + 0.9 + 1.5}]
 }
 
+# Two resistors along y side by side, joined at their lower heads
+proc pair {name kind w l a b {bulk vss}} {
+  global cursor device_y
+  set rx [expr {$w / 2.0 + 0.71}]
+  set ry [expr {$l / 2.0 + 1.14}]
+  set y [expr {$device_y + $ry - 8}]
+  set head [expr {$l / 2.0 + 0.24}]
+  set first [expr {$cursor + 1.5 + $rx}]
+  set second [expr {$first + 2 * $rx + 3.7}]
+  foreach part {A B} x [list $first $second] net [list $a $b] {
+    place $name$part $x $y sg13g2::$kind w $w l $l bar 0
+    via 2 $x [expr {$y + $head}]
+    riser $net $x [expr {$y + $head}]
+    via 2 $x [expr {$y - $head}]
+    set corner [expr {$x + $rx - 0.2}]
+    rect metal1 [expr {$corner - 0.25}] [expr {$y + $ry - 0.35}] [expr {$corner + 0.45}] [expr {$y + $ry + 0.2}]
+    via 1 [expr {$corner + 0.25}] [expr {$y + $ry}]
+    via 2 [expr {$corner + 0.25}] [expr {$y + $ry}]
+    riser $bulk [expr {$corner + 0.25}] [expr {$y + $ry}]
+  }
+  rect metal3 [expr {$first - 0.2}] [expr {$y - $head - 0.2}] [expr {$second + 0.2}] [expr {$y - $head + 0.2}]
+  set cursor [expr {$second + $rx - 0.2 + 0.9 + 1.5}]
+}
+
+# Input divider of a control pin
+proc divider {net series {shunt 1}} {
+  res ${net}_series rhigh 0.5 $series $net ${net}_drive
+  if {$shunt} { pair ${net}_shunt rhigh 0.5 60 ${net}_drive vss }
+}
+
 # Capacitor over the channel
 proc cap {name w top bottom x} {
   global cap_y
@@ -462,29 +496,34 @@ mos MHP sg13_lv_pmos 5 0.13 16 gate hg gb gb
 # Bank switches and off-node bias
 set coarse_x $cursor
 foreach bit {0 1 2 3} fingers {8 16 32 64} {
-  mos S$bit sg13_lv_nmos 2.475 0.13 $fingers n$bit coarse$bit vss vss
+  divider coarse$bit 2
+  mos S$bit sg13_lv_nmos 2.475 0.13 $fingers n$bit coarse${bit}_drive vss vss
   res R$bit rhigh 0.5 60 n$bit vdd
 }
 set fine_x $cursor
 # Fine switches as single fingers in parallel, each 0.67 um finger too small for a strip on metal2
-foreach bit {0 1 2 3 4} fingers {1 2 4 8 16} {
+# fine0 has two fingers against its drain's swing while on (Design notes, Bank switch gates under vddl)
+foreach bit {0 1 2 3 4} fingers {2 2 4 8 16} {
+  divider fine$bit 2
   for {set k 0} {$k < $fingers} {incr k} {
-    mos T$bit sg13_lv_nmos 0.67 0.13 1 m$bit fine$bit vss vss 1.0
+    mos T$bit sg13_lv_nmos 0.67 0.13 1 m$bit fine${bit}_drive vss vss 1.0
   }
   res Q$bit rhigh 0.5 60 m$bit vdd
 }
 # Gate bias and oscillator control
-mos MIPB sg13_lv_pmos 2 0.13 1 enb bias_en vddl vddl
-mos MINB sg13_lv_nmos 1 0.13 1 enb bias_en bias_floor vss
+divider bias_en 1
+mos MIPB sg13_lv_pmos 2 0.13 1 enb bias_en_drive vddl vddl
+mos MINB sg13_lv_nmos 1 0.13 1 enb bias_en_drive bias_floor vss
 res RB1 rhigh 0.5 45 vddl bias_floor
 res RB2 rhigh 0.5 1 bias_floor vss
 mos SR sg13_lv_pmos 2 0.13 2 rin enb vref vref
 mos SM sg13_lv_pmos 5 0.13 4 refswitch enb vref vref
-mos SN sg13_lv_pmos 5 0.13 4 refsupply range refswitch vref
-mos SL sg13_lv_nmos 5 0.13 2 rs range vss vss
+divider range 1
+mos SN sg13_lv_pmos 5 0.13 4 refsupply range_drive refswitch vref
+mos SL sg13_lv_nmos 5 0.13 2 rs range_drive vss vss
 mos PR sg13_lv_nmos 1 0.13 1 rep enb vss vss
 mos PM sg13_lv_nmos 1 0.13 1 nbias enb vss vss
-mos PN sg13_lv_nmos 1 0.13 1 nbias range vss vss
+mos PN sg13_lv_nmos 1 0.13 1 nbias range_drive vss vss
 mos MA sg13_lv_pmos 4 2 1 mirror sense common refsupply
 mos MB sg13_lv_pmos 4 2 1 nbias rs common refsupply
 mos MC sg13_lv_nmos 1 2 1 mirror mirror vss vss
@@ -499,13 +538,15 @@ res RMC rppd 1 37.5 rm2 rm3
 res RMD rppd 1 37.5 rm3 sense
 res RTA rhigh 0.5 55 refsupply rt1
 res RTB rhigh 0.5 55 rt1 common
-mos MIPO sg13_lv_pmos 2 0.13 1 enbo en vddl vddl
-mos MINO sg13_lv_nmos 4 0.13 2 enbo en floor vss
-res RE1 rhigh 0.5 45 vddl floor
+divider en 1 0
+mos MIPO sg13_lv_pmos 2 0.13 1 enbo en_drive ceiling ceiling
+mos MINO sg13_lv_nmos 4 0.13 2 enbo en_drive floor vss
+res RE0 rhigh 0.5 1 vddl ceiling
+res RE1 rhigh 0.5 45 ceiling floor
 res RE2 rhigh 0.5 1 floor vss
-res RH1 rhigh 0.5 7.5 en hg
+res RH1 rhigh 0.5 6.2 en_drive hg
 res RH2 rhigh 0.5 30 hg vss
-mos SC sg13_lv_nmos 5 0.13 40 nco range vss vss
+mos SC sg13_lv_nmos 5 0.13 40 nco range_drive vss vss
 res RC rhigh 0.5 60 nco vdd
 
 set channel_end [expr {$cursor + 2}]
@@ -708,7 +749,7 @@ set east 0
 foreach {net width} $tracks {
   foreach x $track_span($net) { set east [expr {max($east, $x + 2)}] }
 }
-set east_pins {vddl vref bias_en en coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0}
+set east_pins {vddl vref bias_en en range coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0}
 foreach net $east_pins { lappend track_span($net) $east }
 foreach {net width} $tracks {
   set xs $track_span($net)

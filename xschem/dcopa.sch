@@ -69,15 +69,15 @@ ad=0.68p
 ps=4.68u
 pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1120 -30 1120 -60 {lab=vddl}
-C {devices/lab_pin.sym} 1120 -60 0 1 {name=l9 sig_type=std_logic lab=vddl}
+N 1120 -30 1120 -60 {lab=ceiling}
+C {devices/lab_pin.sym} 1120 -60 0 1 {name=l9 sig_type=std_logic lab=ceiling}
 N 1120 30 1120 60 {lab=enb}
 C {devices/lab_pin.sym} 1120 60 0 1 {name=l10 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l11 sig_type=std_logic lab=en}
-N 1120 0 1210 0 {lab=vddl}
-C {devices/lab_pin.sym} 1210 0 0 1 {name=l12 sig_type=std_logic lab=vddl}
-T {Inverter pull-up for MH,
-slow edge is fine} 1040 90 0 0 0.25 0.25 {}
+N 1120 0 1210 0 {lab=ceiling}
+C {devices/lab_pin.sym} 1210 0 0 1 {name=l12 sig_type=std_logic lab=ceiling}
+T {Inverter pull-up for MH, from the
+ceiling, slow edge is fine} 1040 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MIN
 l=0.13u
 w=8u
@@ -123,7 +123,7 @@ own at gb, holds the low range where gb sits
 near 0.75 V and MH is below threshold} 1690 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 420 586 0 0 {name=RH1
 w=0.5u
-l=7.5u
+l=6.2u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -133,7 +133,8 @@ N 420 556 420 526 {lab=en}
 C {devices/lab_pin.sym} 420 526 0 1 {name=l21 sig_type=std_logic lab=en}
 N 420 616 420 646 {lab=hg}
 C {devices/lab_pin.sym} 420 646 0 1 {name=l22 sig_type=std_logic lab=hg}
-T {MHP's gate sits at 0.8 vddl with en high,
+T {MHP's gate sits at 0.8 vddl with en high
+(6.2 um, because en arrives 45 mV under vddl),
 so that it stays within 1.32 V of the gate
 node's trough at fast_hot and still above
 the gate node's crest} 400 676 0 0 0.25 0.25 {}
@@ -149,8 +150,8 @@ N 740 556 740 526 {lab=hg}
 C {devices/lab_pin.sym} 740 526 0 1 {name=l23 sig_type=std_logic lab=hg}
 N 740 616 740 646 {lab=vss}
 C {devices/lab_pin.sym} 740 646 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {Lower leg of the divider, four times
-RH1, about 110 kohm in all} 720 676 0 0 0.25 0.25 {}
+T {Lower leg of the divider, about 105 kohm
+in all, which is also en's own shunt} 720 676 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 420 293 0 0 {name=C2
 model=cap_cmim
 w=44.70u
@@ -247,13 +248,13 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-N 1700 556 1700 526 {lab=vddl}
-C {devices/lab_pin.sym} 1700 526 0 1 {name=l49 sig_type=std_logic lab=vddl}
+N 1700 556 1700 526 {lab=ceiling}
+C {devices/lab_pin.sym} 1700 526 0 1 {name=l49 sig_type=std_logic lab=ceiling}
 N 1700 616 1700 646 {lab=floor}
 C {devices/lab_pin.sym} 1700 646 0 1 {name=l50 sig_type=std_logic lab=floor}
-T {About 130 kohm from vddl, 10 uA. The floor
-is fed from vddl rather than en, so that it
-is up before en's edge kicks enb over vddl} 1680 676 0 0 0.25 0.25 {}
+T {About 130 kohm from the ceiling, 10 uA. The floor
+is fed from the ceiling rather than en, so that
+it is up before en's edge} 1680 676 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 2020 586 0 0 {name=RE2
 w=0.5u
 l=1u
@@ -324,3 +325,18 @@ C {devices/lab_pin.sym} 1140 820 0 1 {name=l47 sig_type=std_logic lab=out}
 N 1140 910 1140 940 {lab=vss}
 C {devices/lab_pin.sym} 1140 940 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {Wire load estimates for gate (5% of the tank), source, drain, gb and out} 400 970 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 2660 586 0 0 {name=RE0
+w=0.5u
+l=1u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 2660 556 2660 526 {lab=vddl}
+C {devices/lab_pin.sym} 2660 526 0 1 {name=l90 sig_type=std_logic lab=vddl}
+N 2660 616 2660 646 {lab=ceiling}
+C {devices/lab_pin.sym} 2660 646 0 1 {name=l91 sig_type=std_logic lab=ceiling}
+T {3.3 kohm, the floor's current puts the
+ceiling about 30 mV under vddl, so that
+en's edge cannot kick enb over vddl} 2640 676 0 0 0.25 0.25 {}

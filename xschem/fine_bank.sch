@@ -24,21 +24,21 @@ N 420 30 420 60 {lab=n0}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l2 sig_type=std_logic lab=n0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 0 0 0 {name=S0
 l=0.13u
-w=0.67u
-ng=1
+w=1.34u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.2278p
-ad=0.2278p
-ps=2.02u
-pd=2.02u
+as=0.4556p
+ad=0.2546p
+ps=4.04u
+pd=2.1u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 3320 -30 3320 -60 {lab=n0}
 C {devices/lab_pin.sym} 3320 -60 0 1 {name=l3 sig_type=std_logic lab=n0}
 N 3320 30 3320 60 {lab=vss}
 C {devices/lab_pin.sym} 3320 60 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3280 0 0 0 {name=l5 sig_type=std_logic lab=f0}
+C {devices/lab_pin.sym} 3280 0 0 0 {name=l5 sig_type=std_logic lab=drive0}
 N 3320 0 3410 0 {lab=vss}
 C {devices/lab_pin.sym} 3410 0 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 3600 0 0 0 {name=R0
@@ -89,7 +89,7 @@ N 3320 210 3320 180 {lab=n1}
 C {devices/lab_pin.sym} 3320 180 0 1 {name=l13 sig_type=std_logic lab=n1}
 N 3320 270 3320 300 {lab=vss}
 C {devices/lab_pin.sym} 3320 300 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3280 240 0 0 {name=l15 sig_type=std_logic lab=f1}
+C {devices/lab_pin.sym} 3280 240 0 0 {name=l15 sig_type=std_logic lab=drive1}
 N 3320 240 3410 240 {lab=vss}
 C {devices/lab_pin.sym} 3410 240 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 3600 240 0 0 {name=R1
@@ -160,7 +160,7 @@ N 3320 450 3320 420 {lab=n2}
 C {devices/lab_pin.sym} 3320 420 0 1 {name=l27 sig_type=std_logic lab=n2}
 N 3320 510 3320 540 {lab=vss}
 C {devices/lab_pin.sym} 3320 540 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3280 480 0 0 {name=l29 sig_type=std_logic lab=f2}
+C {devices/lab_pin.sym} 3280 480 0 0 {name=l29 sig_type=std_logic lab=drive2}
 N 3320 480 3410 480 {lab=vss}
 C {devices/lab_pin.sym} 3410 480 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 3600 480 0 0 {name=R2
@@ -271,7 +271,7 @@ N 3320 690 3320 660 {lab=n3}
 C {devices/lab_pin.sym} 3320 660 0 1 {name=l49 sig_type=std_logic lab=n3}
 N 3320 750 3320 780 {lab=vss}
 C {devices/lab_pin.sym} 3320 780 0 1 {name=l50 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3280 720 0 0 {name=l51 sig_type=std_logic lab=f3}
+C {devices/lab_pin.sym} 3280 720 0 0 {name=l51 sig_type=std_logic lab=drive3}
 N 3320 720 3410 720 {lab=vss}
 C {devices/lab_pin.sym} 3410 720 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 3600 720 0 0 {name=R3
@@ -462,7 +462,7 @@ N 3320 930 3320 900 {lab=n4}
 C {devices/lab_pin.sym} 3320 900 0 1 {name=l87 sig_type=std_logic lab=n4}
 N 3320 990 3320 1020 {lab=vss}
 C {devices/lab_pin.sym} 3320 1020 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3280 960 0 0 {name=l89 sig_type=std_logic lab=f4}
+C {devices/lab_pin.sym} 3280 960 0 0 {name=l89 sig_type=std_logic lab=drive4}
 N 3320 960 3410 960 {lab=vss}
 C {devices/lab_pin.sym} 3410 960 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 3600 960 0 0 {name=R4
@@ -479,6 +479,194 @@ N 3600 990 3600 1020 {lab=vdd}
 C {devices/lab_pin.sym} 3600 1020 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {Fine unit cap_cmim 1.43 um square, 2^i separate units in bit i, span
 about 1.5 times the largest coarse step} 400 1400 0 0 0.25 0.25 {}
-T {Switch 0.67 um x 2^i} 3240 1400 0 0 0.25 0.25 {}
+T {Switch 0.67 um x 2^i, but two fingers in
+bit 0, whose one finger let its drain swing
+-79 mV while on, 29 mV over the channel
+drop that the stress rows allow} 3240 1400 0 0 0.25 0.25 {}
 T {rhigh off-node bias to vdd
 as in the coarse bank} 3580 1400 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 3900 0 0 0 {name=RS0
+w=0.5u
+l=2u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 3900 -30 3900 -60 {lab=f0}
+C {devices/lab_pin.sym} 3900 -60 0 1 {name=ld0sa sig_type=std_logic lab=f0}
+N 3900 30 3900 60 {lab=drive0}
+C {devices/lab_pin.sym} 3900 60 0 1 {name=ld0sb sig_type=std_logic lab=drive0}
+C {sg13g2_pr/rhigh.sym} 4100 0 0 0 {name=RD0
+w=0.5u
+l=60u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 4100 -30 4100 -60 {lab=drive0}
+C {devices/lab_pin.sym} 4100 -60 0 1 {name=ld0da sig_type=std_logic lab=drive0}
+N 4100 30 4100 60 {lab=tap0}
+C {devices/lab_pin.sym} 4100 60 0 1 {name=ld0db sig_type=std_logic lab=tap0}
+C {sg13g2_pr/rhigh.sym} 4300 0 0 0 {name=RE0
+w=0.5u
+l=60u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 4300 -30 4300 -60 {lab=tap0}
+C {devices/lab_pin.sym} 4300 -60 0 1 {name=ld0ea sig_type=std_logic lab=tap0}
+N 4300 30 4300 60 {lab=vss}
+C {devices/lab_pin.sym} 4300 60 0 1 {name=ld0eb sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 3900 240 0 0 {name=RS1
+w=0.5u
+l=2u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 3900 210 3900 180 {lab=f1}
+C {devices/lab_pin.sym} 3900 180 0 1 {name=ld1sa sig_type=std_logic lab=f1}
+N 3900 270 3900 300 {lab=drive1}
+C {devices/lab_pin.sym} 3900 300 0 1 {name=ld1sb sig_type=std_logic lab=drive1}
+C {sg13g2_pr/rhigh.sym} 4100 240 0 0 {name=RD1
+w=0.5u
+l=60u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 4100 210 4100 180 {lab=drive1}
+C {devices/lab_pin.sym} 4100 180 0 1 {name=ld1da sig_type=std_logic lab=drive1}
+N 4100 270 4100 300 {lab=tap1}
+C {devices/lab_pin.sym} 4100 300 0 1 {name=ld1db sig_type=std_logic lab=tap1}
+C {sg13g2_pr/rhigh.sym} 4300 240 0 0 {name=RE1
+w=0.5u
+l=60u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 4300 210 4300 180 {lab=tap1}
+C {devices/lab_pin.sym} 4300 180 0 1 {name=ld1ea sig_type=std_logic lab=tap1}
+N 4300 270 4300 300 {lab=vss}
+C {devices/lab_pin.sym} 4300 300 0 1 {name=ld1eb sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 3900 480 0 0 {name=RS2
+w=0.5u
+l=2u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 3900 450 3900 420 {lab=f2}
+C {devices/lab_pin.sym} 3900 420 0 1 {name=ld2sa sig_type=std_logic lab=f2}
+N 3900 510 3900 540 {lab=drive2}
+C {devices/lab_pin.sym} 3900 540 0 1 {name=ld2sb sig_type=std_logic lab=drive2}
+C {sg13g2_pr/rhigh.sym} 4100 480 0 0 {name=RD2
+w=0.5u
+l=60u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 4100 450 4100 420 {lab=drive2}
+C {devices/lab_pin.sym} 4100 420 0 1 {name=ld2da sig_type=std_logic lab=drive2}
+N 4100 510 4100 540 {lab=tap2}
+C {devices/lab_pin.sym} 4100 540 0 1 {name=ld2db sig_type=std_logic lab=tap2}
+C {sg13g2_pr/rhigh.sym} 4300 480 0 0 {name=RE2
+w=0.5u
+l=60u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 4300 450 4300 420 {lab=tap2}
+C {devices/lab_pin.sym} 4300 420 0 1 {name=ld2ea sig_type=std_logic lab=tap2}
+N 4300 510 4300 540 {lab=vss}
+C {devices/lab_pin.sym} 4300 540 0 1 {name=ld2eb sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 3900 720 0 0 {name=RS3
+w=0.5u
+l=2u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 3900 690 3900 660 {lab=f3}
+C {devices/lab_pin.sym} 3900 660 0 1 {name=ld3sa sig_type=std_logic lab=f3}
+N 3900 750 3900 780 {lab=drive3}
+C {devices/lab_pin.sym} 3900 780 0 1 {name=ld3sb sig_type=std_logic lab=drive3}
+C {sg13g2_pr/rhigh.sym} 4100 720 0 0 {name=RD3
+w=0.5u
+l=60u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 4100 690 4100 660 {lab=drive3}
+C {devices/lab_pin.sym} 4100 660 0 1 {name=ld3da sig_type=std_logic lab=drive3}
+N 4100 750 4100 780 {lab=tap3}
+C {devices/lab_pin.sym} 4100 780 0 1 {name=ld3db sig_type=std_logic lab=tap3}
+C {sg13g2_pr/rhigh.sym} 4300 720 0 0 {name=RE3
+w=0.5u
+l=60u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 4300 690 4300 660 {lab=tap3}
+C {devices/lab_pin.sym} 4300 660 0 1 {name=ld3ea sig_type=std_logic lab=tap3}
+N 4300 750 4300 780 {lab=vss}
+C {devices/lab_pin.sym} 4300 780 0 1 {name=ld3eb sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 3900 960 0 0 {name=RS4
+w=0.5u
+l=2u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 3900 930 3900 900 {lab=f4}
+C {devices/lab_pin.sym} 3900 900 0 1 {name=ld4sa sig_type=std_logic lab=f4}
+N 3900 990 3900 1020 {lab=drive4}
+C {devices/lab_pin.sym} 3900 1020 0 1 {name=ld4sb sig_type=std_logic lab=drive4}
+C {sg13g2_pr/rhigh.sym} 4100 960 0 0 {name=RD4
+w=0.5u
+l=60u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 4100 930 4100 900 {lab=drive4}
+C {devices/lab_pin.sym} 4100 900 0 1 {name=ld4da sig_type=std_logic lab=drive4}
+N 4100 990 4100 1020 {lab=tap4}
+C {devices/lab_pin.sym} 4100 1020 0 1 {name=ld4db sig_type=std_logic lab=tap4}
+C {sg13g2_pr/rhigh.sym} 4300 960 0 0 {name=RE4
+w=0.5u
+l=60u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 4300 930 4300 900 {lab=tap4}
+C {devices/lab_pin.sym} 4300 900 0 1 {name=ld4ea sig_type=std_logic lab=tap4}
+N 4300 990 4300 1020 {lab=vss}
+C {devices/lab_pin.sym} 4300 1020 0 1 {name=ld4eb sig_type=std_logic lab=vss}
+T {Input divider, 2 um series rhigh (about 6.2 kohm)
+over two 60 um to vss, so that an on switch's
+gate sits 25 mV under vddl with its own channel's
+carrier on it (Design notes, Bank switch gates
+under vddl); under 4 uA while the bit is set} 3880 1400 0 0 0.25 0.25 {}
