@@ -25,10 +25,9 @@ CALIBRATION_F = 100e-15
 # The high range's top codes settle near 0.85 V of gate swing on the extraction, so its drive
 # runs to 1.1 V. The low range is held by its tail current and stays under 0.3 V.
 DRIVE_V = {"high": (0.02, 1.1), "low": (0.01, 0.44)}
-SEGMENT = 22e-9
 SETTLE = 2e-9
 HOLD = 3e-9
-FALL = 1e-9
+RAMP = 17e-9
 WINDOW_PERIODS = 6
 GRID_POINTS = 48
 SMOOTHING_ORDER = 5
@@ -281,37 +280,43 @@ def bank_admittances(f, values):
 
 # Driven run
 
-def drive_source(anchors, low, high):
-    """B-source text: a phase-continuous sine stepping through the anchors, each segment held at the
-    lowest amplitude while the tanks settle and for one window more, ramped to the highest and
-    brought back down.
+def drive_source(frequency, low, high):
+    """B-source text: a sine held at the lowest amplitude while the tanks settle and for one window
+    more, ramped to the highest and back down at the same rate.
 
-    The amplitude never jumps, because a jump stalls ngspice's step control at the segment edge.
+    The amplitude never jumps, because a jump stalls ngspice's step control.
     """
-    segment, settle = f"{SEGMENT:.9g}", f"{SETTLE + HOLD:.9g}"
-    rise = f"{(high - low) / (SEGMENT - SETTLE - HOLD - FALL):.9g}"
-    drop = f"{(high - low) / FALL:.9g}"
-    f0, f1, f2 = (f"{value:.9g}" for value in anchors)
-    local = f"(time - {segment}*floor(time/{segment}))"
-    amplitude = (f"({low:.9g} + min({rise}*max({local} - {settle}, 0),"
-                 f" {drop}*max({segment} - {local}, 0)))")
-    phase = (f"6.283185307179586*(time < {segment} ? {f0}*time"
-             f" : (time < 2*{segment} ? {f0}*{segment} + {f1}*(time - {segment})"
-             f" : ({f0} + {f1})*{segment} + {f2}*(time - 2*{segment})))")
-    return [f"Bdrive drive 0 V = {amplitude}*sin({phase})", "Cdrive drive xip.gate 1n"]
+    rate = (high - low) / RAMP
+    start, peak = SETTLE + HOLD, SETTLE + HOLD + RAMP
+    amplitude = f"({low:.9g} + {rate:.9g}*(max(time - {start:.9g}, 0) - 2*max(time - {peak:.9g}, 0)))"
+    return [f"Bdrive drive 0 V = {amplitude}*sin(6.283185307179586*{frequency:.9g}*time)",
+            "Cdrive drive xip.gate 1n"]
 
 
 def driven_jobs(where, anchors):
+    """One run per range and anchor, each from the rest point.
+
+    The anchors do not share a run, because a ramp to large swing lifts the low range's source
+    and tail bias, which takes tens of ns to return. Held at 0.01 V after such a ramp, M1 carried
+    2.70 to 2.75 mA against 2.80 mA at rest, which lowered the small-signal Gm by 1 to 2%. The
+    bias lags the ramp as well, so at 0.08 V M1's mean current runs 5% above its rest value on the
+    rise and 2.5% below it on the fall, and the tables take both.
+    """
     vectors = {"gate": "v(xip.gate)", "source": "v(xip.source)", "drain": "v(xip.drain)",
                "gate_current": gate_current(where)}
     vectors.update({name: f"{device(where)}[{name}]" for name in OPERATING})
-    return [Job(f"model_drive_{name}", rest_settings(high_range, *REST_CODE), vectors,
-                [f"tran 4p {3 * SEGMENT:g} 0 4p"], extra=drive_source(anchors[name], *DRIVE_V[name]))
-            for name, high_range in RANGES.items()]
+    return [Job(f"model_drive_{name}_{k}", rest_settings(high_range, *REST_CODE), vectors,
+                [f"tran 4p {SETTLE + HOLD + 2 * RAMP:g} 0 4p"], extra=drive_source(frequency, *DRIVE_V[name]))
+            for name, high_range in RANGES.items() for k, frequency in enumerate(anchors[name])]
 
 
 def fundamental_terms(t, values, frequency, starts):
-    """M1's terms in windows of whole periods, each a charge partial weighted by its branch voltage."""
+    """M1's terms in windows of whole periods, each a charge partial weighted by its branch's slope.
+
+    On the ramp a branch's slope has the phasor (jw + a'/a) V rather than jw V, so dividing the
+    current by jw V would add a conductance C a'/a, which at the low range's 0.04 V is 0.2 mS at
+    the gate. Dividing by the slope's own phasor leaves the capacitance.
+    """
     omega = 2 * np.pi * frequency
     splines = {name: CubicSpline(t, values[name]) for name in values}
     slopes = {node: splines[node].derivative() for node in ("gate", "source", "drain")}
@@ -331,9 +336,8 @@ def fundamental_terms(t, values, frequency, starts):
         for term, (names, node, other) in CHARGES.items():
             capacitance = sum(sample[name] for name in names)
             branch = slope[node] - (slope[other] if other else 0)
-            phasor_branch = voltage[node] - (voltage[other] if other else 0)
             current = capacitance * branch
-            row[term] = phasor(current) / (1j * omega * phasor_branch)
+            row[term] = phasor(current) / phasor(branch)
             if node == "gate":
                 predicted = predicted + current
         row["gm"] = phasor(sample["ids"]) / (voltage["gate"] - voltage["source"])
@@ -343,13 +347,12 @@ def fundamental_terms(t, values, frequency, starts):
     return rows
 
 
-def transistor_tables(t, values, anchors):
-    """Terms of M1 per anchor on one amplitude grid that every segment covers."""
+def transistor_tables(runs, anchors):
+    """Terms of M1 per anchor on one amplitude grid that every anchor's run covers."""
     segments = []
-    for k, frequency in enumerate(anchors):
-        first = k * SEGMENT + SETTLE
-        last = (k + 1) * SEGMENT - FALL - WINDOW_PERIODS / frequency
-        rows = fundamental_terms(t, values, frequency, np.arange(first, last, 0.25e-9))
+    for (t, values), frequency in zip(runs, anchors):
+        last = t[-1] - WINDOW_PERIODS / frequency
+        rows = fundamental_terms(t, values, frequency, np.arange(SETTLE, last, 0.25e-9))
         rows.sort(key=lambda row: row["amplitude"])
         segments.append(rows)
 
@@ -360,8 +363,9 @@ def transistor_tables(t, values, anchors):
     high = min(rows[-1]["amplitude"] for rows in segments)
     if not high > low:
         raise BenchError("the driven run's segments share no gate amplitude")
-    # Each term is smoothed by a polynomial in amplitude, because the ramps excite the supply and
-    # bias networks and leave a ripple of 1 to 2% on the windows
+    # Each term is a polynomial in amplitude through the rise's and the fall's windows together,
+    # which averages the bias's lag on either ramp and the ripple that the ramps leave on the
+    # supply and bias networks
     grid = np.linspace(low, high, GRID_POINTS)
     terms = {}
     ripple = 0.0
@@ -423,10 +427,9 @@ def parameters(where):
         # Large-signal carriers sit up to 2% below the rest point's, so the anchors reach lower
         anchors[name] = (0.97 * bottom, (0.97 * bottom + 1.01 * top) / 2, 1.01 * top)
 
-    jobs = driven_jobs(where, anchors)
-    for job, (t, values) in zip(jobs, simulate(jobs, driven)):
-        name = job.name.removeprefix("model_drive_")
-        sections[name]["m1"] = transistor_tables(t, values, anchors[name])
+    runs = iter(simulate(driven_jobs(where, anchors), driven))
+    for name in RANGES:
+        sections[name]["m1"] = transistor_tables([next(runs) for _ in anchors[name]], anchors[name])
         sections[name]["m1"]["drive_v"] = list(DRIVE_V[name])
         sections[name]["rest"] = rest_point[name][0]
 

@@ -304,6 +304,100 @@ def test_capacitance_of_a_pumped_capacitor():
     assert row["gate_current_error"] < 1e-4
 
 
+def ramped_gate(frequency, envelope, t):
+    """A gate sine under an envelope and its exact slope."""
+    omega = 2 * math.pi * frequency
+    amplitude = envelope(t)
+    rate = np.gradient(amplitude, t)
+    gate = 0.5 + amplitude * np.sin(omega * t)
+    slope = rate * np.sin(omega * t) + amplitude * omega * np.cos(omega * t)
+    return gate, slope
+
+
+def test_capacitance_on_a_ramp_has_no_loss():
+    # A 200 fF cgb under a sine rising by 25 mV/ns from 40 mV: dividing its current by jw V would
+    # read -C a' / (a w), about -5 fF, as the imaginary part
+    frequency = 2.4e9
+    t = np.linspace(0, 8e-9, 8000 * 2 + 1)
+    gate, slope = ramped_gate(frequency, lambda t: 0.04 + 25e6 * t, t)
+    values = {name: np.zeros_like(t) for name in model_blocks.OPERATING}
+    values["cgb"] = np.full_like(t, 200e-15)
+    source, drain = 0.3 * (gate - 0.5), 0.5 - 0.7 * (gate - 0.5)
+    values["ids"] = 0.03 * (gate - source)
+    values.update(gate=gate, source=source, drain=drain, gate_current=200e-15 * slope)
+
+    row = model_blocks.fundamental_terms(t, values, frequency, [2e-9])[0]
+    assert row["amplitude"] == pytest.approx(0.04 + 25e6 * (2e-9 + 1.25e-9), rel=1e-2)
+    assert row["gb"].real == pytest.approx(200e-15, rel=1e-4)
+    assert abs(row["gb"].imag) < 0.01e-15
+    assert row["gm"] == pytest.approx(0.03, rel=1e-4)
+    assert row["gate_current_error"] < 1e-3
+
+
+def drive_envelope(text):
+    expression = text.split(" V = ", 1)[1].split("*sin(", 1)[0]
+    return lambda time: eval(expression, {"max": max, "time": time})
+
+
+def test_drive_holds_rises_and_falls_at_one_rate():
+    line, capacitor = model_blocks.drive_source(2.4e9, 0.01, 0.44)
+    assert capacitor.startswith("Cdrive drive xip.gate")
+    envelope = drive_envelope(line)
+    start = model_blocks.SETTLE + model_blocks.HOLD
+    peak = start + model_blocks.RAMP
+    assert envelope(0.0) == pytest.approx(0.01)
+    assert envelope(start) == pytest.approx(0.01)
+    assert envelope(peak) == pytest.approx(0.44)
+    assert envelope(peak + model_blocks.RAMP) == pytest.approx(0.01)
+    quarter = model_blocks.RAMP / 4
+    assert envelope(peak - quarter) == pytest.approx(envelope(peak + quarter))
+    assert "2.4e+09*time" in line
+
+
+def test_each_anchor_runs_from_rest(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt dcopa vdd vss\n.ends\n")
+    where = model_blocks.Corner("typical", 0.5, tmp_path / "header.spice", netlist, tmp_path, 27.0)
+    anchors = {"high": (2.2e9, 2.5e9, 2.8e9), "low": (2.25e9, 2.45e9, 2.65e9)}
+    jobs = model_blocks.driven_jobs(where, anchors)
+    stop = model_blocks.SETTLE + model_blocks.HOLD + 2 * model_blocks.RAMP
+    assert [job.name for job in jobs] == [f"model_drive_{name}_{k}" for name in ("high", "low") for k in range(3)]
+    for job, frequency in zip(jobs, anchors["high"] + anchors["low"]):
+        assert job.params["enable_at_start"] == 1
+        assert job.analysis == [f"tran 4p {stop:g} 0 4p"]
+        assert f"{frequency:.9g}*time" in job.extra[0]
+
+
+def test_tables_take_the_rise_and_the_fall_alike():
+    # Gm reads 5% high on the rise and 5% low on the fall, as the bias lags the ramp both ways
+    anchors = (2.2e9, 2.5e9, 2.8e9)
+    start = model_blocks.SETTLE + model_blocks.HOLD
+    peak = start + model_blocks.RAMP
+    stop = peak + model_blocks.RAMP
+    line = model_blocks.drive_source(2.4e9, 0.02, 0.4)[0]
+    envelope = np.vectorize(drive_envelope(line))
+    runs = []
+    for frequency in anchors:
+        t = np.linspace(0, stop, int(stop / 2e-12) + 1)
+        gate, slope = ramped_gate(frequency, envelope, t)
+        lag = np.where(t < start, 0.0, np.where(t < peak, 0.05, -0.05))
+        values = {name: np.zeros_like(t) for name in model_blocks.OPERATING}
+        values["cgb"] = np.full_like(t, 100e-15)
+        source, drain = 0.3 * (gate - 0.5), 0.5 - 0.7 * (gate - 0.5)
+        values["ids"] = 0.03 * (1 + lag) * (gate - source)
+        values.update(gate=gate, source=source, drain=drain, gate_current=100e-15 * slope)
+        runs.append((t, values))
+
+    tables = model_blocks.transistor_tables(runs, anchors)
+    amplitudes = np.array(tables["amplitudes_v"])
+    middle = (amplitudes > 0.1) & (amplitudes < 0.3)
+    for table in tables["terms"]["gm"]:
+        gm = np.array(table["re"])[middle]
+        assert np.max(np.abs(gm / 0.03 - 1)) < 0.01
+    for table in tables["terms"]["gb"]:
+        assert np.max(np.abs(np.array(table["im"]))) < 0.01e-15
+
+
 def carrier_run(amplitude, stop=60e-9):
     t = np.linspace(0, stop, int(stop / 2e-12) + 1)
     wave = amplitude(t) * np.sin(2 * np.pi * model.tank_frequency(2e-9, 2e-12) * t)
