@@ -105,13 +105,18 @@ def write_netlists(folder, network, driven):
     return paths
 
 
-def bank_lines(lines, prefix):
-    """Element lines that touch a net of the bank, and the rest."""
+def bank_lines(lines, prefix, pins):
+    """Element lines that touch a net of the bank or one of its pins, and the rest.
+
+    The pins' own wiring goes with the bank, because an off switch's gate overlap returns through
+    its pin. Without the pin's 40 to 100 fF to vss and its neighbours, the fixture's 500 ohm
+    alone gave the gate of low 0/0 0.08 mS more loss than an AC run of the core with its banks.
+    """
     inside, outside = [], []
     for line in lines:
         words = [word for word in line.split() if "=" not in word]
         nodes = words[1:3] if line[:1] in "CcRr" else words[1:-1]
-        (inside if any(node.startswith(prefix) for node in nodes) else outside).append(line)
+        (inside if any(node.startswith(prefix) or node in pins for node in nodes) else outside).append(line)
     return inside, outside
 
 
@@ -139,8 +144,10 @@ def flat_netlists(text, folder):
     m1 = [line for line in lines if line.startswith("xosc_xm1 ")]
     if len(m1) != 1 or m1[0].split()[1:4] != ["drain", "gate", "source"]:
         raise BenchError("the folded netlist has no xosc_xm1 on drain, gate and source")
-    coarse, rest = bank_lines(lines, "xcoarse_")
-    fine, rest = bank_lines(rest, "xfine_")
+    coarse_pins = [f"coarse{bit}" for bit in reversed(range(model.COARSE_BITS))]
+    fine_pins = [f"fine{bit}" for bit in reversed(range(model.FINE_BITS))]
+    coarse, rest = bank_lines(lines, "xcoarse_", coarse_pins)
+    fine, rest = bank_lines(rest, "xfine_", fine_pins)
     without = [line for line in rest if line is not m1[0]]
 
     def core(name, body):
@@ -156,9 +163,8 @@ def flat_netlists(text, folder):
         ".subckt dcopa_fixed vdd vss vddl en gate gb source drain out source_tank",
         f"xfixed {' '.join(wrapper[port] for port in ports)} intank_core_fixed",
         ".ends dcopa_fixed",
-        bank_subckt(coarse, "coarse_bank", "xcoarse_",
-                    ["gate", "vss", "vdd", "coarse3", "coarse2", "coarse1", "coarse0"]),
-        bank_subckt(fine, "fine_bank", "xfine_", ["gate", "vss", "vdd", "fine4", "fine3", "fine2", "fine1", "fine0"]),
+        bank_subckt(coarse, "coarse_bank", "xcoarse_", ["gate", "vss", "vdd", *coarse_pins]),
+        bank_subckt(fine, "fine_bank", "xfine_", ["gate", "vss", "vdd", *fine_pins]),
     ])
     return write_netlists(folder, network, driven), fixed
 

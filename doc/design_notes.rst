@@ -630,63 +630,69 @@ carrier's sensitivity of about 120 MHz/V to gb). At typical on the extraction it
 and -5.5 dB with the fault planted (smallsignal bench, signoff sim). The row costs one AC run,
 and the fault check now runs the small-signal bench.
 
-Gate loss read from the driven run's ramp
------------------------------------------
+Gate loss at the low range's top codes
+--------------------------------------
 
 At typical on the extraction the model's low range lost its amplitude where the loop gain is
 barely above one. At low 0/0 the transistors settle at 0.077 V of gate swing and 2.6415 GHz, and
 the model settled at 0.039 V and 2.6186 GHz (model_parameters.json and model_check.json of one
-tuning run). The driven run divided each charge current by jw times its branch voltage, but on the
-ramp the branch's slope has the phasor (jw + a'/a) V. Every charge term therefore carried an
-imaginary part of -C a' / (a w), which the model stamps as a conductance C a'/a. The low range's
-drive rose by 27 mV/ns, so at 0.04 V the gate's own terms added about 0.2 mS of loss, and the
-polynomial carried part of it down to the 0.01 V windows. The terms are now the charge current
-divided by the phasor of the branch's own slope, which leaves the capacitance on a ramp.
+tuning run). Three errors in the block runs added loss at small swing.
 
-Two more errors of the driven run showed in its windows. The three anchors shared one run, and the
-ramp to 0.44 V lifted the low range's source by about 35 mV, which had not returned when the next
-anchor's hold began, so M1 carried 2.70 to 2.75 mA there against 2.80 mA at rest and its Gm at
-0.01 V read 1 to 2% low. Each anchor now has its own run from the rest point. Within a ramp the
-bias lags too, and at 0.08 V M1's mean current ran 5% above its rest value on the rise and 2.5%
-below it on the fall. The drive therefore
-falls back at the rate it rose (17 ns each way), and the polynomial goes through the windows of
-both ramps.
+The driven run divided each charge current by jw times its branch voltage, but on the ramp the
+branch's slope has the phasor (jw + a'/a) V. Every charge term therefore carried an imaginary part
+of -C a' / (a w), which the model stamps as a conductance C a'/a. The low range's drive rose by
+27 mV/ns, so at 0.04 V the gate's own terms added about 0.2 mS of loss, and the polynomial
+carried part of it down to the 0.01 V windows. The terms are now the charge current divided by
+the phasor of the branch's own slope, which leaves the capacitance on a ramp.
+
+The bank deck drove each bank's pins through the fixture's 500 ohm alone, while in the core each
+pin also carries 40 to 100 fF of wiring to vss and to the other pins. An off switch's gate overlap
+returns through its pin, so the model's gate without M1 had 0.08 mS more loss at low 0/0 than an
+AC run of the core with its banks in place (2.47 against 2.40 mS at 2.6 GHz), and 0.07 mS at high
+0/0. The pins' wiring now goes into the bank's own subcircuit, and the two then agree within
+0.01 mS at every code we checked (low 0/0, 0/16, 8/16 and 15/31, high 0/0 and 7/31).
+
+The three anchors shared one run, and the ramp to 0.44 V lifted the low range's source by about
+35 mV, which had not returned when the next anchor's hold began. M1 carried 2.70 to 2.75 mA there
+against 2.80 mA at rest, and its Gm at 0.01 V read 1 to 2% low. Each anchor now has its own run
+from the rest point. Within a ramp the bias lags too, and at 0.08 V M1's mean current ran 5% above
+its rest value on the rise and 2.5% below it on the fall. The drive therefore falls back at the
+rate it rose (17 ns each way), and the polynomial goes through the windows of both ramps.
 
 The table gives the model less the transistors in MHz at the code that differs most in each
-range, at typical on the extracted layout. The transistor carriers are those of model_check.json.
-The model's parameters keep that run's rest point, network and banks, and their driven runs were
-run again with header.spice and cells.spice of the same run.
+range, at typical on the extracted layout. The transistor carriers are those of model_check.json
+in every row. The first row is that run's own model. The second keeps that run's driven run and
+takes the banks and network from a parameters() run of this tree on header.spice and cells.spice
+of the same tuning run, the third does the reverse, and the last is that parameters() run alone.
 
-====================================== ================ ================
-Driven run                             Low range        High range
-====================================== ================ ================
-As in model_parameters.json            -22.83 (0/0)     -6.09 (7/31)
-Charge terms over their branch slope   -8.41 (0/0)      -4.66 (7/31)
-Own run for each anchor                -6.67 (0/0)      -4.56 (7/31)
-Rise and fall, 17 ns each              -5.22 (0/0)      -4.04 (7/31)
-====================================== ================ ================
+======================================== ================ ================
+Parameters                               Low range        High range
+======================================== ================ ================
+As in model_parameters.json              -22.83 (0/0)     -6.09 (7/31)
+Bank pins' wiring only                   -17.83 (0/0)     -3.61 (7/31)
+Driven run only                          -5.57 (0/0)      -4.09 (7/31)
+Both                                     +2.49 (4/16)     +3.88 (0/0)
+======================================== ================ ================
 
-At the worst codes this gives the following carriers (GHz) and gate swings (V).
+At the codes that were worst before, and at high 0/0, the carriers (GHz) and gate swings (V) are
+the following.
 
 ========== ================== ================== ==================
 Code       Transistors        Model before       Model after
 ========== ================== ================== ==================
-low 0/0    2.6415, 0.077      2.6186, 0.039      2.6362, 0.068
-low 0/16   2.6053, 0.092      2.5911, 0.072      2.6023, 0.084
-low 1/16   2.5870, 0.113      2.5787, 0.103      2.5850, 0.106
-low 2/16   2.5654, 0.134      2.5613, 0.131      2.5643, 0.129
-high 7/31  2.4254, 0.504      2.4193, 0.499      2.4214, 0.508
+low 0/0    2.6415, 0.077      2.6186, 0.039      2.6430, 0.076
+low 0/16   2.6053, 0.092      2.5911, 0.072      2.6060, 0.089
+low 1/16   2.5870, 0.113      2.5787, 0.103      2.5884, 0.111
+low 2/16   2.5654, 0.134      2.5613, 0.131      2.5674, 0.134
+high 7/31  2.4254, 0.504      2.4193, 0.499      2.4238, 0.527
+high 0/0   2.7033, 0.841      2.7028, 0.809      2.7072, 0.857
 ========== ================== ================== ==================
 
-Rise and fall of 8.5 ns each, in the 22 ns that one anchor took before, gave -6.64 and -5.45 MHz,
-and 51 ns each in the low range gave -4.88 MHz there, so 17 ns is kept. The six driven runs cost
-256 CPU-s at typical against 107 s for the two shared runs. Low 0/0 still reads 5.2 MHz low, so
-model_frequency would stay above its 5 MHz at typical. A small-signal AC deck of the gate at rest
-(the admittance deck of the small-signal bench, low 0/0, extracted layout) resonates at 2.6169 GHz
-with -0.485 mS, while the model with the terms of the 0.01 V hold windows gives 2.6142 GHz with
--0.427 mS. About 1 degree more phase in Gm or 1% more Gm would close that gap, and we have not
-found where it comes from. The tuning bench and its model check were not run with the new driven
-runs, and slow_cold and fast_hot were not run.
+For the rise and fall we also tried 8.5 ns each, within the 22 ns that one anchor took before,
+which gave -6.64 and -5.45 MHz with the earlier banks, against -5.22 and -4.04 MHz for 17 ns.
+51 ns each gave -4.88 MHz in the low range, so 17 ns is kept. The block runs now cost 257 CPU-s at
+typical against 129 s. The tuning bench and its model check were not run with these parameters,
+so model_frequency itself has not been read again, and slow_cold and fast_hot were not run.
 
 Tool traps met
 --------------

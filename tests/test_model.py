@@ -498,6 +498,16 @@ def test_transient_without_carrier():
         model_blocks.compare(model.load(synthetic()), "high", 0, 0, *silent, 60e-9)
 
 
+def test_bank_takes_its_pins_wiring():
+    lines = ["xcoarse_xs3 xcoarse_n3 coarse3 vss vss sg13_lv_nmos w=158.72u l=0.13u",
+             "Cw152 coarse3 vss 4.1063e-14", "Cw136 coarse3 fine0 5.17226e-14", "Cw20 gate gb 1e-15"]
+    pins = ["coarse3", "coarse2", "coarse1", "coarse0"]
+    inside, outside = model_blocks.bank_lines(lines, "xcoarse_", pins)
+    assert inside == lines[:3] and outside == lines[3:]
+    text = model_blocks.bank_subckt(inside, "coarse_bank", "xcoarse_", ["gate", "vss", "vdd", *pins])
+    assert "Cw136 coarse3 vss 5.17226e-14" in text.splitlines()
+
+
 def test_netlist_without_m1_fails(tmp_path):
     netlist = tmp_path / "core.spice"
     netlist.write_text(".subckt dcopa vdd vss\nXM2 drain gate source vss sg13_lv_nmos w=1u l=0.13u\n.ends\n")
