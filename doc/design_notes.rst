@@ -691,8 +691,12 @@ high 0/0   2.7033, 0.841      2.7028, 0.809      2.7072, 0.857
 For the rise and fall we also tried 8.5 ns each, within the 22 ns that one anchor took before,
 which gave -6.64 and -5.45 MHz with the earlier banks, against -5.22 and -4.04 MHz for 17 ns.
 51 ns each gave -4.88 MHz in the low range, so 17 ns is kept. The block runs now cost 257 CPU-s at
-typical against 129 s. The tuning bench and its model check were not run with these parameters,
-so model_frequency itself has not been read again, and slow_cold and fast_hot were not run.
+typical against 129 s.
+
+The tuning bench of this tree at typical on the extraction (signoff sim, 1273 CPU-s in all) then
+read model_frequency at 3.88 MHz (high 0/0), with the low range at +2.49 MHz (4/16) and low 0/0
+at +1.56 MHz. Its model check put the largest output power differences at +0.54 dB in the high
+range (10/31) and +0.45 dB in the low range (15/16). slow_cold and fast_hot were not run.
 
 Tool traps met
 --------------
