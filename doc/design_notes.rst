@@ -751,6 +751,74 @@ to 44.6 ns, because en now throws about 1.1 mV into the tank against 0.27 mV, wh
 the noise level stays at 64.7 ns. The design did not get faster to start, so a sample as weak as
 the earlier draw's would still miss startup_noise. We did not move the replica or M1.
 
+Gate loss at the low range's top codes
+--------------------------------------
+
+At typical on the extraction the model's low range lost its amplitude where the loop gain is
+barely above one. At low 0/0 the transistors settle at 0.077 V of gate swing and 2.6415 GHz, and
+the model settled at 0.039 V and 2.6186 GHz (model_parameters.json and model_check.json of one
+tuning run). Three errors in the block runs added loss at small swing.
+
+The driven run divided each charge current by jw times its branch voltage, but on the ramp the
+branch's slope has the phasor (jw + a'/a) V. Every charge term therefore carried an imaginary part
+of -C a' / (a w), which the model stamps as a conductance C a'/a. The low range's drive rose by
+27 mV/ns, so at 0.04 V the gate's own terms added about 0.2 mS of loss, and the polynomial
+carried part of it down to the 0.01 V windows. The terms are now the charge current divided by
+the phasor of the branch's own slope, which leaves the capacitance on a ramp.
+
+The bank deck drove each bank's pins through the fixture's 500 ohm alone, while in the core each
+pin also carries 40 to 100 fF of wiring to vss and to the other pins. An off switch's gate overlap
+returns through its pin, so the model's gate without M1 had 0.08 mS more loss at low 0/0 than an
+AC run of the core with its banks in place (2.47 against 2.40 mS at 2.6 GHz), and 0.07 mS at high
+0/0. The pins' wiring now goes into the bank's own subcircuit, and the two then agree within
+0.01 mS at every code we checked (low 0/0, 0/16, 8/16 and 15/31, high 0/0 and 7/31).
+
+The three anchors shared one run, and the ramp to 0.44 V lifted the low range's source by about
+35 mV, which had not returned when the next anchor's hold began. M1 carried 2.70 to 2.75 mA there
+against 2.80 mA at rest, and its Gm at 0.01 V read 1 to 2% low. Each anchor now has its own run
+from the rest point. Within a ramp the bias lags too, and at 0.08 V M1's mean current ran 5% above
+its rest value on the rise and 2.5% below it on the fall. The drive therefore falls back at the
+rate it rose (17 ns each way), and the polynomial goes through the windows of both ramps.
+
+The table gives the model less the transistors in MHz at the code that differs most in each
+range, at typical on the extracted layout. The transistor carriers are those of model_check.json
+in every row. The first row is that run's own model. The second keeps that run's driven run and
+takes the banks and network from a parameters() run of this tree on header.spice and cells.spice
+of the same tuning run, the third does the reverse, and the last is that parameters() run alone.
+
+======================================== ================ ================
+Parameters                               Low range        High range
+======================================== ================ ================
+As in model_parameters.json              -22.83 (0/0)     -6.09 (7/31)
+Bank pins' wiring only                   -17.83 (0/0)     -3.61 (7/31)
+Driven run only                          -5.57 (0/0)      -4.09 (7/31)
+Both                                     +2.49 (4/16)     +3.88 (0/0)
+======================================== ================ ================
+
+At the codes that were worst before, and at high 0/0, the carriers (GHz) and gate swings (V) are
+the following.
+
+========== ================== ================== ==================
+Code       Transistors        Model before       Model after
+========== ================== ================== ==================
+low 0/0    2.6415, 0.077      2.6186, 0.039      2.6430, 0.076
+low 0/16   2.6053, 0.092      2.5911, 0.072      2.6060, 0.089
+low 1/16   2.5870, 0.113      2.5787, 0.103      2.5884, 0.111
+low 2/16   2.5654, 0.134      2.5613, 0.131      2.5674, 0.134
+high 7/31  2.4254, 0.504      2.4193, 0.499      2.4238, 0.527
+high 0/0   2.7033, 0.841      2.7028, 0.809      2.7072, 0.857
+========== ================== ================== ==================
+
+For the rise and fall we also tried 8.5 ns each, within the 22 ns that one anchor took before,
+which gave -6.64 and -5.45 MHz with the earlier banks, against -5.22 and -4.04 MHz for 17 ns.
+51 ns each gave -4.88 MHz in the low range, so 17 ns is kept. The block runs now cost 257 CPU-s at
+typical against 129 s.
+
+The tuning bench of this tree at typical on the extraction (signoff sim, 1273 CPU-s in all) then
+read model_frequency at 3.88 MHz (high 0/0), with the low range at +2.49 MHz (4/16) and low 0/0
+at +1.56 MHz. Its model check put the largest output power differences at +0.54 dB in the high
+range (10/31) and +0.45 dB in the low range (15/16). slow_cold and fast_hot were not run.
+
 Tool traps met
 --------------
 
