@@ -24,7 +24,7 @@ STEADY = 0.05
 
 # The fine ends of a code lie within 1% of the span that its fine-16 carrier predicts
 MARGIN = 0.01
-ROUNDS = 3
+ROUNDS = 5
 
 
 def small_signal(where):
@@ -125,6 +125,16 @@ def lowest_carrier(estimate, measured, name):
     raise BenchError(f"{name} range does not oscillate at full fine on any coarse code")
 
 
+def highest_carrier(estimate, measured, name):
+    """Carrier and coarse code of the lowest coarse code at zero fine that oscillates, or the code to run next."""
+    for coarse in range(16):
+        if (name, coarse, 0) not in measured:
+            return None, coarse
+        if oscillates(estimate, measured, name, coarse, 0):
+            return measured[(name, coarse, 0)], coarse
+    raise BenchError(f"{name} range does not oscillate at zero fine on any coarse code")
+
+
 def least_overlap(measured, name):
     """Least overlap in Hz of neighbouring coarse codes of one range whose spans reach into the band."""
     codes = [coarse for coarse in range(16)
@@ -166,15 +176,24 @@ def bench(where):
         runs.update(stepped_runs(name, [(coarse, 16) for coarse in range(16)]))
     measured, waves = run_stepped(where, runs)
 
-    # Fine ends of the band's codes, until the band is closed on both sides
+    # Fine ends of the band's codes, until the band is closed on both sides. A band code whose
+    # segment did not hold a steady carrier runs once more alone, because in a stepped run it
+    # may only have followed a code that died.
     codes = {name: band_codes(estimate, measured, name) for name in RANGES}
+    alone = set()
     for round_number in range(ROUNDS + 1):
-        runs = {}
+        again = [code for code, value in measured.items() if value is None and code[2] != 16 and code not in alone]
+        for code in again:
+            del measured[code]
+        alone.update(again)
+        runs = {(name, f"r{round_number}_alone_c{coarse}_f{fine}"): [(coarse, fine)] for name, coarse, fine in again}
         for name in RANGES:
-            wanted = missing_ends(measured, name, codes[name])
-            lowest, coarse = lowest_carrier(estimate, {**measured, **{(name, *code): 0 for code in wanted}}, name)
-            if lowest is None:
-                wanted.append((coarse, 31))
+            wanted = [code for code in missing_ends(measured, name, codes[name]) if (name, *code) not in again]
+            placed = {**measured, **{(name, *code): 0 for code in wanted}, **{code: 0 for code in again}}
+            if lowest_carrier(estimate, placed, name)[0] is None:
+                wanted.append((lowest_carrier(estimate, placed, name)[1], 31))
+            if highest_carrier(estimate, placed, name)[0] is None:
+                wanted.append((highest_carrier(estimate, placed, name)[1], 0))
             runs.update(stepped_runs(name, wanted, f"r{round_number}_"))
         if not runs:
             break
@@ -184,20 +203,26 @@ def bench(where):
         measured.update(found)
         waves.update(segment_waves)
 
-    # Codes above the lowest carrier may fail to start, but every other code run must oscillate
-    lowest, last = {}, {}
+    # Codes beyond the highest and the lowest carrier may fail to start, but every code between
+    # them must oscillate
+    highest, lowest, first, last = {}, {}, {}, {}
     for name in RANGES:
+        highest[name], first[name] = highest_carrier(estimate, measured, name)
         lowest[name], last[name] = lowest_carrier(estimate, measured, name)
+        if first[name] > 0:
+            print(f"{name} range: coarse codes below {first[name]} do not oscillate at zero fine", file=sys.stderr)
         if last[name] < 15:
             print(f"{name} range: coarse codes above {last[name]} do not oscillate at full fine", file=sys.stderr)
-    failed = [code for code, value in measured.items() if value is None and code[1] <= last[code[0]]]
+    between = [code for code in measured if code[2] != 16 and first[code[0]] <= code[1] <= last[code[0]]]
+    failed = [code for code in between if measured[code] is None]
     if failed:
         raise BenchError(f"no steady carrier in the segments of {failed}")
-    unstarted = [code for code in measured if code[2] != 16 and code[1] <= last[code[0]]
-                 and not oscillates(estimate, measured, *code)]
+    unstarted = [code for code in between if not oscillates(estimate, measured, *code)]
     if unstarted:
         raise BenchError(f"the gate admittance at rest does not start {unstarted}")
-    highest = {name: measured[(name, 0, 0)] for name in RANGES}
+    unsteady = [code for code, value in measured.items() if value is None and code[2] == 16]
+    if unsteady:
+        print(f"no steady carrier at fine 16, held to the model at their own amplitude: {unsteady}", file=sys.stderr)
     overlap = {name: least_overlap(measured, name) for name in RANGES}
 
     record = {"measured": {f"{name} {coarse} {fine}": value for (name, coarse, fine), value in measured.items()},

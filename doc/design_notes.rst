@@ -819,6 +819,22 @@ read model_frequency at 3.88 MHz (high 0/0), with the low range at +2.49 MHz (4/
 at +1.56 MHz. Its model check put the largest output power differences at +0.54 dB in the high
 range (10/31) and +0.45 dB in the low range (15/16). slow_cold and fast_hot were not run.
 
+Low range's top code at slow_cold
+---------------------------------
+
+With the kicked runs the tuning bench at slow_cold stopped on five low-range segments without a
+steady carrier (0/16, 1/16, 2/16, 0/0 and 3/0). At 0/16 the kick's swing fell to 12 mV within
+20 ns whatever its size (2, 4 or 10 mA), and the next codes of the same run then grew from there.
+A 300 ns run of low 0/0 from en, without a kick, stayed below 1 mV and its frequency still drifted,
+so that code does not start in any useful time at slow_cold. The 60 ns runs of the earlier bench
+had read its growing small signal as a carrier (2.6069 GHz).
+
+The bench now takes the band's top as the lowest coarse code at zero fine that oscillates, as it
+already took the bottom at full fine, and a band code whose segment holds no steady carrier runs
+once more alone. At slow_cold the low range then reaches from 2.2162 to 2.5736 GHz (1/0), so
+band_high keeps 90 MHz of margin, and low 0/16 to 4/16 are held to the model at their own
+amplitude (tuning bench, signoff sim, extracted layout with the control-pin dividers).
+
 Tool traps met
 --------------
 

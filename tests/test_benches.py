@@ -468,3 +468,11 @@ def test_carrier_search_falls_back_to_the_fine_step_on_a_flat_secant():
     tried = {(7, 16): 2.5187e9, (9, 21): 2.45506e9, (10, 8): 2.45521e9}
     code = carrier.next_code(tried, 3.4e6, 18)
     assert code == carrier.code_at(carrier.code_index((9, 21), 18) + 15.06e6 / 3.4e6, 18, 9)
+
+
+def test_tuning_highest_carrier_skips_top_codes_that_do_not_hold():
+    measured = spans("low", {coarse: (2.60e9 - 0.03e9 * coarse, 2.65e9 - 0.03e9 * coarse) for coarse in range(16)})
+    measured[("low", 0, 0)] = None
+    assert tuning.highest_carrier(starting(["low"]), measured, "low") == (pytest.approx(2.62e9), 1)
+    del measured[("low", 1, 0)]
+    assert tuning.highest_carrier(starting(["low"]), measured, "low") == (None, 1)
