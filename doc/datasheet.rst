@@ -79,8 +79,8 @@ power everything drawn from vdd, vref and vddl together. The record *vdd bond-wi
 carrier bench with 0.5 and 2 nH at slow_cold and fast_hot (``make bondwire``, extracted layout).
 With 0.5 nH the carrier current in the bond wire reads 1.025 mA at slow_cold and 1.026 mA at
 fast_hot against 1 mA, because the shorter wire takes a larger share of M1's current from the
-decoupling. Every other row of the carrier bench reads there as with 1 nH, and the stress rows
-miss at fast_hot with every wire, as in Performance.
+decoupling. Every other row of the carrier bench reads there as with 1 nH. That record was made
+before the control pins got their dividers under vddl, so its stress rows still miss at fast_hot.
 
 Corners
 -------
@@ -94,7 +94,8 @@ The resistors, MIM capacitors and HBTs move to the kit's worst-case (wcs) or bes
 corner with the transistors. Their other combinations, slow transistors with the smallest
 passives and fast ones with the largest, are run outside the sign-off in the record *Crossings*
 (``make crossings``, extracted layout). At cross_ff_wcs (ff, 0.55 V, 85 C, largest passives) the
-low range gives only -18.0 dBm at 1.05% efficiency, and the stress rows miss as at fast_hot. At
+low range gives only -18.0 dBm at 1.05% efficiency, and the stress rows miss, as they did at
+fast_hot before the control pins got their dividers under vddl. At
 cross_ff_hot_low (ff, 0.45 V, 85 C) the notch at the band edges reads -29.8 dB against -30 dB.
 At cross_ss_bcs (ss, 0.45 V, -20 C, smallest passives) the carrier search stopped at 2.4552 GHz,
 outside the 2.44 GHz row, because two of its codes gave nearly the same carrier; the search has
@@ -199,8 +200,8 @@ transients at a 4 ps Gear step, which reads a 2.44 GHz carrier about 3 MHz low.
 .. image:: tuning.png
 
 Carrier against coarse code at both ends of the fine bank in each range (tuning bench, typical).
-Lines are the small-signal resonance of the gate, points the carriers of transients, and the grey
-band is 2.40 to 2.4835 GHz. The bench starts each run with a 1 pC kick across T1's secondary and
+Lines are the small-signal resonance of the gate, points the carriers of transients at fine 0, 16
+and 31, and the grey band is 2.40 to 2.4835 GHz. The bench starts each run with a 1 pC kick across T1's secondary and
 holds each code for 14 ns of it, so the points are steady carriers. A code counts as reached only
 where the gate admittance at rest also starts it, because the start from en is judged by the
 start-up rows.

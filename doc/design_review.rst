@@ -97,7 +97,10 @@ now covers it. The figures beside each row are in README.md and doc/datasheet.rs
      - B
      - The hold PMOS takes its gate from a divider at 0.8 of vddl, the hold NMOS is 120 um with a
        stronger inverter, and enb carries 2 pF. Every device's terminal pairs are measured in both
-       polarities.
+       polarities. On the drawn core vddl itself sits at the 1.32 V bound at fast_hot, so every
+       control pin now reaches its gates through a divider about 25 mV under the pin, the enable
+       inverters swing between a floor and a ceiling inside the rails, and bias_en runs between
+       static tracks (doc/design_notes.rst, Bank switch gates under vddl).
      - stress_vgs, stress_vgd, stress_vds and stress_vgb rows (every corner); tank_hold
    * - V3
      - The Cz zero sat 5% above 2f0 at typical and 11% above at fast_hot, so HD2 was -39.8 dBc at

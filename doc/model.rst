@@ -6,25 +6,23 @@ large-signal gm and charge partials. We take its parameters from block runs at t
 bench runs (benches/model_blocks.py), which are the passive network with M1 at rest, the banks bit
 by bit, and a driven run of M1 inside its transformers. From these it gives the carrier and the
 output power of any code in either range. The supply spur comes from the pushing measured on
-transistors, and the phase noise is an estimate. Every figure on this page comes from the
-schematic netlist with estimated wire loads, from ``signoff sim`` runs of this tree whose commands
-are given with each table.
+transistors, and the phase noise is an estimate. The figures of the three corners come from the
+extracted layout, and the other tables from the schematic netlist with estimated wire loads, each
+from the runs named with it.
 
 Carrier and output power at the three corners
 ---------------------------------------------
 
 The tuning bench holds the model to the carrier of every coarse code in both ranges (the
-model_frequency row). It runs the codes whose fine span reaches into the band at both fine ends,
-and the model check reads those same transients again. Each coarse code that they miss gets a
-transient of its own at fine 16, so every coarse code is compared at least once, and the codes of
-the band twice. We read a transient over its last 25 ns, or over the stretch at its end, at least
-10 ns long, where the gate amplitude has stayed within 2% of its final value. That allows the same
-drift as 5% over 25 ns. A run that has not settled runs again to 100 ns, and if it still has not,
-to 200 ns. The model's carrier is taken to the transient's 4 ps Gear step, which reads about 3 MHz
-low at 2.44 GHz.
+model_frequency row). Its kicked runs hold every coarse code at fine 16, and the fine ends of
+the codes that reach the band, for 14 ns each (doc/design_notes.rst, Kicked and stepped runs),
+and the model check reads each segment's last 5 ns. A segment whose gate amplitude stays within
+2% of its final value there is held to the model's steady state, and one that is still moving is
+held to the model at its own amplitude, with no power figure. The model's carrier is taken to the
+transient's 4 ps Gear step, which reads about 3 MHz low at 2.44 GHz.
 
-The same settled windows give the output power into 50 ohm, and the bench prints the model's power
-less the transistors' for each range, at the code where it differs most
+The same settled segments give the output power into 50 ohm, and the bench prints the model's
+power less the transistors' for each range, at the code where it differs most
 (``model_pout_high_db``, ``model_pout_low_db``), and at the code that differs most among those
 whose carrier lies inside 2.40 to 2.4835 GHz (``model_pout_high_band_db``,
 ``model_pout_low_band_db``). These figures have no row.
@@ -32,30 +30,25 @@ whose carrier lies inside 2.40 to 2.4835 GHz (``model_pout_high_band_db``,
 ========================= ===================== ===================== =====================
 Figure                    typical               slow_cold             fast_hot
 ========================= ===================== ===================== =====================
-model_error_mhz           6.93 (low 0/0)        6.53 (low 1/0)        3.49 (high 15/31)
-model_pout_high_db        -0.17 (high 0/0)      -0.21 (high 1/0)      -0.07 (high 0/0)
-model_pout_high_band_db   -0.03 (high 3/31)     -0.15 (high 1/31)     -0.03 (high 8/0)
-model_pout_low_db         -6.23 (low 0/0)       -16.49 (low 0/0)      +0.78 (low 15/31)
-model_pout_low_band_db    +0.51 (low 7/31)      -2.28 (low 3/0)       +0.61 (low 11/31)
+model_error_mhz           9.39 (high 7/31)      39.84 (high 6/31)     17.53 (high 0/0)
+model_pout_high_db        +0.54 (high 12/16)    -25.62 (high 4/31)    -0.26 (high 1/16)
+model_pout_high_band_db   +0.32 (high 8/16)     -25.62 (high 4/31)    +0.20 (high 10/31)
+model_pout_low_db         -0.37 (low 0/16)      -1.27 (low 1/31)      +0.31 (low 13/16)
+model_pout_low_band_db    +0.33 (low 11/0)      -0.90 (low 2/31)      +0.31 (low 13/16)
 ========================= ===================== ===================== =====================
 
-Runs: ``signoff sim signoff/intank.toml tuning --corner slow_cold --samples 0 -j 1`` and
-``signoff sim signoff/intank.toml tuning --corner typical,fast_hot --samples 0 -j 1``, each
-code's rows in model_check.json of the run folder.
+Runs: the tuning bench of the last ``.ci/run`` (a clean clone of commit a21509e), extracted
+layout, each code's rows in model_check.json of its run folder.
 
-Inside the band the model gives the high range's power within 0.15 dB, and the low range's within
-0.61 dB at typical and fast_hot. It reads the low range high, by up to 0.61 dB in the band and 0.9
-dB at the bottom codes below it, with a gate swing 6 to 11% above the transistors'. The large
-differences sit at the low range's highest codes, 2.45 to 2.65 GHz and above the band, where the
-model puts the oscillator close to its start-up threshold with a gate swing of 10 to 50 mV while
-the transistors run at 70 to 105 mV. The carrier error follows the swing there, and these codes
-give model_frequency above its 5 MHz limit at typical and slow_cold. At slow_cold the same weakness
-reaches into the band at the low range's coarse 3, fine 0 (2.48 GHz), with -2.3 dB of power and
--2.6 MHz of carrier.
-
-Comparing the fine ends of the band's codes is stricter than the single fine code of 16 that the
-check used before. Those runs added low 0/0 at typical (-6.93 MHz), where the check at fine 16
-had given 3.88 MHz at most.
+The model misses its 5 MHz at every corner. At typical its largest carrier error is 9.4 MHz at
+high 7/31, inside the band, and inside the band it gives the power of both ranges within 0.33 dB at
+typical and fast_hot.
+At fast_hot the largest error is the high range's top code, 0/0 at 2.74 GHz (+17.5 MHz), well above
+the band. At slow_cold the model's high range reads 25.6 dB low in power at 4/31 and 39.8 MHz off
+at 6/31, where the transistors run at full swing, so its large-signal tables do not hold the
+slow_cold high range yet. The low range, whose top codes set the error before the block runs were
+mended (doc/design_notes.rst, Gate loss at the low range's top codes), stays within 1.3 dB at
+every corner.
 
 Supply and temperature
 ----------------------

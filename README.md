@@ -17,8 +17,8 @@ The leaf cells are xschem schematics in xschem/, assembled in ip/intank_core.spi
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/intank.toml` of this tree
-(build/signoff/intank/spec/values.csv). Every row is simulated on the folded extraction of the
+Every figure below comes from the `signoff run signoff/intank.toml` of the last `.ci/run`, on a
+clean clone of this tree with an empty HOME (its build/signoff/intank/spec/values.csv). Every row is simulated on the folded extraction of the
 drawn core (make extraction) with the estimated inductance of its straps in ip/intank.spice, so
 each is a transistor result of the extracted layout unless the row says model. Each row gives the
 typical value and the worst of the three corners (typical tt 0.50 V 27 C, slow_cold ss 0.45 V
@@ -27,54 +27,58 @@ come from transients at a 4 ps Gear step and read about 3 MHz low at 2.44 GHz.
 
 | Row | Limit | typical | Worst (corner) | Margin |
 |---|---|---|---|---|
-| system_typical, whole IP with the sequencer | at least -3 dBm | 0.85 | 0.85 (typical) | 3.8 dB |
-| system_corners | at least -3 dBm | 0.85 | -0.27 (slow_cold) | 2.7 dB |
-| system_band, its carrier (own row) | 2.40 to 2.4835 GHz | 2.441 | 2.443 (slow_cold) | 41 MHz |
-| band_low | at most 2.40 GHz | 2.288 | 2.363 (fast_hot) | 37 MHz |
-| band_high | at least 2.4835 GHz | 2.629 | 2.607 (slow_cold) | 123 MHz |
-| band_overlap | at least 0 MHz | 15.9 | 15.9 (typical) | 15.9 MHz |
-| model_frequency (model) | at most 5 MHz | not measured | | **not measured** |
-| carrier_at_2g44 | 2.435 to 2.445 GHz | 2.4387 | 2.4387 (typical) | 3.7 MHz |
-| pout_high | at least -3 dBm | 0.85 | -0.27 (slow_cold) | 2.7 dB |
-| pdc_high (vdd, vref and vddl) | at most 8 mW | 4.41 | typical only | 3.59 mW |
-| hd2 | at most -40 dBc | -57.0 | -50.8 (slow_cold) | 10.8 dB |
-| hd3 (stretch) | at most -40 dBc | -41.2 | -39.7 (slow_cold) | missed by 0.3 dB (stretch) |
-| vgs_peak | at most 1.2 V | 0.881 | 0.947 (fast_hot) | 0.25 V |
-| vgd_peak | at most 1.2 V | 0.853 | 1.197 (fast_hot) | 3 mV |
-| pout_low | -12 to -8 dBm | -8.23 | -8.23 (typical) | 0.23 dB |
-| efficiency_low | at least 7 % | 9.73 | 7.37 (fast_hot) | 0.37 % |
-| pushing | at most 50 MHz/V | 56.8 | 56.8 (typical) | **missed by 6.8 MHz/V** |
-| supply_spur (model from the pushing) | at most -36 dBc | -36.15 | -36.15 (typical) | 0.15 dB |
-| startup | at most 100 ns | | 54.3 (slow_cold) | 46 ns |
-| startup_mismatch | at most 100 ns | | 111.4 (slow_cold, sample 3 of 8) | **missed by 11 ns** |
-| startup_noise, t90 from the noise level (own row) | at most 100 ns | | 147.5 (slow_cold, sample 3 of 8) | **missed by 47 ns** |
-| startup_growth (own row) | at most 20 ns | 5.71 | 12.0 (slow_cold) | 8 ns |
-| phase_noise (estimate, stretch) | at most -110 dBc/Hz | not measured | | not measured (stretch) |
-| hd2_notch (own row) | at most -30 dB | -35.9 | -33.2 (slow_cold) | 3.2 dB |
-| hd2_notch_edges (own row) | at most -30 dB | -35.8 | -30.2 (fast_hot) | 0.16 dB |
-| tank_hold (own row) | at least 1 mS | 15.5 | 2.42 (slow_cold) | 1.4 mS |
+| system_typical, whole IP with the sequencer | at least -3 dBm | 0.87 | 0.87 (typical) | 3.9 dB |
+| system_corners | at least -3 dBm | 0.87 | -0.30 (slow_cold) | 2.7 dB |
+| system_band, its carrier (own row) | 2.40 to 2.4835 GHz | 2.443 | 2.443 (typical) | 40 MHz |
+| band_low | at most 2.40 GHz | 2.285 | 2.361 (fast_hot) | 39 MHz |
+| band_high | at least 2.4835 GHz | 2.653 | 2.574 (slow_cold) | 90 MHz |
+| band_overlap | at least 0 MHz | 19.8 | 19.3 (fast_hot) | 19.3 MHz |
+| model_frequency (model) | at most 5 MHz | 9.4 | 39.8 (slow_cold) | **missed by 34.8 MHz** |
+| carrier_at_2g44 | 2.435 to 2.445 GHz | 2.4407 | 2.4383 (slow_cold) | 3.3 MHz |
+| pout_high | at least -3 dBm | 0.87 | -0.30 (slow_cold) | 2.7 dB |
+| pdc_high (vdd, vref and vddl) | at most 8 mW | 4.44 | typical only | 3.56 mW |
+| hd2 | at most -40 dBc | -56.8 | -50.6 (slow_cold) | 10.6 dB |
+| hd3 (stretch) | at most -40 dBc | -41.1 | -39.7 (slow_cold) | missed by 0.3 dB (stretch) |
+| vgs_peak | at most 1.2 V | 0.886 | 0.933 (slow_cold) | 0.27 V |
+| vgd_peak | at most 1.2 V | 0.859 | 1.167 (fast_hot) | 33 mV |
+| pout_low | -12 to -8 dBm | -8.22 | -8.22 (typical) | 0.22 dB |
+| efficiency_low | at least 7 % | 9.63 | 7.28 (fast_hot) | 0.28 % |
+| pushing | at most 50 MHz/V | 54.1 | 54.1 (typical) | **missed by 4.1 MHz/V** |
+| supply_spur (model from the pushing) | at most -36 dBc | -36.5 | -36.5 (typical) | 0.55 dB |
+| startup | at most 100 ns | | 58.2 (slow_cold) | 42 ns |
+| startup_mismatch | at most 100 ns | | 66.0 (slow_cold, sample 2 of 8) | 34 ns |
+| startup_noise, t90 from the noise level (own row) | at most 100 ns | | 72.1 (slow_cold, sample 2 of 8) | 28 ns |
+| startup_growth (own row) | at most 20 ns | 5.61 | 12.2 (slow_cold) | 7.8 ns |
+| phase_noise (estimate, stretch) | at most -110 dBc/Hz | -121.6 | -113.0 (slow_cold) | 3.0 dB |
+| hd2_notch (own row) | at most -30 dB | -35.9 | -33.1 (slow_cold) | 3.1 dB |
+| hd2_notch_edges (own row) | at most -30 dB | -35.7 | -30.1 (fast_hot) | 0.14 dB |
+| tank_hold (own row) | at least 1 mS | 14.0 | 2.13 (slow_cold) | 1.1 mS |
 | vdd_wire, carrier in the vdd bond wire (own row) | at most 1 mA | 0.52 | 0.52 (typical) | 0.48 mA |
-| stress_vgs (own row) | at most 1.32 V | 1.234 | 1.357 (fast_hot) | **missed by 37 mV** |
-| stress_vgd (own row) | at most 1.32 V | 1.234 | 1.357 (fast_hot) | **missed by 37 mV** |
-| stress_vds (own row) | at most 1.32 V | 1.210 | 1.334 (fast_hot) | **missed by 14 mV** |
-| stress_vgb (own row) | at most 1.32 V | 1.236 | 1.359 (fast_hot) | **missed by 39 mV** |
-| tail_stability (own row) | at least 60 degrees | 76.2 | 75.7 (slow_cold) | 16 degrees |
-| tail_start (own row) | at most 8 us | 4.45 | 7.26 (slow_cold) | 0.74 us |
-| tail_mismatch (own row) | 2.32 to 3.14 mA | | 2.82 (typical, nearest of 8 samples to a limit) | 0.32 mA |
-| bank_overlap_mismatch (own row) | at least 0 MHz | | 5.85 (typical, 8 samples) | 5.8 MHz |
+| gb_supply_rejection, gb's ripple over vdd's at 2 MHz (own row) | at most -30 dB | -42.5 | -41.6 (fast_hot) | 11.6 dB |
+| stress_vgs (own row) | at most 1.32 V | 1.199 | 1.309 (fast_hot) | 11 mV |
+| stress_vgd (own row) | at most 1.32 V | 1.199 | 1.309 (fast_hot) | 11 mV |
+| stress_vds (own row) | at most 1.32 V | 1.177 | 1.294 (fast_hot) | 26 mV |
+| stress_vgb (own row) | at most 1.32 V | 1.205 | 1.313 (fast_hot) | 7 mV |
+| tail_stability (own row) | at least 60 degrees | 76.4 | 76.1 (slow_cold) | 16 degrees |
+| tail_start (own row) | at most 8 us | 4.45 | 7.27 (slow_cold) | 0.73 us |
+| tail_mismatch (own row) | 2.32 to 3.14 mA | | 2.95 (typical, nearest of 8 samples to a limit) | 0.19 mA |
+| bank_overlap_mismatch (own row) | at least 0 MHz | | 9.03 (typical, 8 samples) | 9.0 MHz |
 | logic_bench, logic_reset | 0 | 0, 0 | | |
 | flow_setup_slack, flow_hold_slack (worst Liberty corner) | at least 0 ns | 23.5, 0.149 | | 0.149 ns |
 | flow_violations | 0 | 0 | | |
 
-The misses are listed with their causes in signoff/pending, which `.ci/run` prints: pushing at
-typical, one mismatch sample of the start-up at the band's lower edge at slow_cold (both start-up
-rows), the stress rows at fast_hot, where vddl itself sits at the 1.32 V bound and the en edge
-couples about 36 mV into bias_en, and the model's carrier, which is not measured on the extraction
-because the model finds no steady state at the high range's highest code. The crossing and
-bond-wire records (doc/crossings.rst, doc/bondwire.rst) were made on the schematic before the core
-was drawn and have not been run on the extraction. The per-corner table is doc/results_table.rst
-(`make tables`), and doc/model_sweep.rst and doc/ripple.rst hold the model sweep and the ripple
-run. The drawn core itself is recorded in doc/layout.rst.
+Two rows miss, and signoff/pending lists them with their causes, which `.ci/run` prints: pushing
+at typical, which comes through M1's drain (the bank's off nodes were ruled out), and the model's
+carrier, which reads 9.4 MHz off at typical, 17.5 MHz at fast_hot and 39.8 MHz at slow_cold, where
+the model's tables do not hold the high range. The stress rows meet since every control pin reaches
+its gates through a divider under vddl, and the start-up rows meet in this draw of the mismatch
+samples, while the earlier draw had a sample that missed (doc/design_notes.rst). The crossing and
+bond-wire records (doc/crossings.rst, doc/bondwire.rst) were run on the extraction before the
+control-pin dividers were drawn, and their misses are listed in signoff/pending too. The
+per-corner table is doc/results_table.rst (`make tables`), doc/model.rst compares the model with
+the transistors at the three corners, and doc/model_sweep.rst and doc/ripple.rst hold the model
+sweep and the ripple run, both still from the schematic. The drawn core itself is recorded in
+doc/layout.rst.
 
 The model (intank/model.py) takes its parameters from block runs at the same corner (benches/model_blocks.py) and solves the loop of the gate, source and drain networks with M1's large-signal gm and charge partials, so that its carrier includes M1's Miller and source terms. It is built at the three corners and compared with transistors on the carrier of every coarse code and on the output power of each range (doc/model.rst). It also gives the supply spur from the pushing measured on transistors, and phase noise as an estimate from .noise, the tank Q and the FM that gb's noise makes through the carrier's measured sensitivity to gb. `make model-sweep` builds it at the typical process at the ends of the supply and temperature ranges and compares it there (doc/model_sweep.rst), and `make ripple` runs the transistors with the ripple that the spur row assumes (doc/ripple.rst).
 
@@ -87,7 +91,7 @@ make system
 make test
 ```
 
-Each first runs `.ci/install`, which installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH, and then builds what `make all` builds. `make system` runs the system bench at typical, the whole IP with its sequencer from a transmit request, on the netlist that signoff/intank.toml configures (the drawn core's folded extraction), and prints its carrier and output power. `make test` runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. On the extracted core the whole `signoff run signoff/intank.toml` took 52 min 30 s on 8 cores and 298 CPU-min in the working tree (spec 40 min, the three faults 12 min), twice the 150 CPU-min that a 2-core machine allows within CI's 120 minutes, so CI on a 2-core machine is not yet safe. The tuning bench is the largest part (103 CPU-min: 122 band transients of 60 ns at about 37 CPU-s each and 30 model-check transients), then the carrier (38), pushing (32, and 31 again in the decoupling fault), start-up with its 8 samples and small-signal (22) benches. A `.ci/run` on a clean clone before the tuning bench's time-out was raised to 60 minutes ended with SIGNOFF ERROR, because the tuning bench at fast_hot passed signoff's default 30 minutes; the model check now stops before its own transients when the model finds no steady state. The last `.ci/run`, on a clean clone of that tree with an empty HOME, passed in 48 min 12 s on 8 cores and 282 CPU-min (SIGNOFF OPEN for signoff/intank.toml with spec 30 of 38 and the faults 3 of 3, SIGNOFF PASS for signoff/intank_core.toml). `make tables` refuses that run, because model_frequency has no value in it, so doc/results_table.rst is still the table of the last schematic run and says so in its netlist column; the table above holds the extracted figures.
+Each first runs `.ci/install`, which installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH, and then builds what `make all` builds. `make system` runs the system bench at typical, the whole IP with its sequencer from a transmit request, on the netlist that signoff/intank.toml configures (the drawn core's folded extraction), and prints its carrier and output power. `make test` runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. The last `.ci/run`, on a clean clone with an empty HOME, passed in 35 min 8 s on 8 cores with 246 CPU-min (user and system time of all its processes): SIGNOFF OPEN for signoff/intank.toml with spec 37 of 39 and the faults 3 of 3, and SIGNOFF PASS for signoff/intank_core.toml. That is over the 150 CPU-min that lets a 2-core machine finish within CI's 120 minutes with room to spare, and it has not been run on a 2-core machine (signoff/pending, ci_cpu). The ngspice runs of the benches took 187 CPU-min of it: tuning 80, pushing 27, carrier 27, noise 24, system 21, bank 5, small-signal 3 and the tail 1, and the start-up deck with its 8 samples runs in signoff itself. Each run's CPU time grows on a busy machine, so these figures are those of a loaded 8-core run. The benches that measure a steady carrier start it with a kick and the tuning bench steps one run through its codes (doc/design_notes.rst, Kicked and stepped runs), which took the whole run from 282 CPU-min and 48 min 12 s before.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at the typical, slow_cold and fast_hot corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
