@@ -843,8 +843,8 @@ transients of 60 ns, the carrier searches of 110 ns in three benches, the pushin
 80 ns, the decoupling fault's own pushing runs at three corners (33.5 CPU-min) and 64 small-signal
 runs a corner, each of which spent most of its time parsing the kit's models. With the kicked and
 stepped runs, the fault read from gb's ripple, the bank's matching on its own bench and the
-small-signal codes set by alter in one ngspice run, the last ``.ci/run`` passed in 35 min 8 s and
-246 CPU-min. Its bench runs took 187 CPU-min, of which the tuning bench took 80 and the model's
+small-signal codes set by alter in one ngspice run, a ``.ci/run`` passed in 35 min 8 s and
+246 CPU-min, and another of the same tree with its documents updated in 38 min 20 s and 265 CPU-min. Its bench runs took 187 CPU-min, of which the tuning bench took 80 and the model's
 block runs, now twice as long (Gate loss at the low range's top codes), a good part of the noise
 bench's 24. That is still over the 150 CPU-min aim, and CI has not been run on a 2-core machine.
 

@@ -91,7 +91,7 @@ make system
 make test
 ```
 
-Each first runs `.ci/install`, which installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH, and then builds what `make all` builds. `make system` runs the system bench at typical, the whole IP with its sequencer from a transmit request, on the netlist that signoff/intank.toml configures (the drawn core's folded extraction), and prints its carrier and output power. `make test` runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. The last `.ci/run`, on a clean clone with an empty HOME, passed in 35 min 8 s on 8 cores with 246 CPU-min (user and system time of all its processes): SIGNOFF OPEN for signoff/intank.toml with spec 37 of 39 and the faults 3 of 3, and SIGNOFF PASS for signoff/intank_core.toml. That is over the 150 CPU-min that lets a 2-core machine finish within CI's 120 minutes with room to spare, and it has not been run on a 2-core machine (signoff/pending, ci_cpu). The ngspice runs of the benches took 187 CPU-min of it: tuning 80, pushing 27, carrier 27, noise 24, system 21, bank 5, small-signal 3 and the tail 1, and the start-up deck with its 8 samples runs in signoff itself. Each run's CPU time grows on a busy machine, so these figures are those of a loaded 8-core run. The benches that measure a steady carrier start it with a kick and the tuning bench steps one run through its codes (doc/design_notes.rst, Kicked and stepped runs), which took the whole run from 282 CPU-min and 48 min 12 s before.
+Each first runs `.ci/install`, which installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH, and then builds what `make all` builds. `make system` runs the system bench at typical, the whole IP with its sequencer from a transmit request, on the netlist that signoff/intank.toml configures (the drawn core's folded extraction), and prints its carrier and output power. `make test` runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. The last two `.ci/run`s, each on a clean clone with an empty HOME, passed in 35 min 8 s with 246 CPU-min (user and system time of all its processes) and, on the tree that only added these results to the documents, in 38 min 20 s with 265 CPU-min, both on 8 cores and with the same figures: SIGNOFF OPEN for signoff/intank.toml with spec 37 of 39 and the faults 3 of 3, and SIGNOFF PASS for signoff/intank_core.toml. Either is over the 150 CPU-min that lets a 2-core machine finish within CI's 120 minutes with room to spare, and it has not been run on a 2-core machine (signoff/pending, ci_cpu). In the first, the ngspice runs of the benches took 187 CPU-min: tuning 80, pushing 27, carrier 27, noise 24, system 21, bank 5, small-signal 3 and the tail 1, and the start-up deck with its 8 samples runs in signoff itself. Each run's CPU time grows on a busy machine, so these figures are those of a loaded 8-core run. The benches that measure a steady carrier start it with a kick and the tuning bench steps one run through its codes (doc/design_notes.rst, Kicked and stepped runs), which took the whole run from 282 CPU-min and 48 min 12 s before.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at the typical, slow_cold and fast_hot corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
