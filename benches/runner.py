@@ -153,19 +153,25 @@ def bond_wire_ohm():
     return spice_number(found[0])
 
 
+def tune_bits(coarse, fine):
+    """Level of each tune pin, by its name in the fixture (coarse3, fine0), for one code."""
+    bits = {f"coarse{bit}": int(coarse) >> bit & 1 for bit in range(4)}
+    bits.update({f"fine{bit}": int(fine) >> bit & 1 for bit in range(5)})
+    return bits
+
+
 def stepped_fixture(schedule):
     """The fixture with its tune pins stepped through (start, coarse, fine) codes, 100 ps edges."""
     text = (ROOT / "benches" / "fixture.spice").read_text()
-    for word, bits in (("coarse", 4), ("fine", 5)):
-        for bit in range(bits):
-            levels = [(start, (code[0] if word == "coarse" else code[1]) >> bit & 1) for start, *code in schedule]
-            points = [f"0 {{{levels[0][1]}*vddl}}"]
-            for (_, before), (start, after) in zip(levels, levels[1:]):
-                points.append(f"{start:g} {{{before}*vddl}} {start + 100e-12:g} {{{after}*vddl}}")
-            pattern = re.compile(rf"(?m)^(V{word}{bit} {word}{bit}_src 0) .*$")
-            text, count = pattern.subn(lambda match: f"{match.group(1)} pwl({' '.join(points)})", text)
-            if count != 1:
-                raise BenchError(f"benches/fixture.spice has {count} V{word}{bit} sources, 1 expected")
+    levels = [(start, tune_bits(coarse, fine)) for start, coarse, fine in schedule]
+    for pin in levels[0][1]:
+        points = [f"0 {{{levels[0][1][pin]}*vddl}}"]
+        for (_, before), (start, after) in zip(levels, levels[1:]):
+            points.append(f"{start:g} {{{before[pin]}*vddl}} {start + 100e-12:g} {{{after[pin]}*vddl}}")
+        pattern = re.compile(rf"(?m)^(V{pin} {pin}_src 0) .*$")
+        text, count = pattern.subn(lambda match: f"{match.group(1)} pwl({' '.join(points)})", text)
+        if count != 1:
+            raise BenchError(f"benches/fixture.spice has {count} V{pin} sources, 1 expected")
     return text
 
 
@@ -214,10 +220,8 @@ def code_alters(params):
     several times a small-signal analysis, while alter sets a source in place.
     """
     vddl = corner_value("VDDL")
-    levels = {"vrange": int(params["high_range"])}
-    levels.update({f"vcoarse{bit}": int(params["coarse_code"]) >> bit & 1 for bit in range(4)})
-    levels.update({f"vfine{bit}": int(params["fine_code"]) >> bit & 1 for bit in range(5)})
-    return [f"alter {source} = {level * vddl:g}" for source, level in levels.items()]
+    levels = {"range": int(params["high_range"]), **tune_bits(params["coarse_code"], params["fine_code"])}
+    return [f"alter v{pin} = {level * vddl:g}" for pin, level in levels.items()]
 
 
 def run_deck(folder, name, text, names, outputs=None):

@@ -59,6 +59,14 @@ def least_overlap(carriers, name):
     return min(gaps.values()), gaps
 
 
+def bank_overlap(carriers):
+    """Least overlap in MHz of both ranges, and each range's gaps by pair of codes for the record."""
+    overlap = {name: least_overlap(carriers, name) for name in RANGES}
+    gaps = {name: {f"{upper} {lower}": gap / 1e6 for (upper, lower), gap in pairs.items()}
+            for name, (_, pairs) in overlap.items()}
+    return min(least for least, _ in overlap.values()) / 1e6, gaps
+
+
 def code_for(carriers, target):
     """High range code whose small-signal carrier is nearest the target, fine code by linear interpolation."""
     def error(coarse):
@@ -128,19 +136,17 @@ def bench(where):
     f0 = resonance(*gate)[0]
     second = second_resonance(f_wide, wide, f0)
 
-    overlap = {name: least_overlap(carriers, name) for name in RANGES}
+    least, gaps = bank_overlap(carriers)
     record = {"growth": growth, "notch_db": notch, "hold_ms": hold, "notch_held_db": notch_edges,
               "second_resonance": {"code": list(code), "f0_ghz": f0 / 1e9, "f_ghz": second / 1e9},
-              "gb_rejection_db": rejection,
-              "overlap_mhz": {name: {f"{upper} {lower}": gap / 1e6 for (upper, lower), gap in gaps.items()}
-                              for name, (_, gaps) in overlap.items()},
+              "gb_rejection_db": rejection, "overlap_mhz": gaps,
               "carriers_ghz": {f"{name} {coarse} {fine}": value / 1e9 for (name, coarse, fine), value in carriers.items()}}
     (where.folder / "smallsignal.json").write_text(json.dumps(record, indent=1))
     print(f"2.44 GHz code {code[0]}/{code[1]}: carrier {f0 / 1e9:.4f} GHz, second resonance {second / 1e9:.3f} GHz; "
           f"held notch {notch_edges}", file=sys.stderr)
     return {"growth_tau_ns": max(near), "notch_db": max(notch), "hold_ms": min(hold.values()),
             "notch_held_db": max(notch_edges.values()),
-            "overlap_mhz": min(least for least, _ in overlap.values()) / 1e6,
+            "overlap_mhz": least,
             "t1_second_ghz": second / 1e9, "t1_second_ratio": second / (3 * f0), "gb_rejection_db": rejection}
 
 

@@ -115,24 +115,26 @@ def oscillates(estimate, measured, name, coarse, fine):
     return estimate[(RANGES[name], coarse, fine)][1] < 0 and measured.get((name, coarse, fine)) is not None
 
 
+def end_carrier(estimate, measured, name, fine):
+    """Carrier and coarse code of the first code that oscillates at one fine end, walking in from the
+    band's end that the fine code reaches, or the code to run next."""
+    walk = range(15, -1, -1) if fine == 31 else range(16)
+    for coarse in walk:
+        if (name, coarse, fine) not in measured:
+            return None, coarse
+        if oscillates(estimate, measured, name, coarse, fine):
+            return measured[(name, coarse, fine)], coarse
+    raise BenchError(f"{name} range does not oscillate at fine {fine} on any coarse code")
+
+
 def lowest_carrier(estimate, measured, name):
     """Carrier and coarse code of the highest coarse code at full fine that oscillates, or the code to run next."""
-    for coarse in range(15, -1, -1):
-        if (name, coarse, 31) not in measured:
-            return None, coarse
-        if oscillates(estimate, measured, name, coarse, 31):
-            return measured[(name, coarse, 31)], coarse
-    raise BenchError(f"{name} range does not oscillate at full fine on any coarse code")
+    return end_carrier(estimate, measured, name, 31)
 
 
 def highest_carrier(estimate, measured, name):
     """Carrier and coarse code of the lowest coarse code at zero fine that oscillates, or the code to run next."""
-    for coarse in range(16):
-        if (name, coarse, 0) not in measured:
-            return None, coarse
-        if oscillates(estimate, measured, name, coarse, 0):
-            return measured[(name, coarse, 0)], coarse
-    raise BenchError(f"{name} range does not oscillate at zero fine on any coarse code")
+    return end_carrier(estimate, measured, name, 0)
 
 
 def least_overlap(measured, name):
@@ -190,10 +192,10 @@ def bench(where):
         for name in RANGES:
             wanted = [code for code in missing_ends(measured, name, codes[name]) if (name, *code) not in again]
             placed = {**measured, **{(name, *code): 0 for code in wanted}, **{code: 0 for code in again}}
-            if lowest_carrier(estimate, placed, name)[0] is None:
-                wanted.append((lowest_carrier(estimate, placed, name)[1], 31))
-            if highest_carrier(estimate, placed, name)[0] is None:
-                wanted.append((highest_carrier(estimate, placed, name)[1], 0))
+            for fine in (31, 0):
+                carrier, coarse = end_carrier(estimate, placed, name, fine)
+                if carrier is None:
+                    wanted.append((coarse, fine))
             runs.update(stepped_runs(name, wanted, f"r{round_number}_"))
         if not runs:
             break
