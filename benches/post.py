@@ -11,6 +11,7 @@ from benches.runner import BenchError, corner_value, resonance
 from intank import measure
 
 LIMIT = 100e-9
+FINE_RECORDS = ("fine_edge", "fine_mid")
 NOISE_BAND = (1.8e9, 3.2e9)
 BOLTZMANN = 1.380649e-23
 
@@ -79,28 +80,35 @@ def startup_figures(settle, growth):
             "noise_uv": min(slowest["held_uv"], slowest["grow_uv"]), "ktc_uv": slowest["ktc_uv"]}
 
 
+def settle(name, vddl):
+    """Enable-to-carrier time in seconds of one record, and its waveforms.
+
+    A run with no settled carrier in its record counts as the whole record after enable, which is
+    above the limit, so the row fails with a figure rather than no figure.
+    """
+    t, values = measure.read_wrdata(folder() / f"startup_{name}.txt", ["out", "en", "gate"])
+    start = enable_time(t, values["en"], vddl)
+    if t[-1] - start < LIMIT:
+        raise measure.MeasureError(f"{name}: the record runs {(t[-1] - start) * 1e9:.1f} ns after enable, "
+                                   f"shorter than the limit of {LIMIT * 1e9:.0f} ns")
+    try:
+        f0 = measure.frequency(*measure.window(t, values["out"], t[-1] - 20e-9, t[-1]))
+        found = measure.settle_time(t, values["out"], f0, start)
+        print(f"{name}: carrier {f0 / 1e9:.4f} GHz, 90 % at {found * 1e9:.1f} ns", file=sys.stderr)
+    except measure.MeasureError as error:
+        print(f"{name} has not settled by the end of the record: {error}", file=sys.stderr)
+        found = t[-1] - start
+    return found, t, values
+
+
 def startup():
     vddl = corner_value("VDDL")
     temperature = corner_value("TEMP") + 273.15
-    settle = {}
+    settled = {}
     growth = {}
     failed = []
     for name in ("high", "low"):
-        t, values = measure.read_wrdata(folder() / f"startup_{name}.txt", ["out", "en", "gate"])
-        start = enable_time(t, values["en"], vddl)
-        if t[-1] - start < LIMIT:
-            raise measure.MeasureError(f"{name} range: the record runs {(t[-1] - start) * 1e9:.1f} ns after enable, "
-                                       f"shorter than the limit of {LIMIT * 1e9:.0f} ns")
-
-        # A run with no settled carrier in its record counts as the whole record after enable,
-        # which is above the limit, so the row fails with a figure rather than no figure
-        try:
-            f0 = measure.frequency(*measure.window(t, values["out"], t[-1] - 20e-9, t[-1]))
-            settle[name] = measure.settle_time(t, values["out"], f0, start)
-            print(f"{name} range carrier {f0 / 1e9:.4f} GHz", file=sys.stderr)
-        except measure.MeasureError as error:
-            print(f"{name} range has not settled by the end of the record: {error}", file=sys.stderr)
-            settle[name] = t[-1] - start
+        settled[name], t, values = settle(name, vddl)
         try:
             growth[name] = noise_start(name, t, values["gate"], temperature)
         except NoGrowth as error:
@@ -110,7 +118,11 @@ def startup():
 
     if failed:
         print("no start from the noise level: " + "; ".join(failed), file=sys.stderr)
-    return startup_figures(settle, growth)
+    figures = startup_figures(settled, growth)
+
+    # High range codes with most of the fine bank on
+    figures["t90_fine_ns"] = max(settle(name, vddl)[0] for name in FINE_RECORDS) * 1e9
+    return figures
 
 
 if __name__ == "__main__":

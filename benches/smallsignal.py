@@ -97,16 +97,17 @@ def bench(where):
         jobs.append(job)
     jobs.append(transfer_job())
     results = simulate(jobs + span_jobs(), where)
-    carriers = {code: resonance(f, values)[0] for code, (f, values) in zip(SPANS, results[len(jobs):])}
+    spans = {code: resonance(f, values) for code, (f, values) in zip(SPANS, results[len(jobs):])}
+    carriers = {code: found[0] for code, found in spans.items()}
     results = results[:len(jobs)]
     hold = {f"{name} {coarse}": float(values["real"].min()) * 1e3
             for (name, coarse), (_, values) in zip(held, results[len(codes):-1])}
 
-    # Worst growth near the band
+    # Worst growth near the band, at mid fine and at both fine ends
     growth = {}
-    for (name, coarse), (f, values) in zip(codes, results):
-        frequency, conductance, tau = resonance(f, values)
-        growth[f"{name} {coarse}"] = {"f_ghz": frequency / 1e9, "g_ms": conductance * 1e3, "tau_ns": tau * 1e9}
+    found = [((name, coarse, 16), resonance(f, values)) for (name, coarse), (f, values) in zip(codes, results)]
+    for (name, coarse, fine), (frequency, conductance, tau) in found + list(spans.items()):
+        growth[f"{name} {coarse}/{fine}"] = {"f_ghz": frequency / 1e9, "g_ms": conductance * 1e3, "tau_ns": tau * 1e9}
     near = [entry["tau_ns"] for entry in growth.values() if NEAR_BAND[0] <= entry["f_ghz"] * 1e9 <= NEAR_BAND[1]]
     if not near:
         raise BenchError("no coarse code has its small-signal carrier near the band")

@@ -43,6 +43,8 @@ NAMES = {
     "supply_spur": "Spur for 2 mVpp at 2 MHz on vdd",
     "startup": "Start-up, enable to 90 % of amplitude",
     "startup_mismatch": "Start-up over mismatch, enable to 90 % of amplitude",
+    "startup_fine": "Start-up at the high fine codes, enable to 90 % of amplitude",
+    "startup_fine_mismatch": "Start-up at the high fine codes over mismatch",
     "startup_noise": "Start-up from the noise level",
     "startup_growth": "Growth time constant at rest",
     "phase_noise": "Phase noise at 1 MHz offset",

@@ -65,10 +65,12 @@ def test_spice_number_rejects_garble():
 
 # Start-up post
 
-def write_record(folder, name, stop):
+def write_record(folder, name, stop, rise=0.0):
+    """An enable edge at 2 ns and a carrier that reaches its amplitude linearly over rise seconds."""
     t = np.linspace(0.0, stop, int(stop / 4e-12) + 1)
     en = np.clip((t - 2e-9) / 100e-12, 0, 1) * 1.08
-    wave = 0.3 * np.sin(2 * np.pi * 2.36e9 * t) * (t > 2e-9)
+    envelope = np.clip((t - 2e-9) / rise, 0, 1) if rise else (t > 2e-9) * 1.0
+    wave = 0.3 * np.sin(2 * np.pi * 2.36e9 * t) * envelope
     np.savetxt(folder / f"startup_{name}.txt", np.column_stack([t, wave, t, en, t, wave]), fmt="% .10e")
 
 
@@ -92,9 +94,37 @@ def test_startup_post_leaves_out_the_noise_start_of_a_tank_that_never_grows(tmp_
         write_record(tmp_path, name, 110e-9)
         np.savetxt(tmp_path / f"startup_{name}_ac.txt", np.column_stack([f, np.full_like(f, 3e-3), f, susceptance]),
                    fmt="% .10e")
+    for name in post.FINE_RECORDS:
+        write_record(tmp_path, name, 110e-9)
     figures = post.startup()
-    assert list(figures) == ["t90_ns"]
+    assert list(figures) == ["t90_ns", "t90_fine_ns"]
     assert "never grows" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("slow", post.FINE_RECORDS)
+def test_startup_post_takes_the_slower_fine_code(tmp_path, monkeypatch, slow):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.08")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+    monkeypatch.setattr(post, "noise_start", lambda *args: growth(50.0, 5.0, 10.0, 10.0, 10.0))
+    for name in ("high", "low"):
+        write_record(tmp_path, name, 110e-9)
+    for name in post.FINE_RECORDS:
+        write_record(tmp_path, name, 150e-9, rise=80e-9 if name == slow else 20e-9)
+
+    # The linear envelope crosses 90 % at 0.9 of its rise
+    assert post.startup()["t90_fine_ns"] == pytest.approx(72.0, abs=1.0)
+
+
+def test_startup_post_fails_without_a_fine_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.08")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+    monkeypatch.setattr(post, "noise_start", lambda *args: growth(50.0, 5.0, 10.0, 10.0, 10.0))
+    for name in ("high", "low", post.FINE_RECORDS[0]):
+        write_record(tmp_path, name, 110e-9)
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.startup()
 
 
 def test_startup_post_fails_without_its_noise_run(tmp_path, monkeypatch):
