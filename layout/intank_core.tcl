@@ -501,13 +501,9 @@ foreach bit {0 1 2 3} fingers {8 16 32 64} {
   res R$bit rhigh 0.5 60 n$bit vdd
 }
 set fine_x $cursor
-# Fine switches as single fingers in parallel, each 0.67 um finger too small for a strip on metal2
-# fine0 has two fingers against its drain's swing while on (Design notes, Bank switch gates under vddl)
-foreach bit {0 1 2 3 4} fingers {2 2 4 8 16} {
+foreach bit {0 1 2 3 4} fingers {2 4 8 16 32} {
   divider fine$bit 2
-  for {set k 0} {$k < $fingers} {incr k} {
-    mos T$bit sg13_lv_nmos 0.67 0.13 1 m$bit fine${bit}_drive vss vss 1.0
-  }
+  mos T$bit sg13_lv_nmos 1.34 0.13 $fingers m$bit fine${bit}_drive vss vss
   res Q$bit rhigh 0.5 60 m$bit vdd
 }
 # Gate bias and oscillator control

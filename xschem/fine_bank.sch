@@ -24,15 +24,15 @@ N 420 30 420 60 {lab=n0}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l2 sig_type=std_logic lab=n0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 0 0 0 {name=S0
 l=0.13u
-w=1.34u
+w=2.68u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.4556p
-ad=0.2546p
-ps=4.04u
-pd=2.1u
+as=0.9112p
+ad=0.5092p
+ps=6.72u
+pd=3.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 3320 -30 3320 -60 {lab=n0}
 C {devices/lab_pin.sym} 3320 -60 0 1 {name=l3 sig_type=std_logic lab=n0}
@@ -75,15 +75,15 @@ N 600 270 600 300 {lab=n1}
 C {devices/lab_pin.sym} 600 300 0 1 {name=l12 sig_type=std_logic lab=n1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 240 0 0 {name=S1
 l=0.13u
-w=1.34u
-ng=2
+w=5.36u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.4556p
-ad=0.2546p
-ps=4.04u
-pd=2.1u
+as=1.4204p
+ad=1.0184p
+ps=10.16u
+pd=6.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 3320 210 3320 180 {lab=n1}
 C {devices/lab_pin.sym} 3320 180 0 1 {name=l13 sig_type=std_logic lab=n1}
@@ -146,15 +146,15 @@ N 960 510 960 540 {lab=n2}
 C {devices/lab_pin.sym} 960 540 0 1 {name=l26 sig_type=std_logic lab=n2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 480 0 0 {name=S2
 l=0.13u
-w=2.68u
-ng=4
+w=10.72u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.7102p
-ad=0.5092p
-ps=6.14u
-pd=4.2u
+as=2.4388p
+ad=2.0368p
+ps=17.04u
+pd=13.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 3320 450 3320 420 {lab=n2}
 C {devices/lab_pin.sym} 3320 420 0 1 {name=l27 sig_type=std_logic lab=n2}
@@ -257,15 +257,15 @@ N 1680 750 1680 780 {lab=n3}
 C {devices/lab_pin.sym} 1680 780 0 1 {name=l48 sig_type=std_logic lab=n3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 720 0 0 {name=S3
 l=0.13u
-w=5.36u
-ng=8
+w=21.44u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.2194p
-ad=1.0184p
-ps=10.34u
-pd=8.4u
+as=4.4756p
+ad=4.0736p
+ps=30.8u
+pd=27.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 3320 690 3320 660 {lab=n3}
 C {devices/lab_pin.sym} 3320 660 0 1 {name=l49 sig_type=std_logic lab=n3}
@@ -448,15 +448,15 @@ N 3120 990 3120 1020 {lab=n4}
 C {devices/lab_pin.sym} 3120 1020 0 1 {name=l86 sig_type=std_logic lab=n4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 960 0 0 {name=S4
 l=0.13u
-w=10.72u
-ng=16
+w=42.88u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.2378p
-ad=2.0368p
-ps=18.74u
-pd=16.8u
+as=8.5492p
+ad=8.1472p
+ps=58.32u
+pd=55.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 3320 930 3320 900 {lab=n4}
 C {devices/lab_pin.sym} 3320 900 0 1 {name=l87 sig_type=std_logic lab=n4}
@@ -477,12 +477,13 @@ N 3600 930 3600 900 {lab=n4}
 C {devices/lab_pin.sym} 3600 900 0 1 {name=l91 sig_type=std_logic lab=n4}
 N 3600 990 3600 1020 {lab=vdd}
 C {devices/lab_pin.sym} 3600 1020 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {Fine unit cap_cmim 1.43 um square, 2^i separate units in bit i, span
-about 1.5 times the largest coarse step} 400 1400 0 0 0.25 0.25 {}
-T {Switch 0.67 um x 2^i, but two fingers in
-bit 0, whose one finger let its drain swing
--79 mV while on, 29 mV over the channel
-drop that the stress rows allow} 3240 1400 0 0 0.25 0.25 {}
+T {Fine unit cap_cmim 2.2 um square, 2^i separate units in bit i, span
+about two coarse steps} 400 1400 0 0 0.25 0.25 {}
+T {Switch 2.68 um x 2^i in 1.34 um fingers, the
+coarse bank's width per fF. At a quarter of that
+the fine bank fully on took 0.5 mS from the gate's
+negative conductance at slow_cold, and start-up
+at the high fine codes took up to 380 ns} 3240 1400 0 0 0.25 0.25 {}
 T {rhigh off-node bias to vdd
 as in the coarse bank} 3580 1400 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 3900 0 0 0 {name=RS0
