@@ -17,7 +17,7 @@ from PIL import Image, PngImagePlugin
 from scipy.interpolate import CubicSpline
 
 from benches import tables
-from benches.post import enable_time
+from benches.post import RECORDS, enable_time
 from benches.runner import CARRIER_VECTORS
 from intank import measure
 
@@ -251,9 +251,10 @@ def startup(run, config, doc, corner="slow_cold"):
     source = run_source(run, config)
     completed(run, "startup", corner, "t90_ns", "post.log")
     vddl = corner_setting(config, corner, "vddl")
-    figure, axes = plt.subplots(2, 1, figsize=(6.5, 4.2), sharex=True)
+    figure, axes = plt.subplots(len(RECORDS), 1, figsize=(6.5, 5.6), sharex=True)
     settled = {}
-    for axis, (name, (colour, _)) in zip(axes, RANGES.items()):
+    for axis, (name, label) in zip(axes, RECORDS.items()):
+        colour = RANGES["low" if name == "low" else "high"][0]
         t, values = measure.read_wrdata(find(run, "startup", corner, f"startup_{name}.txt"), ["out", "en", "gate"])
         start = enable_time(t, values["en"], vddl)
         f0 = measure.frequency(*measure.window(t, values["out"], t[-1] - 20e-9, t[-1]))
@@ -263,11 +264,11 @@ def startup(run, config, doc, corner="slow_cold"):
         axis.plot((time - start) * 1e9, amplitude, color="black", linewidth=0.8, label="envelope")
         axis.axvline(settle * 1e9, color="black", linestyle=":", linewidth=0.8)
         axis.set_ylabel("out (V)")
-        axis.text(0.99, 0.05, f"{name} range, 90 % at {settle * 1e9:.1f} ns", transform=axis.transAxes,
+        axis.text(0.99, 0.05, f"{label}, 90 % at {settle * 1e9:.1f} ns", transform=axis.transAxes,
                   ha="right", fontsize=7)
     axes[-1].set_xlabel("Time from en rising (ns)")
     axes[0].legend(fontsize=6, loc="upper left")
-    title(figure, [f"Start-up from the held state at the band's lower edge, gate bias settled, {corner}"], source,
+    title(figure, [f"Start-up from the held state, gate bias settled, {corner}"], source,
           f"startup bench of {tables.run_label(run)}")
     figure.tight_layout()
     save(figure, Path(doc) / "startup.png", f"startup_*.txt at {corner} of {tables.run_label(run)}")

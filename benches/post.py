@@ -12,6 +12,14 @@ from intank import measure
 
 LIMIT = 100e-9
 FINE_RECORDS = ("fine_edge", "fine_mid")
+
+# What each record of the start-up deck starts, in the deck's order
+RECORDS = {
+    "high": "high range, lower band edge, fine 0",
+    "fine_edge": "high range, lower band edge, fine bank full",
+    "fine_mid": "high range, 2.44 GHz, fine bank mostly on",
+    "low": "low range, lower band edge",
+}
 NOISE_BAND = (1.8e9, 3.2e9)
 BOLTZMANN = 1.380649e-23
 

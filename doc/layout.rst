@@ -41,7 +41,8 @@ by side, joined at their lower heads. The tail switch's gate bar carries range's
 its track, so range has its pin at the east end with the others. bias_en runs between vref and vddl, because beside en it took up en's edge
 behind its 500 ohm pin source (Design notes, bias_en beside en). The capacitors of gate_bias sit
 over the channel, and so do CE and CL, the en inverter's output and floor capacitors. RM is drawn as four segments
-of 37.5 um, RT as two of 55 um, and the fine switches as single fingers in parallel.
+of 37.5 um and RT as two of 55 um. Each fine bit's switch is one device of 1.34 um fingers, as each
+coarse bit's is one of 2.475 um fingers.
 
 The generator draws the fine unit without a Vmim, which the kit's deck requires (MIM.h), so the
 script paints mimcc over that cell's MIM. Metal5 or TopMetal1 wider than 30 um where no MIM stands
@@ -59,10 +60,10 @@ one row judges the low-range tail current of the core alone on the folded extrac
 ====================================================  ==================================================
 DRC, the kit's deck                                   pass
 LVS against the core without its wire loads           pass
-Extraction (signoff extract, then layout/fold.py)     785 transistors in, 12 shorted dummies dropped, 32 out
+Extraction (signoff extract, then layout/fold.py)     815 transistors in, 12 shorted dummies dropped, 32 out
 core_tail, typical / slow_cold / fast_hot             2.822 / 2.607 / 3.076 mA (2.32 to 3.14 mA)
 Fault: coarse bits 2 and 3 crossed in the drawing     caught by LVS
-Area                                                  413,007 um2
+Area                                                  370,603 um2
 Verdict                                               SIGNOFF PASS
 ====================================================  ==================================================
 

@@ -132,12 +132,13 @@ def test_startup_curve_reads_the_growth(tmp_path):
     folder = tmp_path / "run" / "spec" / "startup" / "slow_cold"
     t = np.arange(0, 150e-9, STEP)
     en = np.where(t > 2e-9, 1.08, 0.0)
-    for name in ("high", "low"):
-        out = tone(t, 2.44e9, start=2e-9, tau=10e-9)
+    for name in ("high", "low", "fine_edge", "fine_mid"):
+        out = tone(t, 2.44e9, start=2e-9, tau=20e-9 if name == "fine_mid" else 10e-9)
         write_wrdata(folder / f"startup_{name}.txt", t, [out, en, out])
     finished(folder, "t90_ns", "post.log")
     settle = plots.startup(tmp_path / "run", config, tmp_path)
     assert settle["high"] == pytest.approx(10e-9 * np.log(10), rel=0.05)
+    assert settle["fine_mid"] == pytest.approx(20e-9 * np.log(10), rel=0.05)
     small_png(tmp_path / "startup.png")
 
 
