@@ -835,6 +835,59 @@ once more alone. At slow_cold the low range then reaches from 2.2162 to 2.5736 G
 band_high keeps 90 MHz of margin, and low 0/16 to 4/16 are held to the model at their own
 amplitude (tuning bench, signoff sim, extracted layout with the control-pin dividers).
 
+Start-up at the high fine codes
+-------------------------------
+
+The start-up deck ran the high range only at the band's lower edge with no fine unit on (8/0),
+on the assumption that the largest tank starts slowest, and startup_growth looked only at fine 16.
+At slow_cold the gate's negative conductance at rest fell as fine units went on, because each fine
+unit sat behind a switch of 0.67 um a unit, a quarter of the coarse bank's width per fF, with its
+gate at the divided vddl. The fine bank fully on took about 0.5 mS, nearly all that the coarse
+bank's switches leave. The gate admittance at rest (small-signal, slow_cold, high range, extracted
+layout, scratch runs with benches.runner on the signoff header) gave:
+
+========== =========================== ===========================
+Code       0.67 um a unit              2.68 um a unit
+========== =========================== ===========================
+8/0        -0.613 mS, tau 6.62 ns      -0.580 mS, tau 6.83 ns
+6/13       -0.380 mS, tau 10.3 ns      -0.577 mS, tau 6.74 ns
+5/25       -0.179 mS, tau 21.6 ns      -0.554 mS, tau 7.07 ns
+5/31       -0.082 mS, tau 47.3 ns      -0.536 mS, tau 7.38 ns
+3/31       -0.161 mS, tau 23.5 ns      -0.621 mS, tau 6.15 ns
+========== =========================== ===========================
+
+The deck now also starts the high range from en at the lower edge with the fine bank full and at
+a 2.44 GHz code with most of it on (rows startup_fine and startup_fine_mismatch), and
+startup_growth takes the span runs of every coarse code at fine 0 and 31 as well. On the earlier
+drawing, with those records at 5/31 and 5/25, neither had settled 148 ns after en, so
+startup_fine read the whole record, 147.9 ns (``signoff sim`` of the start-up bench at slow_cold,
+no samples).
+
+The fine switches now have the coarse bank's width per fF, 2.68 um a unit in 1.34 um fingers,
+drawn as one device a bit. The wider switches barely add off capacitance, while the shorter device
+row shortens the fine bank's off-node tracks, so every code at fine 0 moved up by about 30 MHz
+(small-signal 8/0 at slow_cold from 2.3527 to 2.3814 GHz, 0/0 from 2.6176 to 2.6531 GHz) while
+15/31 moved by -2.5 MHz at fast_hot. The fine span grew to about two coarse steps and the band's
+bottom stayed where it was. The deck's codes were chosen again from kicked transients at
+slow_cold: high 9/0 (2.4029 GHz) and low 6/24 (2.4058 GHz) at the lower edge, high 6/31 (2.4002
+GHz) with the fine bank full and 5/26 (2.4408 GHz). With 8 mismatch samples at slow_cold
+(``signoff sim signoff/intank.toml startup --corner slow_cold --samples 8``, extracted layout):
+
+=================== ========= =============================
+Figure              Nominal   Worst of 8 samples
+=================== ========= =============================
+t90, 9/0 and 6/24   61.3 ns   86.4 ns (sample 5)
+t90, 6/31 and 5/26  65.3 ns   94.6 ns (sample 5, 6/31)
+t90 from noise      67.6 ns   93.2 ns (sample 3)
+growth tau          7.13 ns   9.80 ns (sample 3)
+=================== ========= =============================
+
+Every row is met, with about 5 ns of margin in the worst sample. The weak samples (3, 5, 6, 7)
+are weak at 9/0 as well, with -0.41 to -0.47 mS against -0.57 mS nominal, so their margin is set
+by M1's rest gm and not by the fine bank. This draw of the samples differs from the earlier one
+because the core has other devices now. The two records add about 2.5 CPU-min to each of the 9
+runs of the deck.
+
 Sign-off run over its CPU time
 ------------------------------
 
