@@ -495,12 +495,16 @@ mos MHP sg13_lv_pmos 5 0.13 16 gate hg gb gb
 
 # Bank switches and off-node bias
 set coarse_x $cursor
+# Each bank's gate drop comes down at its first x, so the first divider stands 4 um clear of it.
+# Its west riser ran under the drop and put 1 to 1.6 fF of the tank on that bit's drive.
+set cursor [expr {$cursor + 4}]
 foreach bit {0 1 2 3} fingers {8 16 32 64} {
   divider coarse$bit 2
   mos S$bit sg13_lv_nmos 2.475 0.13 $fingers n$bit coarse${bit}_drive vss vss
   res R$bit rhigh 0.5 60 n$bit vdd
 }
 set fine_x $cursor
+set cursor [expr {$cursor + 4}]
 foreach bit {0 1 2 3 4} fingers {2 4 8 16 32} {
   divider fine$bit 2
   mos T$bit sg13_lv_nmos 1.34 0.13 $fingers m$bit fine${bit}_drive vss vss
