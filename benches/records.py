@@ -18,7 +18,7 @@ SWEEPS = "benches/sweeps.toml"
 # Model sweep points
 POINTS = {"typical_0v45": (0.45, 27), "typical": (0.50, 27), "typical_0v55": (0.55, 27),
           "typical_cold": (0.50, -20), "typical_hot": (0.50, 85)}
-RIPPLE_CORNERS = ["typical", "slow_cold", "fast_hot"]
+RIPPLE_CORNERS = ["typical", "slow_cold", "fast_hot", "cross_ff_hot_low"]
 
 
 def rows(config):

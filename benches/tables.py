@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import itertools
 import json
 import math
 import re
@@ -41,6 +42,8 @@ NAMES = {
     "efficiency_low": "DC-to-RF efficiency, low range",
     "pushing": "Supply pushing, high range",
     "supply_spur": "Spur for 2 mVpp at 2 MHz on vdd",
+    "pushing_hot_low": "Supply pushing, high range, fast_hot at 0.45 V",
+    "supply_spur_hot_low": "Spur for 2 mVpp at 2 MHz on vdd, fast_hot at 0.45 V",
     "startup": "Start-up, enable to 90 % of amplitude",
     "startup_mismatch": "Start-up over mismatch, enable to 90 % of amplitude",
     "startup_fine": "Start-up at the high fine codes, enable to 90 % of amplitude",
@@ -151,6 +154,15 @@ def corners_of(row, config):
     return names
 
 
+def places(row, config):
+    """Where signoff writes a row's values: each corner, followed by every combination of its at settings."""
+    settings = row.get("at", {})
+    choices = [value if isinstance(value, list) else [value] for value in settings.values()]
+    suffixes = ["".join(f" {name}={value:g}" for name, value in zip(settings, combination))
+                for combination in itertools.product(*choices)]
+    return {f"{corner}{suffix}": corner for corner in corners_of(row, config) for suffix in suffixes}
+
+
 def name_of(row):
     if row["name"] not in NAMES:
         raise TableError(f"row {row['name']} has no datasheet name in benches/tables.py")
@@ -220,11 +232,15 @@ def corner_values(row, values, config):
     entries = values.get(row["name"])
     if not entries:
         raise TableError(f"row {row['name']} has no value in the run")
+    known = places(row, config)
     grouped = {}
     for where, value, _ in entries:
-        corner, _, sample = where.partition(" sample ")
+        place, _, sample = where.partition(" sample ")
         if sample and not sample.isdigit():
             raise TableError(f"row {row['name']} has a value at {where!r}, which is not a corner or a sample")
+        if place not in known:
+            raise TableError(f"row {row['name']} has a value at {where!r}, not at {sorted(known)}")
+        corner = known[place]
         grouped.setdefault(corner, {"values": [], "samples": set()})
         grouped[corner]["values"].append(value)
         if sample:

@@ -48,12 +48,12 @@ def write_run(folder, config, values=None, netlist=None):
         for row in config["rows"]:
             plain = not config["benches"][tables.bench_of(row, config)].get("no_corners")
             kind = netlist or ("schematic" if plain and not config["layout"] else "configured")
-            for corner in tables.corners_of(row, config):
+            for place in tables.places(row, config):
                 if row.get("samples"):
-                    values += [[row["name"], f"{corner} sample {n}", inside(row) + 0.01 * n, row.get("unit", ""), kind]
+                    values += [[row["name"], f"{place} sample {n}", inside(row) + 0.01 * n, row.get("unit", ""), kind]
                                for n in range(1, row["samples"] + 1)]
                 else:
-                    values.append([row["name"], corner, FLOW.get(row["name"], inside(row)), row.get("unit", ""), kind])
+                    values.append([row["name"], place, FLOW.get(row["name"], inside(row)), row.get("unit", ""), kind])
     with open(spec / "values.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["row", "where", "value", "unit", "netlist"])
@@ -193,6 +193,31 @@ def test_a_missing_corner_fails(tmp_path):
     values = [line for line in write_run(tmp_path / "whole", config) if line[:2] != ["pushing", "fast_hot"]]
     write_run(tmp_path / "run", config, values)
     with pytest.raises(TableError, match="row pushing has values at"):
+        results(tmp_path, config)
+
+
+def test_a_row_at_its_own_supply_reads_its_settings(tmp_path):
+    config = project(tmp_path)
+    row = next(row for row in config["rows"] if row["name"] == "pushing_hot_low")
+    assert list(tables.places(row, config)) == ["fast_hot vdd=0.45 vddl=1.08"]
+    values = write_run(tmp_path / "whole", config)
+    for line in values:
+        if line[0] == "pushing_hot_low":
+            line[2] = 70.5
+    write_run(tmp_path / "run", config, values)
+    found = table_rows(results(tmp_path, config))
+    assert "70.5" in found["Supply pushing, high range, fast_hot at 0.45 V"]
+
+
+@pytest.mark.parametrize("where", ["fast_hot", "fast_hot vdd=0.55 vddl=1.08", "typical vdd=0.45 vddl=1.08"])
+def test_a_row_at_other_settings_fails(tmp_path, where):
+    config = project(tmp_path)
+    values = write_run(tmp_path / "whole", config)
+    for line in values:
+        if line[0] == "pushing_hot_low":
+            line[1] = where
+    write_run(tmp_path / "run", config, values)
+    with pytest.raises(TableError, match="row pushing_hot_low has a value at"):
         results(tmp_path, config)
 
 
