@@ -726,6 +726,80 @@ gave 56.65 MHz/V against 57.47 with the resistors at vdd. The off nodes are not 
 the design is unchanged. Returning them to gb instead is no option, because the switches that are
 on then load gb through the resistors: gb fell to 0.35 V in the same scratch run.
 
+Pushing at fast_hot with 0.45 V
+-------------------------------
+
+Fast transistors at the supply's low end give the largest pushing, so the pushing bench now also
+runs at fast_hot with vdd at 0.45 V and vddl at 1.08 V (rows pushing_hot_low and
+supply_spur_hot_low). One ``signoff sim signoff/intank.toml pushing --samples 0`` on the extracted
+layout of the widened fine switches gave the figures below. Carriers read about 3 MHz low at the
+4 ps Gear step.
+
+================================  =====  =========  ============  ===========
+Corner                            Code   Carrier    Pushing       Spur (model)
+================================  =====  =========  ============  ===========
+typical                           8/15   2.4392     +42.0 MHz/V   -38.6 dBc
+slow_cold                         6/17   2.4401     +18.9 MHz/V   -44.2 dBc
+fast_hot                          11/9   2.4396     -8.8 MHz/V    -49.8 dBc
+fast_hot, vdd 0.45 V, vddl 1.08   10/15  2.4409     +70.5 MHz/V   -34.4 dBc
+================================  =====  =========  ============  ===========
+
+The transistor ripple run at that crossing (doc/ripple.rst) reads -35.8 and -34.2 dBc on the
+lower and upper sidebands, against the model's -35.8 and -34.4 dBc, so the model's spur holds
+there and both rows miss on their own merits.
+
+We expected the drain's trough to reach further into triode as vdd falls. Scratch runs of the
+pushing bench's three kicked runs on the same extraction, with M1's vdss and drain current saved,
+do not bear that out. M1 is in triode in the trough at every point we ran (vds falls to 15 to
+24 mV against a vdss of 0.33 to 0.43 V), for 35 to 38% of the cycle and 78 to 81% of its drain
+current, and at the crossing by no more than at typical. At ff and 85 C at one code the pushing
+changes sign between 0.45 and 0.55 V while the triode share stays at 0.37. The code hardly
+matters (69.1 to 72.3 MHz/V from 12/0 to 8/31 at the same carrier). The spur is FM: at the crossing the FM sideband
+alone is -35.1 dBc and the AM sideband alone -57.1 dBc.
+
+=====================================  =======  ======  ======  ==========  =============  =====  =====
+Scratch run (extracted layout)         Pushing  FM      AM      Triode      Drain current  Gate   Drain
+                                       MHz/V    dBc     dBc     share       in triode      V      V
+=====================================  =======  ======  ======  ==========  =============  =====  =====
+typical, 8/15                          +42.0    -39.6   -57.9   0.35        0.79           0.61   0.36
+slow_cold, 6/17 (no steps)                                      0.35        0.79           0.58   0.30
+ff 85 C bcs, 0.45 V, 10/15             +70.5    -35.1   -57.1   0.37        0.78           0.50   0.31
+ff 85 C bcs, 0.45 V, 12/0              +69.1    -35.3   -57.1   0.37        0.78           0.51   0.31
+ff 85 C bcs, 0.45 V, 8/31              +72.3    -34.9   -57.0   0.37        0.78           0.50   0.31
+ff 85 C bcs, 0.50 V, 10/15             +50.2    -38.0   -58.3   0.37        0.80           0.59   0.36
+ff 85 C bcs, 0.55 V, 10/15             -6.1     -56.3   -59.7   0.37        0.79           0.67   0.40
+0.45 V, 10/15, 150 ohm across out      +37.3    -40.6   -57.5   0.38        0.81           0.59   0.30
+0.45 V, 10/15, Co 3.4 pF               +20.6    -45.8   -57.4   0.38        0.81           0.61   0.29
+=====================================  =======  ======  ======  ==========  =============  =====  =====
+
+Gate and Drain are the fundamental amplitudes. What moves the pushing is the drain's load. A
+150 ohm resistor across the antenna halved it, and so did more Co, which leaves the drain less
+inductive. By hand, T2 with CD, Cz, Co and the 50 ohm load (no wiring) gives the drain 21.0 +
+j9.9 ohm, 17.4 + j9.7 ohm with the resistor and 18.6 + j3.4 ohm with Co at 3.4 pF. The
+high-range carrier thus depends on vdd through the drain's load as M1 clips against it, and the
+size of that term moves by about 80 MHz/V between ff at 0.45 V and ff at 0.55 V.
+
+Attempt on a scratch copy of the extraction: the switched Co (CS in xschem/range_switch.sch)
+from 1.64 to 2.34 pF (33 to 39.4 um), 3.4 pF of Co in the high range. It shifts every
+corner's pushing down by 50 to 85 MHz/V, so the spread stays.
+
+=================================  =====  =========  ===========  ==========  =======  ========
+Corner, Co 3.4 pF                  Code   Carrier    Pushing      Spur        Pout     vgd peak
+=================================  =====  =========  ===========  ==========  =======  ========
+typical                            8/21   2.4369     -37.7 MHz/V  -39.5 dBc   1.11     1.112
+slow_cold (no steps)               6/17   2.4540                              -0.54    1.136
+fast_hot                           11/15  2.4422     -76.6 MHz/V  -33.9 dBc   1.92     1.225
+fast_hot, vdd 0.45 V               10/21  2.4410     +30.0 MHz/V  -41.0 dBc   -0.43    0.907
+=================================  =====  =========  ===========  ==========  =======  ========
+
+It fails at fast_hot on pushing, spur and vgd_peak (over 1.2 V). A second attempt put CS at
+1.99 pF (36.5 um, 3.0 pF of Co). At fast_hot (11/12, 2.4410 GHz) it gave -46.9 MHz/V, -37.9 dBc
+and a vgd peak of 1.207 V, and at the crossing (10/18, 2.4380 GHz) +60.8 MHz/V and -35.6 dBc.
+The spread between ff at 0.55 V and ff at 0.45 V stays near 80 to 110 MHz/V whatever Co is, wider
+than the 100 MHz/V that +/-50 MHz/V allows, and vgd_peak at fast_hot leaves no room for more Co.
+The design is unchanged. Neither attempt was run through the tuning, carrier, small-signal or
+start-up benches, and slow_cold's pushing with more Co was not run.
+
 Decoupling fault read from gb's ripple
 --------------------------------------
 
