@@ -13,18 +13,20 @@ two runs there. ``make ripple`` writes this page.
 
 Sidebands in dBc, lower and upper:
 
-================  =====  ===========  ============  =====  =====  ===========  ===========  ===============  ===============  ===========  ===========  =============
-Corner            Code   Carrier GHz  vdd pin mVpp  Lower  Upper  Plain lower  Plain upper  No ripple lower  No ripple upper  Model lower  Model upper  Pushing MHz/V
-================  =====  ===========  ============  =====  =====  ===========  ===========  ===============  ===============  ===========  ===========  =============
-cross_ff_hot_low  10/15  2.4409       1.98          -35.8  -34.2  -38.0        -36.7        -44.0            -44.0            -35.8        -34.4        +70.5
-================  =====  ===========  ============  =====  =====  ===========  ===========  ===============  ===============  ===========  ===========  =============
+=========  ====  ===========  ============  =====  =====  ===========  ===========  ===============  ===============  ===========  ===========  =============
+Corner     Code  Carrier GHz  vdd pin mVpp  Lower  Upper  Plain lower  Plain upper  No ripple lower  No ripple upper  Model lower  Model upper  Pushing MHz/V
+=========  ====  ===========  ============  =====  =====  ===========  ===========  ===============  ===============  ===========  ===========  =============
+typical    5/14  2.4404       1.97          -49.9  -53.8  -44.3        -47.7        -50.7            -51.1            -50.7        -71.6        -6.4
+slow_cold  3/16  2.4389       1.97          -48.2  -52.0  -45.6        -49.7        -57.1            -57.8            -50.0        -76.5        -6.0
+fast_hot   7/19  2.4403       1.98          -44.9  -49.1  -35.8        -36.7        -39.0            -38.9            -44.5        -48.6        -19.4
+=========  ====  ===========  ============  =====  =====  ===========  ===========  ===============  ===============  ===========  ===========  =============
 
 Lower and Upper are the ripple run less the run without it. Plain is the ripple run read
 alone, and No ripple the run without it read alone. The limit of the supply_spur row is
 -36 dBc, on the model's larger sideband.
 
-Not run in this record: typical, slow_cold, fast_hot.
-
 Runs:
 
-- cross_ff_hot_low: ``signoff sim benches/sweeps.toml ripple --corner cross_ff_hot_low --samples 0 -j 1 --out build/records/ripple_cross_ff_hot_low``, netlist intank_core.spice
+- typical: ``signoff sim benches/sweeps.toml ripple --corner typical --samples 0 -j 1 --out build/records/ripple_typical``, netlist intank_core.schematic.spice
+- slow_cold: ``signoff sim benches/sweeps.toml ripple --corner slow_cold --samples 0 -j 1 --out build/records/ripple_slow_cold``, netlist intank_core.schematic.spice
+- fast_hot: ``signoff sim benches/sweeps.toml ripple --corner fast_hot --samples 0 -j 1 --out build/records/ripple_fast_hot``, netlist intank_core.schematic.spice
