@@ -744,9 +744,12 @@ fast_hot                          11/9   2.4396     -8.8 MHz/V    -49.8 dBc
 fast_hot, vdd 0.45 V, vddl 1.08   10/15  2.4409     +70.5 MHz/V   -34.4 dBc
 ================================  =====  =========  ============  ===========
 
-The transistor ripple run at that crossing (doc/ripple.rst) reads -35.8 and -34.2 dBc on the
-lower and upper sidebands, against the model's -35.8 and -34.4 dBc, so the model's spur holds
-there and both rows miss on their own merits.
+The transistor ripple run at that crossing (``make ripple CASES=cross_ff_hot_low``, 10/15,
+2.4409 GHz, 1.98 mVpp at the vdd pin) reads -35.8 and -34.2 dBc on the lower and upper
+sidebands, against the model's -35.8 and -34.4 dBc, so the model's spur holds there and both
+rows miss on their own merits. That make target writes doc/ripple.rst afresh from the cases it
+runs, and the spur plot needs all three corners on one netlist, so the page keeps its earlier
+record until every corner, the crossing included, is run again on the extraction.
 
 We expected the drain's trough to reach further into triode as vdd falls. Scratch runs of the
 pushing bench's three kicked runs on the same extraction, with M1's vdss and drain current saved,
