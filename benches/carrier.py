@@ -1,7 +1,8 @@
-"""Carrier bench: each range tuned to 2.44 GHz by code, then one long run for its figures."""
+"""Carrier bench: each range tuned to 2.44 GHz by code and the low range to the band's edges, then one long run each."""
 
 import json
 import sys
+from dataclasses import dataclass
 
 from benches import devices
 from benches.runner import (BenchError, admittance_job, carrier, carrier_job, corner_value, main, resonance,
@@ -10,10 +11,33 @@ from intank import measure
 
 TARGET = 2.44e9
 TOLERANCE = 2e6
+BAND = (2.40e9, 2.4835e9)
 SEARCH_STOP = 30e-9
 SEARCH_READ = 12e-9
 LONG_STOP = 150e-9
+ATTEMPTS = 8
 RANGES = {"high": 1, "low": 0}
+
+
+@dataclass
+class Goal:
+    """Where a search aims, and the carriers that end it."""
+    high_range: int
+    target: float
+    low: float
+    high: float
+
+
+# The low range also runs at the codes nearest the band's edges from inside. A window of 2.5 MHz
+# holds at least one code wherever the fine step is below it.
+EDGE_WINDOW = 2.5e6
+GOALS = {
+    "high": Goal(1, TARGET, TARGET - TOLERANCE, TARGET + TOLERANCE),
+    "low": Goal(0, TARGET, TARGET - TOLERANCE, TARGET + TOLERANCE),
+    "low_lower": Goal(0, BAND[0] + EDGE_WINDOW / 2, BAND[0], BAND[0] + EDGE_WINDOW),
+    "low_upper": Goal(0, BAND[1] - EDGE_WINDOW / 2, BAND[1] - EDGE_WINDOW, BAND[1]),
+}
+EDGES = {"low_lower": BAND[0], "low_upper": BAND[1]}
 
 
 def small_signal(where, high_range, codes):
@@ -21,21 +45,26 @@ def small_signal(where, high_range, codes):
     return {code: resonance(f, values)[0] for code, (f, values) in zip(codes, simulate(jobs, where))}
 
 
-def start_codes(where, ranges):
-    """Coarse code nearest the target at mid fine, the fine step there and the fine codes in a coarse step.
+def start_codes(where, goals):
+    """Coarse code nearest each target at mid fine, the fine step there and the fine codes in a coarse step.
 
-    All come from the gate admittance.
+    All come from the gate admittance, run once for each range.
     """
-    mid = {name: small_signal(where, high_range, [(coarse, 16) for coarse in range(16)])
-           for name, high_range in ranges.items()}
-    chosen = {name: min(range(16), key=lambda coarse: abs(mid[name][(coarse, 16)] - TARGET))
-              for name in ranges}
-    ends = {name: small_signal(where, ranges[name], [(chosen[name], 0), (chosen[name], 31)]) for name in ranges}
-    step = {name: (ends[name][(chosen[name], 0)] - ends[name][(chosen[name], 31)]) / 31 for name in ranges}
-    per_coarse = {}
-    for name in ranges:
-        neighbour = chosen[name] + 1 if chosen[name] < 15 else chosen[name] - 1
-        coarse_step = abs(mid[name][(chosen[name], 16)] - mid[name][(neighbour, 16)])
+    mid = {high_range: small_signal(where, high_range, [(coarse, 16) for coarse in range(16)])
+           for high_range in sorted({goal.high_range for goal in goals.values()})}
+    chosen = {name: min(range(16), key=lambda coarse: abs(mid[goal.high_range][(coarse, 16)] - goal.target))
+              for name, goal in goals.items()}
+    ends = {}
+    for high_range in mid:
+        codes = sorted({(chosen[name], fine) for name, goal in goals.items() if goal.high_range == high_range
+                        for fine in (0, 31)})
+        ends[high_range] = small_signal(where, high_range, codes)
+    step, per_coarse = {}, {}
+    for name, goal in goals.items():
+        coarse = chosen[name]
+        step[name] = (ends[goal.high_range][(coarse, 0)] - ends[goal.high_range][(coarse, 31)]) / 31
+        neighbour = coarse + 1 if coarse < 15 else coarse - 1
+        coarse_step = abs(mid[goal.high_range][(coarse, 16)] - mid[goal.high_range][(neighbour, 16)])
         per_coarse[name] = max(1, round(coarse_step / step[name]))
     return chosen, step, per_coarse
 
@@ -53,7 +82,7 @@ def code_at(index, per_coarse, coarse=None):
     return coarse, min(max(round(index - coarse * per_coarse), 0), 31)
 
 
-def next_code(tried, step, per_coarse):
+def next_code(tried, step, per_coarse, target=TARGET):
     """Code expected at the target: from the fine step of the admittance runs after one transient, by
     the secant through the two transients nearest the target after that.
 
@@ -61,7 +90,7 @@ def next_code(tried, step, per_coarse):
     give nearly the same carrier, and a secant flatter than a quarter of the fine step falls back
     to the fine step.
     """
-    points = sorted(tried.items(), key=lambda item: abs(item[1] - TARGET))
+    points = sorted(tried.items(), key=lambda item: abs(item[1] - target))
     (code, measured) = points[0]
     index = code_index(code, per_coarse)
     slope = -step
@@ -70,32 +99,66 @@ def next_code(tried, step, per_coarse):
         span = index - code_index(other, per_coarse)
         if span and (measured - other_measured) / span < -step / 4:
             slope = (measured - other_measured) / span
-    return code_at(index + (TARGET - measured) / slope, per_coarse, code[0])
+    return code_at(index + (target - measured) / slope, per_coarse, code[0])
 
 
-def search(where, ranges=RANGES):
-    """Codes that tune each range nearest the target, by at most six kicked transients.
+def across_gap(tried, goal, per_coarse):
+    """A code on a neighbouring coarse code where two neighbouring fine codes of one coarse code lie
+    on both sides of the goal's window, or None.
+
+    At fast_hot the fine bank's top bit moves the large-signal carrier by several fine steps, so a
+    window can fall in that gap, and the coarse code beside it reaches the same carriers with its
+    other fine codes.
+    """
+    for (coarse, fine), carrier_hz in sorted(tried.items()):
+        below = tried.get((coarse, fine + 1))
+        if below is None or not (carrier_hz > goal.high and below < goal.low):
+            continue
+        for neighbour, shift in ((coarse - 1, per_coarse), (coarse + 1, -per_coarse)):
+            code = (neighbour, min(max(round(fine + 0.5 + shift), 0), 31))
+            if 0 <= neighbour <= 15 and code not in tried:
+                return code
+    return None
+
+
+def search(where, goals=GOALS):
+    """Codes that tune each goal's range nearest its target, by at most eight kicked transients each.
 
     Each transient is read over its last 12 ns, which start 17 ns after the kick, where its carrier
     lies within 0.2 MHz of a 150 ns run started from en. The admittance runs start the search only:
     the large-signal carrier lies up to 100 MHz from their resonance at fast_hot, and a coarse step
     in large signal is not the number of fine steps that they give.
     """
-    coarse, step, per_coarse = start_codes(where, ranges)
-    codes = {name: (coarse[name], 16) for name in ranges}
-    tried = {name: {} for name in ranges}
-    for attempt in range(6):
-        running = [name for name in ranges if codes[name] not in tried[name]]
+    coarse, step, per_coarse = start_codes(where, goals)
+    codes = {name: (coarse[name], 16) for name in goals}
+    tried = {name: {} for name in goals}
+    for attempt in range(ATTEMPTS):
+        running = [name for name in goals if codes[name] not in tried[name]]
         if not running:
             break
-        jobs = [carrier_job(f"search{attempt}_{name}", ranges[name], *codes[name], stop=SEARCH_STOP, kicked=True)
-                for name in running]
+        jobs = [carrier_job(f"search{attempt}_{name}", goals[name].high_range, *codes[name], stop=SEARCH_STOP,
+                            kicked=True) for name in running]
         for name, (t, values) in zip(running, simulate(jobs, where)):
             tried[name][codes[name]] = carrier(t, values, SEARCH_STOP - SEARCH_READ, SEARCH_STOP)["f_ghz"] * 1e9
-        for name in ranges:
-            if min(abs(f - TARGET) for f in tried[name].values()) > TOLERANCE:
-                codes[name] = next_code(tried[name], step[name], per_coarse[name])
-    return {name: min(tried[name], key=lambda code: abs(tried[name][code] - TARGET)) for name in ranges}
+        for name, goal in goals.items():
+            if not any(goal.low <= f <= goal.high for f in tried[name].values()):
+                codes[name] = (across_gap(tried[name], goal, per_coarse[name])
+                               or next_code(tried[name], step[name], per_coarse[name], goal.target))
+    (where.folder / "carrier_search.json").write_text(json.dumps(
+        {name: {f"{coarse} {fine}": f for (coarse, fine), f in found.items()} for name, found in tried.items()},
+        indent=1))
+    return {name: pick(tried[name], goals[name], EDGES.get(name)) for name in goals}
+
+
+def pick(tried, goal, edge=None):
+    """The tried code nearest the target, or for a band edge the code inside the band nearest the edge."""
+    if edge is None:
+        return min(tried, key=lambda code: abs(tried[code] - goal.target))
+    inside = [code for code, f in tried.items() if BAND[0] <= f <= BAND[1]]
+    if not inside:
+        found = ", ".join(f"{f / 1e9:.4f}" for f in sorted(tried.values()))
+        raise BenchError(f"no code tried for the edge at {edge / 1e9:.4f} GHz lies inside the band ({found} GHz)")
+    return min(inside, key=lambda code: abs(tried[code] - edge))
 
 
 def stress(t, values, vectors, found, vddl):
@@ -119,10 +182,15 @@ def thin_oxide_stress(tables, oscillator):
 
 
 def figures(result, worst):
-    """The high range's figures, the low range's power and efficiency, the worse range's wire current and stress."""
+    """The high range's figures, the low range's power and efficiency at 2.44 GHz and at both band edges, the
+    worse range's wire current and stress."""
     high, low = result["high"], result["low"]
     if abs(low["f_ghz"] * 1e9 - TARGET) > 5e6:
         raise BenchError(f"low range reached {low['f_ghz']:.4f} GHz, not 2.44 GHz")
+    for name, edge in EDGES.items():
+        if not BAND[0] - 1e6 <= result[name]["f_ghz"] * 1e9 <= BAND[1] + 1e6:
+            raise BenchError(f"low range at the {edge / 1e9:.4f} GHz edge reached {result[name]['f_ghz']:.4f} GHz, "
+                             "outside the band")
     return {
         "f_ghz": high["f_ghz"],
         "pout_dbm": high["pout_dbm"],
@@ -133,6 +201,10 @@ def figures(result, worst):
         "vgd_peak_v": high["vgd_peak_v"],
         "pout_low_dbm": low["pout_dbm"],
         "efficiency_low_pct": low["efficiency_pct"],
+        "pout_low_lower_dbm": result["low_lower"]["pout_dbm"],
+        "efficiency_low_lower_pct": result["low_lower"]["efficiency_pct"],
+        "pout_low_upper_dbm": result["low_upper"]["pout_dbm"],
+        "efficiency_low_upper_pct": result["low_upper"]["efficiency_pct"],
         "vdd_wire_ma": max(high["vdd_wire_ma"], low["vdd_wire_ma"]),
         **{f"stress_{pair}_v": value for pair, (_, value) in worst.items()},
     }
@@ -145,19 +217,22 @@ def bench(where):
     nodes = sorted({devices.vector(node) for device in found for node in device.nodes.values() if node != "0"})
     vddl = corner_value("VDDL")
 
-    # Long runs at the found codes
+    # Long runs at the found codes, the band edges without the stress nodes
     codes = search(where)
-    jobs = [carrier_job(f"long_{name}", RANGES[name], *codes[name], stop=LONG_STOP, nodes=nodes) for name in RANGES]
+    jobs = [carrier_job(f"long_{name}", GOALS[name].high_range, *codes[name], stop=LONG_STOP,
+                        nodes=() if name in EDGES else nodes) for name in GOALS]
     result, tables = {}, {}
-    for job, name, (t, values) in zip(jobs, RANGES, simulate(jobs, where)):
+    for job, name, (t, values) in zip(jobs, GOALS, simulate(jobs, where)):
         result[name] = carrier(t, values, LONG_STOP - 50e-9, LONG_STOP)
         result[name]["code"] = list(codes[name])
-        tables[name] = stress(t, values, job.vectors, found, vddl)
-        result[name]["stress"] = tables[name]
+        if name in RANGES:
+            tables[name] = stress(t, values, job.vectors, found, vddl)
+            result[name]["stress"] = tables[name]
     result["vectors"] = list(jobs[0].vectors)
     (where.folder / "carrier.json").write_text(json.dumps(result, indent=1))
-    for name in RANGES:
-        print(f"{name} range at coarse {codes[name][0]}, fine {codes[name][1]}", file=sys.stderr)
+    for name in GOALS:
+        print(f"{name} at coarse {codes[name][0]}, fine {codes[name][1]}: {result[name]['f_ghz']:.4f} GHz, "
+              f"{result[name]['pout_dbm']:.2f} dBm, {result[name]['efficiency_pct']:.2f} %", file=sys.stderr)
 
     # Worst stress of both ranges
     worst = thin_oxide_stress(tables, oscillator)

@@ -205,21 +205,49 @@ def carrier_figures(f_ghz, pout_dbm, wire_ma):
             "efficiency_pct": 30.0 + pout_dbm, "vdd_wire_ma": wire_ma}
 
 
+def carrier_result(high_wire=1.0, low_wire=1.0, low=2.4410, lower=2.4006, upper=2.4829):
+    return {"high": carrier_figures(2.4402, 1.0, high_wire), "low": carrier_figures(low, -1.0, low_wire),
+            "low_lower": carrier_figures(lower, -3.0, 0.5), "low_upper": carrier_figures(upper, -2.0, 0.5)}
+
+
 @pytest.mark.parametrize("high_wire, low_wire", [(2.0, 1.5), (1.5, 2.0)])
 def test_carrier_bench_figures_of_each_range(high_wire, low_wire):
-    result = {"high": carrier_figures(2.4402, 1.0, high_wire), "low": carrier_figures(2.4410, -1.0, low_wire)}
     worst = {pair: ("high xip.a", 1.1) for pair in PAIRS}
-    figures = carrier.figures(result, worst)
+    figures = carrier.figures(carrier_result(high_wire, low_wire), worst)
     assert figures == pytest.approx({
         "f_ghz": 2.4402, "pout_dbm": 1.0, "pdc_mw": 5.0, "hd2_dbc": -44.0, "hd3_dbc": -49.0, "vgs_peak_v": 1.1,
-        "vgd_peak_v": 1.3, "pout_low_dbm": -1.0, "efficiency_low_pct": 29.0, "vdd_wire_ma": 2.0,
-        **{f"stress_{pair}_v": 1.1 for pair in PAIRS}})
+        "vgd_peak_v": 1.3, "pout_low_dbm": -1.0, "efficiency_low_pct": 29.0, "pout_low_lower_dbm": -3.0,
+        "efficiency_low_lower_pct": 27.0, "pout_low_upper_dbm": -2.0, "efficiency_low_upper_pct": 28.0,
+        "vdd_wire_ma": 2.0, **{f"stress_{pair}_v": 1.1 for pair in PAIRS}})
 
 
 def test_carrier_bench_fails_on_a_low_range_off_target():
-    result = {"high": carrier_figures(2.4402, 1.0, 1.0), "low": carrier_figures(2.4460, -1.0, 1.0)}
     with pytest.raises(BenchError, match="low range reached 2.4460"):
-        carrier.figures(result, {pair: ("high xip.a", 1.1) for pair in PAIRS})
+        carrier.figures(carrier_result(low=2.4460), {pair: ("high xip.a", 1.1) for pair in PAIRS})
+
+
+@pytest.mark.parametrize("lower, upper", [(2.3975, 2.4829), (2.4006, 2.4862)])
+def test_carrier_bench_fails_on_an_edge_run_outside_the_band(lower, upper):
+    with pytest.raises(BenchError, match="outside the band"):
+        carrier.figures(carrier_result(lower=lower, upper=upper), {pair: ("high xip.a", 1.1) for pair in PAIRS})
+
+
+@pytest.mark.parametrize("name, inside, outside", [
+    ("low_lower", {(9, 4): 2.4012e9, (9, 2): 2.4031e9}, {(9, 6): 2.3993e9}),
+    ("low_upper", {(4, 20): 2.4829e9, (4, 22): 2.4807e9}, {(4, 18): 2.4841e9}),
+])
+def test_carrier_edge_pick_takes_the_code_inside_the_band_nearest_its_edge(name, inside, outside):
+    goal, edge = carrier.GOALS[name], carrier.EDGES[name]
+    nearest = min(inside, key=lambda code: abs(inside[code] - edge))
+    for order in (list(inside.items()) + list(outside.items()), list(outside.items()) + list(inside.items())[::-1]):
+        assert carrier.pick(dict(order), goal, edge) == nearest
+    with pytest.raises(BenchError, match="inside the band"):
+        carrier.pick(outside, goal, edge)
+
+
+def test_carrier_pick_at_2g44_takes_the_nearest_code_either_side():
+    for tried in ({(8, 10): 2.4385e9, (8, 9): 2.4409e9}, {(8, 9): 2.4409e9, (8, 10): 2.4385e9}):
+        assert carrier.pick(tried, carrier.GOALS["low"]) == (8, 9)
 
 
 def stress_table(model, judged):
@@ -491,6 +519,28 @@ def test_simulate_batches_only_jobs_that_share_their_analysis(monkeypatch, tmp_p
     results = runner.simulate(jobs, where)
     assert [result[1] for result in results] == [job.name for job in jobs]
     assert sorted(len(outputs) for outputs in decks) == [1, 2, 2, 2]
+
+
+def test_carrier_search_aims_at_its_own_target():
+    # A carrier above the lower edge's target asks for more capacitance, one below it for less
+    assert carrier.next_code({(8, 16): 2.4105e9}, 1.5e6, 20, 2.40125e9) == (8, 22)
+    assert carrier.next_code({(8, 16): 2.3925e9}, 1.5e6, 20, 2.40125e9) == (8, 10)
+
+
+@pytest.mark.parametrize("name, tried, expected", [
+    # fast_hot: 14/15 above the lower edge's window, 14/16 below it
+    ("low_lower", {(14, 16): 2.3994e9, (14, 15): 2.4072e9}, (13, 31)),
+    ("low_lower", {(14, 16): 2.3994e9, (14, 15): 2.4072e9, (13, 31): 2.4069e9}, (15, 0)),
+    ("low_upper", {(10, 15): 2.4843e9, (10, 16): 2.4760e9}, (9, 31)),
+    ("low_upper", {(10, 5): 2.4843e9, (10, 6): 2.4760e9}, (9, 24)),
+])
+def test_carrier_search_leaves_a_gap_of_the_fine_bank_for_the_next_coarse_code(name, tried, expected):
+    assert carrier.across_gap(tried, carrier.GOALS[name], 18) == expected
+
+
+def test_carrier_search_takes_no_gap_where_a_code_lies_in_the_window():
+    tried = {(14, 16): 2.3994e9, (14, 17): 2.3981e9}
+    assert carrier.across_gap(tried, carrier.GOALS["low_lower"], 18) is None
 
 
 def test_carrier_search_falls_back_to_the_fine_step_on_a_flat_secant():
