@@ -12,7 +12,7 @@ DOC = ROOT / "doc"
 OUT = ROOT / "build" / "records"
 
 BONDWIRE = [(corner, inductance) for corner in ("slow_cold", "fast_hot") for inductance in ("0.5e-9", "2e-9")]
-CROSSINGS = ["cross_ss_cold", "cross_ff_hot_low", "cross_ss_bcs", "cross_ff_wcs"]
+CROSSINGS = ["cross_ss_cold", "cross_ff_hot_low", "cross_ss_bcs", "cross_ff_wcs", "cross_ss_hot", "cross_ff_cold"]
 SWEEPS = "benches/sweeps.toml"
 
 # Model sweep points
@@ -136,7 +136,7 @@ def crossings(chosen):
         folder = OUT / f"crossing_{corner}_{bench}"
         cases.append((f"{corner}, {bench}", *run("benches/crossings.toml", bench, corner, folder)))
     missing = [f"{corner}, {bench}" for corner in CROSSINGS for bench in benches if (corner, bench) not in chosen]
-    intro = ["We run each block's shortest bench once at four crossings of the specification's ranges",
+    intro = ["We run each block's shortest bench once at six crossings of the specification's ranges",
              "(benches/crossings.toml), with vddl at the same end of its range as vdd:",
              "",
              "- cross_ss_cold, slow and cold with the largest passives",
@@ -145,6 +145,8 @@ def crossings(chosen):
              "  with the band pushed up",
              "- cross_ff_wcs, fast transistors with the largest passives at 0.55 V and 85 C, the highest stress",
              "  with the band and the notch pushed down",
+             "- cross_ss_hot, slow transistors with the largest passives at 0.45 V and 85 C, the weakest low range",
+             "- cross_ff_cold, fast transistors with the smallest passives at 0.55 V and -20 C, the strongest low range",
              "",
              "The small-signal bench stands for the banks and the start-up, and the carrier bench for the",
              "oscillator and the range switch. Every row of those benches is listed with signoff's status,",
