@@ -835,6 +835,81 @@ once more alone. At slow_cold the low range then reaches from 2.2162 to 2.5736 G
 band_high keeps 90 MHz of margin, and low 0/16 to 4/16 are held to the model at their own
 amplitude (tuning bench, signoff sim, extracted layout with the control-pin dividers).
 
+Low range at the band's edges
+-----------------------------
+
+The carrier bench now also runs the low range at the codes nearest both band edges from inside
+the band (pout_low_lower_edge, efficiency_low_lower_edge and the two upper-edge rows), found by
+the same kicked secant search with a window of 2.5 MHz inside each edge, and one 150 ns run from en
+at each. The first runs on the extraction with the four times wider fine switches gave these
+figures (carrier bench, signoff sim, one run a corner, 4 ps Gear step so carriers read about
+3 MHz low):
+
+=============  ===========================  ===========================  ===========================
+Corner         Lower edge                   2.44 GHz                     Upper edge
+=============  ===========================  ===========================  ===========================
+typical        11/10 2.4018, -8.71, 8.58    9/11 2.4406, -8.22, 9.61     7/15 2.4832, -7.88, 10.43
+slow_cold      7/18 2.4016, -8.85, 10.09    5/18 2.4412, -8.97, 9.88     2/30 2.4833, -9.74, 8.32
+fast_hot       13/24 2.4026, -9.09, 6.49    13/7 2.4433, -8.50, 7.44     10/16 2.4761, -8.04, 8.30
+cross_ss_hot   6/28 2.4007, -10.59, 6.98    5/20 2.4385, -11.48, 5.73    4/14 2.4745, -21.29, 0.61
+cross_ff_cold  14/14 2.4018, -8.36, 7.45    13/4 2.4409, -7.84, 8.42     10/13 2.4818, -7.31, 9.53
+=============  ===========================  ===========================  ===========================
+
+Each entry is code, carrier in GHz, output in dBm and efficiency in %. The DC power hardly moves
+over the band at one corner (1.563 to 1.569 mW at typical, 1.89 to 1.90 mW at fast_hot, of which
+0.146 mW is vref and vddl there), so the spread comes from the output per mA. We read it from the
+long runs as the output amplitude over the vdd current. It is 39.8, 42.2 and 43.9 mV/mA from the
+lower edge to the upper at typical, 34.9, 37.2 and 39.4 at fast_hot, and 42.7, 42.4 and 39.0 at
+slow_cold, where the slope turns over. At typical and fast_hot the gate swing is the same at
+every code within 10%, and M1's drain-source voltage comes down to 0.06 to 0.08 V at its trough.
+
+The slope comes from the drain network. An AC run of the low range with the tank held (en low,
+1 A into the drain, 8/16, on the cells.spice of each run above) gives the drain-to-out
+transimpedance ``|Z21|`` and the drain impedance Zd:
+
+=============  =====================  =====================  =====================
+Corner         2.400 GHz              2.440 GHz              2.4835 GHz
+=============  =====================  =====================  =====================
+typical        29.0, 36.9+9.7j        29.3, 38.0+4.8j        29.1, 37.7-0.3j
+slow_cold      29.0, 37.3-6.1j        27.2, 33.9-9.5j        25.4, 30.5-11.6j
+fast_hot       23.5, 24.5+19.2j       25.1, 27.6+18.3j       26.8, 31.1+16.5j
+cross_ss_hot   29.0, 37.5-4.0j        27.6, 34.8-7.9j        26.0, 31.6-10.6j
+cross_ff_cold  24.3, 25.8+19.3j       25.9, 29.1+18.0j       27.6, 32.5+15.8j
+=============  =====================  =====================  =====================
+
+CD, Co and Cz are all cap_cmim, so the drain network's resonance moves with the cap corner
+while the carrier's code follows it at the gate. It sits in the band at typical, above it with
+bcs and below it with wcs. With bcs ``|Z21|`` falls by 1.1 dB towards the lower edge, where it is
+1.8 dB under typical, and that is the fast_hot lower edge's efficiency. With wcs the drain turns
+capacitive towards the upper edge, and M1's gate-drain capacitance then loads the gate tank. At
+slow_cold the loop still holds, but at cross_ss_hot, where M1 is slow and hot, the upper edge
+barely oscillates (-21.3 dBm). At fast_hot the efficiency at 1.90 mW needs -8.76 dBm, which leaves
+0.76 dB below the -8 dBm limit, while the band's slope there is 1.0 dB, so no tail current meets
+both edges.
+
+The fine bank's large-signal steps are uneven at fast_hot. The searches found 14/15 at 2.4072 and
+14/16 at 2.3994 GHz, 13/7 at 2.4430 and 13/8 at 2.4362 GHz, and 10/15 at 2.4843 and 10/16 at
+2.4760 GHz (kicked 30 ns runs), against about 1 MHz for one fine step elsewhere. No code of
+coarse 9 to 11 lies between 2.4762 and 2.4842 GHz at fast_hot, so the upper-edge rows run at
+2.4761 GHz there. Where two neighbouring fine codes lie on both sides of an edge's window, the
+search now tries the neighbouring coarse code.
+
+Two attempts, each a scratch copy of the extraction with the bench's own 150 ns runs at the
+codes above:
+
+- CF, the low range's fixed Co, cut from 26.5 to 24 um to lift the drain network's resonance.
+  At cross_ss_hot the upper edge (4/14) rose from -21.29 to -12.18 dBm and 4.88%, 5/20 went to
+  -10.57 dBm and 7.04%, and 6/28 to -10.21 dBm and 7.60%. At fast_hot the lower edge (13/24) fell
+  from 6.49 to 6.03%, and 13/7 from 7.44 to 6.95%, which loses efficiency_low. Rejected.
+- RM from 150 to 162 um, for about 7% less tail current. At fast_hot the vdd power fell from
+  1.758 to 1.628 mW, but the output fell by 0.66 dB at 13/24 (-9.75 dBm, 5.97%), 0.65 dB at 13/7
+  (6.86%) and 0.66 dB at 10/16 (-8.70 dBm, 7.64%). The low range is still current-limited at
+  fast_hot, and its efficiency goes with the current. Rejected.
+
+Neither knob moves the drain network against the cap corner, so the circuit is unchanged. A
+part of Co switched with the coarse code in the low range would follow both the channel and the
+cap corner, as the coarse code does at the gate, but it was not tried.
+
 Sign-off run over its CPU time
 ------------------------------
 
