@@ -965,6 +965,39 @@ by M1's rest gm and not by the fine bank. This draw of the samples differs from 
 because the core has other devices now. The two records add about 2.5 CPU-min to each of the 9
 runs of the deck.
 
+Bank drives beside the gate drop
+--------------------------------
+
+The first carrier bench at fast_hot on the wider fine switches (run of the low range's band-edge
+rows, extracted layout) chose high 11/9, where fine0 is on, and read stress_vgb at 1.321 V against
+1.32 on fine0's switch. Its gate swung from 1.267 to 1.321 V about the divided level of 1.294 V,
+while fine3's swung by 12 mV. Each bank's gate drop comes down on Metal5 at the bank's first x,
+and the first divider's west riser ran under it on Metal3, which put 0.98 fF of the tank on
+fine0's drive and 1.62 fF on coarse0's, against 0.58 fF for the other coarse bits (their track
+crossings) and none for the other fine bits. A wider fine0 helped little in scratch runs (4 and 6
+fingers gave 1.319 and 1.317 V), because the drive's own wiring to vss, 13 fF, outweighs the
+switch's gate. The first divider of each bank now stands 4 um clear of the drop. The extraction
+then gives 0.14 fF for fine0 and 0.91 fF for coarse0, and a scratch run of high 11/9 at fast_hot
+reads fine0's gate at 1.288 to 1.302 V and coarse0's at 1.280 to 1.308 V.
+
+Fine steps at the carries
+-------------------------
+
+With the fine switches drawn as one device a bit, the off nodes' wiring no longer grows with the
+bit's weight. In the folded extraction the wiring on m0 to m4 is 21.7, 29.5, 40.6, 52.2 and
+73.3 fF for 1, 2, 4, 8 and 16 units, against 28.9, 36.4, 65.1, 114 and 211 fF when every 0.67 um
+finger stood in its own ring. A small bit's off capacitance is now mostly wiring, so its step is
+light against the large bits', and the carry from 7 to 8 and from 15 to 16 is a step of 3 to 4
+LSB. In the low range at fast_hot (small-signal, coarse 13) fine 0 to 1 moves the carrier by
+1.0 MHz, 7 to 8 by 5.4 MHz and 15 to 16 by 6.3 MHz, with 1.6 MHz a step on average over the
+span. Kicked 30 ns runs at the same codes give 6.9 and 7.9 MHz at the two carries, against 3.4
+and 2.1 MHz on the earlier drawing, whose whole fine span was 30 MHz against 49 MHz now. The
+band's rows judge the ends of each fine span, and the carrier search tries the neighbouring
+coarse code where a carry jumps over its window, so no row fails on this, but the largest step
+between neighbouring fine codes is now about 8 MHz at fast_hot. Neighbouring coarse codes
+overlap by about two coarse steps, so a carrier that one coarse code jumps over can often be
+reached from another, but not everywhere (Low range at the band's edges).
+
 Low range at the band's edges
 -----------------------------
 
