@@ -423,6 +423,31 @@ def bench_folder(run, bench, corner):
     return folder
 
 
+def pushing_codes(config, run, values):
+    """The sentence that names the code at which each pushing row was read, from the bench's records.
+
+    A place where a pushing row has a value must hold the bench's pushing.json with its code.
+    """
+    codes = {}
+    for row in config["rows"]:
+        if bench_of(row, config) != "pushing":
+            continue
+        for where, _, _ in values.get(row["name"], []):
+            if where in codes:
+                continue
+            path = Path(run) / "spec" / "pushing" / where.replace(" ", "_").replace("=", "_") / "pushing.json"
+            try:
+                coarse, fine = json.loads(path.read_text())["code"]
+            except (OSError, ValueError, KeyError, TypeError) as error:
+                raise TableError(f"{relative(path)} gives no code: {error!r}") from error
+            codes[where] = f"{int(coarse)}/{int(fine)}"
+    if not codes:
+        return ""
+    places_text = ", ".join(f"high {code} at {where}" for where, code in codes.items())
+    return (f"The pushing and the spur from it are read at the pushing bench's own 2.44 GHz code alone ({places_text}). "
+            f"Other codes for the same carrier and the band's edges are not part of this run.")
+
+
 def flow_slack(run):
     """Slack of each kind at each Liberty corner, and the worst figures, from the flow bench's output."""
     log = bench_folder(run, "flow", "typical") / "command.log"
@@ -532,9 +557,10 @@ def results(config, run):
     inputs = f"{relative(path)} and {config['path']}"
     lines = generated(inputs, "make tables")
     lines += simple_table(["Parameter", "Unit", "Limit", *corners, "Status", "Limit of", "Source"], analog)
-    lines += ["", f"Figures of {run_label(run)}, values.csv written {written(path)}, simulated on the "
-              f"{config['netlist']} unless the source column names the model. A dash marks a corner that "
-              f"the row does not run at, and a worst of N is the worst of N mismatch samples. {GEAR}", ""]
+    note = (f"Figures of {run_label(run)}, values.csv written {written(path)}, simulated on the "
+            f"{config['netlist']} unless the source column names the model. A dash marks a corner that "
+            f"the row does not run at, and a worst of N is the worst of N mismatch samples. {GEAR}")
+    lines += ["", " ".join(part for part in (note, pushing_codes(config, run, values)) if part), ""]
     lines += simple_table(["Parameter", "Unit", "Limit", "Value", "Status", "Limit of", "Source"], logic)
     lines += ["", "The sequencer's rows come from the same run, once, at no process corner, and each slack is the "
               "worst of the flow's Liberty corners.", ""]

@@ -58,6 +58,13 @@ def write_run(folder, config, values=None, netlist=None):
         writer = csv.writer(stream)
         writer.writerow(["row", "where", "value", "unit", "netlist"])
         writer.writerows(values)
+
+    # The pushing bench's record at each place of its rows, each with its own code
+    pushing = {row["name"] for row in config["rows"] if tables.bench_of(row, config) == "pushing"}
+    for index, where in enumerate(sorted({line[1] for line in values if line[0] in pushing})):
+        folder = spec / "pushing" / where.replace(" ", "_").replace("=", "_")
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "pushing.json").write_text(json.dumps({"code": [8 + index, 15 - index]}))
     lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---" * 8 + "|"]
     lines += [f"| {row['about']} | x | 1 | {row.get('unit', '')} | typical | 1 | 1 | met |" for row in config["rows"]]
     (spec / "table.md").write_text("\n".join(lines) + "\n")
@@ -103,6 +110,31 @@ def test_results_of_a_run_on_the_layout(tmp_path):
     assert "0.149 at fast_1p32V_m40C" in found["Sequencer hold slack, routed"]
     assert "23.5 at slow_1p08V_125C" in found["Sequencer setup slack, routed"]
     assert "3 MHz low" in text
+
+
+def test_the_note_names_each_pushing_code(tmp_path):
+    config = project(tmp_path)
+    write_run(tmp_path / "run", config)
+    text = results(tmp_path, config)
+    assert "high 8/15 at fast_hot," in text
+    assert "high 9/14 at fast_hot vdd=0.45 vddl=1.08)" in text
+    assert "high 11/12 at typical," in text
+
+
+def test_a_pushing_value_without_its_record_fails(tmp_path):
+    config = project(tmp_path)
+    write_run(tmp_path / "run", config)
+    (tmp_path / "run" / "spec" / "pushing" / "slow_cold" / "pushing.json").unlink()
+    with pytest.raises(tables.TableError, match="gives no code"):
+        results(tmp_path, config)
+
+
+def test_a_garbled_pushing_record_fails(tmp_path):
+    config = project(tmp_path)
+    write_run(tmp_path / "run", config)
+    (tmp_path / "run" / "spec" / "pushing" / "typical" / "pushing.json").write_text('{"code": "8/15"}')
+    with pytest.raises(tables.TableError, match="gives no code"):
+        results(tmp_path, config)
 
 
 def test_source_follows_the_layout_key(tmp_path):
