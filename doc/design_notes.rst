@@ -1036,9 +1036,66 @@ codes above:
   (6.86%) and 0.66 dB at 10/16 (-8.70 dBm, 7.64%). The low range is still current-limited at
   fast_hot, and its efficiency goes with the current. Rejected.
 
-Neither knob moves the drain network against the cap corner, so the circuit is unchanged. A
-part of Co switched with the coarse code in the low range would follow both the channel and the
-cap corner, as the coarse code does at the gate, but it was not tried.
+Neither knob moves the drain network against the cap corner.
+
+The third attempt switched part of Co with the coarse code, so that the drain network would follow
+the cap corner as the gate's code does. coarse3 is set at every in-band code with bcs and clear at
+every one with wcs, and it splits typical's band (11/10 and 9/11 set, 7/15 clear). In scratch
+copies of the folded extraction CF was cut, and a cap_cmim CX went from out to a node that an NMOS
+(60 um in 12 fingers, estimated junction areas) pulls to vss, with that node biased to vdd through
+a 60 um rhigh as nco is. The switch's gate was tied to coarse3's divided drive in the coarse bank,
+which is right for the low range alone. The gating that holds it off in the high range was not
+built, the high range was not run, and the new nodes carry no extracted wiring. Each figure comes
+from the carrier bench's own 150 ns run from en at the code given (4 ps Gear step, so carriers read
+about 3 MHz low). CX lowers the carrier by about 4 MHz where it is on, so at typical and fast_hot
+the edge codes were moved by a fine step or two to stay inside the band. The crossings' codes
+were not searched again.
+
+At fast_hot, where every in-band code has coarse3 set, four sizes gave:
+
+===================  ===========================  ===========================
+CF, CX (um)          Lower edge                   Upper edge
+===================  ===========================  ===========================
+26.5, none (built)   13/24 2.4027, -9.09, 6.49    10/16 2.4759, -8.05, 8.29
+24, 20               13/23 2.4031, -8.66, 7.17    10/14 2.4806, -7.84, 8.70
+23, 22               13/23 2.4029, -8.69, 7.11    10/15 2.4799, -7.94, 8.50
+22, 24               13/24 2.3984, -8.80, 6.96    10/16 2.4718, -8.12, 8.17
+===================  ===========================  ===========================
+
+The first line is the built circuit run again on the extraction with the moved dividers, and it
+repeats the earlier run. CF 24 um and CX 20 um gave the best lower edge, and at every corner:
+
+=============  ===========================  ===========================  ===========================
+Corner         Lower edge                   2.44 GHz                     Upper edge
+=============  ===========================  ===========================  ===========================
+typical        11/8 2.4009, -8.73, 8.58     9/11 2.4370, -8.55, 8.95     7/16 2.4762, -7.93, 10.30
+slow_cold      7/18 2.4027, -8.79, 10.21    5/18 2.4407, -8.71, 10.45    2/30 2.4806, -9.15, 9.49
+fast_hot       13/23 2.4031, -8.66, 7.17    13/7 2.4389, -8.24, 7.91     10/14 2.4806, -7.84, 8.70
+cross_ss_hot   6/28 2.4014, -10.25, 7.54    5/20 2.4378, -10.64, 6.93    4/14 2.4759, -12.33, 4.72
+cross_ff_cold  14/14 2.3972, -7.91, 8.28    13/4 2.4356, -7.49, 9.15     10/13 2.4758, -7.11, 9.99
+=============  ===========================  ===========================  ===========================
+
+CF and CX are square and given by their side. Typical's 7/15 read 2.4843 GHz with CX, just over
+the band, so its upper edge is 7/16 (the fine bank's top bit moves it by 8 MHz there). The lower
+edges of 22/24 at fast_hot (2.3984 GHz) and of cross_ff_cold (2.3972 GHz) lie under the band, and
+their next codes were not run.
+
+It failed for two reasons. At fast_hot CX lifts the whole band, not its lower end. The band's
+spread came down from 1.04 dB to about 0.8 dB, but 7% of 1.90 mW needs -8.77 dBm at the lower edge,
+which leaves 0.77 dB under -8 dBm, and every size traded the lower edge's efficiency against the
+upper edge's level. The lower edge's output was highest at 24/20 and fell with more capacitance,
+so a larger CX does not help.
+
+The other reason is at the upper edges with coarse3 clear. Typical's needs more fixed Co and
+slow_cold's needs less, and the coarse code does not tell them apart. At 7/15 typical read
+-7.86 dBm with CF 24 um, -8.03 dBm with 29 um (2.4805 GHz) and -8.30 dBm with 31 um (2.4796 GHz),
+while CF 29 um cut slow_cold's 2/30 from 8.32 to 6.59% (2.4868 GHz). At the crossings,
+cross_ss_hot's upper edge rose from -21.29 to -12.33 dBm, still under the window, and
+cross_ff_cold's levels rose by 0.2 to 0.4 dB.
+
+The circuit is unchanged. The three attempts together show that Co, fixed or switched by coarse3,
+cannot meet the fast_hot edges and typical's upper edge at once. We read the cause as CD and Cz,
+which move with the cap corner too, while the tail current sets the level at every corner together.
 
 Sign-off run over its CPU time
 ------------------------------
