@@ -803,6 +803,35 @@ than the 100 MHz/V that +/-50 MHz/V allows, and vgd_peak at fast_hot leaves no r
 The design is unchanged. Neither attempt was run through the tuning, carrier, small-signal or
 start-up benches, and slow_cold's pushing with more Co was not run.
 
+Pushing by code
+---------------
+
+The pushing rows are read at the code that the bench's search finds for 2.44 GHz. Scratch runs of
+the bench's own record (benches.pushing.record, three kicked runs at each code, each step against
+a run without one) on the extraction with the widened fine switches and the divider gap gave, in
+MHz/V, with carriers about 3 MHz low:
+
+===========  ==========================  =====  =========  =======  ============
+Corner       Code                        Code   Carrier    Pushing  Spur (model)
+===========  ==========================  =====  =========  =======  ============
+typical      the bench's 2.44 GHz code   8/15   2.4392     +42.1    -38.6 dBc
+typical      2.44 GHz, fine 26           7/26   2.4401     +41.4    -38.7 dBc
+typical      2.44 GHz, fine 3            9/3    2.4486     +41.0    -38.8 dBc
+typical      lower band edge             10/8   2.4020     +44.3    -38.2 dBc
+typical      upper band edge             5/31   2.4808     +35.9    -39.8 dBc
+fast_hot     the bench's 2.44 GHz code   11/9   2.4395     -8.8     -49.8 dBc
+fast_hot     2.44 GHz, fine 0            12/0   2.4366     -12.6    -47.6 dBc
+fast_hot     2.44 GHz, fine 16           10/16  2.4391     -8.7     -49.8 dBc
+fast_hot     lower band edge             13/7   2.4052     -14.0    -46.9 dBc
+fast_hot     upper band edge             8/16   2.4830     -5.5     -52.4 dBc
+===========  ==========================  =====  =========  =======  ============
+
+With the fine switches at a quarter of their width, runs outside the project had put the pushing
+at fast_hot at 14 to 17 MHz/V on 10/10 and 36 to 38 MHz/V on 9/25, for the same carrier. With the
+wider switches the codes for one carrier differ by at most 4 MHz/V at these two corners, and the
+band's lower edge pushes harder than 2.44 GHz (44.3 against 42.1 MHz/V at typical). slow_cold was
+not run at other codes than the bench's.
+
 Decoupling fault read from gb's ripple
 --------------------------------------
 
