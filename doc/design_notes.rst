@@ -826,11 +826,10 @@ fast_hot     lower band edge             13/7   2.4052     -14.0    -46.9 dBc
 fast_hot     upper band edge             8/16   2.4830     -5.5     -52.4 dBc
 ===========  ==========================  =====  =========  =======  ============
 
-With the fine switches at a quarter of their width, runs outside the project had put the pushing
-at fast_hot at 14 to 17 MHz/V on 10/10 and 36 to 38 MHz/V on 9/25, for the same carrier. With the
-wider switches the codes for one carrier differ by at most 4 MHz/V at these two corners, and the
-band's lower edge pushes harder than 2.44 GHz (44.3 against 42.1 MHz/V at typical). slow_cold was
-not run at other codes than the bench's.
+The project ran no code but the bench's on the earlier drawing. With the wider switches the codes
+for one carrier differ by at most 4 MHz/V at these two corners, and the band's lower edge
+pushes harder than 2.44 GHz (44.3 against 42.1 MHz/V at typical). slow_cold was not run at other
+codes than the bench's.
 
 Decoupling fault read from gb's ripple
 --------------------------------------
