@@ -3,7 +3,7 @@
 import json
 
 from benches import model_blocks
-from benches.carrier import search
+from benches.carrier import GOALS, search
 from benches.runner import bond_wire, bond_wire_ohm, carrier, carrier_job, main, simulate
 from intank import measure
 
@@ -41,7 +41,7 @@ def record(where, code):
 
 
 def bench(where):
-    codes = search(where, {"high": 1})
+    codes = search(where, {"high": GOALS["high"]})
     found = record(where, codes["high"])
     (where.folder / "pushing.json").write_text(json.dumps(found, indent=1))
 

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from benches import pushing
-from benches.carrier import search
+from benches.carrier import GOALS, search
 from benches.runner import Job, carrier_job, main, simulate
 from intank import measure
 
@@ -29,7 +29,7 @@ def ripple_jobs(code):
 
 
 def bench(where):
-    code = search(where, {"high": 1})["high"]
+    code = search(where, {"high": GOALS["high"]})["high"]
     steps = pushing.record(where, code)
     (t, run), (t_reference, reference) = simulate(ripple_jobs(code), where)
 

@@ -3,7 +3,7 @@
 import re
 import sys
 
-from benches.carrier import search
+from benches.carrier import GOALS, search
 from benches.runner import ROOT, BenchError, bond_wire, corner_value, main, run_deck
 from intank import measure
 
@@ -41,7 +41,7 @@ def figures(t, values, vddl):
 
 
 def bench(where):
-    codes = search(where, {"high": 1})["high"]
+    codes = search(where, {"high": GOALS["high"]})["high"]
     print(f"high range at coarse {codes[0]}, fine {codes[1]}", file=sys.stderr)
 
     body = tuned(DECK.read_text(), *codes).replace("$ROOT", str(ROOT))
