@@ -803,6 +803,92 @@ than the 100 MHz/V that +/-50 MHz/V allows, and vgd_peak at fast_hot leaves no r
 The design is unchanged. Neither attempt was run through the tuning, carrier, small-signal or
 start-up benches, and slow_cold's pushing with more Co was not run.
 
+A third attempt followed, after every bank's first divider had been moved 4 um clear of its gate
+drop. On that extraction ``signoff sim signoff/intank.toml pushing --samples 0`` gives +42.1 MHz/V
+at typical (8/15), +19.1 at slow_cold (6/17), -8.8 at fast_hot (11/9) and +70.7 MHz/V with -34.4 dBc
+at the crossing (10/14, 2.4416 GHz, about 3 MHz low at the 4 ps Gear step). We first looked for what
+bends the carrier against vdd. Scratch runs of the bench's kicked run without a step, at ff, 85 C
+and bcs, 10/14, with vddl held at 1.08 V and vdd alone changed, gave the table below (extracted
+layout).
+
+=====  ==========  ===========  =====  =====  ============
+vdd    Carrier     Slope to     Gate   Drain  M1 mean
+V      GHz         next, MHz/V  V      V      current, mA
+=====  ==========  ===========  =====  =====  ============
+0.450  2.44159     +68.8        0.500  0.310  7.44
+0.475  2.44331     +54.8        0.539  0.331  7.90
+0.500  2.44468     +36.4        0.576  0.352  8.38
+0.525  2.44559     +13.2        0.611  0.373  8.86
+0.550  2.44592                  0.642  0.394  9.33
+=====  ==========  ===========  =====  =====  ============
+
+The gate amplitude and M1's mean current rise in proportion to vdd (1.5 V/V for the gate), and
+the drain's amplitude stays at 0.61 of the gate's, so the high range is voltage-limited across
+the whole supply range. gb reads 0.445 V at every point, so the bias is not the route. The slope
+falls by about 18 MHz/V for every 25 mV, so the carrier is a concave function of the amplitude
+that vdd sets, and the spread of the pushing is that curvature times the square of the
+amplitude's slope against vdd. A loss resistor from gate to gb, meant to set the amplitude at a
+fixed vdd, pulls the carrier by itself (4 kohm cut the gate amplitude by 0.06 V and the carrier by
+11.2 MHz at 0.45 V and by 8.9 MHz at 0.55 V, and 500 ohm stopped the oscillation), so it gives
+no clean figure of the carrier against amplitude. With the ten bank off-node resistors returned to
+an ideal 0.45 V source, the pushing at the crossing reads +70.0 MHz/V against 70.7, so the off
+nodes are not the cause there either.
+
+The attempt aimed at the amplitude's slope. The high range's tail switch ST
+(xschem/range_switch.sch, 1000 um in 200 fingers) was narrowed on scratch copies of the extraction,
+with its fingers and junction areas scaled with it, so that its resistance degenerates M1's mean
+current and the amplitude follows vdd less. Pushing runs are the bench's three kicked runs at a held
+code, 10/14 (typical 8/15), so the carrier rises as ST narrows. The first row is the bench run above
+and the others are scratch runs. Source is the DC drop from M1's source to vss.
+
+=================  =====  ===========  ==========  ========  =======  =========  ======
+ST                 vdd    Corner       Pushing     Spur      Pout     Carrier    Source
+                   V                   MHz/V       dBc       dBm      GHz        mV
+=================  =====  ===========  ==========  ========  =======  =========  ======
+1000 um (built)    0.45   ff 85 C bcs  +70.7       -34.4     -0.51    2.4416     8
+1000 um (built)    0.55   fast_hot     -6.3        -51.6     +1.84    2.4488     10
+250 um             0.45   ff 85 C bcs  +60.5       -35.6     -1.87    2.4536     24
+250 um             0.55   fast_hot     +38.8       -39.3     +0.69    2.4569     25
+250 um             0.50   typical      +52.2       -36.8     -0.43    2.4454     23
+125 um             0.45   ff 85 C bcs  +52.4       -36.7     -2.89    2.4687     42
+125 um             0.55   fast_hot     +46.1       -38.0     -0.09    2.4707     45
+125 um             0.50   typical      +53.3       -36.5     -1.96    2.4587     38
+90 um              0.45   ff 85 C bcs  +47.4       -37.5     -3.94    2.4748     51
+60 um              0.45   ff 85 C bcs  +36.9       -39.6     -6.92    2.4808     55
+60 um              0.55   fast_hot     +38.9       -39.2     -2.42    2.4826     70
+=================  =====  ===========  ==========  ========  =======  =========  ======
+
+The spread between 0.45 and 0.55 V at ff shrinks from 77 to 22, 6 and 2 MHz/V as ST narrows, which
+confirms the cause. The pushing does not fall with it, though. Once the amplitude is current-
+limited, it settles near +37 to +53 MHz/V, and already at 250 um the typical pushing (+52.2 MHz/V at
+8/15 against +42.1 built) misses the row that it holds today. Start-up and the output at slow_cold
+go too. The tail's DC drop takes part of M1's rest bias, and ST's resistance now sits beside the
+tail's RF bypass (CB) in the source loop. Scratch runs at slow_cold, 6/17, 150 ns from en, read over
+the last 50 ns:
+
+=================  =========  ================  ============================
+ST                 Pout, dBm  Growth tau, ns    Note
+=================  =========  ================  ============================
+1000 um (built)    -0.05      7.4 (high 5/31)
+250 um             -4.89      16.4 (high 6/31)
+125 um             -21.6                        growing, -9.9 when kicked
+90 um              -39.7                        not started
+=================  =========  ================  ============================
+
+The growth time constant is the high range's worst near the band, over every coarse code at fine 0,
+16 and 31, from the gate admittance at rest. At 250 um it more than doubles, and the start-up rows
+would not hold it, since their worst mismatch sample already took 90.2 ns from the noise level
+against 100 ns (Start-up samples drawn again). The start-up bench itself was not run. The one width
+that meets the crossing (90 um) thus fails pout_high and start-up at slow_cold, and both widths run
+at typical (250 and 125 um) miss the pushing row there. The design is unchanged, and this is the
+third recorded attempt on pushing_hot_low and supply_spur_hot_low. None of the widths was run
+through the carrier, tuning, small-signal or start-up benches.
+
+A bias whose gm falls as vdd rises was weighed and not tried. gb is the only bias that M1 sees in
+the high range, and its ripple at 2 MHz may reach at most -30 dB of vdd's (gb_supply_rejection). At
+the carrier's sensitivity of about 120 MHz/V to gb, that moves the pushing by about 4 MHz/V, far
+short of the 80 MHz/V spread. Reaching M1 through the tail instead is the degeneration above.
+
 Decoupling fault read from gb's ripple
 --------------------------------------
 
