@@ -80,7 +80,8 @@ carrier bench with 0.5 and 2 nH at slow_cold and fast_hot (``make bondwire``, ex
 With 0.5 nH the carrier current in the bond wire reads 1.025 mA at slow_cold and 1.026 mA at
 fast_hot against 1 mA, because the shorter wire takes a larger share of M1's current from the
 decoupling. Every other row of the carrier bench reads there as with 1 nH. That record was made
-before the control pins got their dividers under vddl, so its stress rows still miss at fast_hot.
+on an earlier drawing, before the control pins got their dividers under vddl and before the fine
+switches were widened, so its stress rows still miss at fast_hot, and it has not been run again.
 
 Corners
 -------
@@ -91,15 +92,17 @@ dash. Mismatch rows draw 8 samples with fixed seeds at the corner that the row n
 .. include:: corners_table.rst
 
 The resistors, MIM capacitors and HBTs move to the kit's worst-case (wcs) or best-case (bcs)
-corner with the transistors. Their other combinations, slow transistors with the smallest
-passives and fast ones with the largest, are run outside the sign-off in the record *Crossings*
-(``make crossings``, extracted layout). At cross_ff_wcs (ff, 0.55 V, 85 C, largest passives) the
-low range gives only -18.0 dBm at 1.05% efficiency, and the stress rows miss, as they did at
-fast_hot before the control pins got their dividers under vddl. At
-cross_ff_hot_low (ff, 0.45 V, 85 C) the notch at the band edges reads -29.8 dB against -30 dB.
-At cross_ss_bcs (ss, 0.45 V, -20 C, smallest passives) the carrier search stopped at 2.4552 GHz,
-outside the 2.44 GHz row, because two of its codes gave nearly the same carrier; the search has
-since been mended and that crossing was not run again.
+corner with the transistors. One crossing of the supply and temperature ranges is a sign-off row
+of its own: the supply pushing and the spur at fast_hot with vdd at 0.45 V and vddl at 1.08 V
+(ff, 85 C, bcs), where both miss (Performance). The other crossings run outside the sign-off in
+the record *Crossings* (``make crossings``, extracted layout). On this drawing two of them were
+run with the carrier bench. At cross_ss_hot (ss, 0.45 V, 85 C, wcs) the low range misses its
+efficiency at 2.44 GHz and barely oscillates at the band's upper edge, and at cross_ff_cold (ff,
+0.55 V, -20 C, bcs) the low range is above -8 dBm, M1's gate-drain peak is over 1.2 V and the
+stress rows are over 1.32 V in the high range. The four others (slow and cold, fast and hot at
+0.45 V, and the transistors against the opposite passives) were last run on an earlier drawing,
+where the low range gave -18.0 dBm at cross_ff_wcs (ff, 0.55 V, 85 C, wcs). signoff/pending lists
+every crossing's misses with their figures.
 
 Sequencer
 ---------
@@ -154,9 +157,13 @@ Programming
 -----------
 
 Every bank bit adds capacitance at the gate, so the carrier falls as the coarse or fine code rises.
-The fine bank spans more than one coarse step, so the spans of neighbouring coarse codes
-overlap and the band has no gap between codes. The carrier is open loop. Its code moves with
-process, supply and temperature, and the benches find the 2.44 GHz code at each corner by a
+The fine bank spans about two coarse steps, so the spans of neighbouring coarse codes overlap and
+the band has no gap between coarse codes. The fine steps are not even: a fine step moves the
+carrier by 1 to 2 MHz, but the carries from fine 7 to 8 and from 15 to 16 move it by 3 to 4
+steps, about 8 MHz at fast_hot, because the off nodes' wiring weighs more on the small bits
+(doc/design_notes.rst, Fine steps at the carries). A carrier that falls in such a step on one
+coarse code can often be reached on a neighbouring one. The carrier is open loop. Its code moves
+with process, supply and temperature, and the benches find the 2.44 GHz code at each corner by a
 search, so the chip must find the code for a channel by its own means. The tuning curve (Curves)
 gives the carrier of every coarse code at both ends of the fine bank.
 
@@ -167,7 +174,9 @@ A transmission goes as follows:
 2. Raise tx_request. bias_en rises on the first edge that samples it, and the gate bias and the
    low range's tail reference settle with the tank held.
 3. 512 edges (16 us) later en and ready rise, and the carrier reaches 90% of its amplitude
-   within the start-up time of Performance.
+   within the start-up time of Performance. That time holds at every in-band code: the start-up
+   rows take the band's lower edge with the fine bank empty and full and a 2.44 GHz code with
+   most of it on, at 0.45 V, slow and -20 C, over 8 mismatch samples.
 4. Lower tx_request to stop. en falls first, so the tank is held again before the bias goes off.
 
 Performance
@@ -180,6 +189,21 @@ bond wire and the ripple that vdd puts on gb). The source column says whether a 
 extracted layout. Rows that are missed stand in the sign-off's pending list with their causes.
 
 .. include:: results_table.rst
+
+Five rows miss, and signoff/pending lists them with their figures and the attempts made on
+each. In the high range the supply pushing at fast transistors, 0.45 V and 85 C is above
+50 MHz/V, and the spur from it above -36 dBc, so the spur fails there. The high range is
+voltage-limited, its amplitude follows vdd, and the carrier bends against that amplitude, so
+the pushing falls from there to fast_hot at 0.55 V by about 80 MHz/V. In the low range the
+output at the band's upper edge is above -8 dBm at typical, and the efficiency at the band's
+lower edge is under 7% at fast_hot, because the drain network's capacitors move with the cap
+corner while the carrier's code follows it at the gate. At 2.44 GHz the low range holds at the
+three corners. The fifth is the model's carrier error.
+
+The pushing and the spur from it are read at the pushing bench's own 2.44 GHz code at each corner,
+which the note under the table names. Runs of the same record at other codes (doc/design_notes.rst,
+Pushing by code) put other codes for 2.44 GHz within 4 MHz/V of it at typical and fast_hot, and
+the band's lower edge higher, 44.3 MHz/V at typical. slow_cold was run at the bench's code alone.
 
 Three rows come from the model (intank/model.py), whose parameters come from block runs at the
 same corner. The model's carrier error compares it with transistor transients on every coarse
@@ -213,8 +237,11 @@ the first five harmonics marked (carrier bench, typical).
 
 .. image:: startup.png
 
-Start-up from the held state at the band's lower edge with the gate bias settled, with the
-envelope and the time at which it reaches 90% of its final value (startup bench, slow_cold).
+Start-up from the held state with the gate bias settled, with the envelope and the time at which
+it reaches 90% of its final value (startup bench, slow_cold, no mismatch). The high range starts
+at the band's lower edge with no fine unit on, at the same edge with the fine bank full, and at a
+2.44 GHz code with fine 26, and the low range at its lower edge. The rows take the slowest of 8
+mismatch samples as well.
 
 .. image:: pushing.png
 
