@@ -37,10 +37,18 @@ model_pout_low_db         -0.37 (low 0/16)      -1.27 (low 1/31)      +0.31 (low
 model_pout_low_band_db    +0.33 (low 11/0)      -0.90 (low 2/31)      +0.31 (low 13/16)
 ========================= ===================== ===================== =====================
 
-Runs: the tuning bench of the last ``.ci/run`` (a clean clone of commit a21509e), extracted
-layout, each code's rows in model_check.json of its run folder.
+Runs: the tuning bench of a ``.ci/run`` on a clean clone of commit a21509e, extracted layout of
+the drawing before the fine switches were widened, each code's rows in model_check.json of its run
+folder.
 
-The model misses its 5 MHz at every corner. At typical its largest carrier error is 9.4 MHz at
+On the drawing with the wider fine switches the model check gives no figures. It stops where the
+model finds no loop zero, and at typical that is low 0/0 (2.196 to 2.715 GHz searched), a code
+that does not oscillate on the transistors either, since the low range's top moved up with the
+fine bank's smaller off capacitance. The model gives a carrier at every other code of both ranges
+at fine 0, 16 and 31 (the parameters of a tuning bench run at typical, signoff sim). The table
+above therefore stands for the earlier drawing alone.
+
+On that drawing the model missed its 5 MHz at every corner. At typical its largest carrier error is 9.4 MHz at
 high 7/31, inside the band, and inside the band it gives the power of both ranges within 0.33 dB at
 typical and fast_hot.
 At fast_hot the largest error is the high range's top code, 0/0 at 2.74 GHz (+17.5 MHz), well above
