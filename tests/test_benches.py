@@ -74,20 +74,23 @@ def write_record(folder, name, stop, rise=0.0):
     np.savetxt(folder / f"startup_{name}.txt", np.column_stack([t, wave, t, en, t, wave]), fmt="% .10e")
 
 
-def test_startup_post_fails_on_a_short_record(tmp_path, monkeypatch):
+@pytest.fixture
+def startup_folder(tmp_path, monkeypatch):
+    """The start-up post's run folder and slow_cold's settings, as signoff sets them."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDL", "1.08")
     monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+    return tmp_path
+
+
+def test_startup_post_fails_on_a_short_record(tmp_path, startup_folder):
     for name in ("high", "low"):
         write_record(tmp_path, name, 90e-9)
     with pytest.raises(MeasureError, match="shorter than the limit"):
         post.startup()
 
 
-def test_startup_post_leaves_out_the_noise_start_of_a_tank_that_never_grows(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDDL", "1.08")
-    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+def test_startup_post_leaves_out_the_noise_start_of_a_tank_that_never_grows(tmp_path, startup_folder, capsys):
     f = np.linspace(1.8e9, 3.2e9, 141)
     susceptance = 2 * np.pi * (f - 2.4e9) * 4e-12
     for name in ("high", "low"):
@@ -102,10 +105,7 @@ def test_startup_post_leaves_out_the_noise_start_of_a_tank_that_never_grows(tmp_
 
 
 @pytest.mark.parametrize("slow", post.FINE_RECORDS)
-def test_startup_post_takes_the_slower_fine_code(tmp_path, monkeypatch, slow):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDDL", "1.08")
-    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+def test_startup_post_takes_the_slower_fine_code(tmp_path, startup_folder, monkeypatch, slow):
     monkeypatch.setattr(post, "noise_start", lambda *args: growth(50.0, 5.0, 10.0, 10.0, 10.0))
     for name in ("high", "low"):
         write_record(tmp_path, name, 110e-9)
@@ -116,10 +116,7 @@ def test_startup_post_takes_the_slower_fine_code(tmp_path, monkeypatch, slow):
     assert post.startup()["t90_fine_ns"] == pytest.approx(72.0, abs=1.0)
 
 
-def test_startup_post_fails_without_a_fine_record(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDDL", "1.08")
-    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+def test_startup_post_fails_without_a_fine_record(tmp_path, startup_folder, monkeypatch):
     monkeypatch.setattr(post, "noise_start", lambda *args: growth(50.0, 5.0, 10.0, 10.0, 10.0))
     for name in ("high", "low", post.FINE_RECORDS[0]):
         write_record(tmp_path, name, 110e-9)
@@ -127,10 +124,7 @@ def test_startup_post_fails_without_a_fine_record(tmp_path, monkeypatch):
         post.startup()
 
 
-def test_startup_post_fails_without_its_noise_run(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDDL", "1.08")
-    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+def test_startup_post_fails_without_its_noise_run(tmp_path, startup_folder):
     for name in ("high", "low"):
         write_record(tmp_path, name, 110e-9)
     with pytest.raises(MeasureError, match="cannot read"):
