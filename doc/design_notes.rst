@@ -1073,7 +1073,9 @@ t90 from noise      67.6 ns   93.2 ns (sample 3)
 growth tau          7.13 ns   9.80 ns (sample 3)
 =================== ========= =============================
 
-Every row is met, with about 5 ns of margin in the worst sample. The weak samples (3, 5, 6, 7)
+Every row is met, with about 5 ns of margin in the worst sample. The ``.ci/run`` of commit
+0ea440b, after each bank's first divider was moved (Bank drives beside the gate drop), drew
+other samples and gave 72.6, 78.5 and 77.2 ns for the three rows over mismatch, in sample 5. The weak samples (3, 5, 6, 7)
 are weak at 9/0 as well, with -0.41 to -0.47 mS against -0.57 mS nominal, so their margin is set
 by M1's rest gm and not by the fine bank. This draw of the samples differs from the earlier one
 because the core has other devices now. The two records add about 2.5 CPU-min to each of the 9
@@ -1108,9 +1110,9 @@ span. Kicked 30 ns runs at the same codes give 6.9 and 7.9 MHz at the two carrie
 and 2.1 MHz on the earlier drawing, whose whole fine span was 30 MHz against 49 MHz now. The
 band's rows judge the ends of each fine span, and the carrier search tries the neighbouring
 coarse code where a carry jumps over its window, so no row fails on this, but the largest step
-between neighbouring fine codes is now about 8 MHz at fast_hot. Neighbouring coarse codes
-overlap by about two coarse steps, so a carrier that one coarse code jumps over can often be
-reached from another, but not everywhere (Low range at the band's edges).
+between neighbouring fine codes is now about 8 MHz at fast_hot. Each fine span covers
+about two coarse steps, so a carrier that one coarse code jumps over can often be reached from
+another, but not everywhere (Low range at the band's edges).
 
 Low range at the band's edges
 -----------------------------
@@ -1256,6 +1258,10 @@ small-signal codes set by alter in one ngspice run, a ``.ci/run`` passed in 35 m
 246 CPU-min, and another of the same tree with its documents updated in 38 min 20 s and 265 CPU-min. Its bench runs took 187 CPU-min, of which the tuning bench took 80 and the model's
 block runs, now twice as long (Gate loss at the low range's top codes), a good part of the noise
 bench's 24. That is still over the 150 CPU-min aim, and CI has not been run on a 2-core machine.
+The ``.ci/run`` of commit 0ea440b, with the start-up records at the high fine codes, the low
+range's band-edge runs and the pushing at fast_hot with 0.45 V, took 229.5 CPU-min and 33 min
+43 s, because the tuning bench's model check now stops before its own transients
+(model_frequency); its command benches took 159.6 CPU-min, tuning 60.4 of them.
 
 Tool traps met
 --------------

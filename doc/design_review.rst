@@ -167,6 +167,16 @@ now covers it. The figures beside each row are in README.md and doc/datasheet.rs
      - B
      - Fine switches at the coarse width per fF.
      - startup_fine, startup_fine_mismatch; startup_growth at fine 0 and 31
+   * - V12
+     - At ff, 0.45 V, 85 C the pushing is 70.7 MHz/V and the spur -34.4 dBc.
+     - B
+     - None yet: more Co and a narrower tail switch failed (three attempts).
+     - pushing_hot_low, supply_spur_hot_low (pending)
+   * - V13
+     - The low range misses at the band's edges, because its drain network moves with the cap corner.
+     - B
+     - None yet: three attempts on Co and the tail failed.
+     - the low range's edge rows (pending); crossings
 
 Review of the revised plan
 --------------------------

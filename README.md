@@ -18,67 +18,85 @@ The leaf cells are xschem schematics in xschem/, assembled in ip/intank_core.spi
 ## Results
 
 Every figure below comes from the `signoff run signoff/intank.toml` of the last `.ci/run`, on a
-clean clone of this tree with an empty HOME (its build/signoff/intank/spec/values.csv). Every row is simulated on the folded extraction of the
-drawn core (make extraction) with the estimated inductance of its straps in ip/intank.spice, so
-each is a transistor result of the extracted layout unless the row says model. Each row gives the
-typical value and the worst of the three corners (typical tt 0.50 V 27 C, slow_cold ss 0.45 V
--20 C, fast_hot ff 0.55 V 85 C) or of the mismatch samples, with its margin to the limit. Carriers
-come from transients at a 4 ps Gear step and read about 3 MHz low at 2.44 GHz.
+clean clone of commit 0ea440b with an empty HOME (its build/signoff/intank/spec/values.csv). Every
+row is simulated on the folded extraction of the drawn core (make extraction) with the estimated
+inductance of its straps in ip/intank.spice, so each is a transistor result of the extracted layout
+unless the row says model. Each row gives the typical value and the worst of the three corners
+(typical tt 0.50 V 27 C, slow_cold ss 0.45 V -20 C, fast_hot ff 0.55 V 85 C) or of the mismatch
+samples, with its margin to the limit. Carriers come from transients at a 4 ps Gear step and read
+about 3 MHz low at 2.44 GHz.
 
 | Row | Limit | typical | Worst (corner) | Margin |
 |---|---|---|---|---|
-| system_typical, whole IP with the sequencer | at least -3 dBm | 0.87 | 0.87 (typical) | 3.9 dB |
-| system_corners | at least -3 dBm | 0.87 | -0.30 (slow_cold) | 2.7 dB |
-| system_band, its carrier (own row) | 2.40 to 2.4835 GHz | 2.443 | 2.443 (typical) | 40 MHz |
-| band_low | at most 2.40 GHz | 2.285 | 2.361 (fast_hot) | 39 MHz |
-| band_high | at least 2.4835 GHz | 2.653 | 2.574 (slow_cold) | 90 MHz |
-| band_overlap | at least 0 MHz | 19.8 | 19.3 (fast_hot) | 19.3 MHz |
-| model_frequency (model) | at most 5 MHz | 9.4 | 39.8 (slow_cold) | **missed by 34.8 MHz** |
-| carrier_at_2g44 | 2.435 to 2.445 GHz | 2.4407 | 2.4383 (slow_cold) | 3.3 MHz |
-| pout_high | at least -3 dBm | 0.87 | -0.30 (slow_cold) | 2.7 dB |
-| pdc_high (vdd, vref and vddl) | at most 8 mW | 4.44 | typical only | 3.56 mW |
-| hd2 | at most -40 dBc | -56.8 | -50.6 (slow_cold) | 10.6 dB |
-| hd3 (stretch) | at most -40 dBc | -41.1 | -39.7 (slow_cold) | missed by 0.3 dB (stretch) |
-| vgs_peak | at most 1.2 V | 0.886 | 0.933 (slow_cold) | 0.27 V |
-| vgd_peak | at most 1.2 V | 0.859 | 1.167 (fast_hot) | 33 mV |
-| pout_low | -12 to -8 dBm | -8.22 | -8.22 (typical) | 0.22 dB |
-| efficiency_low | at least 7 % | 9.63 | 7.28 (fast_hot) | 0.28 % |
-| pushing | at most 50 MHz/V | 54.1 | 54.1 (typical) | **missed by 4.1 MHz/V** |
-| supply_spur (model from the pushing) | at most -36 dBc | -36.5 | -36.5 (typical) | 0.55 dB |
-| startup | at most 100 ns | | 58.2 (slow_cold) | 42 ns |
-| startup_mismatch | at most 100 ns | | 66.0 (slow_cold, sample 2 of 8) | 34 ns |
-| startup_noise, t90 from the noise level (own row) | at most 100 ns | | 72.1 (slow_cold, sample 2 of 8) | 28 ns |
-| startup_growth (own row) | at most 20 ns | 5.61 | 12.2 (slow_cold) | 7.8 ns |
-| phase_noise (estimate, stretch) | at most -110 dBc/Hz | -121.6 | -113.0 (slow_cold) | 3.0 dB |
-| hd2_notch (own row) | at most -30 dB | -35.9 | -33.1 (slow_cold) | 3.1 dB |
+| system_typical, whole IP with the sequencer | at least -3 dBm | 1.14 | 1.14 (typical) | 4.1 dB |
+| system_corners | at least -3 dBm | 1.14 | -0.05 (slow_cold) | 2.9 dB |
+| system_band, its carrier (own row) | 2.40 to 2.4835 GHz | 2.442 | 2.442 (slow_cold) | 41 MHz |
+| band_low | at most 2.40 GHz | 2.285 | 2.360 (fast_hot) | 40 MHz |
+| band_high | at least 2.4835 GHz | 2.653 | 2.543 (slow_cold) | 59 MHz |
+| band_overlap | at least 0 MHz | 37.5 | 37.5 (typical) | 37.5 MHz |
+| model_frequency (model) | at most 5 MHz | not measured | not measured | **not measured** |
+| carrier_at_2g44 | 2.435 to 2.445 GHz | 2.4393 | 2.4393 (typical) | 4.3 MHz |
+| pout_high | at least -3 dBm | 1.14 | -0.05 (slow_cold) | 2.9 dB |
+| pdc_high (vdd, vref and vddl) | at most 8 mW | 4.51 | typical only | 3.49 mW |
+| hd2 | at most -40 dBc | -55.7 | -50.0 (slow_cold) | 10.0 dB |
+| hd3 (stretch) | at most -40 dBc | -40.0 | -38.9 (slow_cold) | missed by 1.1 dB (stretch) |
+| vgs_peak | at most 1.2 V | 0.951 | 0.978 (slow_cold) | 0.22 V |
+| vgd_peak | at most 1.2 V | 0.942 | 1.190 (fast_hot) | 10 mV |
+| pout_low | -12 to -8 dBm | -8.23 | -8.23 (typical) | 0.23 dB |
+| efficiency_low | at least 7 % | 9.61 | 7.44 (fast_hot) | 0.44 % |
+| pout_low_lower_edge, code nearest 2.40 GHz (own row) | -12 to -8 dBm | -8.72 | -8.72 (typical) | 0.72 dB |
+| efficiency_low_lower_edge (own row) | at least 7 % | 8.54 | 6.49 (fast_hot) | **missed by 0.51 %** |
+| pout_low_upper_edge, code nearest 2.4835 GHz (own row) | -12 to -8 dBm | -7.88 | -7.88 (typical) | **missed by 0.12 dB** |
+| efficiency_low_upper_edge (own row) | at least 7 % | 10.4 | 8.29 (fast_hot) | 1.29 % |
+| pushing | at most 50 MHz/V | 42.1 | 42.1 (typical) | 7.9 MHz/V |
+| supply_spur (model from the pushing) | at most -36 dBc | -38.6 | -38.6 (typical) | 2.6 dB |
+| pushing_hot_low, ff 85 C at 0.45 V (own row) | at most 50 MHz/V | | 70.7 | **missed by 20.7 MHz/V** |
+| supply_spur_hot_low, ff 85 C at 0.45 V (model, own row) | at most -36 dBc | | -34.4 | **missed by 1.6 dB** |
+| startup | at most 100 ns | | 61.3 (slow_cold) | 38.7 ns |
+| startup_mismatch | at most 100 ns | | 72.6 (slow_cold, sample 5 of 8) | 27.4 ns |
+| startup_fine, high fine codes (own row) | at most 100 ns | | 65.4 (slow_cold) | 34.6 ns |
+| startup_fine_mismatch (own row) | at most 100 ns | | 78.5 (slow_cold, sample 5 of 8) | 21.5 ns |
+| startup_noise, t90 from the noise level (own row) | at most 100 ns | | 77.2 (slow_cold, sample 5 of 8) | 22.8 ns |
+| startup_growth, every coarse code at fine 0, 16 and 31 (own row) | at most 20 ns | 4.41 | 7.39 (slow_cold) | 12.6 ns |
+| phase_noise (estimate, stretch) | at most -110 dBc/Hz | -123.2 | -122.0 (fast_hot) | 12.0 dB |
+| hd2_notch (own row) | at most -30 dB | -36.5 | -33.5 (slow_cold) | 3.5 dB |
 | hd2_notch_edges (own row) | at most -30 dB | -35.7 | -30.1 (fast_hot) | 0.14 dB |
-| tank_hold (own row) | at least 1 mS | 14.0 | 2.13 (slow_cold) | 1.1 mS |
-| vdd_wire, carrier in the vdd bond wire (own row) | at most 1 mA | 0.52 | 0.52 (typical) | 0.48 mA |
+| tank_hold (own row) | at least 1 mS | 13.8 | 1.94 (slow_cold) | 0.94 mS |
+| vdd_wire, carrier in the vdd bond wire (own row) | at most 1 mA | 0.54 | 0.54 (typical) | 0.46 mA |
 | gb_supply_rejection, gb's ripple over vdd's at 2 MHz (own row) | at most -30 dB | -42.5 | -41.6 (fast_hot) | 11.6 dB |
 | stress_vgs (own row) | at most 1.32 V | 1.199 | 1.309 (fast_hot) | 11 mV |
 | stress_vgd (own row) | at most 1.32 V | 1.199 | 1.309 (fast_hot) | 11 mV |
-| stress_vds (own row) | at most 1.32 V | 1.177 | 1.294 (fast_hot) | 26 mV |
-| stress_vgb (own row) | at most 1.32 V | 1.205 | 1.313 (fast_hot) | 7 mV |
-| tail_stability (own row) | at least 60 degrees | 76.4 | 76.1 (slow_cold) | 16 degrees |
+| stress_vds (own row) | at most 1.32 V | 1.178 | 1.294 (fast_hot) | 26 mV |
+| stress_vgb (own row) | at most 1.32 V | 1.205 | 1.310 (fast_hot) | 10 mV |
+| tail_stability (own row) | at least 60 degrees | 76.3 | 75.9 (slow_cold) | 15.9 degrees |
 | tail_start (own row) | at most 8 us | 4.45 | 7.27 (slow_cold) | 0.73 us |
-| tail_mismatch (own row) | 2.32 to 3.14 mA | | 2.95 (typical, nearest of 8 samples to a limit) | 0.19 mA |
-| bank_overlap_mismatch (own row) | at least 0 MHz | | 9.03 (typical, 8 samples) | 9.0 MHz |
+| tail_mismatch (own row) | 2.32 to 3.14 mA | | 2.87 (typical, nearest of 8 samples to a limit) | 0.27 mA |
+| bank_overlap_mismatch (own row) | at least 0 MHz | | 31.8 (typical, 8 samples) | 31.8 MHz |
 | logic_bench, logic_reset | 0 | 0, 0 | | |
 | flow_setup_slack, flow_hold_slack (worst Liberty corner) | at least 0 ns | 23.5, 0.149 | | 0.149 ns |
 | flow_violations | 0 | 0 | | |
 
-Two rows miss, and signoff/pending lists them with their causes, which `.ci/run` prints: pushing
-at typical, which comes through M1's drain (the bank's off nodes were ruled out), and the model's
-carrier, which reads 9.4 MHz off at typical, 17.5 MHz at fast_hot and 39.8 MHz at slow_cold, where
-the model's tables do not hold the high range. The stress rows meet since every control pin reaches
-its gates through a divider under vddl, and the start-up rows meet in this draw of the mismatch
-samples, while the earlier draw had a sample that missed (doc/design_notes.rst). The crossing and
-bond-wire records (doc/crossings.rst, doc/bondwire.rst) were run on the extraction before the
-control-pin dividers were drawn, and their misses are listed in signoff/pending too. The
-per-corner table is doc/results_table.rst (`make tables`), doc/model.rst compares the model with
-the transistors at the three corners, and doc/model_sweep.rst and doc/ripple.rst hold the model
-sweep and the ripple run, both still from the schematic. The drawn core itself is recorded in
-doc/layout.rst.
+Five rows miss, and signoff/pending lists them with their causes and attempts, which `.ci/run`
+prints. The high range's pushing at fast transistors, 0.45 V and 85 C is 70.7 MHz/V and the spur
+from it -34.4 dBc: the high range is voltage-limited and its carrier bends against an amplitude that
+follows vdd, and three recorded attempts (more Co twice, a narrower tail switch) did not close it.
+Every pushing row is read at the pushing bench's own 2.44 GHz code at its corner (8/15 at typical,
+6/17 at slow_cold, 11/9 at fast_hot, 10/14 at that crossing); scratch runs of the same record at
+other codes for 2.44 GHz stay within 4 MHz/V of it at typical and fast_hot, while the band's lower
+edge pushes harder (44.3 MHz/V at typical), and the pushing fails at ff, 0.45 V, 85 C at every code
+tried there (doc/design_notes.rst, Pushing by code). The low range misses at the band's edges,
+above -8 dBm at the upper edge at typical and under 7% at the lower edge at fast_hot, because the
+drain network's capacitors move with the cap corner while the carrier's code follows it at the gate
+(three recorded attempts). The model's carrier is not measured: its check stops at low 0/0, which
+oscillates neither in the model nor on the transistors. Start-up holds at the band's lower edge with
+the fine bank empty and full and at a 2.44 GHz code with fine 26, since the fine switches got the
+coarse bank's width per fF (doc/design_notes.rst, Start-up at the high fine codes). Crossings
+outside the sign-off are in doc/crossings.rst, where two of the six were run on this drawing and
+both miss in the low range, and the bond-wire record (doc/bondwire.rst) predates the control-pin
+dividers; signoff/pending lists their misses too. The per-corner table is doc/results_table.rst
+(`make tables`), doc/model.rst compares the model with the transistors, and doc/model_sweep.rst and
+doc/ripple.rst hold the model sweep and the ripple run, both still from the schematic. The drawn
+core itself is recorded in doc/layout.rst.
 
 The model (intank/model.py) takes its parameters from block runs at the same corner (benches/model_blocks.py) and solves the loop of the gate, source and drain networks with M1's large-signal gm and charge partials, so that its carrier includes M1's Miller and source terms. It is built at the three corners and compared with transistors on the carrier of every coarse code and on the output power of each range (doc/model.rst). It also gives the supply spur from the pushing measured on transistors, and phase noise as an estimate from .noise, the tank Q and the FM that gb's noise makes through the carrier's measured sensitivity to gb. `make model-sweep` builds it at the typical process at the ends of the supply and temperature ranges and compares it there (doc/model_sweep.rst), and `make ripple` runs the transistors with the ripple that the spur row assumes (doc/ripple.rst).
 
@@ -91,7 +109,7 @@ make system
 make test
 ```
 
-Each first runs `.ci/install`, which installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH, and then builds what `make all` builds. `make system` runs the system bench at typical, the whole IP with its sequencer from a transmit request, on the netlist that signoff/intank.toml configures (the drawn core's folded extraction), and prints its carrier and output power. `make test` runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. The last two `.ci/run`s, each on a clean clone with an empty HOME, passed in 35 min 8 s with 246 CPU-min (user and system time of all its processes) and, on the tree that only added these results to the documents, in 38 min 20 s with 265 CPU-min, both on 8 cores and with the same figures: SIGNOFF OPEN for signoff/intank.toml with spec 37 of 39 and the faults 3 of 3, and SIGNOFF PASS for signoff/intank_core.toml. Either is over the 150 CPU-min that lets a 2-core machine finish within CI's 120 minutes with room to spare, and it has not been run on a 2-core machine (signoff/pending, ci_cpu). In the first, the ngspice runs of the benches took 187 CPU-min: tuning 80, pushing 27, carrier 27, noise 24, system 21, bank 5, small-signal 3 and the tail 1, and the start-up deck with its 8 samples runs in signoff itself. Each run's CPU time grows on a busy machine, so these figures are those of a loaded 8-core run. The benches that measure a steady carrier start it with a kick and the tuning bench steps one run through its codes (doc/design_notes.rst, Kicked and stepped runs), which took the whole run from 282 CPU-min and 48 min 12 s before.
+Each first runs `.ci/install`, which installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH, and then builds what `make all` builds. `make system` runs the system bench at typical, the whole IP with its sequencer from a transmit request, on the netlist that signoff/intank.toml configures (the drawn core's folded extraction), and prints its carrier and output power. `make test` runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. The last `.ci/run`, on a clean clone of commit 0ea440b with an empty HOME, passed in 33 min 43 s with 229.5 CPU-min (user and system time of all its processes) on 8 cores: SIGNOFF OPEN for signoff/intank.toml with spec 42 of 47 and the faults 3 of 3, and SIGNOFF PASS for signoff/intank_core.toml. That is over the 150 CPU-min that lets a 2-core machine finish within CI's 120 minutes with room to spare, and it has not been run on a 2-core machine (signoff/pending, ci_cpu). Its ngspice runs of the command benches took 159.6 CPU-min: tuning 60.4, carrier 36.2, pushing 22.2, noise 18.3, system 15.8, bank 3.7, small-signal 2.0 and the tail 0.9, and the start-up deck with its 8 samples runs in signoff itself. The tuning bench's model check stops before its own transients on this drawing (model_frequency), which saves part of its time. Each run's CPU time grows on a busy machine, so these figures are those of a loaded 8-core run. The benches that measure a steady carrier start it with a kick and the tuning bench steps one run through its codes (doc/design_notes.rst, Kicked and stepped runs), which took the whole run from 282 CPU-min and 48 min 12 s before.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at the typical, slow_cold and fast_hot corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
