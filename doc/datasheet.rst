@@ -95,8 +95,8 @@ The resistors, MIM capacitors and HBTs move to the kit's worst-case (wcs) or bes
 corner with the transistors. One crossing of the supply and temperature ranges is a sign-off row
 of its own: the supply pushing and the spur at fast_hot with vdd at 0.45 V and vddl at 1.08 V
 (ff, 85 C, bcs), where both miss (Performance). The other crossings run outside the sign-off in
-the record *Crossings* (``make crossings``, extracted layout). On this drawing two of them were
-run with the carrier bench. At cross_ss_hot (ss, 0.45 V, 85 C, wcs) the low range misses its
+the record *Crossings* (``make crossings``, extracted layout). With the wider fine switches, before
+each bank's first divider was moved 4 um, two of them were run with the carrier bench. At cross_ss_hot (ss, 0.45 V, 85 C, wcs) the low range misses its
 efficiency at 2.44 GHz and barely oscillates at the band's upper edge, and at cross_ff_cold (ff,
 0.55 V, -20 C, bcs) the low range is above -8 dBm, M1's gate-drain peak is over 1.2 V and the
 stress rows are over 1.32 V in the high range. The four others (slow and cold, fast and hot at

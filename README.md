@@ -91,8 +91,8 @@ drain network's capacitors move with the cap corner while the carrier's code fol
 oscillates neither in the model nor on the transistors. Start-up holds at the band's lower edge with
 the fine bank empty and full and at a 2.44 GHz code with fine 26, since the fine switches got the
 coarse bank's width per fF (doc/design_notes.rst, Start-up at the high fine codes). Crossings
-outside the sign-off are in doc/crossings.rst, where two of the six were run on this drawing and
-both miss in the low range, and the bond-wire record (doc/bondwire.rst) predates the control-pin
+outside the sign-off are in doc/crossings.rst, where two of the six were run with the wider fine
+switches, before each bank's first divider was moved, and both miss in the low range, and the bond-wire record (doc/bondwire.rst) predates the control-pin
 dividers; signoff/pending lists their misses too. The per-corner table is doc/results_table.rst
 (`make tables`), doc/model.rst compares the model with the transistors, and doc/model_sweep.rst and
 doc/ripple.rst hold the model sweep and the ripple run, both still from the schematic. The drawn
