@@ -162,8 +162,8 @@ now covers it. The figures beside each row are in README.md and doc/datasheet.rs
      - ``make model-sweep`` (doc/model_sweep.rst), model_pout figures of the tuning bench
        (doc/model.rst), ``make ripple`` (doc/ripple.rst)
    * - V11
-     - At slow_cold, start-up took up to 383 ns at high fine codes, whose switches had a quarter
-       of the coarse width per fF.
+     - At slow_cold, start-up at high fine codes had not settled 148 ns after en; their switches
+       had a quarter of the coarse width per fF.
      - B
      - Fine switches at the coarse width per fF.
      - startup_fine, startup_fine_mismatch; startup_growth at fine 0 and 31

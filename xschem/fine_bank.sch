@@ -483,7 +483,8 @@ T {Switch 2.68 um x 2^i in 1.34 um fingers, the
 coarse bank's width per fF. At a quarter of that
 the fine bank fully on took 0.5 mS from the gate's
 negative conductance at slow_cold, and start-up
-at the high fine codes took up to 380 ns} 3240 1400 0 0 0.25 0.25 {}
+at the high fine codes had not settled 148 ns
+after en} 3240 1400 0 0 0.25 0.25 {}
 T {rhigh off-node bias to vdd
 as in the coarse bank} 3580 1400 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 3900 0 0 0 {name=RS0
