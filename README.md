@@ -109,7 +109,7 @@ make system
 make test
 ```
 
-Each first runs `.ci/install`, which installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH, and then builds what `make all` builds. `make system` runs the system bench at typical, the whole IP with its sequencer from a transmit request, on the netlist that signoff/intank.toml configures (the drawn core's folded extraction), and prints its carrier and output power. `make test` runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. The last `.ci/run`, on a clean clone of commit 0ea440b with an empty HOME, passed in 33 min 43 s with 229.5 CPU-min (user and system time of all its processes) on 8 cores: SIGNOFF OPEN for signoff/intank.toml with spec 42 of 47 and the faults 3 of 3, and SIGNOFF PASS for signoff/intank_core.toml. That is over the 150 CPU-min that lets a 2-core machine finish within CI's 120 minutes with room to spare, and it has not been run on a 2-core machine (signoff/pending, ci_cpu). Its ngspice runs of the command benches took 159.6 CPU-min: tuning 60.4, carrier 36.2, pushing 22.2, noise 18.3, system 15.8, bank 3.7, small-signal 2.0 and the tail 0.9, and the start-up deck with its 8 samples runs in signoff itself. The tuning bench's model check stops before its own transients on this drawing (model_frequency), which saves part of its time. Each run's CPU time grows on a busy machine, so these figures are those of a loaded 8-core run. The benches that measure a steady carrier start it with a kick and the tuning bench steps one run through its codes (doc/design_notes.rst, Kicked and stepped runs), which took the whole run from 282 CPU-min and 48 min 12 s before.
+Each first runs `.ci/install`, which installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH, and then builds what `make all` builds. `make system` runs the system bench at typical, the whole IP with its sequencer from a transmit request, on the netlist that signoff/intank.toml configures (the drawn core's folded extraction), and prints its carrier and output power. `make test` runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. The last two `.ci/run`s, each on a clean clone with an empty HOME on 8 cores, passed with the same figures (every value of values.csv equal): at commit 0ea440b in 33 min 43 s with 229.5 CPU-min (user and system time of all its processes), and at d48fc5c, which changed only documents, pending texts and a test fixture, in 41 min 1 s with 285.9 CPU-min on a busier machine. Both ended SIGNOFF OPEN for signoff/intank.toml with spec 42 of 47 and the faults 3 of 3, and SIGNOFF PASS for signoff/intank_core.toml. Either is over the 150 CPU-min that lets a 2-core machine finish within CI's 120 minutes with room to spare, and it has not been run on a 2-core machine (signoff/pending, ci_cpu). In the first, the ngspice runs of the command benches took 159.6 CPU-min: tuning 60.4, carrier 36.2, pushing 22.2, noise 18.3, system 15.8, bank 3.7, small-signal 2.0 and the tail 0.9, and the start-up deck with its 8 samples runs in signoff itself. The tuning bench's model check stops before its own transients on this drawing (model_frequency), which saves part of its time. Each run's CPU time grows on a busy machine, so these figures are those of a loaded 8-core run. The benches that measure a steady carrier start it with a kick and the tuning bench steps one run through its codes (doc/design_notes.rst, Kicked and stepped runs), which took the whole run from 282 CPU-min and 48 min 12 s before.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at the typical, slow_cold and fast_hot corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
