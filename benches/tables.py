@@ -435,7 +435,7 @@ def pushing_codes(config, run, values):
         for where, _, _ in values.get(row["name"], []):
             if where in codes:
                 continue
-            path = Path(run) / "spec" / "pushing" / where.replace(" ", "_").replace("=", "_") / "pushing.json"
+            path = bench_folder(run, "pushing", where.replace(" ", "_").replace("=", "_")) / "pushing.json"
             try:
                 coarse, fine = json.loads(path.read_text())["code"]
             except (OSError, ValueError, KeyError, TypeError) as error:
