@@ -191,6 +191,7 @@ def rest_terms(values):
     point = {name: float(values[name][-1]) for name in values}
     terms = {term: sum(point[name] for name in names) for term, (names, _, _) in CHARGES.items()}
     terms["gm"] = point["gm"]
+    terms["gate_swing"] = 0
     return point, terms
 
 
@@ -229,7 +230,7 @@ def network_impedance(results):
 
 
 def bank_deck(where, fixed, gate_dc):
-    """Each bank alone at each bit state and the gate's own capacitors, driven at the gate's DC level."""
+    """Each bank alone at each of its codes and the gate's own capacitors, driven at the gate's DC level."""
     lines = ["* intank model banks", f".include {where.header}", f".include {where.netlist}", fixed,
              "Vvdd vdd 0 {vdd}", "Vvddl vddl 0 {vddl}"]
     probes = []
@@ -250,11 +251,10 @@ def bank_deck(where, fixed, gate_dc):
     for range_name in RANGES:
         lines.append(f"Vdc_{range_name} dc_{range_name} 0 {gate_dc[range_name]:.9g}")
         for bank, bits in (("coarse", model.COARSE_BITS), ("fine", model.FINE_BITS)):
-            # Top bit first
-            states = {"off": [0] * bits}
-            states.update({f"bit{bit}": [int(pin == bits - 1 - bit) for pin in range(bits)] for bit in range(bits)})
-            for state, levels in states.items():
-                name = f"{bank}_{state}_{range_name}"
+            # Pins top bit first
+            for code in range(2 ** bits):
+                levels = [code >> (bits - 1 - pin) & 1 for pin in range(bits)]
+                name = f"{bank}_code{code}_{range_name}"
                 probe(name, range_name)
                 lines.append(f"x{name} g{name} 0 vdd {pins(name, levels)} {bank}_bank")
         name = f"fixed_{range_name}"
@@ -299,7 +299,20 @@ def drive_source(frequency, low, high):
             "Cdrive drive xip.gate 1n"]
 
 
-def driven_jobs(where, anchors):
+def own_parts(fixed):
+    """A copy of the gate's own parts (dcopa without M1 and the banks) that follows the driven gate.
+
+    Controlled sources copy the gate's and gb's voltages onto the copy, so it loads nothing of the
+    driven run, and an ammeter reads the current that it draws at the gate's own swing.
+    """
+    return [fixed,
+            "Vown_vdd own_vdd 0 {vdd}", "Vown_vddl own_vddl 0 {vddl}",
+            "Eown own_drive 0 xip.gate 0 1", "Vown own_drive own_gate 0",
+            "Eown_gb own_gb 0 xip.gb 0 1",
+            "xown own_vdd 0 own_vddl own_vddl own_gate own_gb 0 own_vdd 0 0 dcopa_fixed"]
+
+
+def driven_jobs(where, anchors, fixed):
     """One run per range and anchor, each from the rest point.
 
     The anchors do not share a run, because a ramp to large swing lifts the low range's source
@@ -309,15 +322,17 @@ def driven_jobs(where, anchors):
     rise and 2.5% below it on the fall, and the tables take both.
     """
     vectors = {"gate": "v(xip.gate)", "source": "v(xip.source)", "drain": "v(xip.drain)",
-               "gate_current": gate_current(where)}
+               "gate_current": gate_current(where), "own_current": "i(vown)"}
     vectors.update({name: f"{device(where)}[{name}]" for name in OPERATING})
     return [Job(f"model_drive_{name}_{k}", rest_settings(high_range, *REST_CODE), vectors,
-                [f"tran 4p {SETTLE + HOLD + 2 * RAMP:g} 0 4p"], extra=drive_source(frequency, *DRIVE_V[name]))
+                [f"tran 4p {SETTLE + HOLD + 2 * RAMP:g} 0 4p"],
+                extra=drive_source(frequency, *DRIVE_V[name]) + own_parts(fixed))
             for name, high_range in RANGES.items() for k, frequency in enumerate(anchors[name])]
 
 
 def fundamental_terms(t, values, frequency, starts):
-    """M1's terms in windows of whole periods, each a charge partial weighted by its branch's slope.
+    """M1's terms in windows of whole periods, each a charge partial weighted by its branch's slope,
+    and the admittance of the gate's own parts, as jw times their current over the gate's slope.
 
     On the ramp a branch's slope has the phasor (jw + a'/a) V rather than jw V, so dividing the
     current by jw V would add a conductance C a'/a, which at the low range's 0.04 V is 0.2 mS at
@@ -347,20 +362,38 @@ def fundamental_terms(t, values, frequency, starts):
             if node == "gate":
                 predicted = predicted + current
         row["gm"] = phasor(sample["ids"]) / (voltage["gate"] - voltage["source"])
+        row["gate_swing"] = 1j * omega * phasor(sample["own_current"]) / phasor(slope["gate"])
         measured = phasor(sample["gate_current"])
         row["gate_current_error"] = abs(phasor(predicted) - measured) / abs(measured)
         rows.append(row)
     return rows
 
 
+def swing_table(rise, fall, grid):
+    """The gate's swing term on the grid, the mean of the rise's and the fall's own interpolations.
+
+    No polynomial goes through it, because its loss climbs from nothing to tens of mS over the top
+    0.3 V of the high range's drive, and a fifth-order fit through that rings by 0.4 mS at small
+    swing.
+    """
+    tables = []
+    for rows in (rise, fall):
+        rows = sorted(rows, key=lambda row: row["amplitude"])
+        amplitude = np.array([row["amplitude"] for row in rows])
+        value = np.array([row["gate_swing"] for row in rows])
+        tables.append(np.interp(grid, amplitude, value.real) + 1j * np.interp(grid, amplitude, value.imag))
+    return _complex((tables[0] + tables[1]) / 2)
+
+
 def transistor_tables(runs, anchors):
     """Terms of M1 per anchor on one amplitude grid that every anchor's run covers."""
-    segments = []
+    segments, ramps = [], []
     for (t, values), frequency in zip(runs, anchors):
         last = t[-1] - WINDOW_PERIODS / frequency
         rows = fundamental_terms(t, values, frequency, np.arange(SETTLE, last, 0.25e-9))
-        rows.sort(key=lambda row: row["amplitude"])
-        segments.append(rows)
+        peak = max(range(len(rows)), key=lambda index: rows[index]["amplitude"])
+        ramps.append((rows[:peak + 1], rows[peak:]))
+        segments.append(sorted(rows, key=lambda row: row["amplitude"]))
 
     error = max(row["gate_current_error"] for rows in segments for row in rows)
     if error > GATE_CURRENT_TOLERANCE:
@@ -373,7 +406,7 @@ def transistor_tables(runs, anchors):
     # which averages the bias's lag on either ramp and the ripple that the ramps leave on the
     # supply and bias networks
     grid = np.linspace(low, high, GRID_POINTS)
-    terms = {}
+    terms = {"gate_swing": [swing_table(rise, fall, grid) for rise, fall in ramps]}
     ripple = 0.0
     for term in model.M1_TERMS:
         terms[term] = []
@@ -433,7 +466,7 @@ def parameters(where):
         # Large-signal carriers sit up to 2% below the rest point's, so the anchors reach lower
         anchors[name] = (0.97 * bottom, (0.97 * bottom + 1.01 * top) / 2, 1.01 * top)
 
-    runs = iter(simulate(driven_jobs(where, anchors), driven))
+    runs = iter(simulate(driven_jobs(where, anchors, fixed), driven))
     for name in RANGES:
         sections[name]["m1"] = transistor_tables([next(runs) for _ in anchors[name]], anchors[name])
         sections[name]["m1"]["drive_v"] = list(DRIVE_V[name])
@@ -445,13 +478,19 @@ def parameters(where):
     return data
 
 
-def compare(built, range_name, coarse, fine, t, values, stop, step=4e-12, window=WINDOW):
+def compare(built, range_name, coarse, fine, t, values, stop, window=WINDOW, unsteady=False):
     """One transient's carrier and output power against the model's, as the transient shows them.
 
     The transient is read over the window before stop. A settled run is held to the model's steady
-    state. A run still growing or dying is held to the model at the gate amplitude it passes
-    through, because a slow start at slow_cold can leave a code mid-way at 60 ns, where its carrier
-    is not yet the steady one; it has no power to compare.
+    state. A run still growing is held to the model at the gate amplitude it passes through,
+    because a slow start at slow_cold can leave a code mid-way at 60 ns, where its carrier is not
+    yet the steady one; it has no power to compare. A run that its own bench found unsteady and
+    whose swing falls through the window is a kick dying away: the transistors hold no carrier
+    there, and its ringing is not compared.
+
+    The model's carrier is taken to the transient's own time step, the RMS of its steps over the
+    window read. The 4 ps bound is only an upper one, and at the high range's swing ngspice steps
+    by 2.1 to 3.6 ps, where 4 ps would put the model 1 to 2 MHz low.
     """
     result = built.carrier(range_name, coarse, fine)
     start = stop - window
@@ -472,6 +511,11 @@ def compare(built, range_name, coarse, fine, t, values, stop, step=4e-12, window
     settled = bool(settled_from <= time[0] or stop - settled_from >= SHORTEST)
     row = {"settled": settled, "model_gate_v": result.amplitude_v, "model_starts": bool(result.small_signal_gain > 1),
            "model_dbm": result.pout_dbm, "transient_dbm": None}
+    half = amplitude.size // 2
+    if unsteady and not settled and np.mean(amplitude[half:]) < np.mean(amplitude[:half]):
+        row.update({"settled": None, "transient_hz": None, "model_hz": None, "gate_v": float(np.mean(amplitude)),
+                    "dying": True, "small_signal_gain": result.small_signal_gain})
+        return row
     if settled:
         time, out = measure.window(t, values["out"], settled_from, stop)
         frequency = measure.frequency(time, out)
@@ -481,13 +525,15 @@ def compare(built, range_name, coarse, fine, t, values, stop, step=4e-12, window
         circuit = result.frequency_hz
     else:
         circuit = built.carrier_at(range_name, coarse, fine, float(np.mean(amplitude)))
+    read = t[(t >= (settled_from if settled else start)) & (t <= stop)]
+    step = float(np.sqrt(np.mean(np.diff(read) ** 2)))
     row.update({"transient_hz": frequency, "model_hz": model.transient_carrier(circuit, step),
-                "gate_v": float(np.mean(amplitude)), "window_ns": [settled_from * 1e9 if settled else start * 1e9,
-                                                                   stop * 1e9]})
+                "step_ps": step * 1e12, "gate_v": float(np.mean(amplitude)),
+                "window_ns": [settled_from * 1e9 if settled else start * 1e9, stop * 1e9]})
     return row
 
 
-def compared(where, built, runs, codes, stop, prefix, window=WINDOW):
+def compared(where, built, runs, codes, stop, prefix, window=WINDOW, unsteady=()):
     """Model against a transient for each (range, coarse, fine) code, longer runs for those not settled.
 
     runs holds transients by code, each read over the window before its own end, and each code that
@@ -506,8 +552,8 @@ def compared(where, built, runs, codes, stop, prefix, window=WINDOW):
     for code in codes:
         t, values = waves[code]
         end, read = (stop, WINDOW) if code in missing else (float(t[-1]), window)
-        rows[code] = dict(compare(built, *code, t, values, end, window=read), stop_ns=round(end * 1e9, 3),
-                          source="own" if code in missing else "given")
+        rows[code] = dict(compare(built, *code, t, values, end, window=read, unsteady=code in unsteady),
+                          stop_ns=round(end * 1e9, 3), source="own" if code in missing else "given")
 
     # Longer runs for unsettled codes of own runs; a given run that has not settled is held to the
     # model at its own amplitude
@@ -561,28 +607,32 @@ def figures(rows, where, name, band=None):
     longer = {stop: [code for code, row in rows.items() if row["stop_ns"] == round(stop * 1e9, 3)]
               for stop in LONG_STOPS}
     growing = [code for code, row in compared_rows.items() if not row["settled"]]
-    silent = [code for code, row in rows.items() if row["transient_hz"] is None]
+    silent = [code for code, row in rows.items() if row["transient_hz"] is None and not row.get("dying")]
+    dying = ", ".join(f"{key(code)} ({row['small_signal_gain']:.3f})" for code, row in rows.items()
+                      if row.get("dying")) or "none"
     print(f"model against transients: largest error {error / 1e6:+.2f} MHz at {key(code)}; "
           + "; ".join(f"run again to {stop * 1e9:.0f} ns: {listed(codes)}" for stop, codes in longer.items())
           + f"; compared at their own amplitude, still growing: {listed(growing)}; "
-          f"started by neither: {listed(silent)}", file=sys.stderr)
+          f"started by neither: {listed(silent)}; dying on the transistors, with the model's loop gain at rest: "
+          f"{dying}", file=sys.stderr)
     for note in notes:
         print(f"model against transients, {note}", file=sys.stderr)
     return found
 
 
-def check(where, runs, window, band, fine=16, stop=60e-9):
+def check(where, runs, window, band, fine=16, stop=60e-9, unsteady=()):
     """Model against transistors on every coarse code of both ranges, reusing the given transients.
 
     runs holds transients by (range, coarse, fine), each read over the window before its own end;
-    each coarse code that none of them holds gets a run of its own at fine, to stop.
+    each coarse code that none of them holds gets a run of its own at fine, to stop. unsteady names
+    the given runs that held no steady carrier on the transistors.
     """
     try:
         built = model.load(parameters(where))
         held = {(name, coarse) for name, coarse, _ in runs}
         codes = sorted(runs) + [(name, coarse, fine) for name in RANGES for coarse in range(16)
                                 if (name, coarse) not in held]
-        rows = compared(where, built, runs, codes, stop, "model_check", window)
+        rows = compared(where, built, runs, codes, stop, "model_check", window, unsteady)
         return figures(rows, where, "model_check", band)
     except model.ModelError as error:
         raise BenchError(f"model: {error}") from error

@@ -244,7 +244,8 @@ def bench(where):
     # A model that finds no steady state leaves its own figures unprinted, so signoff reports
     # them as not measured, while the band's figures still stand
     try:
-        figures.update(model_blocks.check(where, waves, READ, BAND))
+        unsteady = {code for code, value in measured.items() if value is None}
+        figures.update(model_blocks.check(where, waves, READ, BAND, unsteady=unsteady))
     except BenchError as error:
         if not isinstance(error.__cause__, ModelError):
             raise

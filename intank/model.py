@@ -7,22 +7,31 @@ from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
-from scipy.optimize import brentq, root
+from scipy.optimize import brentq
 from scipy.special import jv
 
-FORMAT = "intank-model-1"
+FORMAT = "intank-model-2"
 RANGES = ("high", "low")
 NODES = ("gate", "source", "drain", "out")
 PORTS = ("gate", "source", "drain")
 COARSE_BITS = 4
 FINE_BITS = 5
-BANKS = (["coarse_off"] + [f"coarse_bit{bit}" for bit in range(COARSE_BITS)]
-         + ["fine_off"] + [f"fine_bit{bit}" for bit in range(FINE_BITS)] + ["fixed"])
+BANKS = ([f"coarse_code{code}" for code in range(2 ** COARSE_BITS)]
+         + [f"fine_code{code}" for code in range(2 ** FINE_BITS)] + ["fixed"])
+
+WALK_STRIDE = 4
 
 # M1 at the fundamental: gate, source and drain charge partials, each weighted by its own branch
 # voltage, and the channel current over vgs
 CHARGE_TERMS = ("gs", "gd", "gb", "sg", "sd", "sb", "dg", "ds", "db")
 M1_TERMS = CHARGE_TERMS + ("gm",)
+
+# The gate's own parts beside M1 and the banks (the hold switches above all) at the fundamental, as
+# an admittance. The passive network already holds their small-signal part, so the model stamps
+# only its rise over the smallest amplitude, which at the high range's top codes is a conductance
+# of tenths of a mS from the hold PMOS's drain junction.
+SWING_TERMS = ("gate_swing",)
+TABLE_TERMS = M1_TERMS + SWING_TERMS
 
 # Rows gate, source, drain: each term with the node at the other end of its branch (None for vss)
 STAMPS = {0: (("gs", 1), ("gd", 2), ("gb", None)),
@@ -123,21 +132,18 @@ class Tank:
         return np.array([[self.impedance[(node, port)](frequency) for port in PORTS] for node in NODES])
 
     def bank(self, coarse, fine, frequency):
-        """Admittance of both banks at a code: each bit adds its on admittance less the all-off one."""
+        """Admittance of both banks at a code, each bank as measured at its own code.
+
+        A bank is not the sum of its bits. Each off switch's node couples to its neighbours' wiring,
+        which an on neighbour grounds, so on the extraction the fine bank at 31 holds 11 fF less
+        than its five bits added up.
+        """
         _check_code(coarse, fine)
-        coarse_off = self.banks["coarse_off"](frequency)
-        fine_off = self.banks["fine_off"](frequency)
-        admittance = coarse_off + fine_off
-        for bit in range(COARSE_BITS):
-            if coarse >> bit & 1:
-                admittance += self.banks[f"coarse_bit{bit}"](frequency) - coarse_off
-        for bit in range(FINE_BITS):
-            if fine >> bit & 1:
-                admittance += self.banks[f"fine_bit{bit}"](frequency) - fine_off
-        return admittance
+        return self.banks[f"coarse_code{coarse}"](frequency) + self.banks[f"fine_code{fine}"](frequency)
 
     def admittance(self, frequency, m1):
-        """Nodal admittance of gate, source and drain: the network with M1's charges, no banks, no Gm."""
+        """Nodal admittance of gate, source and drain: the network with M1's charges and the gate's
+        swing term, no banks, no Gm."""
         y = np.linalg.inv(self.network(frequency)[:3])
         jw = 2j * math.pi * frequency
         for row, branches in STAMPS.items():
@@ -145,6 +151,7 @@ class Tank:
                 y[row, row] += jw * m1[term]
                 if column is not None:
                     y[row, column] -= jw * m1[term]
+        y[0, 0] += m1["gate_swing"]
         return y
 
     def loop(self, coarse, fine, frequency, m1):
@@ -183,6 +190,27 @@ def _falling_zero(function, low, high, points=161):
     return brentq(function, grid[i], grid[i + 1], xtol=1.0)
 
 
+def _falling_zero_near(function, near, low, high, step=5e6, steps=40):
+    """The falling zero next to near, found by stepping outward from it, or None."""
+    here = min(max(near, low), high)
+    value = function(here)
+    direction = 1 if value > 0 else -1
+    for _ in range(steps):
+        there = min(max(here + direction * step, low), high)
+        if there == here:
+            return None
+        next_value = function(there)
+        if abs(next_value - value) >= math.pi:
+            return None
+        if (next_value > 0) != (value > 0):
+            below, above = sorted((here, there))
+            if not (function(below) > 0 >= function(above)):
+                return None
+            return brentq(function, below, above, xtol=1.0)
+        here, value = there, next_value
+    return None
+
+
 def _check_code(coarse, fine):
     for name, value, bits in (("coarse", coarse, COARSE_BITS), ("fine", fine, FINE_BITS)):
         if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 2 ** bits:
@@ -199,7 +227,7 @@ class Transistor:
         self.amplitudes = _grid(_section(data, "amplitudes_v", where), f"{where}.amplitudes_v")
         terms = _section(data, "terms", where)
         self.terms = {}
-        for term in M1_TERMS:
+        for term in TABLE_TERMS:
             rows = _section(terms, term, f"{where}.terms")
             if not isinstance(rows, list) or len(rows) != 3:
                 raise ModelError(f"{where}.terms.{term} must list one table for each of the 3 anchors")
@@ -213,7 +241,8 @@ class Transistor:
             raise ModelError(f"gate amplitude {amplitude:.3f} V is outside the driven run, {low:.3f} to {high:.3f} V")
 
     def at(self, amplitude, frequency):
-        """M1's terms at this amplitude, quadratic in frequency through the three anchors.
+        """M1's terms and the gate's swing term at this amplitude, quadratic in frequency through the
+        three anchors.
 
         Gm goes through the anchors in frequency like the charges. At large swing two anchors can
         reach nearly the same vds/vgs while the source takes a different share of the gate swing,
@@ -224,8 +253,12 @@ class Transistor:
         if not self.anchors[0] - 0.1 * span <= frequency <= self.anchors[-1] + 0.1 * span:
             raise ModelError(f"{frequency / 1e9:.4f} GHz is too far outside the driven run's anchors "
                              f"{self.anchors[0] / 1e9:.3f} to {self.anchors[-1] / 1e9:.3f} GHz")
-        return {term: _lagrange(frequency, self.anchors, [table(amplitude) for table in self.terms[term]])
-                for term in M1_TERMS}
+        terms = {term: _lagrange(frequency, self.anchors, [table(amplitude) for table in self.terms[term]])
+                 for term in M1_TERMS}
+        smallest = self.amplitudes[0]
+        terms["gate_swing"] = _lagrange(frequency, self.anchors, [table(amplitude) - table(smallest)
+                                                                  for table in self.terms["gate_swing"]])
+        return terms
 
 
 def _lagrange(x, nodes, values):
@@ -315,16 +348,7 @@ class Model:
         """
         gain, phase_zero, low, high = self._loop(range_name, coarse, fine)
         tank, transistor = self.tanks[range_name], self.transistors[range_name]
-        smallest, largest = transistor.amplitudes[0], transistor.amplitudes[-1]
-
-        # The solver may step past the tables, so it sees them held at their edge with a slope
-        # pushing it back, and only a solution inside them is taken
-        def mismatch(x):
-            frequency = min(max(x[0] * 1e9, low), high)
-            amplitude = min(max(x[1], smallest), largest)
-            value = gain(frequency, amplitude)
-            return [np.angle(value) + (x[0] * 1e9 - frequency) / 1e9,
-                    math.log(abs(value)) - (x[1] - amplitude)]
+        smallest = transistor.amplitudes[0]
 
         small_frequency = phase_zero(smallest)
         small_signal_gain = abs(gain(small_frequency, smallest))
@@ -334,18 +358,7 @@ class Model:
         if small_signal_gain <= 1:
             frequency, amplitude = small_frequency, smallest
         else:
-            large_gain = abs(gain(phase_zero(largest), largest))
-            if large_gain > 1:
-                raise ModelError(f"{range_name} range code {coarse}/{fine}: loop gain is {large_gain:.3f} at "
-                                 f"{largest:.3f} V, so the steady state lies above the driven run's tables")
-            middle = transistor.amplitudes[transistor.amplitudes.size // 2]
-            solution = root(mismatch, [phase_zero(middle) / 1e9, middle], method="hybr")
-            frequency, amplitude = solution.x[0] * 1e9, solution.x[1]
-            if not solution.success or max(abs(v) for v in solution.fun) > 1e-6:
-                raise ModelError(f"{range_name} range code {coarse}/{fine}: no steady state found ({solution.message})")
-            if not (low <= frequency <= high and smallest <= amplitude <= largest):
-                raise ModelError(f"{range_name} range code {coarse}/{fine}: steady state at {frequency / 1e9:.4f} GHz "
-                                 f"and {amplitude:.3f} V lies outside the driven run's tables")
+            frequency, amplitude = self._steady_amplitude(range_name, coarse, fine, gain, phase_zero)
 
         m1 = transistor.at(amplitude, frequency)
         transimpedance, voltages = tank.loop(coarse, fine, frequency, m1)
@@ -366,6 +379,33 @@ class Model:
             drain_v=abs(voltages[2]) * scale, out_v=out,
             pout_dbm=10 * math.log10(out ** 2 / (2 * LOAD_OHM) / 1e-3))
 
+    def _steady_amplitude(self, range_name, coarse, fine, gain, phase_zero):
+        """Carrier and gate amplitude where the loop gain at the loop phase zero first falls to 1.
+
+        The walk goes up the driven run's amplitudes from the smallest, as the oscillation grows
+        from rest, in steps of WALK_STRIDE table points, over which the smoothed tables do not
+        turn. At codes near their start-up threshold the phase zero leaves the tables at large
+        swing while it is still inside them where the gain reaches 1, so the amplitudes above the
+        crossing are never asked for. Each phase zero is sought next to the nearest one found.
+        """
+        zeros = {}
+
+        def excess(amplitude):
+            near = zeros[min(zeros, key=lambda known: abs(known - amplitude))] if zeros else None
+            zeros[amplitude] = phase_zero(amplitude, near)
+            return math.log(abs(gain(zeros[amplitude], amplitude)))
+
+        amplitudes = self.transistors[range_name].amplitudes
+        below = amplitudes[0]
+        for above in [*amplitudes[WALK_STRIDE::WALK_STRIDE], amplitudes[-1]]:
+            if excess(above) <= 0:
+                amplitude = brentq(excess, below, above, xtol=1e-6)
+                return phase_zero(amplitude, zeros[above]), amplitude
+            below = above
+        raise ModelError(f"{range_name} range code {coarse}/{fine}: loop gain is "
+                         f"{math.exp(excess(below)):.3f} at {below:.3f} V, so the steady state lies above "
+                         f"the driven run's tables")
+
     def _loop(self, range_name, coarse, fine):
         if range_name not in RANGES:
             raise ModelError(f"range must be one of {RANGES}, got {range_name!r}")
@@ -378,8 +418,15 @@ class Model:
             m1 = transistor.at(amplitude, frequency)
             return tank.loop(coarse, fine, frequency, m1)[0] * m1["gm"]
 
-        def phase_zero(amplitude):
-            return _falling_zero(lambda f: np.angle(gain(f, amplitude)), low, high, points=41)
+        def phase_zero(amplitude, near=None):
+            def phase(frequency):
+                return np.angle(gain(frequency, amplitude))
+
+            if near is not None:
+                found = _falling_zero_near(phase, near, low, high)
+                if found is not None:
+                    return found
+            return _falling_zero(phase, low, high, points=41)
 
         return gain, phase_zero, low, high
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 from scipy.special import jv
 
 from benches import model_blocks
@@ -23,13 +24,14 @@ def complex_entry(values):
 
 def synthetic(inductance=2e-9, capacitance=2e-12, resistance=500.0, coupling=0.3, source_ohm=5.0,
               drain_ohm=40.0, gm0=0.025, saturation=1.0, cgd=0.0, bank_bit0=0.0, gm_scale=(1.0, 1.0, 1.0),
-              gm_phase=0.0):
+              gm_phase=0.0, gate_swing=lambda amplitudes: np.zeros(amplitudes.size)):
     """Parameters of a tank with a known carrier.
 
     The gate is a parallel RLC that an ideal transformer of ratio k couples to the source, and
     the drain is a resistor, so vgs per unit channel current is k (1 - k) Z_rlc - Rs and the
     carrier is 1 / (2 pi sqrt(L C)) wherever Gm is real. Gm is gm0 (1 - a / saturation) at
-    the phase gm_phase, scaled at each anchor by gm_scale.
+    the phase gm_phase, scaled at each anchor by gm_scale. gate_swing gives the gate's own parts'
+    admittance against amplitude.
     """
     frequencies = np.linspace(1.8e9, 3.4e9, 401)
     omega = 2 * np.pi * frequencies
@@ -44,7 +46,8 @@ def synthetic(inductance=2e-9, capacitance=2e-12, resistance=500.0, coupling=0.3
     bank_frequencies = np.linspace(1.8e9, 3.4e9, 41)
     bank_omega = 2 * np.pi * bank_frequencies
     banks = {name: complex_entry(np.zeros(bank_frequencies.size)) for name in model.BANKS}
-    banks["coarse_bit0"] = complex_entry(1j * bank_omega * bank_bit0)
+    for code in range(1, 2 ** model.COARSE_BITS, 2):
+        banks[f"coarse_code{code}"] = complex_entry(1j * bank_omega * bank_bit0)
     banks["fixed"] = complex_entry(1j * bank_omega * capacitance)
 
     amplitudes = np.linspace(0.05, 0.8, 31)
@@ -53,6 +56,7 @@ def synthetic(inductance=2e-9, capacitance=2e-12, resistance=500.0, coupling=0.3
     terms["dg"] = [complex_entry(np.full(amplitudes.size, cgd)) for _ in range(3)]
     terms["gm"] = [complex_entry(scale * gm0 * np.exp(1j * gm_phase) * (1 - amplitudes / saturation))
                    for scale in gm_scale]
+    terms["gate_swing"] = [complex_entry(gate_swing(amplitudes)) for _ in range(3)]
     section = {
         "tank": {"frequencies_hz": frequencies.tolist(),
                  "impedance": {node: {port: complex_entry(values) for port, values in row.items()}
@@ -93,6 +97,35 @@ def test_bank_bit_adds_its_capacitance():
     with_bit = built.carrier("high", 1, 0)
     assert with_bit.frequency_hz == pytest.approx(model.tank_frequency(2e-9, 2.1e-12), rel=1e-6)
     assert with_bit.bank_f == pytest.approx(100e-15, rel=1e-6)
+
+
+def test_bank_takes_each_code_as_measured():
+    # Fine 1 and 2 hold 40 and 80 fF alone but 100 fF together, so fine 3 must read 100 fF, not 120
+    data = synthetic()
+    omega = 2 * np.pi * np.array(data["ranges"]["high"]["tank"]["bank_frequencies_hz"])
+    for code, capacitance in ((1, 40e-15), (2, 80e-15), (3, 100e-15)):
+        data["ranges"]["high"]["tank"]["banks"][f"fine_code{code}"] = complex_entry(1j * omega * capacitance)
+    result = model.load(data).carrier("high", 0, 3)
+    assert result.bank_f == pytest.approx(100e-15, rel=1e-6)
+    assert result.frequency_hz == pytest.approx(model.tank_frequency(2e-9, 2.1e-12), rel=1e-6)
+
+
+def test_gate_swing_adds_only_its_rise_over_the_smallest_amplitude():
+    # A constant 1 mS is the network's own small-signal part and must move nothing. A loss rising
+    # by 2 mS/V from the table's 0.05 V lowers R to 500 / (1 + 500 g (a - 0.05)), so the amplitude
+    # solves 0.025 (1 - a) (0.21 R - 5) = 1.
+    plain = model.load(synthetic()).carrier("high", 0, 0)
+    constant = model.load(synthetic(gate_swing=lambda a: np.full(a.size, 1e-3 + 0j))).carrier("high", 0, 0)
+    assert constant.amplitude_v == pytest.approx(plain.amplitude_v, abs=1e-6)
+    rising = model.load(synthetic(gate_swing=lambda a: 2e-3 * (a - 0.05) + 0j)).carrier("high", 0, 0)
+
+    def loop(a):
+        return 0.025 * (1 - a) * (0.21 * 500 / (1 + 500 * 2e-3 * (a - 0.05)) - 5) - 1
+
+    expected = brentq(loop, 0.05, 0.6)
+    assert expected < plain.amplitude_v - 0.1
+    assert rising.amplitude_v == pytest.approx(expected, abs=1e-4)
+    assert rising.frequency_hz == pytest.approx(plain.frequency_hz, rel=1e-6)
 
 
 def test_gm_goes_through_the_anchors_in_frequency():
@@ -295,12 +328,15 @@ def test_capacitance_of_a_pumped_capacitor():
     values["ids"] = 0.03 * (gate - source)
     values.update(gate=gate, source=source, drain=drain)
     values["gate_current"] = values["cgs"] * 0.7 * 0.4 * omega * np.cos(omega * t)
+    values["own_current"] = 1e-3 * (gate - 0.5) + 50e-15 * 0.4 * omega * np.cos(omega * t)
 
     row = model_blocks.fundamental_terms(t, values, frequency, [2 / frequency])[0]
     assert row["amplitude"] == pytest.approx(0.4, rel=1e-6)
     assert row["gs"].real == pytest.approx(330e-15, rel=1e-4)
     assert abs(row["gd"]) < 1e-20
     assert row["gm"] == pytest.approx(0.03, rel=1e-6)
+    assert row["gate_swing"].real == pytest.approx(1e-3, rel=1e-4)
+    assert row["gate_swing"].imag == pytest.approx(omega * 50e-15, rel=1e-4)
     assert row["gate_current_error"] < 1e-4
 
 
@@ -324,12 +360,14 @@ def test_capacitance_on_a_ramp_has_no_loss():
     values["cgb"] = np.full_like(t, 200e-15)
     source, drain = 0.3 * (gate - 0.5), 0.5 - 0.7 * (gate - 0.5)
     values["ids"] = 0.03 * (gate - source)
-    values.update(gate=gate, source=source, drain=drain, gate_current=200e-15 * slope)
+    values.update(gate=gate, source=source, drain=drain, gate_current=200e-15 * slope, own_current=300e-15 * slope)
 
     row = model_blocks.fundamental_terms(t, values, frequency, [2e-9])[0]
     assert row["amplitude"] == pytest.approx(0.04 + 25e6 * (2e-9 + 1.25e-9), rel=1e-2)
     assert row["gb"].real == pytest.approx(200e-15, rel=1e-4)
     assert abs(row["gb"].imag) < 0.01e-15
+    assert row["gate_swing"].imag == pytest.approx(2 * math.pi * frequency * 300e-15, rel=1e-4)
+    assert abs(row["gate_swing"].real) < 1e-8
     assert row["gm"] == pytest.approx(0.03, rel=1e-4)
     assert row["gate_current_error"] < 1e-3
 
@@ -359,13 +397,16 @@ def test_each_anchor_runs_from_rest(tmp_path):
     netlist.write_text(".subckt dcopa vdd vss\n.ends\n")
     where = model_blocks.Corner("typical", 0.5, tmp_path / "header.spice", netlist, tmp_path, 27.0)
     anchors = {"high": (2.2e9, 2.5e9, 2.8e9), "low": (2.25e9, 2.45e9, 2.65e9)}
-    jobs = model_blocks.driven_jobs(where, anchors)
+    jobs = model_blocks.driven_jobs(where, anchors, ".subckt dcopa_fixed vdd vss vddl en gate gb source drain out source_tank\n.ends")
     stop = model_blocks.SETTLE + model_blocks.HOLD + 2 * model_blocks.RAMP
     assert [job.name for job in jobs] == [f"model_drive_{name}_{k}" for name in ("high", "low") for k in range(3)]
     for job, frequency in zip(jobs, anchors["high"] + anchors["low"]):
         assert job.params["enable_at_start"] == 1
         assert job.analysis == [f"tran 4p {stop:g} 0 4p"]
         assert f"{frequency:.9g}*time" in job.extra[0]
+        assert job.vectors["own_current"] == "i(vown)"
+        assert "Eown own_drive 0 xip.gate 0 1" in job.extra
+        assert any(line.startswith("xown ") and line.endswith(" dcopa_fixed") for line in job.extra)
 
 
 def test_tables_take_the_rise_and_the_fall_alike():
@@ -385,7 +426,8 @@ def test_tables_take_the_rise_and_the_fall_alike():
         values["cgb"] = np.full_like(t, 100e-15)
         source, drain = 0.3 * (gate - 0.5), 0.5 - 0.7 * (gate - 0.5)
         values["ids"] = 0.03 * (1 + lag) * (gate - source)
-        values.update(gate=gate, source=source, drain=drain, gate_current=100e-15 * slope)
+        values.update(gate=gate, source=source, drain=drain, gate_current=100e-15 * slope,
+                      own_current=100e-15 * slope)
         runs.append((t, values))
 
     tables = model_blocks.transistor_tables(runs, anchors)
@@ -398,6 +440,21 @@ def test_tables_take_the_rise_and_the_fall_alike():
         assert np.max(np.abs(np.array(table["im"]))) < 0.01e-15
 
 
+def test_swing_table_averages_the_ramps_without_ringing():
+    # A loss of 1 mS at rest that climbs as exp((a - 1) / 0.05), read 0.2 mS high on the rise and
+    # 0.2 mS low on the fall: the table must give the climb itself at every grid point
+    def loss(amplitude):
+        return 1e-3 + 40e-3 * np.exp((amplitude - 1.0) / 0.05)
+
+    up = np.linspace(0.02, 1.06, 140)
+    rise = [{"amplitude": a, "gate_swing": loss(a) + 0.2e-3 + 1j * 5e-3} for a in up]
+    fall = [{"amplitude": a, "gate_swing": loss(a) - 0.2e-3 + 1j * 5e-3} for a in up[::-1]]
+    grid = np.linspace(0.02, 1.06, 48)
+    table = model_blocks.swing_table(rise, fall, grid)
+    assert np.allclose(table["re"], loss(grid), rtol=0.02, atol=1e-6)
+    assert np.allclose(table["im"], 5e-3)
+
+
 def carrier_run(amplitude, stop=60e-9):
     t = np.linspace(0, stop, int(stop / 2e-12) + 1)
     wave = amplitude(t) * np.sin(2 * np.pi * model.tank_frequency(2e-9, 2e-12) * t)
@@ -406,7 +463,9 @@ def carrier_run(amplitude, stop=60e-9):
 
 def test_settled_and_growing_transients_against_the_model():
     built = model.load(synthetic())
-    expected = model.transient_carrier(model.tank_frequency(2e-9, 2e-12), 4e-12)
+    # The model is taken to the synthetic run's own step, about 2 ps
+    step = np.diff(carrier_run(lambda t: 0 * t)[0])[0]
+    expected = model.transient_carrier(model.tank_frequency(2e-9, 2e-12), step)
 
     settled = model_blocks.compare(built, "high", 0, 0, *carrier_run(lambda t: 0.6 + 0 * t), 60e-9)
     assert settled["settled"] is True and settled["model_starts"] is True
@@ -414,6 +473,7 @@ def test_settled_and_growing_transients_against_the_model():
     assert settled["window_ns"] == pytest.approx([35, 60], abs=0.01)
     assert settled["gate_v"] == pytest.approx(0.6, rel=1e-3)
     assert settled["model_hz"] == pytest.approx(expected, rel=1e-9)
+    assert settled["step_ps"] == pytest.approx(step * 1e12, rel=1e-9)
     assert settled["transient_hz"] == pytest.approx(model.tank_frequency(2e-9, 2e-12), rel=1e-5)
     assert settled["transient_dbm"] == pytest.approx(10 * math.log10(0.18 ** 2 / 100 / 1e-3), abs=0.01)
     assert settled["model_dbm"] == built.carrier("high", 0, 0).pout_dbm
@@ -423,6 +483,19 @@ def test_settled_and_growing_transients_against_the_model():
     assert not growing["settled"]
     assert growing["model_hz"] == pytest.approx(expected, rel=1e-9)
     assert growing["transient_dbm"] is None
+
+
+def test_dying_kick_holds_no_carrier():
+    # Falling by e in 20 ns: not compared where its own bench found no steady carrier, and held to
+    # the model at its own amplitude where it did; a growing run is compared either way
+    built = model.load(synthetic())
+    dying = carrier_run(lambda t: 0.05 * np.exp(-t / 20e-9))
+    row = model_blocks.compare(built, "high", 0, 0, *dying, 60e-9, unsteady=True)
+    assert row["dying"] and row["transient_hz"] is None and row["settled"] is None
+    assert row["small_signal_gain"] == pytest.approx(built.carrier("high", 0, 0).small_signal_gain)
+    assert model_blocks.compare(built, "high", 0, 0, *dying, 60e-9)["transient_hz"] is not None
+    growing = carrier_run(lambda t: 1e-3 * np.exp(t / 20e-9))
+    assert model_blocks.compare(built, "high", 0, 0, *growing, 60e-9, unsteady=True)["transient_hz"] is not None
 
 
 def test_run_that_settles_inside_its_window_is_read_from_there():
@@ -537,8 +610,8 @@ def test_missing_range_fails():
 
 def test_missing_bank_fails():
     data = synthetic()
-    del data["ranges"]["high"]["tank"]["banks"]["fine_bit3"]
-    with pytest.raises(ModelError, match="banks has no fine_bit3"):
+    del data["ranges"]["high"]["tank"]["banks"]["fine_code3"]
+    with pytest.raises(ModelError, match="banks has no fine_code3"):
         model.load(data)
 
 
@@ -593,6 +666,22 @@ def test_code_that_does_not_start_ignores_the_tables_top():
     result = built.carrier("high", 0, 0)
     assert not result.settled
     assert result.small_signal_gain == pytest.approx(0.005 * 0.95 * 100, rel=0.01)
+
+
+def test_steady_state_below_where_the_phase_zero_leaves_the_tables():
+    # Gm = 0.0125 (1 - a) meets the loop's 0.01 at 0.2 V. Cgs rising above 0.3 V, by 3 pF at 0.5 V,
+    # takes the loop phase's zero out of the anchors' window from the middle of the tables up.
+    data = synthetic(gm0=0.0125)
+    amplitudes = np.array(data["ranges"]["high"]["m1"]["amplitudes_v"])
+    gs = np.where(amplitudes > 0.3, 3e-12 * (amplitudes - 0.3) / 0.2, 0.0)
+    data["ranges"]["high"]["m1"]["terms"]["gs"] = [complex_entry(gs) for _ in range(3)]
+    built = model.load(data)
+    with pytest.raises(ModelError, match="no zero"):
+        built.carrier_at("high", 0, 0, 0.45)
+    result = built.carrier("high", 0, 0)
+    assert result.settled
+    assert result.amplitude_v == pytest.approx(0.2, abs=1e-4)
+    assert result.frequency_hz == pytest.approx(model.tank_frequency(2e-9, 2e-12), rel=1e-6)
 
 
 def test_amplitude_above_the_driven_run_fails():
