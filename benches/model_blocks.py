@@ -74,7 +74,8 @@ def _edit(text, pattern, replacement, what):
 
 
 def netlists(where, folder):
-    """The passive network, the IP with an ammeter at M1's gate, and the gate's own capacitors.
+    """The passive network, the IP with an ammeter at M1's gate and copies of the gate's other MOS
+    devices, and the gate's own capacitors.
 
     The network keeps M1's rest current as a DC source, because the low range's tail mirror
     needs it to sit in saturation, and loses the banks. The third part is dcopa without M1 from
@@ -88,13 +89,44 @@ def netlists(where, folder):
     network = _edit(text, r"^XM1 .*\n", "IM1 drain source dc {m1_rest}\n", "network")
     network = _edit(network, r"^xcoarse .*\n", "", "network")
     network = _edit(network, r"^xfine .*\n", "", "network")
-    driven = _edit(text, r"^XM1 drain gate ", "Vgm1 gate gm1 0\nXM1 drain gm1 ", "driven run")
     match = re.search(r"^\.subckt dcopa .*?^\.ends\b.*?$", text, flags=re.MULTILINE | re.DOTALL)
     if not match:
         raise BenchError("the netlist has no .subckt dcopa")
+    lines = match.group(0).splitlines()
+    m1 = [line for line in lines if line.startswith("XM1 ")]
+    copy = own_copy(lines, m1[0] if m1 else None)
+    driven = _edit(text, r"^XM1 drain gate ", "\n".join(copy) + "\nVgm1 gate gm1 0\nXM1 drain gm1 ", "driven run")
     fixed = _edit(match.group(0), r"^XM1 .*\n", "", "gate's own capacitors")
     fixed = _edit(fixed, r"^\.subckt dcopa ", ".subckt dcopa_fixed ", "gate's own capacitors")
     return write_netlists(folder, network, driven), fixed
+
+
+def own_copy(lines, m1):
+    """Copies of the MOS devices on the gate net other than M1, for the gate's swing term.
+
+    Every terminal of a copy sits on a controlled source that follows its own net, so the copies
+    load nothing of the driven run, and an ammeter (vown) reads the current that they draw at the
+    gate. They are the hold switches, whose drain junctions and channels conduct at the high
+    range's top swing, which the small-signal network cannot show.
+    """
+    devices = []
+    for line in lines:
+        words = line.split()
+        if line is m1 or len(words) < 6 or not re.fullmatch(r"sg13_lv_[np]mos", words[5]):
+            continue
+        if "gate" in words[1:5]:
+            devices.append(words)
+    if not devices:
+        raise BenchError("no MOS device but M1 sits on the gate net, so the gate's swing term has nothing to copy")
+    nets = sorted({net for words in devices for net in words[1:5]})
+    copy = ["Eown_gate own_drive 0 gate 0 1", "Vown own_drive own_gate 0"]
+    copy += [f"Eown_{net} own_{net} 0 {net} 0 1" for net in nets if net != "gate"]
+    copy += [" ".join([f"xown_{words[0]}", *(f"own_{net}" for net in words[1:5]), *words[5:]]) for words in devices]
+    return copy
+
+
+def own_current(where):
+    return f"i(v.{'xip.xcore' if flat(where.netlist) else 'xip.xcore.xosc'}.vown)"
 
 
 def write_netlists(folder, network, driven):
@@ -154,7 +186,8 @@ def flat_netlists(text, folder):
         return "\n".join([f".subckt {name} {' '.join(ports)}", *body, f".ends {name}"])
 
     network = text.replace(match.group(0), core("intank_core", without + ["IM1 drain source dc {m1_rest}"]))
-    driven = text.replace(m1[0], "Vgm1 gate xosc_gm1 0\n" + m1[0].replace(" gate ", " xosc_gm1 ", 1))
+    copy = own_copy(without, None)
+    driven = text.replace(m1[0], "\n".join(copy) + "\nVgm1 gate xosc_gm1 0\n" + m1[0].replace(" gate ", " xosc_gm1 ", 1))
     wrapper = dict(zip(ports, ports))
     wrapper.update({port: "0" for port in ports if port not in ("vdd", "vss", "vddl", "en", "gate", "gb", "source",
                                                                   "drain", "out")})
@@ -299,20 +332,7 @@ def drive_source(frequency, low, high):
             "Cdrive drive xip.gate 1n"]
 
 
-def own_parts(fixed):
-    """A copy of the gate's own parts (dcopa without M1 and the banks) that follows the driven gate.
-
-    Controlled sources copy the gate's and gb's voltages onto the copy, so it loads nothing of the
-    driven run, and an ammeter reads the current that it draws at the gate's own swing.
-    """
-    return [fixed,
-            "Vown_vdd own_vdd 0 {vdd}", "Vown_vddl own_vddl 0 {vddl}",
-            "Eown own_drive 0 xip.gate 0 1", "Vown own_drive own_gate 0",
-            "Eown_gb own_gb 0 xip.gb 0 1",
-            "xown own_vdd 0 own_vddl own_vddl own_gate own_gb 0 own_vdd 0 0 dcopa_fixed"]
-
-
-def driven_jobs(where, anchors, fixed):
+def driven_jobs(where, anchors):
     """One run per range and anchor, each from the rest point.
 
     The anchors do not share a run, because a ramp to large swing lifts the low range's source
@@ -322,11 +342,11 @@ def driven_jobs(where, anchors, fixed):
     rise and 2.5% below it on the fall, and the tables take both.
     """
     vectors = {"gate": "v(xip.gate)", "source": "v(xip.source)", "drain": "v(xip.drain)",
-               "gate_current": gate_current(where), "own_current": "i(vown)"}
+               "gate_current": gate_current(where), "own_current": own_current(where)}
     vectors.update({name: f"{device(where)}[{name}]" for name in OPERATING})
     return [Job(f"model_drive_{name}_{k}", rest_settings(high_range, *REST_CODE), vectors,
                 [f"tran 4p {SETTLE + HOLD + 2 * RAMP:g} 0 4p"],
-                extra=drive_source(frequency, *DRIVE_V[name]) + own_parts(fixed))
+                extra=drive_source(frequency, *DRIVE_V[name]))
             for name, high_range in RANGES.items() for k, frequency in enumerate(anchors[name])]
 
 
@@ -466,7 +486,7 @@ def parameters(where):
         # Large-signal carriers sit up to 2% below the rest point's, so the anchors reach lower
         anchors[name] = (0.97 * bottom, (0.97 * bottom + 1.01 * top) / 2, 1.01 * top)
 
-    runs = iter(simulate(driven_jobs(where, anchors, fixed), driven))
+    runs = iter(simulate(driven_jobs(where, anchors), driven))
     for name in RANGES:
         sections[name]["m1"] = transistor_tables([next(runs) for _ in anchors[name]], anchors[name])
         sections[name]["m1"]["drive_v"] = list(DRIVE_V[name])

@@ -397,16 +397,31 @@ def test_each_anchor_runs_from_rest(tmp_path):
     netlist.write_text(".subckt dcopa vdd vss\n.ends\n")
     where = model_blocks.Corner("typical", 0.5, tmp_path / "header.spice", netlist, tmp_path, 27.0)
     anchors = {"high": (2.2e9, 2.5e9, 2.8e9), "low": (2.25e9, 2.45e9, 2.65e9)}
-    jobs = model_blocks.driven_jobs(where, anchors, ".subckt dcopa_fixed vdd vss vddl en gate gb source drain out source_tank\n.ends")
+    jobs = model_blocks.driven_jobs(where, anchors)
     stop = model_blocks.SETTLE + model_blocks.HOLD + 2 * model_blocks.RAMP
     assert [job.name for job in jobs] == [f"model_drive_{name}_{k}" for name in ("high", "low") for k in range(3)]
     for job, frequency in zip(jobs, anchors["high"] + anchors["low"]):
         assert job.params["enable_at_start"] == 1
         assert job.analysis == [f"tran 4p {stop:g} 0 4p"]
         assert f"{frequency:.9g}*time" in job.extra[0]
-        assert job.vectors["own_current"] == "i(vown)"
-        assert "Eown own_drive 0 xip.gate 0 1" in job.extra
-        assert any(line.startswith("xown ") and line.endswith(" dcopa_fixed") for line in job.extra)
+        assert job.vectors["own_current"] == "i(v.xip.xcore.xosc.vown)"
+
+
+def test_gate_devices_copied_on_followers():
+    lines = ["XM1 drain gate source vss sg13_lv_nmos w=500u l=0.13u ng=200",
+             "XMH gate enb gb vss sg13_lv_nmos w=120u l=0.13u ng=24",
+             "XMHP gate hg gb gb sg13_lv_pmos w=80u l=0.13u ng=16",
+             "XMIN enb en floor vss sg13_lv_nmos w=8u l=0.13u ng=2",
+             "C1 gate vss 10f"]
+    copy = model_blocks.own_copy(lines, lines[0])
+    assert copy[:2] == ["Eown_gate own_drive 0 gate 0 1", "Vown own_drive own_gate 0"]
+    assert sorted(line for line in copy if line.startswith("Eown_") and line != copy[0]) == [
+        f"Eown_{net} own_{net} 0 {net} 0 1" for net in ("enb", "gb", "hg", "vss")]
+    assert [line for line in copy if line.startswith("xown_")] == [
+        "xown_XMH own_gate own_enb own_gb own_vss sg13_lv_nmos w=120u l=0.13u ng=24",
+        "xown_XMHP own_gate own_hg own_gb own_gb sg13_lv_pmos w=80u l=0.13u ng=16"]
+    with pytest.raises(BenchError, match="nothing to copy"):
+        model_blocks.own_copy(lines[:1] + lines[3:], lines[0])
 
 
 def test_tables_take_the_rise_and_the_fall_alike():
