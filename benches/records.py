@@ -52,7 +52,16 @@ def run(config, bench, corner, folder, at=None):
     summary = folder / "spec" / "table.md"
     if not summary.is_file():
         last = (done.stdout + done.stderr).strip().splitlines()[-3:]
-        return " ".join(command), None, " / ".join(last) or f"exit {done.returncode}"
+        return " ".join(command), None, " / ".join(last) or f"exit {done.returncode}", netlists(folder)
+    return " ".join(command), *table_rows(summary), netlists(folder)
+
+
+def netlists(folder):
+    return sorted(path.name for path in (folder / "netlists").glob("*.spice"))
+
+
+def table_rows(summary):
+    """Rows of signoff's spec/table.md; no rows is a reason, a garbled line an error."""
     found = []
     for line in summary.read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
@@ -60,8 +69,8 @@ def run(config, bench, corner, folder, at=None):
             raise SystemExit(f"records: {summary} has a line of {len(cells)} cells: {line!r}")
         found.append({"about": cells[0], "value": cells[2], "unit": cells[3], "status": cells[7]})
     if not found:
-        return " ".join(command), None, f"{summary} lists no row"
-    return " ".join(command), found, ""
+        return None, f"{summary} lists no row"
+    return found, ""
 
 
 def run_record(config, bench, corner, folder, name):
@@ -75,8 +84,7 @@ def run_record(config, bench, corner, folder, name):
     if done.returncode != 0 or not path.is_file():
         last = [line for line in (done.stdout + done.stderr).strip().splitlines() if line.strip()][-3:]
         return " ".join(command), None, " / ".join(last) or f"exit {done.returncode}"
-    netlists = sorted(path.name for path in (folder / "netlists").glob("*.spice"))
-    return " ".join(command), dict(json.loads(path.read_text()), netlists=netlists), ""
+    return " ".join(command), dict(json.loads(path.read_text()), netlists=netlists(folder)), ""
 
 
 def table(header, lines):
@@ -92,7 +100,7 @@ def page(title, intro, cases, config, missing):
     failed = []
     entries = []
     names = {row.get("about", ""): name for name, row in known.items()}
-    for label, command, result, reason in cases:
+    for label, command, result, reason, _ in cases:
         if result is None:
             failed.append((label, command, reason))
             continue
@@ -107,7 +115,8 @@ def page(title, intro, cases, config, missing):
         lines += [f"- {label}: ``{command}`` ended with: {reason}" for label, command, reason in failed] + [""]
     if missing:
         lines += ["Not run in this record: " + "; ".join(missing) + ".", ""]
-    lines += ["Runs:", ""] + [f"- {label}: ``{command}``" for label, command, _, _ in cases] + [""]
+    lines += ["Runs:", ""] + [f"- {label}: ``{command}``, netlist {', '.join(names) or 'none'}"
+                              for label, command, _, _, names in cases] + [""]
     return "\n".join(lines), bool(failed)
 
 
@@ -121,9 +130,9 @@ def bondwire(chosen):
                if (corner, inductance) not in chosen]
     intro = ["We run the carrier bench with the vdd bond wire at both ends of its range, 0.5 and 2 nH with the",
              "bench's 0.5 ohm, at the slow and fast corners. Every row of the carrier bench is listed against",
-             "its limit with signoff's status, misses included, and the status names the netlist that signoff",
-             "simulated (the schematic, or the configured extraction). Carriers come from a 4 ps Gear step and",
-             "read about 3 MHz low. ``make bondwire`` writes this page."]
+             "its limit with signoff's status, misses included. Each run names the netlist that signoff",
+             "simulated, which signoff/intank.toml sets to the drawn core's folded extraction. Carriers come",
+             "from a 4 ps Gear step and read about 3 MHz low. ``make bondwire`` writes this page."]
     return page("vdd bond-wire range", intro, cases, "signoff/intank.toml", missing)
 
 
@@ -148,10 +157,12 @@ def crossings(chosen):
              "- cross_ss_hot, slow transistors with the largest passives at 0.45 V and 85 C, the weakest low range",
              "- cross_ff_cold, fast transistors with the smallest passives at 0.55 V and -20 C, the strongest low range",
              "",
-             "The small-signal bench stands for the banks and the start-up, and the carrier bench for the",
-             "oscillator and the range switch. Every row of those benches is listed with signoff's status,",
-             "misses included, and the status names the netlist that signoff simulated. Carriers come from a",
-             "4 ps Gear step and read about 3 MHz low. ``make crossings`` writes this page."]
+             "The small-signal bench stands for the banks and the start-up, the carrier bench for the",
+             "oscillator and the range switch, and the tail bias bench for the tail reference's loop and its",
+             "start. Every row of those benches is listed with signoff's status, misses included. Each run",
+             "names the netlist that signoff simulated, which signoff/intank.toml sets to the drawn core's",
+             "folded extraction. Carriers come from a 4 ps Gear step and read about 3 MHz low.",
+             "``make crossings`` writes this page."]
     return page("Crossings", intro, cases, "benches/crossings.toml", missing)
 
 
