@@ -77,11 +77,12 @@ Sequencer clock         32        32        32        MHz     the 512-cycle coun
 The benches feed the IP as a chip would, with every source impedance of the table, and count as DC
 power everything drawn from vdd, vref and vddl together. The record *vdd bond-wire range* runs the
 carrier bench with 0.5 and 2 nH at slow_cold and fast_hot (``make bondwire``, extracted layout).
-With 0.5 nH the carrier current in the bond wire reads 1.025 mA at slow_cold and 1.026 mA at
-fast_hot against 1 mA, because the shorter wire takes a larger share of M1's current from the
-decoupling. Every other row of the carrier bench reads there as with 1 nH. That record was made
-on an earlier drawing, before the control pins got their dividers under vddl and before the fine
-switches were widened, so its stress rows still miss at fast_hot, and it has not been run again.
+With 0.5 nH the carrier current in the bond wire reads 1.050 mA at slow_cold and 1.021 mA at
+fast_hot against 1 mA, because the wire's carrier current goes inversely with its inductance
+(0.258, 0.519 and 1.050 mA for 2, 1 and 0.5 nH at slow_cold, the 1 nH figure from Performance).
+Every other row of the carrier bench reads there within 0.1 dB of the sign-off run in Performance,
+including the misses of the low range's lower edge at fast_hot and of hd3 (stretch) at slow_cold.
+The record was made on the current drawing.
 
 Corners
 -------
@@ -95,14 +96,17 @@ The resistors, MIM capacitors and HBTs move to the kit's worst-case (wcs) or bes
 corner with the transistors. One crossing of the supply and temperature ranges is a sign-off row
 of its own: the supply pushing and the spur at fast_hot with vdd at 0.45 V and vddl at 1.08 V
 (ff, 85 C, bcs), where both miss (Performance). The other crossings run outside the sign-off in
-the record *Crossings* (``make crossings``, extracted layout). With the wider fine switches, before
-each bank's first divider was moved 4 um, two of them were run with the carrier bench. At cross_ss_hot (ss, 0.45 V, 85 C, wcs) the low range misses its
-efficiency at 2.44 GHz and barely oscillates at the band's upper edge, and at cross_ff_cold (ff,
-0.55 V, -20 C, bcs) the low range is above -8 dBm, M1's gate-drain peak is over 1.2 V and the
-stress rows are over 1.32 V in the high range. The four others (slow and cold, fast and hot at
-0.45 V, and the transistors against the opposite passives) were last run on an earlier drawing,
-where the low range gave -18.0 dBm at cross_ff_wcs (ff, 0.55 V, 85 C, wcs). signoff/pending lists
-every crossing's misses with their figures.
+the record *Crossings* (``make crossings``, extracted layout, current drawing), each with the
+small-signal, carrier and tail bias benches. The high range and the tail reference hold at all six,
+but for M1's gate-drain peak of 1.223 V at cross_ff_cold (ff, 0.55 V, -20 C, bcs) and the stretch
+row hd3. With wcs passives at 85 C (cross_ss_hot at ss and 0.45 V, cross_ff_wcs at ff and 0.55 V)
+the low range misses its efficiency at 2.44 GHz and at the lower edge, and barely oscillates or
+does not oscillate at the upper edge, where its codes also grow slower than 20 ns. With bcs
+passives it is above -8 dBm at 2.44 GHz and at the upper edge at cross_ff_cold, above -8 dBm at
+the upper edge at cross_ss_bcs (ss, 0.45 V, -20 C), and under 7% at the lower edge at
+cross_ff_hot_low (ff, 0.45 V, 85 C), where the held notch at the lower edge reads -29.7 dB.
+cross_ss_cold meets every row but hd3. signoff/pending lists every crossing's misses with their
+figures.
 
 Sequencer
 ---------

@@ -1246,6 +1246,55 @@ The circuit is unchanged. The three attempts together show that Co, fixed or swi
 cannot meet the fast_hot edges and typical's upper edge at once. We read the cause as CD and Cz,
 which move with the cap corner too, while the tail current sets the level at every corner together.
 
+Crossings on the drawing with the moved dividers
+------------------------------------------------
+
+``make crossings`` ran all six crossings on the drawing with each bank's first divider moved
+(small-signal, carrier and tail bias benches on the folded extraction, one signoff sim run each,
+doc/crossings.rst, large-signal carriers from a 4 ps Gear step and so about 3 MHz low). The tail
+reference holds at every crossing, and so does the high range but for M1's gate-drain peak of
+1.223 V at cross_ff_cold and the stretch row hd3. The stress rows at cross_ff_cold now read 1.310 V,
+where they read 1.321 to 1.325 V before the dividers were moved.
+
+The two crossings with wcs passives at 85 C fail in the low range. At cross_ss_hot (ss, 0.45 V) it
+gives 5.73% at 2.44 GHz, 6.98% at the lower edge and -20.92 dBm at the upper edge (4/14), as before.
+At cross_ff_wcs (ff, 0.55 V) it gives 4.72% at 2.44 GHz and 5.92% at the lower edge, and the upper
+edge's code (3/22) does not oscillate in its 150 ns run from en (-49.5 dBm), although its kicked
+search run read 2.4824 GHz. The small-signal bench also misses startup_growth at both, with 25.0 and
+30.9 ns at low 5/0 (2.4894 and 2.4865 GHz, just above the band) and 22.9 and 23.7 ns at low 2/31
+inside the band. The small-signal loop conductance at the gate (negative grows) shows why:
+
+================  ====================  ====================  ==================
+Crossing          Near 2.40 GHz         Near 2.48 GHz         Low range, vdd
+================  ====================  ====================  ==================
+cross_ss_cold     7/0 2.3953, -2.00     2/16 2.4792, -0.91    2.65 mA
+cross_ss_hot      8/0 2.3953, -1.01     2/31 2.4827, -0.15    2.54 mA
+cross_ff_wcs      8/0 2.3935, -1.02     2/31 2.4798, -0.15    2.53 mA
+cross_ff_hot_low  12/16 2.3984, -2.95   9/0 2.4782, -2.84     3.10 mA
+================  ====================  ====================  ==================
+
+Each entry is the low range's code, its small-signal carrier in GHz and the conductance in mS. The
+current is the vdd current of the carrier bench's 2.44 GHz run. cross_ss_cold and cross_ss_hot
+differ only in temperature and draw nearly the same current, but at 85 C the loop has 0.8 to 1 mS
+less gain over the band, and near the upper edge, where the wcs drain network turns capacitive (Low
+range at the band's edges), almost nothing is left. cross_ff_wcs gives the same figures with fast
+transistors at 0.55 V, so the cap corner and the temperature set it, not the process or the supply.
+With bcs at 85 C the loop keeps nearly 3 mS over the band on a fifth more current.
+
+Three more crossings miss by a little. At cross_ss_bcs the upper edge (9/24, 2.4806 GHz) reads
+-7.59 dBm against -8. The bcs drain network rises towards the upper edge as at fast_hot, and the bcs
+resistors give the low range 3.33 mA from vdd at ss and -20 C, against 2.65 mA with wcs at
+cross_ss_cold. At cross_ff_hot_low the lower edge's efficiency is 6.46% (14/14, 2.4008 GHz), as at
+fast_hot. The held notch at the lower edge reads -29.73 dB there at coarse 8, against -30.1 dB at
+fast_hot in the .ci/run of 0ea440b. Two scratch signoff sim runs of the small-signal bench at that
+crossing read -29.74 dB with vdd at 0.55 V and -30.13 dB with vddl at 1.32 V, both at coarse 8, so
+the notch follows vddl and not vdd. vddl sets the switches' gate drive through the control pins'
+dividers.
+
+The circuit is unchanged. The attempts of Low range at the band's edges lifted cross_ss_hot's upper
+edge to -12.2 dBm at best and cost fast_hot's lower edge, and signoff/pending lists every crossing's
+misses.
+
 Sign-off run over its CPU time
 ------------------------------
 

@@ -90,10 +90,14 @@ drain network's capacitors move with the cap corner while the carrier's code fol
 (three recorded attempts). The model's carrier is not measured: its check stops at low 0/0, which
 oscillates neither in the model nor on the transistors. Start-up holds at the band's lower edge with
 the fine bank empty and full and at a 2.44 GHz code with fine 26, since the fine switches got the
-coarse bank's width per fF (doc/design_notes.rst, Start-up at the high fine codes). Crossings
-outside the sign-off are in doc/crossings.rst, where two of the six were run with the wider fine
-switches, before each bank's first divider was moved, and both miss in the low range, and the bond-wire record (doc/bondwire.rst) predates the control-pin
-dividers; signoff/pending lists their misses too. The per-corner table is doc/results_table.rst
+coarse bank's width per fF (doc/design_notes.rst, Start-up at the high fine codes). The six
+crossings outside the sign-off were all run on this drawing's extraction (`make crossings`,
+doc/crossings.rst). The low range misses at five of them, and with wcs passives at 85 C it fails
+outright and its top codes grow slower than 20 ns. M1's gate-drain peak reads 1.223 V at
+cross_ff_cold, and the held notch at the band's lower edge -29.7 dB at cross_ff_hot_low. The
+bond-wire record (`make bondwire`, doc/bondwire.rst), also on this extraction, gives 1.050 mA of
+carrier in a 0.5 nH wire against 1 mA. signoff/pending lists their misses too. The per-corner
+table is doc/results_table.rst
 (`make tables`), doc/model.rst compares the model with the transistors, and doc/model_sweep.rst and
 doc/ripple.rst hold the model sweep and the ripple run, both still from the schematic. The drawn
 core itself is recorded in doc/layout.rst.
@@ -122,8 +126,8 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make reference` | the leaves' reference netlist for the netlist tests, written again whenever a schematic changes on purpose |
 | `make oppoint` | the operating-point table of the page Operating point |
 | `make logic`, `make flow` | the sequencer's bench and its OpenROAD flow on their own |
-| `make bondwire` | the carrier bench with a 0.5 and a 2 nH vdd bond wire at slow_cold and fast_hot, recorded in the page vdd bond-wire range |
-| `make crossings` | each block's shortest bench at the crossings of the corners (benches/crossings.toml), recorded in the page Crossings |
+| `make bondwire` | the carrier bench with a 0.5 and a 2 nH vdd bond wire at slow_cold and fast_hot, recorded in the page vdd bond-wire range (20 min, 44 CPU-min on 8 shared cores) |
+| `make crossings` | each block's shortest bench at the crossings of the corners (benches/crossings.toml), recorded in the page Crossings (37 min, 77 CPU-min on 8 shared cores) |
 | `make model-sweep` | the model built at the typical process at 0.45 and 0.55 V and at -20 and 85 C against transistor carriers and power (benches/sweeps.toml), recorded in the page Model over supply and temperature |
 | `make ripple` | 2 mVpp at 2 MHz on vdd for 1.2 us at each corner, both sidebands beside the model's, recorded in the page Supply ripple on transistors |
 | `make tables` | the datasheet's results table, from the values of the last `signoff run signoff/intank.toml` (build/signoff/intank/spec/values.csv) |
