@@ -373,14 +373,14 @@ We tried the dividers first in scratch decks, the folded extraction of the earli
 dividers added to its netlist, run as the carrier bench's two long decks at fast_hot (high 11/1, so
 that fine0 is on, and low 12/9) with ngspice on one thread outside signoff:
 
-=====================================================  =========  =========  =========  ===============
-Scratch run, fast_hot                                  stress_vgs stress_vgd stress_vds stress_vgb
-=====================================================  =========  =========  =========  ===============
-A, 3.3 kohm and 0.35 Mohm on every pin, 8 um (bank)    1.320      1.320      1.301      1.324 xosc.xmh
+=====================================================  ==========  ==========  ==========  =================
+Scratch run, fast_hot                                  stress_vgs  stress_vgd  stress_vds  stress_vgb
+=====================================================  ==========  ==========  ==========  =================
+A, 3.3 kohm and 0.35 Mohm on every pin, 8 um (bank)    1.320       1.320       1.301       1.324 xosc.xmh
 and 5 um cap_cmim on each line, fine0 two fingers
-B, A with the ceiling                                  1.310      1.310      1.294      1.312 xcoarse.xs3
-C, B without the capacitors                            1.310      1.310      1.294      1.315 xcoarse.xs3
-=====================================================  =========  =========  =========  ===============
+B, A with the ceiling                                  1.310       1.310       1.294       1.312 xcoarse.xs3
+C, B without the capacitors                            1.310       1.310       1.294       1.315 xcoarse.xs3
+=====================================================  ==========  ==========  ==========  =================
 
 Without the capacitors an off bank gate swings more through its own drain overlap (coarse2 +/-165
 mV against +/-70 mV in B), but it stays far under threshold and the carrier moved by 0.35 MHz. The
@@ -1295,6 +1295,60 @@ The circuit is unchanged. The attempts of Low range at the band's edges lifted c
 edge to -12.2 dBm at best and cost fast_hot's lower edge, and signoff/pending lists every crossing's
 misses.
 
+Model check on the wider fine switches
+--------------------------------------
+
+On the drawing with the wider fine switches the tuning bench's model check stopped at typical on
+low 0/0. The model started its steady-state solve from the middle of its amplitude tables, where
+the loop phase of that code, 0.9% above its start-up threshold, has no zero inside the anchors'
+window, although it has one where the loop gain reaches 1 (0.021 V). The solve now walks up the
+tables from the smallest amplitude, four table points a step, and takes the first amplitude where
+the loop gain at the phase zero falls to 1.
+
+With the check running, the model was 8 to 14 MHz low at every fine-31 code and up to 19.5 MHz high
+at the high range's top codes at fast_hot (model parameters of the last ``.ci/run``'s tuning
+folders against that run's carriers). There were three causes.
+
+- The bank deck measured each bit alone and the model added the bits up. An on bit grounds the
+  wiring beside its neighbours' off nodes, so on the extraction the fine bank at 31 holds 248.9 fF
+  at 2.44 GHz against 260.4 fF for its bits added up. The deck now runs each bank at each of its
+  codes (16 and 32 instances a range in one AC run).
+- The hold switches on the gate conduct at the high range's top swing. Driven alone at 2.74 GHz
+  at fast_hot, the gate's own parts read 0.08 mS at 0.7 V, 0.56 mS at 0.8 V and 5.1 mS at 0.9 V,
+  which the small-signal network cannot show, so the model put high 0/0 at 0.90 V of swing
+  against the transistors' 0.765 V. The driven run now carries copies of the gate's MOS devices
+  other than M1, each terminal on a controlled source that follows its net, and the model stamps
+  their admittance's rise over the smallest amplitude at the gate (the gate_swing term). A copy of
+  the whole core without M1 did the same but doubled the block runs' time (410 against 210 CPU-s
+  at typical).
+- The model took its carrier to a 4 ps Gear step. ngspice steps by 2.1 to 3.6 ps at the high
+  range's swing, so the model read 1 to 2 MHz low there. It now uses the RMS step of the window it
+  reads.
+
+A kicked segment that the tuning bench found unsteady and whose swing falls is a kick dying away,
+and the check no longer reads a carrier from it. It lists these codes with the model's loop gain
+at rest (low 0/0 at typical with 1.009, and low 0/0, 0/16, 1/0 and 2/0 at slow_cold with 0.93 to
+1.01).
+
+==========  ========================  =========================================
+Corner      model_error_mhz           Range of the other codes (MHz)
+==========  ========================  =========================================
+typical     +2.10 (low 4/31)          high -1.96 to +1.09, low -2.05 to +2.10
+slow_cold   -5.75 (low 3/0)           high -1.85 to +1.11, low -2.18 to +1.84
+fast_hot    +3.75 (low 0/0)           high -1.83 to +3.47, low +0.26 to +3.75
+==========  ========================  =========================================
+
+Runs: ``signoff sim signoff/intank.toml tuning`` at each corner on this tree, extracted layout,
+model_check.json of each run folder (74 codes at typical, 65 at slow_cold, 72 at fast_hot).
+
+Low 3/0 at slow_cold misses by 0.75 MHz. It runs at 2.5428 GHz, 60 MHz above the band, 8.6% above
+its start-up threshold, and settles at 0.066 V of gate swing on the transistors (steady from 30 to
+150 ns in a 160 ns kicked run) against 0.057 V in the model. At the transistors' swing the model
+reads 3.8 MHz low, and its carrier there rises by 0.12 MHz per mV of swing. Two attempts on the
+low range's driven run, each refitting or rerunning it at slow_cold in scratch, did not close it.
+Polynomial orders 3, 7 and 9 instead of 5 gave -4.11, -5.78 and -5.83 MHz at low 3/0, and a 51 ns
+ramp instead of 17 ns, which lets the bias follow the swing, gave -5.95 MHz.
+
 Sign-off run over its CPU time
 ------------------------------
 
@@ -1318,7 +1372,7 @@ Tool traps met
 A transient at a 4 ps maximum step with gear integration reads the carrier 2.7 to 4.4 MHz
 (about 0.15 %) below runs at 2 ps and 1 ps, as the integration error f (2 pi f h)^2 / 3
 predicts. Every carrier figure of the benches carries this bias, and the model applies the
-same term when it is compared with the transients.
+same term, at the RMS step of the window read, when it is compared with the transients.
 
 The shell of these machines names another kit in PDK, and the kit's xschemrc then stops half way
 and xschem writes a top-level deck instead of a subcircuit, still exiting 0. xschem/xschemrc sets

@@ -3,8 +3,9 @@ The model against transistors
 
 The model (intank/model.py) solves the loop of the gate, source and drain networks with M1's
 large-signal gm and charge partials. We take its parameters from block runs at the corner where a
-bench runs (benches/model_blocks.py), which are the passive network with M1 at rest, the banks bit
-by bit, and a driven run of M1 inside its transformers. From these it gives the carrier and the
+bench runs (benches/model_blocks.py), which are the passive network with M1 at rest, each bank at
+each of its codes, and a driven run of M1 inside its transformers, which also reads the gate's
+hold switches at their large-signal swing. From these it gives the carrier and the
 output power of any code in either range. The supply spur comes from the pushing measured on
 transistors, and the phase noise is an estimate. The figures of the three corners come from the
 extracted layout, and the other tables from the schematic netlist with estimated wire loads, each
@@ -17,9 +18,12 @@ The tuning bench holds the model to the carrier of every coarse code in both ran
 model_frequency row). Its kicked runs hold every coarse code at fine 16, and the fine ends of
 the codes that reach the band, for 14 ns each (doc/design_notes.rst, Kicked and stepped runs),
 and the model check reads each segment's last 5 ns. A segment whose gate amplitude stays within
-2% of its final value there is held to the model's steady state, and one that is still moving is
-held to the model at its own amplitude, with no power figure. The model's carrier is taken to the
-transient's 4 ps Gear step, which reads about 3 MHz low at 2.44 GHz.
+2% of its final value there is held to the model's steady state, and one that is still growing is
+held to the model at its own amplitude, with no power figure. A segment that the bench found
+unsteady and whose swing falls is a kick dying away at a code that does not oscillate, and it is
+listed rather than compared. The model's carrier is taken to the transient's own Gear step, the
+RMS of its steps in the window read. The bound is 4 ps, which reads about 3 MHz low at 2.44 GHz,
+and at the high range's swing ngspice steps by 2.1 to 3.6 ps.
 
 The same settled segments give the output power into 50 ohm, and the bench prints the model's
 power less the transistors' for each range, at the code where it differs most
@@ -30,33 +34,21 @@ whose carrier lies inside 2.40 to 2.4835 GHz (``model_pout_high_band_db``,
 ========================= ===================== ===================== =====================
 Figure                    typical               slow_cold             fast_hot
 ========================= ===================== ===================== =====================
-model_error_mhz           9.39 (high 7/31)      39.84 (high 6/31)     17.53 (high 0/0)
-model_pout_high_db        +0.54 (high 12/16)    -25.62 (high 4/31)    -0.26 (high 1/16)
-model_pout_high_band_db   +0.32 (high 8/16)     -25.62 (high 4/31)    +0.20 (high 10/31)
-model_pout_low_db         -0.37 (low 0/16)      -1.27 (low 1/31)      +0.31 (low 13/16)
-model_pout_low_band_db    +0.33 (low 11/0)      -0.90 (low 2/31)      +0.31 (low 13/16)
+model_error_mhz           +2.10 (low 4/31)      -5.75 (low 3/0)       +3.75 (low 0/0)
+model_pout_high_db        -0.57 (high 1/16)     +0.84 (high 12/16)    -0.40 (high 0/16)
+model_pout_high_band_db   +0.43 (high 11/0)     +0.32 (high 6/31)     +0.20 (high 13/0)
+model_pout_low_db         -0.45 (low 1/0)       -1.03 (low 3/0)       +0.41 (low 15/31)
+model_pout_low_band_db    +0.39 (low 12/0)      -0.25 (low 2/31)      +0.38 (low 15/0)
 ========================= ===================== ===================== =====================
 
-Runs: the tuning bench of a ``.ci/run`` on a clean clone of commit a21509e, extracted layout of
-the drawing before the fine switches were widened, each code's rows in model_check.json of its run
-folder.
+Runs: ``signoff sim signoff/intank.toml tuning`` at each corner, extracted layout, each code's
+rows in model_check.json of its run folder.
 
-On the drawing with the wider fine switches the model check gives no figures. It stops where the
-model finds no loop zero, and at typical that is low 0/0 (2.196 to 2.715 GHz searched), a code
-that does not oscillate on the transistors either, since the low range's top moved up with the
-fine bank's smaller off capacitance. The model gives a carrier at every other code of both ranges
-at fine 0, 16 and 31 (the parameters of a tuning bench run at typical, signoff sim). The table
-above therefore stands for the earlier drawing alone.
-
-On that drawing the model missed its 5 MHz at every corner. At typical its largest carrier error is 9.4 MHz at
-high 7/31, inside the band, and inside the band it gives the power of both ranges within 0.33 dB at
-typical and fast_hot.
-At fast_hot the largest error is the high range's top code, 0/0 at 2.74 GHz (+17.5 MHz), well above
-the band. At slow_cold the model's high range reads 25.6 dB low in power at 4/31 and 39.8 MHz off
-at 6/31, where the transistors run at full swing, so its large-signal tables do not hold the
-slow_cold high range yet. The low range, whose top codes set the error before the block runs were
-mended (doc/design_notes.rst, Gate loss at the low range's top codes), stays within 1.3 dB at
-every corner.
+The model meets its 5 MHz at typical and fast_hot. At slow_cold every code is within 2.2 MHz but
+low 3/0, which runs 60 MHz above the band and 8.6% above its start-up threshold, with 0.066 V of
+gate swing on the transistors against 0.057 V in the model, and reads 5.75 MHz low
+(doc/design_notes.rst, Model check on the wider fine switches). Inside the band it gives the
+output power of both ranges within 0.43 dB at every corner.
 
 Supply and temperature
 ----------------------
