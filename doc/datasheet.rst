@@ -202,7 +202,9 @@ the pushing falls from there to fast_hot at 0.55 V by about 80 MHz/V. In the low
 output at the band's upper edge is above -8 dBm at typical, and the efficiency at the band's
 lower edge is under 7% at fast_hot, because the drain network's capacitors move with the cap
 corner while the carrier's code follows it at the gate. At 2.44 GHz the low range holds at the
-three corners. The fifth is the model's carrier error.
+three corners. The fifth is the model's carrier error, 5.75 MHz at slow_cold at low 3/0, a code
+60 MHz above the band near its start-up threshold, while every other code at every corner stays
+within 3.8 MHz (doc/model.rst).
 
 The pushing and the spur from it are read at the pushing bench's own 2.44 GHz code at each corner,
 which the note under the table names. Runs of the same record at other codes (doc/design_notes.rst,
@@ -211,7 +213,8 @@ the band's lower edge higher, 44.3 MHz/V at typical. slow_cold was run at the be
 
 Three rows come from the model (intank/model.py), whose parameters come from block runs at the
 same corner. The model's carrier error compares it with transistor transients on every coarse
-code at fine 16 and at both fine ends of the codes that reach the band. The spur is the model's, from the pushing measured on transistors with FM and AM in phase.
+code at fine 16 and at both fine ends of the codes that reach the band, except kicked segments
+that die away at codes that do not oscillate on the transistors, which it lists. The spur is the model's, from the pushing measured on transistors with FM and AM in phase.
 The phase noise is an estimate, because ngspice has no periodic noise analysis. It adds the tank's
 noise from .noise through Leeson's formula to the FM that gb's noise makes through the carrier's
 measured sensitivity to gb, and it leaves out M1's upconverted 1/f noise and its cyclostationary

@@ -36,9 +36,9 @@ R8  The coarse step ignored the switches' off      M    Coarse step sized as on 
 R9  Settling at a 4 ps step and 40 transients a    M    The first transient was timed (22 CPU-s for    CI time in README.md; doc/operating_point.rst
     corner make CI far too long.                         100 ns), the settle runs without a step
                                                          limit, three workers per command bench.
-R10 The model misses M1's Miller and source terms. B    The model solves the loop of the gate, source  model_frequency row (2.1 MHz at typical, 4.3 MHz
-                                                         and drain networks with M1's charge partials   at fast_hot, all 32 coarse codes)
-                                                         from a driven run with T1 and T2 attached.
+R10 The model misses M1's Miller and source terms. B    The model solves the loop of the gate, source  model_frequency row (2.10 MHz at typical, 3.75 MHz
+                                                         and drain networks with M1's charge partials   at fast_hot, 5.75 MHz at slow_cold at low 3/0,
+                                                         from a driven run with T1 and T2 attached.     listed in signoff/pending)
 === ============================================== ==== ============================================== ==============================================
 
 Second review of the plan
