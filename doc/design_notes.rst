@@ -1246,6 +1246,12 @@ The circuit is unchanged. The three attempts together show that Co, fixed or swi
 cannot meet the fast_hot edges and typical's upper edge at once. We read the cause as CD and Cz,
 which move with the cap corner too, while the tail current sets the level at every corner together.
 
+A tail current stepped by the coarse code would not meet fast_hot either, by the figures of the
+first table. The low range is current-limited there, so its output goes with the square of the
+tail current and its efficiency nearly with the current. The lower edge (13/24, 6.49%) needs
+7.9% more current for 7%, while the 2.44 GHz code (13/7, -8.50 dBm) takes at most 5.9% more before
+it passes -8 dBm, and both are coarse 13. This was worked from the recorded runs and not simulated.
+
 Crossings on the drawing with the moved dividers
 ------------------------------------------------
 
