@@ -193,9 +193,9 @@ def model_sweep(chosen):
              "transistor transients of coarse codes 0, 7 and 15 at fine 16 in both ranges, on the netlist that",
              "signoff supplied (named under Runs). A transient is read where its gate amplitude has settled, or",
              "runs again to 100 and then 200 ns, and one still growing is held to the model at its own",
-             "amplitude without a power figure. Transient carriers come from a 4 ps Gear step and read about",
-             "3 MHz low, and the model's carrier is taken to the same step. ``make model-sweep`` writes this",
-             "page.", ""]
+             "amplitude without a power figure. Transient carriers come from a Gear step of at most 4 ps and",
+             "read up to about 3 MHz low, and the model's carrier is taken to the transient's own step, the RMS",
+             "of its steps in the window read. ``make model-sweep`` writes this page.", ""]
     entries = []
     found = {}
     for label, command, record, reason in cases:

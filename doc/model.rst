@@ -58,17 +58,19 @@ We build the model at the typical process at the ends of the supply range (0.45 
 carriers and power at coarse 0, 7 and 15 of fine 16 in both ranges. ``make model-sweep`` runs it
 and writes the page Model over supply and temperature.
 
-Over the five points the model's carrier stays within 4.8 MHz of the transistors', the largest
-error again at the low range's coarse 0 (-4.78 MHz at 0.55 V). Its power stays within 0.2 dB in the
-high range and within 1.01 dB in the low range, except at the low range's coarse 0, where it reads
-2.3 to 2.7 dB low at 27 C. At 85 C that code is still growing at 60 ns on transistors while the
-model puts it at its start-up threshold, so it has no power to compare there. The model follows the
-temperature well, with slopes of 56 to 157 kHz/C on transistors and 58 to 176 kHz/C in the model.
-It follows the low range's supply slope too, 64 to 102 MHz/V on transistors against 74 to 99 MHz/V.
-In the high range the supply moves the carrier by less than 3.5 MHz across 0.45 to 0.55 V, the size
-of the model's own error, and the model misses the slope at coarse 15 (-5.8 against -33.9 MHz/V).
-There it gives the carrier at each supply within its error but not the pushing, which the pushing
-bench measures on transistors.
+Over the five points the model's carrier stays within 3.7 MHz of the transistors', the largest
+error at the high range's coarse 0 (+3.70 MHz at 0.55 V). Its power stays within 0.56 dB in the
+high range and within 0.52 dB in the low range, reading about 0.5 dB low at the high range's
+coarse 0 and up to 0.54 dB high at its coarse 15. At 85 C the low range's coarse 0 is still
+growing at 200 ns on transistors while the model puts it just above its start-up threshold, so it
+has no power to compare there. The model follows the low range's supply slope, 43 to 91 MHz/V on
+transistors against 55 to 99 MHz/V, and the high range's sign at each code, with 26 to 72% of its
+size (-67.0 against -92.6 MHz/V at coarse 0). The temperature moves the carrier by 55 kHz/C at
+most, 5.8 MHz over the range, and the model gives the slopes within 17 kHz/C except at the low
+range's coarse 0, where the transistors' 85 C carrier is that of a growing oscillation (55.0
+against 9.8 kHz/C). The model gives the carrier at each point within its error but not the
+pushing, which the pushing bench measures on transistors. Runs: ``make model-sweep`` on this
+tree's folded extraction (intank_core.spice).
 
 Supply spur
 -----------
