@@ -15,7 +15,7 @@ BAND = (2.40e9, 2.4835e9)
 SEARCH_STOP = 30e-9
 SEARCH_READ = 12e-9
 LONG_STOP = 150e-9
-ATTEMPTS = 8
+ATTEMPTS = 10
 RANGES = {"high": 1, "low": 0}
 
 
@@ -102,27 +102,61 @@ def next_code(tried, step, per_coarse, target=TARGET):
     return code_at(index + (target - measured) / slope, per_coarse, code[0])
 
 
-def across_gap(tried, goal, per_coarse):
+def on_coarse(tried, coarse, goal, step):
+    """Next untried fine code of one coarse code towards the goal's target, or None.
+
+    The carrier falls as the fine code rises, so the window lies between the highest fine code tried
+    above it and the lowest tried below it. The code comes from the secant of the coarse code's own
+    two codes nearest the target, or from the fine step, and is held inside those bounds. None means
+    that the bounds are neighbours, so the window falls in a gap of this coarse code, or that no
+    fine code is left.
+    """
+    own = {fine: carrier_hz for (each, fine), carrier_hz in tried.items() if each == coarse}
+    if not own:
+        return None
+    first = max((fine for fine, carrier_hz in own.items() if carrier_hz > goal.high), default=-1)
+    last = min((fine for fine, carrier_hz in own.items() if carrier_hz < goal.low), default=32)
+    free = [fine for fine in range(first + 1, last) if fine not in own]
+    if not free:
+        return None
+    points = sorted(own.items(), key=lambda item: abs(item[1] - goal.target))
+    fine, measured = points[0]
+    slope = -step
+    if len(points) > 1 and points[1][0] != fine:
+        other, other_measured = points[1]
+        if (measured - other_measured) / (fine - other) < -step / 4:
+            slope = (measured - other_measured) / (fine - other)
+    guess = fine + (goal.target - measured) / slope
+    return coarse, min(free, key=lambda each: abs(each - guess))
+
+
+def across_gap(tried, goal, per_coarse, step):
     """A code on a neighbouring coarse code where two neighbouring fine codes of one coarse code lie
     on both sides of the goal's window, or None.
 
     At fast_hot the fine bank's top bit moves the large-signal carrier by several fine steps, so a
     window can fall in that gap, and the coarse code beside it reaches the same carriers with its
-    other fine codes.
+    other fine codes. The first neighbour starts a coarse step of fine codes away and is then
+    searched on its own codes until its window closes too, before the other neighbour is tried.
     """
     for (coarse, fine), carrier_hz in sorted(tried.items()):
         below = tried.get((coarse, fine + 1))
         if below is None or not (carrier_hz > goal.high and below < goal.low):
             continue
         for neighbour, shift in ((coarse - 1, per_coarse), (coarse + 1, -per_coarse)):
-            code = (neighbour, min(max(round(fine + 0.5 + shift), 0), 31))
-            if 0 <= neighbour <= 15 and code not in tried:
+            if not 0 <= neighbour <= 15:
+                continue
+            if any(each == neighbour for each, _ in tried):
+                code = on_coarse(tried, neighbour, goal, step)
+            else:
+                code = (neighbour, min(max(round(fine + 0.5 + shift), 0), 31))
+            if code is not None and code not in tried:
                 return code
     return None
 
 
 def search(where, goals=GOALS):
-    """Codes that tune each goal's range nearest its target, by at most eight kicked transients each.
+    """Codes that tune each goal's range nearest its target, by at most ten kicked transients each.
 
     Each transient is read over its last 12 ns, which start 17 ns after the kick, where its carrier
     lies within 0.2 MHz of a 150 ns run started from en. The admittance runs start the search only:
@@ -142,8 +176,12 @@ def search(where, goals=GOALS):
             tried[name][codes[name]] = carrier(t, values, SEARCH_STOP - SEARCH_READ, SEARCH_STOP)["f_ghz"] * 1e9
         for name, goal in goals.items():
             if not any(goal.low <= f <= goal.high for f in tried[name].values()):
-                codes[name] = (across_gap(tried[name], goal, per_coarse[name])
+                codes[name] = (across_gap(tried[name], goal, per_coarse[name], step[name])
                                or next_code(tried[name], step[name], per_coarse[name], goal.target))
+                # A secant back onto a tried code narrows in on the nearest code's coarse code instead
+                if codes[name] in tried[name]:
+                    nearest = min(tried[name], key=lambda code: abs(tried[name][code] - goal.target))
+                    codes[name] = on_coarse(tried[name], nearest[0], goal, step[name]) or codes[name]
     (where.folder / "carrier_search.json").write_text(json.dumps(
         {name: {f"{coarse} {fine}": f for (coarse, fine), f in found.items()} for name, found in tried.items()},
         indent=1))

@@ -199,10 +199,12 @@ each. In the high range the supply pushing at fast transistors, 0.45 V and 85 C 
 50 MHz/V, and the spur from it above -36 dBc, so the spur fails there. The high range is
 voltage-limited, its amplitude follows vdd, and the carrier bends against that amplitude, so
 the pushing falls from there to fast_hot at 0.55 V by about 80 MHz/V. In the low range the
-output at the band's upper edge is above -8 dBm at typical, and the efficiency at the band's
-lower edge is under 7% at fast_hot, because the drain network's capacitors move with the cap
-corner while the carrier's code follows it at the gate. At 2.44 GHz the low range holds at the
-three corners. The fifth is the model's carrier error, 5.75 MHz at slow_cold at low 3/0, a code
+output at the band's upper edge is above -8 dBm at typical (-7.88 dBm at 7/15) and at fast_hot
+(-7.98 dBm at 9/24, 2.4809 GHz, the in-band code nearest 2.4835 GHz that the carrier bench finds there).
+The fine switches were widened for start-up, and their series loss had held that edge just under
+-8 dBm. The efficiency at the band's lower edge is under 7% at fast_hot, because the drain
+network's capacitors move with the cap corner while the carrier's code follows it at the gate. At
+2.44 GHz the low range holds at the three corners. The fifth is the model's carrier error, 5.75 MHz at slow_cold at low 3/0, a code
 60 MHz above the band near its start-up threshold, while every other code at every corner stays
 within 3.8 MHz (doc/model.rst).
 

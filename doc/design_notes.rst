@@ -1168,10 +1168,10 @@ both edges.
 
 The fine bank's large-signal steps are uneven at fast_hot. The searches found 14/15 at 2.4072 and
 14/16 at 2.3994 GHz, 13/7 at 2.4430 and 13/8 at 2.4362 GHz, and 10/15 at 2.4843 and 10/16 at
-2.4760 GHz (kicked 30 ns runs), against about 1 MHz for one fine step elsewhere. No code of
-coarse 9 to 11 lies between 2.4762 and 2.4842 GHz at fast_hot, so the upper-edge rows run at
-2.4761 GHz there. Where two neighbouring fine codes lie on both sides of an edge's window, the
-search now tries the neighbouring coarse code.
+2.4760 GHz (kicked 30 ns runs), against about 1 MHz for one fine step elsewhere. Where two
+neighbouring fine codes lie on both sides of an edge's window, the search tries the neighbouring
+coarse code, which at fast_hot reaches the upper edge at 9/24 (Low range's upper edge after the
+wider fine switches).
 
 Two attempts, each a scratch copy of the extraction with the bench's own 150 ns runs at the
 codes above:
@@ -1354,6 +1354,66 @@ reads 3.8 MHz low, and its carrier there rises by 0.12 MHz per mV of swing. Two 
 low range's driven run, each refitting or rerunning it at slow_cold in scratch, did not close it.
 Polynomial orders 3, 7 and 9 instead of 5 gave -4.11, -5.78 and -5.83 MHz at low 3/0, and a 51 ns
 ramp instead of 17 ns, which lets the bias follow the swing, gave -5.95 MHz.
+
+Low range's upper edge after the wider fine switches
+----------------------------------------------------
+
+Since the fine switches were widened (Start-up at the high fine codes) the low range's output at
+the band's upper edge is over -8 dBm at typical and at fast_hot. The carrier bench reads -7.88 dBm
+at typical's 7/15 (2.4832 GHz). A run of the drawing before the change (commit 52d04b3, extraction
+rebuilt, 250 ns from en and read over the last 15 ns) gave -8.01 dBm at that edge's least fine code
+(7/8) and -8.33 dBm at 5/31, so the edge had 0.01 dB to spare. The fine bank's series loss had held
+the level there, and without it 6/23 rose by 0.34 dB and the least fine code by about 0.1 dB.
+
+At fast_hot the search stopped at 10/16 (2.4757 GHz, -8.05 dBm). Its secant came back to 10/14
+after five runs, which ended the search, while 10/15 (2.4843 GHz) was never run and 9/24 to 9/27
+lie in the band near its edge. When the secant now returns to a tried code, the search narrows in
+on the nearest code's coarse code between its codes above and below the window. Where two
+neighbouring fine codes hold the window between them, it goes to a neighbouring coarse code and
+searches along it before it tries the other. Each goal has up to ten kicked runs instead of eight.
+At fast_hot the upper edge is now 9/24 (2.4809 GHz, -7.98 dBm, 8.41%), so the row misses there too.
+The same change took fast_hot's 2.44 GHz code in the low range from 13/7 (2.4433 GHz, outside the
+search's 2 MHz) to 11/25 (2.4409 GHz, -8.53 dBm, 7.38%), and left typical and slow_cold as they
+were (``signoff sim`` of the carrier bench at each corner, extracted layout). In runs of 800 ns from
+en at typical's 7/15 and fast_hot's 9/24 and 13/24, every 50 ns window from 100 ns on reads within
+0.01 dB of the last, so the bench's window (100 to 150 ns) reads the steady level.
+
+The upper edge needs about 0.15 dB less output at typical and 0.1 dB less at fast_hot, while
+fast_hot's lower edge (13/24, 6.49%) and the crossings' low-range misses may not lose more than a
+tenth. Three attempts, each in scratch copies of the extraction with the bench's own 150 ns runs
+from en (4 ps Gear step, so carriers read about 3 MHz low), are below. The tail current was cut by
+widening MM from 5 to 5.138 um, 2.7% less current at every code, and a cut by coarse code was read
+from those runs at the codes that it would cut and from runs of the built circuit at the others.
+No leg switched by the coarse code was drawn.
+
+===============================  ==================  ==================  ==================  ==========================
+Attempt                          typical, upper      fast_hot, upper     fast_hot, lower     cross_ss_hot
+===============================  ==================  ==================  ==================  ==========================
+Built                            7/15 -7.88          9/24 -7.98          13/24 6.49%         6/28 6.98%, 5/20 5.73%,
+                                 6/21 -7.89                                                  4/14 -20.92
+Tail 2.7% lower at coarse 0-11   7/15 -8.22          9/24 -8.26          13/24 6.49%         6/28 6.40%, 5/20 5.02%,
+                                 6/23 -8.24          9/25 -8.28                              4/14 -43.83
+RL 14 to 15.4 um                 7/15 -8.08          9/24 -8.21          13/24 6.28%         not run
+Tail 2.7% lower at coarse 7-11   7/15 -8.22          9/24 -8.26          13/24 6.49%         as built
+                                 6/21 -7.89
+===============================  ==================  ==================  ==================  ==========================
+
+Output is in dBm, efficiency in %. The first attempt keeps full current at coarse 12 to 15, where
+fast_hot's lower edge and 2.44 GHz code lie, by a leg that coarse3 and coarse2 switch in together.
+It meets the upper edge at both corners, but cross_ss_hot's band lies at coarse 4 to 6, where the
+loop barely holds, and 2.7% less current there costs 0.6% of efficiency at the lower edge and stops
+the upper edge. The second raises gb in the low range by lengthening RL, so that the drain's
+trough, at 0.07 V over the source at typical, would bound the strongest codes first. It also cuts
+the tail current through the reference's sense level (1.7 to 1.9% less DC power), and both edges fell
+alike, by 0.20 dB at typical (11/10 from -8.71 to -8.91 dBm) and 0.23 dB at fast_hot, which took
+fast_hot's lower edge to 6.28%. The third leaves coarse 4 to 6 at full current for cross_ss_hot.
+Typical's band then still reaches its edge on coarse 6, with 6/20 at 2.4838, 6/21 at 2.4825 and
+6/22 at 2.4809 GHz, all at -7.88 to -7.90 dBm, within 1 MHz of 7/15. Coarse 6 also holds
+cross_ss_hot's lower edge (6/28), so no step by the coarse code tells the two apart. Its decode
+would also need coarse2 and coarse3 low as well as high, which NMOS legs at the tail cannot give.
+
+The circuit is unchanged, and pout_low_upper_edge stays in signoff/pending at -7.88 dBm at typical
+and -7.98 dBm at fast_hot.
 
 Sign-off run over its CPU time
 ------------------------------

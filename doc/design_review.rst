@@ -177,6 +177,11 @@ now covers it. The figures beside each row are in README.md and doc/datasheet.rs
      - B
      - None yet: three attempts on Co and the tail failed.
      - the low range's edge rows (pending); crossings
+   * - V14
+     - With wider fine switches the low range's upper edge exceeds -8 dBm at typical and fast_hot.
+     - B
+     - The search reaches fast_hot's edge. Three tail attempts failed.
+     - pout_low_upper_edge (pending)
 
 Review of the revised plan
 --------------------------

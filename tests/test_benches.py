@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import numpy as np
@@ -529,12 +530,49 @@ def test_carrier_search_aims_at_its_own_target():
     ("low_upper", {(10, 5): 2.4843e9, (10, 6): 2.4760e9}, (9, 24)),
 ])
 def test_carrier_search_leaves_a_gap_of_the_fine_bank_for_the_next_coarse_code(name, tried, expected):
-    assert carrier.across_gap(tried, carrier.GOALS[name], 18) == expected
+    assert carrier.across_gap(tried, carrier.GOALS[name], 18, 1.5e6) == expected
 
 
 def test_carrier_search_takes_no_gap_where_a_code_lies_in_the_window():
     tried = {(14, 16): 2.3994e9, (14, 17): 2.3981e9}
-    assert carrier.across_gap(tried, carrier.GOALS["low_lower"], 18) is None
+    assert carrier.across_gap(tried, carrier.GOALS["low_lower"], 18, 1.5e6) is None
+
+
+def test_carrier_search_goes_on_along_the_neighbouring_coarse_code():
+    # fast_hot: 9/31 below the upper edge's window, then the fine step towards it on coarse 9
+    tried = {(10, 15): 2.4843e9, (10, 16): 2.4757e9, (9, 31): 2.4732e9}
+    assert carrier.across_gap(tried, carrier.GOALS["low_upper"], 16, 1.5e6) == (9, 25)
+
+    # Coarse 9 closes on a gap of its own, and coarse 10 is closed, so coarse 8 is next
+    tried.update({(9, 25): 2.4838e9, (9, 26): 2.4805e9})
+    assert carrier.across_gap(tried, carrier.GOALS["low_upper"], 16, 1.5e6) == (8, 31)
+
+
+def test_carrier_search_bounds_a_coarse_code_by_its_codes_on_both_sides_of_the_window():
+    tried = {(10, 10): 2.491e9, (10, 13): 2.4864e9, (10, 14): 2.4849e9, (10, 16): 2.4757e9, (9, 20): 2.489e9}
+    assert carrier.on_coarse(tried, 10, carrier.GOALS["low_upper"], 1.8e6) == (10, 15)
+    tried[(10, 15)] = 2.4843e9
+    assert carrier.on_coarse(tried, 10, carrier.GOALS["low_upper"], 1.8e6) is None
+    assert carrier.on_coarse(tried, 11, carrier.GOALS["low_upper"], 1.8e6) is None
+
+
+def test_carrier_search_reaches_the_upper_edge_where_its_secant_returns_to_a_tried_code(monkeypatch, tmp_path):
+    # The first five carriers are those of a fast_hot run whose secant then chose 10/14 again
+    recorded = {(7, 16): 2.5469e9, (10, 10): 2.491e9, (10, 16): 2.4757e9, (10, 13): 2.4864e9, (10, 14): 2.4849e9}
+
+    def measured(coarse, fine):
+        return recorded.get((coarse, fine), 2.5268e9 - 20e6 * (coarse - 9) - 1.5e6 * fine - 7.1e6 * (fine >= 16))
+
+    monkeypatch.setattr(carrier, "start_codes", lambda where, goals: ({"low_upper": 7}, {"low_upper": 1.8e6},
+                                                                       {"low_upper": 14}))
+    monkeypatch.setattr(carrier, "simulate", lambda jobs, where: [
+        (job.params["coarse_code"], job.params["fine_code"]) for job in jobs])
+    monkeypatch.setattr(carrier, "carrier", lambda t, values, start, stop: {"f_ghz": measured(t, values) / 1e9})
+    where = runner.Corner("fast_hot", 0.55, tmp_path / "header.spice", tmp_path / "core.spice", tmp_path, 85.0)
+    found = carrier.search(where, {"low_upper": carrier.GOALS["low_upper"]})
+    tried = json.loads((tmp_path / "carrier_search.json").read_text())["low_upper"]
+    assert list(tried)[:6] == ["7 16", "10 10", "10 16", "10 13", "10 14", "10 15"]
+    assert found["low_upper"] == (9, 25)
 
 
 def test_carrier_search_falls_back_to_the_fine_step_on_a_flat_secant():

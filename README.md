@@ -85,9 +85,10 @@ Every pushing row is read at the pushing bench's own 2.44 GHz code at its corner
 other codes for 2.44 GHz stay within 4 MHz/V of it at typical and fast_hot, while the band's lower
 edge pushes harder (44.3 MHz/V at typical), and the pushing fails at ff, 0.45 V, 85 C at every code
 tried there (doc/design_notes.rst, Pushing by code). The low range misses at the band's edges,
-above -8 dBm at the upper edge at typical and under 7% at the lower edge at fast_hot, because the
-drain network's capacitors move with the cap corner while the carrier's code follows it at the gate
-(three recorded attempts). The model's carrier misses its 5 MHz at slow_cold by 0.75 MHz at low 3/0, a code 60 MHz above
+above -8 dBm at the upper edge at typical and fast_hot and under 7% at the lower edge at fast_hot. The
+upper edge rose over the limit when the fine switches were widened and lost their series loss, and the lower edge
+misses because the drain network's capacitors move with the cap corner while the carrier's code follows it at the gate
+(three recorded attempts on each). The model's carrier misses its 5 MHz at slow_cold by 0.75 MHz at low 3/0, a code 60 MHz above
 the band near its start-up threshold, and holds at typical and fast_hot (doc/model.rst). Start-up holds at the band's lower edge with
 the fine bank empty and full and at a 2.44 GHz code with fine 26, since the fine switches got the
 coarse bank's width per fF (doc/design_notes.rst, Start-up at the high fine codes). The six
