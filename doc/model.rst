@@ -118,16 +118,16 @@ point. ngspice has no periodic noise analysis to supply these.
 =============================== ============ ============ ============
 Figure                          typical      slow_cold    fast_hot
 =============================== ============ ============ ============
-Code, carrier                   5/16,        3/18,        7/23,
-                                2.4370 GHz   2.4393 GHz   2.4397 GHz
-Tank part (dBc/Hz)              -123.0       -122.6       -123.0
-gb noise at 1 MHz (nV/rtHz)     1.90         1.35         2.86
-Sensitivity to gb (MHz/V)       -162         -113         -247
-FM part from gb (dBc/Hz)        -133.2       -139.3       -126.0
-Estimate at 1 MHz (dBc/Hz)      -122.6       -122.6       -121.3
+Code, carrier                   8/15,        6/19,        10/19,
+                                2.4401 GHz   2.4358 GHz   2.4352 GHz
+Tank part (dBc/Hz)              -125.6       -125.9       -125.2
+gb noise at 1 MHz (nV/rtHz)     1.89         1.34         2.85
+Sensitivity to gb (MHz/V)       -338         -327         -287
+FM part from gb (dBc/Hz)        -126.9       -130.2       -124.7
+Estimate at 1 MHz (dBc/Hz)      -123.2       -124.5       -121.9
 =============================== ============ ============ ============
 
-Run: ``signoff sim signoff/intank.toml noise --corner typical,slow_cold,fast_hot --samples 0 -j 1``.
+Run: the noise bench of the sign-off run in ``.ci/run`` of commit 8678511, extracted layout.
 The bench prints the parts as ``pn_tank_dbc_hz``, ``pn_gb_fm_dbc_hz`` and
 ``gb_sensitivity_mhz_per_v`` beside the row's ``pn_1mhz_dbc_hz``.
 

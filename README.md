@@ -18,7 +18,7 @@ The leaf cells are xschem schematics in xschem/, assembled in ip/intank_core.spi
 ## Results
 
 Every figure below comes from the `signoff run signoff/intank.toml` of the last `.ci/run`, on a
-clean clone of commit 0ea440b with an empty HOME (its build/signoff/intank/spec/values.csv). Every
+clean clone of commit 8678511 with an empty HOME (its build/signoff/intank/spec/values.csv). Every
 row is simulated on the folded extraction of the drawn core (make extraction) with the estimated
 inductance of its straps in ip/intank.spice, so each is a transistor result of the extracted layout
 unless the row says model. Each row gives the typical value and the worst of the three corners
@@ -34,7 +34,7 @@ about 3 MHz low at 2.44 GHz.
 | band_low | at most 2.40 GHz | 2.285 | 2.360 (fast_hot) | 40 MHz |
 | band_high | at least 2.4835 GHz | 2.653 | 2.543 (slow_cold) | 59 MHz |
 | band_overlap | at least 0 MHz | 37.5 | 37.5 (typical) | 37.5 MHz |
-| model_frequency (model) | at most 5 MHz | not measured | not measured | **not measured** |
+| model_frequency (model) | at most 5 MHz | 2.10 | 5.75 (slow_cold) | **missed by 0.75 MHz** |
 | carrier_at_2g44 | 2.435 to 2.445 GHz | 2.4393 | 2.4393 (typical) | 4.3 MHz |
 | pout_high | at least -3 dBm | 1.14 | -0.05 (slow_cold) | 2.9 dB |
 | pdc_high (vdd, vref and vddl) | at most 8 mW | 4.51 | typical only | 3.49 mW |
@@ -43,11 +43,11 @@ about 3 MHz low at 2.44 GHz.
 | vgs_peak | at most 1.2 V | 0.951 | 0.978 (slow_cold) | 0.22 V |
 | vgd_peak | at most 1.2 V | 0.942 | 1.190 (fast_hot) | 10 mV |
 | pout_low | -12 to -8 dBm | -8.23 | -8.23 (typical) | 0.23 dB |
-| efficiency_low | at least 7 % | 9.61 | 7.44 (fast_hot) | 0.44 % |
+| efficiency_low | at least 7 % | 9.61 | 7.38 (fast_hot) | 0.38 % |
 | pout_low_lower_edge, code nearest 2.40 GHz (own row) | -12 to -8 dBm | -8.72 | -8.72 (typical) | 0.72 dB |
 | efficiency_low_lower_edge (own row) | at least 7 % | 8.54 | 6.49 (fast_hot) | **missed by 0.51 %** |
-| pout_low_upper_edge, code nearest 2.4835 GHz (own row) | -12 to -8 dBm | -7.88 | -7.88 (typical) | **missed by 0.12 dB** |
-| efficiency_low_upper_edge (own row) | at least 7 % | 10.4 | 8.29 (fast_hot) | 1.29 % |
+| pout_low_upper_edge, code nearest 2.4835 GHz (own row) | -12 to -8 dBm | -7.88 | -7.88 (typical), -7.98 (fast_hot) | **missed by 0.12 dB** |
+| efficiency_low_upper_edge (own row) | at least 7 % | 10.4 | 8.33 (slow_cold) | 1.33 % |
 | pushing | at most 50 MHz/V | 42.1 | 42.1 (typical) | 7.9 MHz/V |
 | supply_spur (model from the pushing) | at most -36 dBc | -38.6 | -38.6 (typical) | 2.6 dB |
 | pushing_hot_low, ff 85 C at 0.45 V (own row) | at most 50 MHz/V | | 70.7 | **missed by 20.7 MHz/V** |
@@ -58,7 +58,7 @@ about 3 MHz low at 2.44 GHz.
 | startup_fine_mismatch (own row) | at most 100 ns | | 78.5 (slow_cold, sample 5 of 8) | 21.5 ns |
 | startup_noise, t90 from the noise level (own row) | at most 100 ns | | 77.2 (slow_cold, sample 5 of 8) | 22.8 ns |
 | startup_growth, every coarse code at fine 0, 16 and 31 (own row) | at most 20 ns | 4.41 | 7.39 (slow_cold) | 12.6 ns |
-| phase_noise (estimate, stretch) | at most -110 dBc/Hz | -123.2 | -122.0 (fast_hot) | 12.0 dB |
+| phase_noise (estimate, stretch) | at most -110 dBc/Hz | -123.2 | -121.9 (fast_hot) | 11.9 dB |
 | hd2_notch (own row) | at most -30 dB | -36.5 | -33.5 (slow_cold) | 3.5 dB |
 | hd2_notch_edges (own row) | at most -30 dB | -35.7 | -30.1 (fast_hot) | 0.14 dB |
 | tank_hold (own row) | at least 1 mS | 13.8 | 1.94 (slow_cold) | 0.94 mS |
@@ -114,7 +114,7 @@ make system
 make test
 ```
 
-Each first runs `.ci/install`, which installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH, and then builds what `make all` builds. `make system` runs the system bench at typical, the whole IP with its sequencer from a transmit request, on the netlist that signoff/intank.toml configures (the drawn core's folded extraction), and prints its carrier and output power. `make test` runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. The last two `.ci/run`s, each on a clean clone with an empty HOME on 8 cores, passed with the same figures (every value of values.csv equal): at commit 0ea440b in 33 min 43 s with 229.5 CPU-min (user and system time of all its processes), and at d48fc5c, which changed only documents, pending texts and a test fixture, in 41 min 1 s with 285.9 CPU-min on a busier machine. Both ended SIGNOFF OPEN for signoff/intank.toml with spec 42 of 47 and the faults 3 of 3, and SIGNOFF PASS for signoff/intank_core.toml. Either is over the 150 CPU-min that lets a 2-core machine finish within CI's 120 minutes with room to spare, and it has not been run on a 2-core machine (signoff/pending, ci_cpu). In the first, the ngspice runs of the command benches took 159.6 CPU-min: tuning 60.4, carrier 36.2, pushing 22.2, noise 18.3, system 15.8, bank 3.7, small-signal 2.0 and the tail 0.9, and the start-up deck with its 8 samples runs in signoff itself. The tuning bench's model check stops before its own transients on this drawing (model_frequency), which saves part of its time. Each run's CPU time grows on a busy machine, so these figures are those of a loaded 8-core run. The benches that measure a steady carrier start it with a kick and the tuning bench steps one run through its codes (doc/design_notes.rst, Kicked and stepped runs), which took the whole run from 282 CPU-min and 48 min 12 s before.
+Each first runs `.ci/install`, which installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH, and then builds what `make all` builds. `make system` runs the system bench at typical, the whole IP with its sequencer from a transmit request, on the netlist that signoff/intank.toml configures (the drawn core's folded extraction), and prints its carrier and output power. `make test` runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. The last `.ci/run`, on a clean clone of commit 8678511 with an empty HOME on an otherwise idle 8-core machine, passed in 20 min 51 s with 133.2 CPU-min (user and system time of all its processes). It ended SIGNOFF OPEN for signoff/intank.toml with spec 42 of 47 and the faults 3 of 3, and SIGNOFF PASS for signoff/intank_core.toml. The ngspice runs of the command benches took 91.2 CPU-min of it: tuning 33.0, carrier 21.5, pushing 12.9, noise 9.6, system 8.7, bank 2.3, the planted faults 1.6, small-signal 1.1 and the tail 0.6, and the start-up deck with its 8 samples runs in signoff itself. The two runs before it, of commits 0ea440b and d48fc5c, took 229.5 and 285.9 CPU-min (33 min 43 s and 41 min 1 s) for nearly the same benches on a loaded machine, where each process's CPU time grows. So the run stays under the 150 CPU-min that lets a 2-core machine finish within CI's 120 minutes with room to spare only on an idle machine, and it has not been run on a 2-core machine (signoff/pending, ci_cpu). The benches that measure a steady carrier start it with a kick and the tuning bench steps one run through its codes (doc/design_notes.rst, Kicked and stepped runs), which took the whole run from 282 CPU-min and 48 min 12 s before.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at the typical, slow_cold and fast_hot corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
