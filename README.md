@@ -17,7 +17,7 @@ The leaf cells are xschem schematics in xschem/, assembled in ip/intank_core.spi
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/intank.toml` of the last `.ci/run`, on a
+Every figure below comes from the `signoff run signoff/intank.toml` of a `.ci/run` on a
 clean clone of commit 8678511 with an empty HOME (its build/signoff/intank/spec/values.csv). Every
 row is simulated on the folded extraction of the drawn core (make extraction) with the estimated
 inductance of its straps in ip/intank.spice, so each is a transistor result of the extracted layout
@@ -114,7 +114,7 @@ make system
 make test
 ```
 
-Each first runs `.ci/install`, which installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH, and then builds what `make all` builds. `make system` runs the system bench at typical, the whole IP with its sequencer from a transmit request, on the netlist that signoff/intank.toml configures (the drawn core's folded extraction), and prints its carrier and output power. `make test` runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. The last `.ci/run`, on a clean clone of commit 8678511 with an empty HOME on an otherwise idle 8-core machine, passed in 20 min 51 s with 133.2 CPU-min (user and system time of all its processes). It ended SIGNOFF OPEN for signoff/intank.toml with spec 42 of 47 and the faults 3 of 3, and SIGNOFF PASS for signoff/intank_core.toml. The ngspice runs of the command benches took 91.2 CPU-min of it: tuning 33.0, carrier 21.5, pushing 12.9, noise 9.6, system 8.7, bank 2.3, the planted faults 1.6, small-signal 1.1 and the tail 0.6, and the start-up deck with its 8 samples runs in signoff itself. The two runs before it, of commits 0ea440b and d48fc5c, took 229.5 and 285.9 CPU-min (33 min 43 s and 41 min 1 s) for nearly the same benches on a loaded machine, where each process's CPU time grows. So the run stays under the 150 CPU-min that lets a 2-core machine finish within CI's 120 minutes with room to spare only on an idle machine, and it has not been run on a 2-core machine (signoff/pending, ci_cpu). The benches that measure a steady carrier start it with a kick and the tuning bench steps one run through its codes (doc/design_notes.rst, Kicked and stepped runs), which took the whole run from 282 CPU-min and 48 min 12 s before.
+Each first runs `.ci/install`, which installs the Debian and Python packages (requirements.txt) and checks that the tools are on PATH, and then builds what `make all` builds. `make system` runs the system bench at typical, the whole IP with its sequencer from a transmit request, on the netlist that signoff/intank.toml configures (the drawn core's folded extraction), and prints its carrier and output power. `make test` runs pytest. `.ci/run` does all of this from a clean build and then signs off every configuration in signoff/. The `.ci/run` on a clean clone of commit 8678511 with an empty HOME on an otherwise idle 8-core machine passed in 20 min 51 s with 133.2 CPU-min (user and system time of all its processes). It ended SIGNOFF OPEN for signoff/intank.toml with spec 42 of 47 and the faults 3 of 3, and SIGNOFF PASS for signoff/intank_core.toml. The ngspice runs of the command benches took 91.2 CPU-min of it: tuning 33.0, carrier 21.5, pushing 12.9, noise 9.6, system 8.7, bank 2.3, the planted faults 1.6, small-signal 1.1 and the tail 0.6, and the start-up deck with its 8 samples runs in signoff itself. The two runs before it, of commits 0ea440b and d48fc5c, took 229.5 and 285.9 CPU-min (33 min 43 s and 41 min 1 s) for nearly the same benches on a loaded machine, where each process's CPU time grows. So the run stays under the 150 CPU-min that lets a 2-core machine finish within CI's 120 minutes with room to spare only on an idle machine, and it has not been run on a 2-core machine (signoff/pending, ci_cpu). The benches that measure a steady carrier start it with a kick and the tuning bench steps one run through its codes (doc/design_notes.rst, Kicked and stepped runs), which took the whole run from 282 CPU-min and 48 min 12 s before.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at the typical, slow_cold and fast_hot corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
