@@ -96,10 +96,16 @@ def next_code(tried, step, per_coarse, target=TARGET):
     slope = -step
     if len(points) > 1:
         other, other_measured = points[1]
-        span = index - code_index(other, per_coarse)
-        if span and (measured - other_measured) / span < -step / 4:
-            slope = (measured - other_measured) / span
+        slope = secant(measured - other_measured, index - code_index(other, per_coarse), step)
     return code_at(index + (target - measured) / slope, per_coarse, code[0])
+
+
+def secant(rise, span, step):
+    """Carrier change per fine step between two codes span fine steps apart, or the fine step
+    where the two are as far apart as zero steps or the secant is flatter than a quarter of it."""
+    if span and rise / span < -step / 4:
+        return rise / span
+    return -step
 
 
 def on_coarse(tried, coarse, goal, step):
@@ -122,10 +128,9 @@ def on_coarse(tried, coarse, goal, step):
     points = sorted(own.items(), key=lambda item: abs(item[1] - goal.target))
     fine, measured = points[0]
     slope = -step
-    if len(points) > 1 and points[1][0] != fine:
+    if len(points) > 1:
         other, other_measured = points[1]
-        if (measured - other_measured) / (fine - other) < -step / 4:
-            slope = (measured - other_measured) / (fine - other)
+        slope = secant(measured - other_measured, fine - other, step)
     guess = fine + (goal.target - measured) / slope
     return coarse, min(free, key=lambda each: abs(each - guess))
 
